@@ -1,0 +1,228 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import measure  # noqa: E402
+from measure import MeasureError  # noqa: E402
+
+CASE = Path(__file__).resolve().parent / "cases" / "rc_pulse.data"
+NAN = float("nan")
+
+
+@pytest.fixture(scope="module")
+def rc():
+    return measure.read_wrdata(CASE, ["v(in)", "v(out)", "i(vdd)"])
+
+
+def write(tmp_path, text):
+    path = tmp_path / "case.data"
+    path.write_text(text)
+    return path
+
+
+# read_wrdata
+
+def test_read_ngspice_case(rc):
+    assert list(rc) == ["time", "v(in)", "v(out)", "i(vdd)"]
+    assert rc["time"].size == 351
+    assert rc["time"][0] == 0 and rc["time"][-1] == pytest.approx(50e-9, rel=1e-9)
+    assert rc["i(vdd)"][0] == pytest.approx(-1.8 / 5.4e3, rel=1e-8)
+    assert rc["v(in)"].max() == pytest.approx(1.8)
+
+
+def test_read_returns_sweep_scale(tmp_path):
+    path = write(tmp_path, " v-sweep         v(a)            i(v1)\n 0.0 0.0 0.0\n 1.0 1.0 -1.0e-03\n")
+    data = measure.read_wrdata(path, ["i(v1)"])
+    assert list(data) == ["v-sweep", "i(v1)"]
+    assert data["i(v1)"][1] == -1e-3
+
+
+GARBLES = {
+    "header absent": lambda lines: lines[1:],
+    "non-numeric cell": lambda lines: lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:],
+    "nan cell": lambda lines: lines[:5] + [" 1e-11 nan 0 0"] + lines[6:],
+    "short row": lambda lines: lines[:5] + [lines[5].rsplit(None, 1)[0]] + lines[6:],
+    "one row": lambda lines: lines[:2],
+    "empty file": lambda lines: [],
+}
+
+
+@pytest.mark.parametrize("garble", GARBLES.values(), ids=GARBLES.keys())
+def test_read_rejects_garbled_file(tmp_path, garble):
+    lines = CASE.read_text().splitlines()
+    path = write(tmp_path, "\n".join(garble(lines)) + "\n")
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(path, ["v(out)"])
+
+
+def test_read_rejects_missing_file_and_column(tmp_path):
+    with pytest.raises(MeasureError):
+        measure.read_wrdata(tmp_path / "absent.data", ["v(out)"])
+    with pytest.raises(MeasureError, match="v\\(vco\\)"):
+        measure.read_wrdata(CASE, ["v(out)", "v(vco)"])
+
+
+# crossings and frequency
+
+def test_crossings_of_ngspice_pulse(rc):
+    rises = measure.crossings(rc["time"], rc["v(in)"], 0.9, "rise")
+    falls = measure.crossings(rc["time"], rc["v(in)"], 0.9, "fall")
+    periods = np.arange(5) * 10e-9
+    assert rises == pytest.approx(1.025e-9 + periods, abs=1e-15)
+    assert falls == pytest.approx(6.025e-9 + periods, abs=1e-15)
+
+
+def test_crossings_interpolate():
+    t = [0.0, 1.0, 2.0, 3.0]
+    v = [0.0, 2.0, 0.0, 2.0]
+    assert measure.crossings(t, v, 0.5) == pytest.approx([0.25, 2.25])
+    assert measure.crossings(t, v, 0.5, edge="fall") == pytest.approx([1.75])
+
+
+@pytest.mark.parametrize("t, v, edge", [
+    ([0, 1, 1, 2], [0, 1, 0, 1], "rise"),
+    ([0, 2, 1, 3], [0, 1, 0, 1], "rise"),
+    ([0, 1, 2], [0, 1], "rise"),
+    ([0, 1, 2], [0, NAN, 1], "rise"),
+    ([0, 1, 2], [0, 1, 0], "both"),
+], ids=["repeated time", "time goes back", "wrong lengths", "nan", "bad edge"])
+def test_crossings_reject(t, v, edge):
+    with pytest.raises(MeasureError):
+        measure.crossings(t, v, 0.5, edge)
+
+
+def test_mean_frequency(rc):
+    assert measure.mean_frequency([0.0, 10e-9, 20e-9, 30e-9]) == pytest.approx(100e6)
+    rises = measure.crossings(rc["time"], rc["v(out)"], 0.9)
+    assert measure.mean_frequency(rises) == pytest.approx(100e6, rel=1e-3)
+
+
+@pytest.mark.parametrize("edges", [[], [1e-9], [0, NAN], [2e-9, 1e-9]],
+                         ids=["none", "one edge", "nan", "decreasing"])
+def test_mean_frequency_rejects(edges):
+    with pytest.raises(MeasureError):
+        measure.mean_frequency(edges)
+
+
+@pytest.fixture(scope="module")
+def stepped_sine():
+    t = np.arange(0, 200e-9, 1e-12)
+    frequency = np.where(t < 100e-9, 100e6, 120e6)
+    phase = 2 * np.pi * np.cumsum(frequency) * 1e-12
+    return t, np.sin(phase)
+
+
+def test_window_frequencies_skip_settling(stepped_sine):
+    t, v = stepped_sine
+    # the second window starts before the step, so only its settle time keeps 100 MHz out
+    frequencies = measure.window_frequencies(t, v, 0.0, [0.0, 85e-9], 100e-9, 20e-9)
+    assert frequencies == pytest.approx([100e6, 120e6], rel=1e-4)
+
+
+@pytest.mark.parametrize("starts, length, settle", [
+    ([0.0], 15e-9, 0.0),
+    ([0.0], 50e-9, 50e-9),
+    ([150e-9], 100e-9, 0.0),
+    ([], 50e-9, 0.0),
+], ids=["too few edges", "empty window", "past the trace", "no window"])
+def test_window_frequencies_reject(stepped_sine, starts, length, settle):
+    t, v = stepped_sine
+    with pytest.raises(MeasureError):
+        measure.window_frequencies(t, v, 0.0, starts, length, settle)
+
+
+def test_ppm_error_sign():
+    assert measure.ppm_error(400.0004e6, 400e6) == pytest.approx(1.0)
+    assert measure.ppm_error(400e6, 400.0004e6) == pytest.approx(-1.0, rel=1e-5)
+    assert measure.ppm_error([432e6, 431.9568e6], 432e6) == pytest.approx([0.0, -100.0])
+
+
+@pytest.mark.parametrize("f, target", [(NAN, 400e6), (400e6, 0.0), ([1e6, 2e6], [1e6, 2e6, 3e6])],
+                         ids=["nan", "zero target", "wrong lengths"])
+def test_ppm_error_rejects(f, target):
+    with pytest.raises(MeasureError):
+        measure.ppm_error(f, target)
+
+
+# band overlap
+
+def test_band_overlap_worst_first():
+    overlap, band = measure.band_overlap_pct([100, 110, 120, 130], [108, 125, 135, 145])
+    assert band == 0
+    assert overlap == pytest.approx((108 - 110) / 110 * 100)
+
+
+def test_band_overlap_worst_last():
+    overlap, band = measure.band_overlap_pct([100, 110, 120, 130], [115, 125, 131, 145])
+    assert band == 2
+    assert overlap == pytest.approx((131 - 130) / 130 * 100)
+
+
+@pytest.mark.parametrize("f_low, f_high", [
+    ([115, 125, 135], [100, 110, 120]),
+    ([100, 120, 130], [115, 118, 140]),
+    ([100, 110], [115, 125, 135]),
+    ([100], [115]),
+    ([100, NAN], [115, 125]),
+    ([120, 110, 100], [135, 125, 115]),
+], ids=["wrong gain sign", "one band inverted", "wrong lengths", "one band", "nan", "codes descend"])
+def test_band_overlap_rejects(f_low, f_high):
+    with pytest.raises(MeasureError):
+        measure.band_overlap_pct(f_low, f_high)
+
+
+# charge pump mismatch
+
+def test_mismatch_worst_up_first():
+    i_up = [110e-6, 100e-6, 100e-6]
+    i_dn = [100e-6, 100e-6, 101e-6]
+    assert measure.mismatch_pct(i_up, i_dn) == pytest.approx(10 / 105 * 100)
+
+
+def test_mismatch_worst_down_last():
+    i_up = [100e-6, 100e-6, 100e-6]
+    i_dn = [101e-6, 100e-6, 120e-6]
+    assert measure.mismatch_pct(i_up, i_dn) == pytest.approx(20 / 110 * 100)
+    assert measure.mismatch_pct(i_dn, i_up) == pytest.approx(20 / 110 * 100)
+
+
+@pytest.mark.parametrize("i_up, i_dn", [
+    ([100e-6, -100e-6], [100e-6, 100e-6]),
+    ([100e-6, 100e-6], [100e-6, 0.0]),
+    ([100e-6], [100e-6, 100e-6]),
+    ([100e-6, NAN], [100e-6, 100e-6]),
+    ([], []),
+], ids=["negative current", "zero current", "wrong lengths", "nan", "empty"])
+def test_mismatch_rejects(i_up, i_dn):
+    with pytest.raises(MeasureError):
+        measure.mismatch_pct(i_up, i_dn)
+
+
+# supply power
+
+def test_supply_power_of_ngspice_load(rc):
+    power = measure.supply_power_mw(rc["time"], rc["i(vdd)"], 1.8, 10e-9, 40e-9)
+    assert power == pytest.approx(1.8**2 / 5.4e3 * 1e3, rel=1e-6)
+
+
+def test_supply_power_integrates_between_samples():
+    t = [0.0, 1.0, 2.0, 3.0]
+    i_branch = [0.0, -2e-3, -2e-3, 0.0]
+    # interpolated ends at -1 mA, so 3.5 mA s over 2 s
+    assert measure.supply_power_mw(t, i_branch, 1.0, 0.5, 2.5) == pytest.approx(1.75)
+
+
+@pytest.mark.parametrize("t, i_branch, start, stop", [
+    ([0, 1, 2], [1e-3, 1e-3, 1e-3], 0, 2),
+    ([0, 1, 2], [-1e-3, -1e-3, -1e-3], 1, 1),
+    ([0, 1, 2], [-1e-3, -1e-3, -1e-3], 1, 3),
+    ([0, 2, 1], [-1e-3, -1e-3, -1e-3], 0, 1),
+    ([0, 1, 2], [-1e-3, NAN, -1e-3], 0, 2),
+    ([0, 1, 2], [-1e-3, -1e-3], 0, 2),
+], ids=["source absorbs", "empty window", "past the trace", "time goes back", "nan", "wrong lengths"])
+def test_supply_power_rejects(t, i_branch, start, stop):
+    with pytest.raises(MeasureError):
+        measure.supply_power_mw(t, i_branch, 1.8, start, stop)
