@@ -1,0 +1,18 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+
+.PHONY: check test signoff lock design
+
+check: test signoff
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff:
+	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
+
+lock:
+	signoff sim signoff/diorc.toml loop --corner tt
+
+design:
+	$(PYTHON) scripts/design.py --real $(REAL)

@@ -1,0 +1,33 @@
+refdiv squarer and dividers on a 0.8 Vpp crystal sine
+.param fref=32e6
+.param vpp=0.8
+.param tstop={13/fref}
+
+vdd vdd 0 {vdd}
+vss vss 0 0
+vdd1 vdd1 0 {vdd}
+
+* crystal oscillator output, sine around mid-supply through its output resistance
+vref refs 0 sin({vdd/2} {vpp/2} {fref})
+rref refs ref 1k
+
+xdut vdd1 vss ref ref2 ref3 refdiv
+
+* loads: a pfd input flop each, wire
+xload2 vdd vss vdd ref2 vss lq2 lqb2 dffr
+xload3 vdd vss vdd ref3 vss lq3 lqb3 dffr
+cw2 ref2 0 5f
+cw3 ref3 0 5f
+
+.option method=trap
+.tran 20p {tstop} 0 20p
+
+.control
+set num_threads=1
+run
+set wr_singlescale
+set wr_vecnames
+wrdata refdiv.dat v(vdd) v(ref) v(ref2) v(ref3) i(vdd1)
+rusage
+.endc
+.end
