@@ -34,7 +34,7 @@ rupb upbsrc upb 1k
 rdn dnsrc dn 1k
 rdnb dnbsrc dnb 1k
 
-* pump 1 at 10 ua, pump 2 at 5, 7.5 and 10 ua
+* pump 1 at 20 ua, pump 2 at 5, 7.5 and 10 ua
 xcp1 vdd 0 en preset vmid iref_a up upb dn dnb out_a chargepump
 xcp2 vdd 0 en preset vmid iref_b up upb dn dnb out_b chargepump
 xcp3 vdd 0 en preset vmid iref_c up upb dn dnb out_c chargepump
@@ -53,15 +53,16 @@ vmd out_d out 0
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 
 * up held on; ngspice in hspice compatibility solves each sweep point from
 * scratch, so the sweep takes 100 mv steps to keep the run near half a minute
 dc vout 0.4 1.3 0.1
-let cp1_10u = i(vma)
+let cp1_20u = i(vma)
 let cp2_5u = i(vmb)
 let cp2_7u5 = i(vmc)
 let cp2_10u = i(vmd)
-wrdata cp_up.dat cp1_10u cp2_5u cp2_7u5 cp2_10u
+wrdata cp_up.dat cp1_20u cp2_5u cp2_7u5 cp2_10u
 
 * down held on
 alter vup dc=0
@@ -69,10 +70,11 @@ alter vupb dc=$&vsupply
 alter vdn dc=$&vsupply
 alter vdnb dc=0
 dc vout 0.4 1.3 0.1
-let cp1_10u = -i(vma)
+let cp1_20u = -i(vma)
 let cp2_5u = -i(vmb)
 let cp2_7u5 = -i(vmc)
 let cp2_10u = -i(vmd)
-wrdata cp_dn.dat cp1_10u cp2_5u cp2_7u5 cp2_10u
+wrdata cp_dn.dat cp1_20u cp2_5u cp2_7u5 cp2_10u
+rusage time
 .endc
 .end

@@ -14,6 +14,12 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends tap
 
+* data pin of a logic flop
+.subckt logic_pin vdd vss in
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends logic_pin
+
 * supplies, one for each divider
 vdd vdd 0 {vdd}
 vss vss 0 0
@@ -52,11 +58,11 @@ rb0 sb0 b0 1k
 xdiv1 vdd1 vss clk1 a3 a2 a1 a0 rst out1 tog1 divn1
 xdiv2 vdd2 vss clk2 b3 b2 b1 b0 rst out2 tog2 divn1
 
-* loads: the pfd input flop, a logic flop data pin, wire
-xload1 vdd vss vdd out1 vss lq1 lqb1 dffr
-xload2 vdd vss vdd out2 vss lq2 lqb2 dffr
-xtload1 vdd vss tog1 vss vss tq1 tqb1 dffr
-xtload2 vdd vss tog2 vss vss tq2 tqb2 dffr
+* loads: the pfd's div input, a logic flop data pin, wire
+xload1 vdd vss vss out1 up1 upb1 dn1 dnb1 pfd
+xload2 vdd vss vss out2 up2 upb2 dn2 dnb2 pfd
+xtload1 vdd vss tog1 logic_pin
+xtload2 vdd vss tog2 logic_pin
 cwo1 out1 0 3f
 cwo2 out2 0 3f
 cwt1 tog1 0 5f
@@ -70,6 +76,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata divider.dat v(vdd) v(clk1) v(out1) v(tog1) i(vdd1) v(clk2) v(out2) v(tog2) i(vdd2)
 rusage
 .endc

@@ -9,13 +9,19 @@ xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 .ends tap
 
+* data pin of a logic flop
+.subckt logic_pin vdd vss in
+xmn out in vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86
+.ends logic_pin
+
 * one divider per ratio, with its own supply, drive and loads
 .subckt case vdd vss src rst n1 n0 clk out tog vddut
 xt1 vdd vss src clka tap
 xt2 vdd vss clka clk tap
 xdiv vddut vss clk n1 n0 rst out tog divn2
-xload vdd vss vdd out vss lq lqb dffr
-xtload vdd vss tog vss vss tq tqb dffr
+xload vdd vss out vss up upb dn dnb pfd
+xtload vdd vss tog logic_pin
 cwo out 0 3f
 cwt tog 0 5f
 .ends case
@@ -49,6 +55,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata divider.dat v(vdd) v(clk1) v(out1) v(tog1) i(vdd1) v(clk2) v(out2) v(tog2) i(vdd2) v(clk3) v(out3) v(tog3) i(vdd3)
 rusage
 .endc

@@ -1,6 +1,6 @@
-diorc closed loop on transistors from preset bands and control voltages
+diorc core on transistors, started in lock with a phase error
 .param n1=28 n2=2 code1=128 code2=128 vstart1=0.85 vstart2=0.85
-.param trelease=95n tstop=8u tstep=40p
+.param tstop=1.1u tstep=40p
 
 * channel and band words, decoded here so the script passes plain numbers
 .param c13={floor((n1-16)/8)-2*floor((n1-16)/16)} c12={floor((n1-16)/4)-2*floor((n1-16)/8)}
@@ -22,10 +22,12 @@ vring ring_src 0 {vdd}
 rring ring_src en_ring 1k
 ren_cp1 en_src en_cp1 1k
 ren_cp2 en_src en_cp2 1k
-vpreset preset_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
+vpreset preset_src 0 0
 rpreset1 preset_src preset1 1k
 rpreset2 preset_src preset2 1k
-vrst rst_src 0 pwl(0 {vdd} {trelease} {vdd} {trelease+100p} 0)
+* the dividers are held in reset through the operating point, because their TSPC dynamic nodes leave no unique
+* DC solution, and released before the first reference edge
+vrst rst_src 0 pulse({vdd} 0 1n 100p 100p 1 2)
 rrst rst_src rst_div 1k
 
 vn13 n13_src 0 {c13*vdd}
@@ -91,8 +93,9 @@ cload out 0 100f
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
-save v(out) v(xcore.vctrl1) v(xcore.vctrl2) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2)
+set numdgt=12
+save v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.mix)
 run
-wrdata loop.dat v(out) v(xcore.vctrl1) v(xcore.vctrl2) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2)
+wrdata loop.dat v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.mix)
 .endc
 .end

@@ -47,6 +47,7 @@ xlf2 vctrl2 0 loopfilter r_l=23 ca_w=92 cb_w=33.5
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 echo "target_mhz = 426.666667"
 run
 wrdata loop_design.dat v(vctrl1) v(vctrl2) v(tap2)

@@ -43,6 +43,7 @@ reset
 tran 5p 155n 0 20p
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata mixer.dat v(d) v(clk) v(q) v(xdut.sb) v(xdut.retime1)
 meas tran tq1 when v(q)=$&vhalf rise=2
 meas tran tq3 when v(q)=$&vhalf rise=4
@@ -143,5 +144,6 @@ foreach exponent 12 13 14 14.5 15 15.5 16 16.5 17
   set point = "$&next"
 end
 rusage
+rusage time
 .endc
 .end

@@ -13,9 +13,9 @@ rref refs ref 1k
 
 xdut vdd1 vss ref ref2 ref3 refdiv
 
-* loads: a pfd input flop each, wire
-xload2 vdd vss vdd ref2 vss lq2 lqb2 dffr
-xload3 vdd vss vdd ref3 vss lq3 lqb3 dffr
+* loads: the ref input of pfd1 and the div input of pfd2, wire
+xload2 vdd vss ref2 vss up2 upb2 dn2 dnb2 pfd
+xload3 vdd vss vss ref3 up3 upb3 dn3 dnb3 pfd
 cw2 ref2 0 5f
 cw3 ref3 0 5f
 
@@ -27,6 +27,7 @@ set num_threads=1
 run
 set wr_singlescale
 set wr_vecnames
+set numdgt=12
 wrdata refdiv.dat v(vdd) v(ref) v(ref2) v(ref3) i(vdd1)
 rusage
 .endc

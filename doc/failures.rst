@@ -21,3 +21,158 @@ of about half a reference period sent ``vctrl1`` to 1.5 V and it was still ringi
 10 us. The gain is now Icp Kvco Z(s) / (N s) with Kvco in Hz/V. The same bandwidths need 2pi less integrating
 capacitance (CA2 34 pF instead of 193 pF, which puts loop 2 back inside its 100 pF budget), and loop 1 moved to
 20 uA so that its filter capacitors stay well above the control node's wiring and gate capacitance.
+
+Phase integration in XSPICE oscillators
+---------------------------------------
+
+The first settling run modelled the rings and dividers with XSPICE ``d_osc`` and digital dividers. In mixed mode the
+oscillator's phase was integrated on the analog time step, and the locked output read about 80 ppm off its target
+with the pumps and filters on transistors. Each behavioural divider is now an analog phase integrator (a current
+into 1 nF from the fitted frequency table) whose sharp sine gives the edges, and the output frequency is read from
+the difference of that phase over the last 2 us instead of from edges of an unloaded behavioural node.
+
+Detector held in reset
+----------------------
+
+In the settling run at tt, the first-cut PFD stopped with DN held high at about 3.6 us, after an edge of the divider
+met its own reset pulse. The detector was rebuilt with 42 devices a detector, each state node held by a keeper and
+the reset overlap (269 to 500 ps over corners) set by the slow rise of a series pmos pair, and
+``benches/pfd_slip.sp`` now slips the divider edge through the reference edge by 40 ps a cycle for 120 cycles. The
+rebuilt detector passes it at tt, ss_hot and ff_cold, and so did the first cut, so the bench does not reproduce the
+stuck state. The ``pfd_slip`` row and the correction check of the ``loop`` bench cover the detector in the loop.
+
+TSPC retiming flop in the mixer
+-------------------------------
+
+The first mixer retimed its TSPC sample with a second TSPC flop. Neither stage has a regenerative pair, so a sample
+taken tens of ps from a ring-1 edge can leave a middle level that a full ring-2 period does not resolve, and loop 2
+rests exactly there. The sample is now retimed by two static master-slave flops with cross-coupled latches on ring
+2's clock. The regeneration time constant of the first flop is fitted from its clock-to-q delay against the data
+offset, 44.7 ps at tt and 61.3 ps at ss_hot (``mixer`` bench), and the ``mixer_mtbf`` row judges that flop alone.
+
+Core too large for the transistor run
+-------------------------------------
+
+The first-cut core had 1218 MOSFETs and cost about 1.35 s of CPU a nanosecond at tt, so the 1.1 us transistor run of
+the ``loop`` bench had not finished after 60 minutes. The dividers, reference divider and detectors were rebuilt
+with fewer devices (divn1 126, divn2 63, refdiv 54, each PFD 42) and the separate reset flop cell was dropped. The core
+now runs at about 1.1 s a nanosecond.
+
+First-cut ring
+--------------
+
+The first ring (starved footers only, a fixed bias share from the constant-gm core and a standard-Vt pull-up) met the
+six ring rows at tt, ss_hot and ff_cold, but missed the project's vmid coverage at three of six points (tt at
+-40 C reached only 401 MHz at its fastest band, ss_hot at -40 C 327 MHz, and ff_cold at 125 C ran 497 MHz at its
+slowest band), its gain varied by about 2 across corners, and the band step reached 0.6 % at the large carries. Its
+frequency followed the constant-gm core's current, which rises with temperature, so it ran slow when cold and fast
+when hot. The ring now starves both sides with low-Vt devices and takes its current from three shares (a low-Vt
+gate-source voltage across high_po, which falls with temperature, a weak-inversion difference that rises with it,
+and the control voltage across high_po). In single-ring band sweeps
+during design (one ring, its output inverter and outbuf as load) the ring met the six ring rows at all three
+corners, with its largest band step 0.32 % at tt, 0.41 % at ss_hot and 0.23 % at ff_cold.
+
+Band edges that meet
+--------------------
+
+The band sweep switched every bit whose code changed at exactly the same instant, and where two edges or an edge and
+a time point met to rounding error, trap stopped with a time step too small. Bit b now switches 3 + 5b ps late.
+
+Band search that crept
+----------------------
+
+The first band search interpolated 1/f between the nearest codes below and above the target, and with code 255 as the
+only code above it moved one code a run, about a minute each at tt. The search now draws the line through the two
+measured codes nearest the target and keeps the guess inside the bracket.
+
+Time points lost in wrdata
+--------------------------
+
+A band sweep at ss_hot stopped with "t is not strictly increasing". ``wrdata`` prints six significant digits by
+default, so time points less than about 1 ps apart near the band edges were written with the same time. Every bench
+that writes data now sets ``numdgt=12``. That was not enough: in the next run at ss_hot and ff_cold, ngspice
+accepted runs of up to 171 steps shorter than 1e-18 s at a band edge (ring 1 at 1.928003 us), which print as one
+time. ``read_wrdata`` now keeps the last row of each repeated time and fails on a time that goes back.
+
+Both rings in one transient
+---------------------------
+
+The first ``blocks`` bench swept both rings in one deck. Two free-running rings at unrelated frequencies put their
+edges at unrelated times, so the transient needed the time points of both rings at every step of either, which made the
+bench too slow for its CPU budget. Each ring is now swept in its own deck
+(``benches/ring1_sweep.sp`` and ``benches/ring2_sweep.sp``) with its real loads, and the four sweeps run two at a time.
+
+Ring 1 without an operating point at ss_hot
+-------------------------------------------
+
+At ss_hot every run of ring 1 with its real loads failed gmin and source stepping, and ngspice fell back to its
+transient operating point, about 25 minutes a run, so the ``loop`` bench's band search ran past its time-out. The
+TSPC stages of divn1 have dynamic nodes with no unique DC solution. Ring 2, whose loads have none, converged at once.
+The ring 1 benches and the core bench now hold the dividers in reset through the operating point and release them
+at 1 ns, as the sequencer does, and the same deck converges in dynamic gmin stepping (26 s for the whole run).
+
+Sweep stopped with a time step too small
+----------------------------------------
+
+With divn1 held in reset through the operating point, ring 1's 3.3 us band sweep at ss_hot stopped at 2.058 us
+(0.4 V) and 1.980 us (1.3 V) with a time step of 5e-23 s, at the edge of band bit 0. Before it stopped, it had
+accepted runs of steps shorter than 1e-18 s at the bit 0 edges of every second code from 1.928 us on, and the
+earlier runs had done the same at ss_hot and ff_cold without stopping. Listing every band edge as a point of a
+piecewise-linear source instead of a pulse source did not help, and a 229 ns deck that switched the same codes from
+its own operating point ran clean. Each sweep is now four parts of 64 codes, each from its own operating point, and
+a part after the first starts three codes early and drops them, because the ring reads up to 0.2 % fast for its
+first codes after start-up (ring 2, 0.4 V, tt, code 64).
+
+Sweep windows at the slow corner
+--------------------------------
+
+A sweep window is 10 ns after 3 ns of settling, and at ss_hot ring 1's slowest band at 0.4 V (238.5 MHz) put only
+two rising edges in it, where the frequency measurement asked for three. A window now needs two rising edges, one
+whole period.
+
+Band reversals at ff_cold
+-------------------------
+
+At ff_cold the measured frequency fell from one code to the next at one to four codes a sweep, by at most 0.07 %,
+and the overlap measurement refused the bank. The periods inside one code step show why: divn1's input load
+alternates from one ring cycle to the next by about 4 ps in 2 ns, and after a band switch the period settles by
+about 5 ps over 8 ns, so a 10 ns window after 3 ns of settling reads each code to about 0.05 %. The overlap row is
+defined on adjacent codes, and adjacent bands that overlap chain into one range whatever their order, so the
+measurement now asks only that the bank rise from its first code to its last, and the ``blocks`` bench prints the
+number of reversals a ring. The band step and the reversals stay open (``lsb``).
+
+Correction check misread slipped cycles
+---------------------------------------
+
+In the transistor run at tt the per-comparison check counted two comparisons of loop 2 whose filter charge moved
+the wrong way. One had a phase error of 37.7 ns while the mixer output still ran about 1.6 times too fast and the
+detector was slipping cycles, so the nearest reference edge was not the one the detector compared. The other, at
+0.34 ns just after it, moved 2.7 fC the wrong way. The check now keeps the comparisons within a quarter of the
+reference period and fits the charge against the phase error. The slope is the pump's gain and its sign the
+correction, and the charge at zero error gives the static phase offset. On the same run the fit gives 15.2 uA and
+-0.11 ns for loop 1 and 4.49 uA and 0.02 ns for loop 2.
+
+Transistor run not started in lock
+----------------------------------
+
+The transistor run starts each ring at the control voltage that gave its target on the single-ring bench and its
+filters charged to match, but not its dividers in phase. In the run at tt whose dividers started from the operating
+point, the first comparisons were 9.7 ns late on loop 1 and 43 ns early on loop 2, and ring 1 ran at 445.1 MHz
+instead of 448 MHz from 15 to 40 ns. Loop 1 swung ring 1 up to 460 MHz and loop 2 slipped cycles for about 600 ns of
+the 1.1 us run. With the dividers released from reset at 1 ns, loop 1's first comparison is 0.78 ns late, but loop 2
+still starts 43 ns (tt) and 45 ns (ss_hot) early, about half its reference period, because its divider counts mixer
+edges whose phase is set by the rings' start-up, and it is still pulling in at 1.1 us. The release of each divider
+and the rings' start phase must come from the core itself, which stays open (``loop_correction``).
+
+Loop 1 charging the wrong way at ff_cold
+----------------------------------------
+
+In the transistor run at ff_cold (run C of the README), the reference divider's first edge came at 2.6 ns and
+divn1's at 33.6 ns, so the first comparison sent vctrl1 to 1.69 V by 40 ns and ring 1 to about 478 MHz. Loop 1
+pulled the phase error down from 27 ns to -0.4 ns at 565 ns, but from the next comparison on, while divn1 led the
+reference by 2 to 30 ns, its filter gained 110 to 240 fC a comparison and vctrl1 rose from 1.26 V to 1.85 V. The
+settling run at ff_cold, with behavioural rings and dividers and the same detector and pump, locks (16.4 ppm). The
+cause is not found yet. The detector losing a divider edge near zero phase error, or charge reaching the control
+node from elsewhere than the pump at 1.7 V and above, are the first suspects, and the next run must save the
+detector's UP and DN. The ``loop_correction`` row stays open.
+

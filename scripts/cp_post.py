@@ -4,7 +4,7 @@ import sys
 
 import measure
 
-SETTINGS = ["cp1_10u", "cp2_5u", "cp2_7u5", "cp2_10u"]
+SETTINGS = ["cp1_20u", "cp2_5u", "cp2_7u5", "cp2_10u"]
 
 
 def main():

@@ -3,37 +3,38 @@ import re
 import sys
 from pathlib import Path
 
-PATTERNS = [re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)", re.M),
-            re.compile(r"Total CPU time \(seconds\) = ([0-9.eE+-]+)")]
+# a command bench prints its own CPU time and its ngspice runs'; a deck bench has one ngspice thread, whose log gives
+# only the last analysis's CPU time, so its elapsed time stands as an upper bound
+SOURCES = [("command.log", re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)", re.M), "CPU"),
+           ("run.log", re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"), "elapsed")]
 
 
 def cpu_seconds(folder):
-    for log in ("command.log", "run.log"):
+    for log, pattern, kind in SOURCES:
         path = folder / log
         if path.is_file():
-            for pattern in PATTERNS:
-                found = pattern.findall(path.read_text(errors="replace"))
-                if found:
-                    return float(found[-1])
-    return None
+            found = pattern.findall(path.read_text(errors="replace"))
+            if found:
+                return float(found[-1]), kind
+    return None, None
 
 
 def main(build):
     rows = []
-    for spec in sorted(Path(build).glob("*/spec")):
+    for spec in sorted(path for path in Path(build).glob("*/spec") if ".sim." not in path.parent.name):
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
-                seconds = cpu_seconds(corner)
+                seconds, kind = cpu_seconds(corner)
                 rows.append((spec.parent.name, bench.name, corner.name,
-                             "not recorded" if seconds is None else f"{seconds:.0f}"))
+                             "not recorded" if seconds is None else f"{seconds:.0f}", kind or ""))
     if not rows:
         print(f"no bench runs under {build}")
         return 1
-    print("| configuration | bench | corner | CPU s |")
-    print("|---|---|---|---|")
+    print("| configuration | bench | corner | seconds | kind |")
+    print("|---|---|---|---|---|")
     for row in rows:
         print("| " + " | ".join(row) + " |")
-    return 0
+    return 1 if any(row[3] == "not recorded" for row in rows) else 0
 
 
 if __name__ == "__main__":

@@ -6,7 +6,7 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BLOCKS = ["refdiv", "divider", "pfd", "mixer", "pump", "ring"]
-CELLS = ["bias", "ring", "outbuf", "mixer", "divn1", "divn2", "dffr", "refdiv", "pfd", "chargepump",
+CELLS = ["bias", "ring", "outbuf", "mixer", "divn1", "divn2", "refdiv", "pfd", "chargepump",
          "loopfilter", "vcmon"]
 
 

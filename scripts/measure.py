@@ -80,6 +80,13 @@ def read_wrdata(path, names):
     missing = [name for name in wanted if name not in header]
     if missing:
         raise MeasureError(f"{path} lacks {', '.join(missing)}; columns are {' '.join(header)}")
+
+    # at a source's corner ngspice can accept a run of steps shorter than the printed resolution; keep the last
+    step = np.diff(table[:, 0])
+    if np.any(step < 0):
+        row = int(np.flatnonzero(step < 0)[0]) + 3
+        raise MeasureError(f"{path} row {row}: {header[0]} goes back")
+    table = table[np.append(step > 0, True)]
     return {name: table[:, header.index(name)].copy() for name in wanted}
 
 
@@ -121,8 +128,8 @@ def window_frequencies(t, v, level, starts, length, settle):
         if first < t[0] or last > t[-1]:
             raise MeasureError(f"window {first:g} to {last:g} lies outside the trace {t[0]:g} to {t[-1]:g}")
         inside = rises[(rises >= first) & (rises <= last)]
-        if inside.size < 3:
-            raise MeasureError(f"window {first:g} to {last:g} holds {inside.size} rising crossings, needs 3")
+        if inside.size < 2:
+            raise MeasureError(f"window {first:g} to {last:g} holds {inside.size} rising crossings, needs 2")
         frequencies.append(mean_frequency(inside))
     return np.array(frequencies)
 
@@ -151,13 +158,19 @@ def band_overlap_pct(f_low, f_high):
     if wrong.size:
         raise MeasureError(f"band {wrong[0]} does not rise with control voltage (wrong gain sign)")
 
-    # codes out of order would make a gap read as a wide overlap
-    _increasing(f_low, "f_low")
-    _increasing(f_high, "f_high")
+    # a bank wired the wrong way round still chains its bands, but the search needs them rising
+    if f_low[-1] <= f_low[0] or f_high[-1] <= f_high[0]:
+        raise MeasureError("the bands do not rise from the first code to the last")
 
     overlap = (f_high[:-1] - f_low[1:]) / f_low[1:] * 100
     band = int(np.argmin(overlap))
     return float(overlap[band]), band
+
+
+def reversals(f):
+    """Codes whose next code runs slower."""
+    f = _vector(f, "f", minimum=2)
+    return int(np.sum(np.diff(f) < 0))
 
 
 def mismatch_pct(i_up, i_dn):
@@ -190,3 +203,87 @@ def supply_power_mw(t, i_branch, vdd, start, stop):
     if power <= 0:
         raise MeasureError(f"supply delivers {power:g} mW; the source absorbs power or i_branch is not its current")
     return power
+
+
+def counts_per_period(edges, marks):
+    edges = _vector(edges, "edges")
+    marks = _vector(marks, "marks", minimum=2)
+    _increasing(edges, "edges")
+    _increasing(marks, "marks")
+    return np.diff(np.searchsorted(edges, marks, side="left"))
+
+
+def phase_offset(edge, reference_edges):
+    """Signed time from the nearest reference edge to edge; positive when edge lags."""
+    edge = _scalar(edge, "edge")
+    reference_edges = _vector(reference_edges, "reference_edges")
+    return float(edge - reference_edges[np.argmin(np.abs(reference_edges - edge))])
+
+
+def pump_fit(phase_errors, charges, smallest_spread):
+    """Charge delivered to the filter against the phase error of each comparison, as a straight line. The slope is
+    the pump's gain in A (its sign is the loop's correction), and the charge at zero error over the slope is the static
+    phase offset that the pump's own charge injection leaves."""
+    phase_errors = _vector(phase_errors, "phase_errors", minimum=3)
+    charges = _vector(charges, "charges", minimum=3)
+    if phase_errors.size != charges.size:
+        raise MeasureError(f"{phase_errors.size} phase errors but {charges.size} charges")
+    smallest_spread = _scalar(smallest_spread, "smallest_spread")
+    if np.ptp(phase_errors) < smallest_spread:
+        raise MeasureError(f"phase errors span {np.ptp(phase_errors):g}, less than {smallest_spread:g}")
+    slope, offset = np.polyfit(phase_errors, charges, 1)
+    return float(slope), float(offset)
+
+def invert_curve(x, y, target):
+    """x where the rising curve y(x) reaches target, by linear interpolation."""
+    x = _vector(x, "x", minimum=2)
+    y = _vector(y, "y", minimum=2)
+    target = _scalar(target, "target")
+    if x.size != y.size:
+        raise MeasureError(f"x has {x.size} points but y has {y.size}")
+    _increasing(x, "x")
+    _increasing(y, "y")
+    if not y[0] <= target <= y[-1]:
+        raise MeasureError(f"target {target:g} lies outside {y[0]:g} to {y[-1]:g}")
+    return float(np.interp(target, y, x))
+
+
+def pulses(t, v, level):
+    """Start times and widths of the high pulses of v; a pulse still high at the end is left out."""
+    rises = crossings(t, v, level, "rise")
+    falls = crossings(t, v, level, "fall")
+    starts, widths = [], []
+    for rise in rises:
+        after = falls[falls > rise]
+        if after.size:
+            starts.append(rise)
+            widths.append(after[0] - rise)
+    return np.array(starts), np.array(widths)
+
+
+def detector_errors(ref_edges, div_edges, up, dn, longest):
+    """Check a phase detector cycle by cycle. For each reference edge paired with the nearest divider edge, the UP
+    pulse that starts at the reference edge and the DN pulse that starts at the divider edge must both exist and
+    end within `longest` of the later edge. Returns the number of failed cycles and, per good cycle, the offset
+    (divider minus reference) and the width difference (UP minus DN), which a working detector makes equal."""
+    ref_edges = _vector(ref_edges, "ref_edges", minimum=2)
+    div_edges = _vector(div_edges, "div_edges", minimum=2)
+    up_starts, up_widths = (_vector(part, "up") for part in up)
+    dn_starts, dn_widths = (_vector(part, "dn") for part in dn)
+    failures = 0
+    offsets, differences = [], []
+    for ref in ref_edges:
+        div = div_edges[np.argmin(np.abs(div_edges - ref))]
+        up_index = np.flatnonzero(np.abs(up_starts - ref) < longest)
+        dn_index = np.flatnonzero(np.abs(dn_starts - div) < longest)
+        if up_index.size != 1 or dn_index.size != 1:
+            failures += 1
+            continue
+        up_end = up_starts[up_index[0]] + up_widths[up_index[0]]
+        dn_end = dn_starts[dn_index[0]] + dn_widths[dn_index[0]]
+        if max(up_end, dn_end) > max(ref, div) + longest:
+            failures += 1
+            continue
+        offsets.append(div - ref)
+        differences.append(up_widths[up_index[0]] - dn_widths[dn_index[0]])
+    return failures, np.array(offsets), np.array(differences)

@@ -45,26 +45,30 @@ xmnlb og otaa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps
 xmnog og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the reference off
 xcog og vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole of the reference loop
 xmnr refd og rref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower inside the loop
-xrref rref vss vss sky130_fd_pr__res_xhigh_po w=1 l=20.6 ; about 43.8 kohm, trimmed for the mirrors' systematic error; the loop filter resistor type
+xrref rref vss vss sky130_fd_pr__res_xhigh_po w=1 l=21 ; about 44.6 kohm, 10 uA at a quarter of vdd; the loop filter resistor type, so Icp R holds over corners
 
-* reference mirror, pmos then nmos
-xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low density keeps refd near 0.8 V for the follower
-xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8 w=20 l=0.5 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; low density keeps refd near 0.8 V for the follower
-xmnrd irn irn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; four 2.5 uA units at vbn's density
+* reference mirror, pmos then a low-voltage cascode nmos
+xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; long for a small vds error, wide so refd stays near 0.8 V for the follower
+xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy into the nmos reference, 10 uA
+xmprc vbr refd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter copy feeds the cascode gate diode
+xmnbr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteen times the cascodes' density, so the mirrors keep about 4 kT/q across them
+xmnrc irn vbr irs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; reference cascode, so every mirror sees the same vds
+xmnrd irs irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; four 2.5 uA units, wide for a low saturation voltage
+xmnroff vbr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascodes off when disabled
 
-* iref1, four units
-xmno1 io1 irn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; 10 uA
-xmnc1o iref1 vbnc io1 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 ; cascode for compliance down to 0.6 V
+* iref1, eight units
+xmno1 io1 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 20 uA
+xmnc1o iref1 vbr io1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; cascode, holds 1 % down to about 0.3 V
 
 * iref2, two units and the n20, n21 legs
-xmno2 io2 irn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; 5 uA
-xmnc2o iref2 vbnc io2 vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; cascode
-xmno3 io3 irn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 2.5 uA
-xmns3 io3s n20 io3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; n20 switch, mV drop
-xmnc3o iref2 vbnc io3s vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cascode
-xmno4 io4 irn vss vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; 5 uA
-xmns4 io4s n21 io4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; n21 switch, mV drop
-xmnc4o iref2 vbnc io4s vss sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=2 ; cascode
+xmno2 io2 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
+xmnc2o iref2 vbr io2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
+xmno3 io3 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA
+xmns3 io3s n20 io3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n20 switch, under 1 mV drop
+xmnc3o iref2 vbr io3s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+xmno4 io4 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
+xmns4 io4s n21 io4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; n21 switch, under 1 mV drop
+xmnc4o iref2 vbr io4s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
 
 * wire loads
 cw_enb enb vss 2f
@@ -79,7 +83,9 @@ cw_otaa otaa vss 1f
 cw_og og vss 1f
 cw_rref rref vss 1f
 cw_refd refd vss 1.5f
-cw_irn irn vss 3f
+cw_irn irn vss 4f
+cw_irs irs vss 1f
+cw_vbr vbr vss 4f
 cw_io1 io1 vss 0.5f
 cw_io2 io2 vss 0.5f
 cw_io3 io3 vss 0.5f

@@ -1,71 +1,100 @@
 .subckt divn2 vdd vss clk n1 n0 rst out tog
-* static flops throughout, because a tspc node leaks away in a 24 ns half period at fast
-* process and 125 C
+* reset complement and clock gate, the masters stay open in reset
+xmn1 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+xmp1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
+xmn2 ckb clk gate vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, two in series, light load on the mixer
+xmn3 gate rstb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as xmn2
+xmp2 ckb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+xmp3 ckb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, reset only
+xmn4 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, four gate loads at 43 MHz
+xmp4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
 
-* first 2/3 cell on the input clock: a+ = nor(a, b), b+ = a.mod.p, m+ = a.mod
-xa1 vdd vss da1 clk rst a1 a1b dffr
-xb1 vdd vss db1 clk rst b1 b1b dffr
-xm1 vdd vss dm1 clk rst m1 m1b dffr
-xmn1a da1 a1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, state logic
-xmn1b da1 b1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp1a stack1 a1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, twice minimum
-xmp1b da1 b1 stack1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the other pmos
-xmn2a db1 a1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, swallow logic
-xmn2b db1 modpb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp2a stack2 a1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, twice minimum
-xmp2b db1 modpb stack2 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the other pmos
-xmn3a dm1 a1b vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, modulus logic
-xmn3b dm1 modb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp3a stack3 a1b vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, twice minimum
-xmp3b dm1 modb stack3 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the other pmos
-xmn4a modpb mod1 stack4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, two in series, swallow when n0 is set
-xmn4b stack4 n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp4a modpb mod1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp4b modpb n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmn5 modb mod1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp5 modb mod1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+* program decode
+xmn5 n1b n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static program bit
+xmp5 n1b n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static program bit
 
-* second cell divides by 2 and returns the modulus once a cycle
-xa2 vdd vss a2b a1 rst a2 a2b dffr
-xm2 vdd vss a2 a1 rst m2 m2b dffr
+* q0+ = not(q0 n1b + out (n1 + n0)), reset clears each slave while the clock is held low
+xmnq0g1 q0m ckb sk vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; clocked, next to the master node
+xmnq0g2 sk q0 sa vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; two or three in series
+xmnq0g3 sa n1b vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as xmnq0g2, static
+xmnq0g4 sk out sb vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as xmnq0g2
+xmnq0g5 sb n1 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as xmnq0g2, static
+xmnq0g6 sb n0 vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; as xmnq0g2, static
+xmpq0g1 sc q0 vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; three or four in series
+xmpq0g2 sc n1b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmpq0g1, static
+xmpq0g3 sd out sc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmpq0g1
+xmpq0g4 se n1 sc vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmpq0g1, static
+xmpq0g5 sd n0 se vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmpq0g1, static
+xmpq0g6 q0m ck sd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; as xmpq0g1, clocked, next to the master node
+xmnq02 q0mo q0m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives the slave gate
+xmpq02 q0mo q0m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmnq03 q0m q0mo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpq03 q0m q0mo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmnq04 q0s ck q0mo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, slave open while the clock is high
+xmpq04 q0s ckb q0mo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the nmos
+xmnq05 q0 q0s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives the next flop and its own keeper
+xmpq05 q0 q0s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmnq06 q0s q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpq06 q0s q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmpq0r q0s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
 
-* range extension, the first cell sees a steady modulus when n1 is clear
-xmn6a mod1 m2b stack6 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, two in series, static program bit
-xmn6b stack6 n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp6a mod1 m2b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp6b mod1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
+* out+ = q0
+xmnq11 q1m ckb q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master open while the clock is low
+xmpq11 q1m ck q0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the nmos
+xmnq12 q1mo q1m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives the slave gate
+xmpq12 q1mo q1m vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmnq13 q1m q1mo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpq13 q1m q1mo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmnq14 q1s ck q1mo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, slave open while the clock is high
+xmpq14 q1s ckb q1mo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the nmos
+xmnq15 out q1s vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1.86 ps=1.86 ; q1 is the output, drives the pfd, the toggle and wire
+xmpq15 out q1s vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; twice the nmos for equal edges
+xmnq16 q1s out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpq16 q1s out vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmpq1r q1s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
 
-* output buffer
-xmn7 outb m1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum
-xmp7 outb m1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
-xmn8 out outb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; drives the pfd input, the toggle flop and wire
-xmp8 out outb vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94 ; twice the nmos for equal edges
-
-* toggle for the logic
-xtog vdd vss togb out rst tog togb dffr
+* toggle for the logic on each rising out edge
+xmn11 outb out vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, clock complement for the toggle
+xmp11 outb out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmpt1 tstackp tog vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, clocked inverter samples the output
+xmpt2 tm out tstackp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as the other pmos, open while the clock is low
+xmnt1 tm outb tstackn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, two in series
+xmnt2 tstackn tog vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the other nmos
+xmnt3 tmo tm vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives the slave gate
+xmpt3 tmo tm vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmnt4 tm tmo vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpt4 tm tmo vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmnt5 ts out tmo vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, slave open while the clock is high
+xmpt5 ts outb tmo vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the nmos
+xmnt6 tog ts vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives a logic flop input and 5 fF of wire
+xmpt6 tog ts vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
+xmnt7 ts tog vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
+xmpt7 ts tog vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
+xmptr ts rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
 
 * wire loads
-cw_da1 da1 vss 0.5f
-cw_db1 db1 vss 0.5f
-cw_dm1 dm1 vss 0.5f
-cw_a1 a1 vss 2f
-cw_a1b a1b vss 1f
-cw_b1 b1 vss 0.5f
-cw_b1b b1b vss 0.2f
-cw_m1 m1 vss 0.8f
-cw_m1b m1b vss 0.2f
-cw_modpb modpb vss 0.5f
-cw_modb modb vss 0.5f
-cw_mod1 mod1 vss 0.8f
-cw_stack1 stack1 vss 0.2f
-cw_stack2 stack2 vss 0.2f
-cw_stack3 stack3 vss 0.2f
-cw_stack4 stack4 vss 0.2f
-cw_stack6 stack6 vss 0.2f
-cw_a2 a2 vss 0.5f
-cw_a2b a2b vss 0.5f
-cw_m2 m2 vss 0.3f
-cw_m2b m2b vss 0.8f
+cw_rstb rstb vss 2f
+cw_ckb ckb vss 1.5f
+cw_gate gate vss 0.2f
+cw_ck ck vss 1.5f
+cw_n1b n1b vss 0.5f
+cw_sk sk vss 0.3f
+cw_sa sa vss 0.2f
+cw_sb sb vss 0.3f
+cw_sc sc vss 0.3f
+cw_sd sd vss 0.3f
+cw_se se vss 0.2f
+cw_q0m q0m vss 0.5f
+cw_q0mo q0mo vss 0.5f
+cw_q0s q0s vss 0.5f
+cw_q0 q0 vss 1.5f
+cw_q1m q1m vss 0.5f
+cw_q1mo q1mo vss 0.5f
+cw_q1s q1s vss 0.5f
 cw_outb outb vss 0.5f
-cw_togb togb vss 0.5f
+cw_tm tm vss 0.5f
+cw_tmo tmo vss 0.5f
+cw_ts ts vss 0.5f
+cw_tstackp tstackp vss 0.2f
+cw_tstackn tstackn vss 0.2f
 .ends divn2

@@ -40,7 +40,15 @@ def test_read_returns_sweep_scale(tmp_path):
     assert data["i(v1)"][1] == -1e-3
 
 
+def test_read_keeps_last_of_repeated_times(tmp_path):
+    path = write(tmp_path, " time v(a)\n 0.0 0.0\n 1.0 1.0\n 1.0 2.0\n 1.0 3.0\n 2.0 4.0\n")
+    data = measure.read_wrdata(path, ["v(a)"])
+    assert list(data["time"]) == [0.0, 1.0, 2.0]
+    assert list(data["v(a)"]) == [0.0, 3.0, 4.0]
+
+
 GARBLES = {
+    "time goes back": lambda lines: lines[:5] + [lines[6], lines[5]] + lines[7:],
     "header absent": lambda lines: lines[1:],
     "non-numeric cell": lambda lines: lines[:5] + [lines[5].replace("e-", "x-", 1)] + lines[6:],
     "nan cell": lambda lines: lines[:5] + [" 1e-11 nan 0 0"] + lines[6:],
@@ -122,6 +130,11 @@ def test_window_frequencies_skip_settling(stepped_sine):
     assert frequencies == pytest.approx([100e6, 120e6], rel=1e-4)
 
 
+def test_window_frequencies_one_period(stepped_sine):
+    t, v = stepped_sine
+    assert measure.window_frequencies(t, v, 0.0, [5e-9], 17e-9, 0.0) == pytest.approx([100e6], rel=1e-4)
+
+
 @pytest.mark.parametrize("starts, length, settle", [
     ([0.0], 15e-9, 0.0),
     ([0.0], 50e-9, 50e-9),
@@ -159,6 +172,22 @@ def test_band_overlap_worst_last():
     overlap, band = measure.band_overlap_pct([100, 110, 120, 130], [115, 125, 131, 145])
     assert band == 2
     assert overlap == pytest.approx((131 - 130) / 130 * 100)
+
+
+def test_band_overlap_across_a_reversal():
+    overlap, band = measure.band_overlap_pct([100, 112, 111, 130], [118, 125, 135, 145])
+    assert band == 2
+    assert overlap == pytest.approx((135 - 130) / 130 * 100)
+
+
+def test_reversals_counted():
+    assert measure.reversals([100, 110, 109, 120, 119.9, 130]) == 2
+    assert measure.reversals([100, 110, 120]) == 0
+    assert measure.reversals([120, 110, 100]) == 2
+    with pytest.raises(MeasureError):
+        measure.reversals([100])
+    with pytest.raises(MeasureError):
+        measure.reversals([100, NAN])
 
 
 @pytest.mark.parametrize("f_low, f_high", [
@@ -226,3 +255,106 @@ def test_supply_power_integrates_between_samples():
 def test_supply_power_rejects(t, i_branch, start, stop):
     with pytest.raises(MeasureError):
         measure.supply_power_mw(t, i_branch, 1.8, start, stop)
+
+
+# loop checks
+
+def test_counts_per_period_known_answer():
+    ring = np.arange(0, 100) * 1.0 + 0.3
+    divider = np.array([0.0, 28.0, 56.0, 83.0])
+    assert list(measure.counts_per_period(ring, divider)) == [28, 28, 27]
+
+
+def test_counts_per_period_needs_two_marks():
+    with pytest.raises(MeasureError):
+        measure.counts_per_period([1.0, 2.0], [0.5])
+    with pytest.raises(MeasureError):
+        measure.counts_per_period([2.0, 1.0], [0.0, 3.0])
+
+
+def test_phase_offset_sign_and_nearest():
+    references = np.array([0.0, 62.5, 125.0])
+    assert measure.phase_offset(64.0, references) == pytest.approx(1.5)
+    assert measure.phase_offset(61.0, references) == pytest.approx(-1.5)
+    assert measure.phase_offset(124.0, references) == pytest.approx(-1.0)
+
+
+def test_pump_fit_gain_and_offset():
+    # 20 uA with 2 fC of injection: a lagging divider raises loop 1's charge
+    errors = np.array([3e-9, -1e-9, 0.5e-9, -2e-9])
+    slope, offset = measure.pump_fit(errors, 20e-6 * errors + 2e-15, 0.5e-9)
+    assert slope == pytest.approx(20e-6)
+    assert offset == pytest.approx(2e-15)
+    # loop 2 sees the difference frequency, so its slope is negative
+    slope, offset = measure.pump_fit(errors[::-1], -5e-6 * errors[::-1] - 1e-15, 0.5e-9)
+    assert slope == pytest.approx(-5e-6)
+    assert offset == pytest.approx(-1e-15)
+
+
+@pytest.mark.parametrize("errors, charges", [
+    ([1e-9, 2e-9], [1e-15, 2e-15]),
+    ([1e-9, 1.1e-9, 1.2e-9], [1e-15, 2e-15, 3e-15]),
+    ([1e-9, NAN, 3e-9], [1e-15, 2e-15, 3e-15]),
+    ([1e-9, 2e-9, 3e-9], [1e-15, 2e-15]),
+], ids=["two comparisons", "no spread", "nan", "wrong lengths"])
+def test_pump_fit_rejects(errors, charges):
+    with pytest.raises(MeasureError):
+        measure.pump_fit(errors, charges, 0.5e-9)
+
+
+def test_invert_curve_known_answer():
+    volts = [0.4, 0.85, 1.3]
+    hertz = [430e6, 440e6, 460e6]
+    assert measure.invert_curve(volts, hertz, 435e6) == pytest.approx(0.625)
+    assert measure.invert_curve(volts, hertz, 450e6) == pytest.approx(1.075)
+
+
+def test_invert_curve_rejects_falling_or_outside():
+    with pytest.raises(MeasureError):
+        measure.invert_curve([0.4, 0.85, 1.3], [460e6, 440e6, 430e6], 450e6)
+    with pytest.raises(MeasureError):
+        measure.invert_curve([0.4, 1.3], [430e6, 460e6], 470e6)
+    with pytest.raises(MeasureError):
+        measure.invert_curve([0.4, 1.3], [430e6], 440e6)
+
+
+# phase detector
+
+def square(edges, widths, stop=200e-9, step=1e-12):
+    t = np.arange(0, stop, step)
+    v = np.zeros_like(t)
+    for edge, width in zip(edges, widths):
+        v[(t >= edge) & (t < edge + width)] = 1.8
+    return t, v
+
+
+def test_pulses_known_answer():
+    t, v = square([10e-9, 50e-9], [2e-9, 0.5e-9])
+    starts, widths = measure.pulses(t, v, 0.9)
+    assert starts == pytest.approx([10e-9, 50e-9], abs=2e-12)
+    assert widths == pytest.approx([2e-9, 0.5e-9], abs=2e-12)
+
+
+def test_detector_good_cycles_give_offsets():
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    divs = refs + np.array([1e-9, -0.5e-9, 0.0])
+    reset = 0.35e-9
+    up = (refs, np.maximum(refs, divs) + reset - refs)
+    dn = (divs, np.maximum(refs, divs) + reset - divs)
+    failures, offsets, differences = measure.detector_errors(refs, divs, up, dn, 2e-9)
+    assert failures == 0
+    assert offsets == pytest.approx([1e-9, -0.5e-9, 0.0])
+    assert differences == pytest.approx(offsets)
+
+
+def test_detector_stuck_or_missing_pulse_fails():
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    divs = refs + 0.2e-9
+    reset = 0.35e-9
+    up = (refs, divs + reset - refs)
+    stuck = (divs, np.array([0.35e-9, 40e-9, 0.35e-9]))
+    assert measure.detector_errors(refs, divs, up, stuck, 2e-9)[0] == 1
+    missing = (divs[[0, 2]], np.array([0.35e-9, 0.35e-9]))
+    assert measure.detector_errors(refs, divs, up, missing, 2e-9)[0] == 1
+    with pytest.raises(MeasureError):
+        measure.detector_errors(refs, divs, up, (divs, [NAN, 1e-9, 1e-9]), 2e-9)

@@ -1,0 +1,22 @@
+* ring 2 from the real bias, loaded as in the core by the mixer's clock and outbuf into the transceiver's 100 fF
+vdd vdd 0 {vdd}
+vbe bias_en_src 0 {vdd}
+rbe bias_en_src bias_en 1k
+xbias vdd 0 bias_en 0 0 vbn vbp vbnc vbpc iref1 iref2 bias
+vi1 iref1 0 1
+vi2 iref2 0 1
+
+ven ring_en_src 0 {vdd}
+ren ring_en_src ring_en 1k
+vc vctrl_src 0 {vctrl}
+rc vctrl_src vctrl 1k
+
+vring vdd_ring 0 {vdd}
+xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
++ tap4 tap3 tap2 tap1 ring_out ring
+.ic v(xring.n0)=0
+
+xmixer vdd 0 0 ring_out mix mixer
+xoutbuf vdd 0 ring_out out outbuf
+cload out 0 100f
+cw_ring_out ring_out 0 15f

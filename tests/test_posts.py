@@ -1,0 +1,113 @@
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+SCRIPTS = Path(__file__).resolve().parents[1] / "scripts"
+SETTINGS = ["cp1_20u", "cp2_5u", "cp2_7u5", "cp2_10u"]
+
+
+def run(script, folder, *args):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder))
+    return subprocess.run([sys.executable, str(SCRIPTS / script), *args], env=env, capture_output=True, text=True)
+
+
+def figures(result, name):
+    return [float(line.split("=")[1]) for line in result.stdout.splitlines() if line.startswith(name + " =")]
+
+
+def write_table(path, scale, columns):
+    names = [scale[0]] + list(columns)
+    rows = np.column_stack([scale[1]] + [columns[name] for name in columns])
+    lines = [" " + " ".join(f"{name:<16}" for name in names)]
+    lines += [" " + " ".join(f"{value: .8e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def pump_case(folder, up_scale, down_scale):
+    sweep = np.linspace(0.4, 1.3, 10)
+    currents = {"cp1_20u": 20e-6, "cp2_5u": 5e-6, "cp2_7u5": 7.5e-6, "cp2_10u": 10e-6}
+    write_table(folder / "cp_up.dat", ("v-sweep", sweep), {k: np.full(10, v * up_scale) for k, v in currents.items()})
+    write_table(folder / "cp_dn.dat", ("v-sweep", sweep), {k: np.full(10, v * down_scale) for k, v in currents.items()})
+
+
+def test_cp_post_known_mismatch_both_ways(tmp_path):
+    pump_case(tmp_path, 1.0, 1.02)
+    first = figures(run("cp_post.py", tmp_path), "mismatch_pct")
+    pump_case(tmp_path, 1.02, 1.0)
+    second = figures(run("cp_post.py", tmp_path), "mismatch_pct")
+    assert first == pytest.approx([100 * 0.02 / 1.01] * 4, rel=1e-6)
+    assert second == pytest.approx(first)
+
+
+def test_cp_post_missing_file_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0)
+    (tmp_path / "cp_dn.dat").unlink()
+    assert run("cp_post.py", tmp_path).returncode != 0
+
+
+def train(t, starts, ends):
+    return 1.8 * (np.searchsorted(starts, t, "right") > np.searchsorted(ends, t, "right"))
+
+
+def detector_case(folder, stuck_at=None):
+    period, reset = 62.5e-9, 0.35e-9
+    refs = 5e-9 + period * np.arange(130)
+    divs = refs + 2.4e-9 - 40e-12 * np.arange(130)
+    ends = np.maximum(refs, divs) + reset
+    dn_ends = ends.copy()
+    if stuck_at is not None:
+        dn_ends[stuck_at] = divs[stuck_at] + 20e-9
+    # samples 1 ps either side of every edge, so each crossing interpolates to the edge itself
+    edges = np.concatenate([refs, refs + period / 2, divs, divs + period / 2, ends, dn_ends])
+    t = np.unique(np.concatenate([[0.0], edges - 1e-12, edges + 1e-12, [131 * period]]))
+    columns = {"v(ref)": train(t, refs, refs + period / 2), "v(div)": train(t, divs, divs + period / 2),
+               "v(up)": train(t, refs, ends), "v(dn)": train(t, divs, dn_ends)}
+    write_table(folder / "pfd_slip.dat", ("time", t), columns)
+
+
+def test_pfd_post_clean_detector(tmp_path):
+    detector_case(tmp_path)
+    result = run("pfd_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "pfd_failures") == [0]
+    assert figures(result, "pfd_offset_error_ps")[0] < 1
+
+
+def test_pfd_post_counts_a_stuck_pulse(tmp_path):
+    detector_case(tmp_path, stuck_at=60)
+    assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [1]
+
+
+def test_pfd_post_garbled_file_fails(tmp_path):
+    detector_case(tmp_path)
+    path = tmp_path / "pfd_slip.dat"
+    path.write_text(path.read_text().replace("v(dn)", "v(xx)"))
+    assert run("pfd_post.py", tmp_path).returncode != 0
+
+
+def test_cpu_table_reads_command_and_deck_benches(tmp_path):
+    command = tmp_path / "diorc" / "spec" / "loop" / "tt"
+    deck = tmp_path / "diorc" / "spec" / "cp" / "ss_hot"
+    silent = tmp_path / "diorc" / "spec" / "cp" / "ff_cold"
+    for folder in (command, deck, silent):
+        folder.mkdir(parents=True)
+    (command / "command.log").write_text("code1 = 221\nbench_cpu_s = 1234.4\n")
+    (deck / "run.log").write_text("Total analysis time (seconds) = 0.8\nTotal elapsed time (seconds) = 56.7 \n"
+                                  "Total analysis time (seconds) = 0.8\n")
+    (silent / "run.log").write_text("no timing here\n")
+    result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path)], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
+    assert "| diorc | loop | tt | 1234 | CPU |" in result.stdout
+    assert "| diorc | cp | ss_hot | 57 | elapsed |" in result.stdout
+    assert "| diorc | cp | ff_cold | not recorded |  |" in result.stdout
+
+
+def test_cpu_table_without_runs_fails(tmp_path):
+    result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path)], capture_output=True,
+                            text=True)
+    assert result.returncode != 0
