@@ -75,6 +75,6 @@ let cp2_5u = -i(vmb)
 let cp2_7u5 = -i(vmc)
 let cp2_10u = -i(vmd)
 wrdata cp_dn.dat cp1_20u cp2_5u cp2_7u5 cp2_10u
-rusage time
+rusage
 .endc
 .end

@@ -36,6 +36,6 @@ set numdgt=12
 save v(ref) v(div) v(up) v(dn)
 tran 20p $&tstop 0 100p
 wrdata pfd_slip.dat v(ref) v(div) v(up) v(dn)
-rusage time
+rusage
 .endc
 .end

@@ -85,9 +85,9 @@ pending item that holds it open.
      - high
      - The band LSB is 0.3 to 0.4 % of frequency.
      - ``ring1_lsb_max_pct``, ``ring2_lsb_max_pct`` and the reversal counts of the ``blocks`` bench. The first cut
-       reads 0.44 % (ring 1) and 0.58 % (ring 2) at tt, 0.40 and 0.45 % at ss_hot and 0.40 and 0.58 % at ff_cold,
-       with one to five codes a ring reading slower than the code below at ff_cold, so the step is not yet resolved
-       from divn1's alternating load and the band switch's settling in a 10 ns window (``lsb``). The
+       reads 0.43 % (ring 1) and 0.55 % (ring 2) at tt, 0.41 and 0.44 % at ss_hot and 0.45 and 0.50 % at ff_cold,
+       with six (ring 1) and three (ring 2) codes reading slower than the code below at ff_cold, so the step is not
+       yet resolved from divn1's alternating load and the band switch's settling in a 10 ns window (``lsb``). The
        temperature-ramp row is pending until the model exists.
    * - 11
      - A TSPC retiming flop cannot resolve the metastable samples at which loop 2 rests: it has no regenerative pair,

@@ -167,7 +167,7 @@ and the rings' start phase must come from the core itself, which stays open (``l
 Loop 1 charging the wrong way at ff_cold
 ----------------------------------------
 
-In the transistor run at ff_cold (run C of the README), the reference divider's first edge came at 2.6 ns and
+In the transistor run at ff_cold, the reference divider's first edge came at 2.6 ns and
 divn1's at 33.6 ns, so the first comparison sent vctrl1 to 1.69 V by 40 ns and ring 1 to about 478 MHz. Loop 1
 pulled the phase error down from 27 ns to -0.4 ns at 565 ns, but from the next comparison on, while divn1 led the
 reference by 2 to 30 ns, its filter gained 110 to 240 fC a comparison and vctrl1 rose from 1.26 V to 1.85 V. The
