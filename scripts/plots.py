@@ -10,7 +10,7 @@ import matplotlib.pyplot as plt  # noqa: E402
 import numpy as np  # noqa: E402
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
-import bench  # noqa: E402
+import blocks  # noqa: E402
 import measure  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -21,8 +21,8 @@ def tuning(spec, corner, vdd, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for vctrl, style in ((0.4, "--"), (1.3, "-")):
         for ring, colour, width in ((1, "tab:blue", 2.5), (2, "tab:red", 1)):
-            f = np.concatenate([bench.sweep_frequencies(spec / "blocks" / corner / bench.sweep_name(ring, vctrl, first),
-                                                        vdd, first) for first in range(0, 256, bench.SWEEP_CODES)])
+            f = np.concatenate([blocks.sweep_frequencies(spec / "blocks" / corner / blocks.sweep_name(ring, vctrl, first),
+                                                        vdd, first) for first in range(0, 256, blocks.SWEEP_CODES)])
             axes.plot(np.arange(256), f / 1e6, style, color=colour, lw=width, label=f"ring {ring}, {vctrl} V")
     axes.axhspan(400, 448, color="0.9", label="ring 2 targets")
     axes.set_xlabel("band code")

@@ -4,7 +4,9 @@ from pathlib import Path
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
-import bench  # noqa: E402
+import blocks  # noqa: E402
+import spicerun  # noqa: E402
+from rings import secant_code  # noqa: E402
 
 
 def bank(code):
@@ -12,22 +14,22 @@ def bank(code):
 
 
 def test_channel_plan():
-    assert bench.channel(80)[:2] == (28, 2)
-    n1, n2, f1, f2 = bench.channel(75)
+    assert spicerun.channel(80)[:2] == (28, 2)
+    n1, n2, f1, f2 = spicerun.channel(75)
     assert (n1, n2) == (27, 3) and f1 == pytest.approx(432e6) and f2 == pytest.approx(400e6)
-    assert bench.channel(84)[3] == pytest.approx(448e6)
-    with pytest.raises(bench.BenchError):
-        bench.channel(85)
+    assert spicerun.channel(84)[3] == pytest.approx(448e6)
+    with pytest.raises(spicerun.BenchError):
+        spicerun.channel(85)
 
 
 def test_secant_code_finds_the_band():
-    assert bench.secant_code({0: bank(0), 255: bank(255)}, bank(200)) == 200
-    assert bench.secant_code({255: bank(255), 0: bank(0), 192: bank(192)}, bank(57)) == 57
+    assert secant_code({0: bank(0), 255: bank(255)}, bank(200)) == 200
+    assert secant_code({255: bank(255), 0: bank(0), 192: bank(192)}, bank(57)) == 57
 
 
 def test_secant_code_refuses_a_falling_bank():
-    with pytest.raises(bench.BenchError):
-        bench.secant_code({10: bank(20), 20: bank(10)}, bank(15))
+    with pytest.raises(spicerun.BenchError):
+        secant_code({10: bank(20), 20: bank(10)}, bank(15))
 
 
 def sweep_code(text, time):
@@ -46,7 +48,7 @@ def sweep_code(text, time):
 
 
 def test_band_sweep_counts_up_one_code_a_step():
-    text = bench.band_sweep_sources(1.8, 30e-9, 13e-9)
+    text = blocks.band_sweep_sources(1.8, 30e-9, 13e-9)
     assert text.count("vsweep") == 8
     for code in (0, 1, 2, 127, 128, 200, 255):
         assert sweep_code(text, 30e-9 + code * 13e-9 + 6.5e-9) == code
@@ -56,7 +58,7 @@ def test_band_sweep_counts_up_one_code_a_step():
 
 
 def test_band_sweep_part_starts_at_its_first_code():
-    text = bench.band_sweep_sources(1.8, 30e-9, 13e-9, first=192, codes=64)
+    text = blocks.band_sweep_sources(1.8, 30e-9, 13e-9, first=192, codes=64)
     assert sweep_code(text, 0.0) == 192
     assert sweep_code(text, 30e-9 + 6.5e-9) == 192
     assert sweep_code(text, 30e-9 + 63 * 13e-9 + 6.5e-9) == 255
@@ -65,9 +67,9 @@ def test_band_sweep_part_starts_at_its_first_code():
 
 def test_sweep_parts_cover_every_code_once():
     measured = []
-    for first in range(0, 256, bench.SWEEP_CODES):
-        start, codes, lead = bench.sweep_span(first)
+    for first in range(0, 256, blocks.SWEEP_CODES):
+        start, codes, lead = blocks.sweep_span(first)
         measured += list(range(start, start + codes))[lead:]
     assert measured == list(range(256))
-    assert bench.sweep_span(0) == (0, bench.SWEEP_CODES, 0)
-    assert bench.sweep_span(64)[0] == 64 - bench.SWEEP_LEAD
+    assert blocks.sweep_span(0) == (0, blocks.SWEEP_CODES, 0)
+    assert blocks.sweep_span(64)[0] == 64 - blocks.SWEEP_LEAD

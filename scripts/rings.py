@@ -1,0 +1,64 @@
+import numpy as np
+
+import measure
+from spicerun import BenchError, VMID, parallel, simulate
+
+# a ring's start-up from the operating point, left out of every frequency and count
+RING_SETTLE = 15e-9
+
+
+def ring_run(corner, ring, name, params, temp=None, names=("v(ring_out)",)):
+    _, folder = simulate(corner, name, f"ring{ring}.sp", params, temp)
+    return measure.read_wrdata(folder / "ring.dat", list(names))
+
+
+def ring_frequency(corner, ring, code, vctrl=VMID, temp=None):
+    name = f"ring{ring}_{code}_v{vctrl:.3f}" + ("" if temp is None else f"_t{temp:g}")
+    data = ring_run(corner, ring, name, dict(code=code, vctrl=vctrl), temp)
+    t = data["time"]
+    return measure.window_frequencies(t, data["v(ring_out)"], corner.vdd / 2, [RING_SETTLE],
+                                      (t[-1] - RING_SETTLE) * (1 - 1e-9), 0)[0]
+
+
+def secant_code(seen, target):
+    """The code where 1/f, drawn straight through the two measured codes nearest the target, meets 1/target."""
+    (code_a, f_a), (code_b, f_b) = sorted(seen.items(), key=lambda item: abs(1 / item[1] - 1 / target))[:2]
+    slope = (1 / f_b - 1 / f_a) / (code_b - code_a)
+    if slope >= 0:
+        raise BenchError(f"frequency does not rise from code {min(code_a, code_b)} to {max(code_a, code_b)}")
+    return int(round(code_a + (1 / target - 1 / f_a) / slope))
+
+
+def band_search(corner, ring, target, vctrl):
+    """The code whose frequency at vctrl lies nearest the target. The bank adds capacitance as the code falls, so 1/f
+    is close to linear in the code: the first guess interpolates 1/f between the end bands, and each later guess
+    extends the line through the two codes nearest the target, kept inside the bracket."""
+    seen = {code: ring_frequency(corner, ring, code, vctrl) for code in (0, 255)}
+    if not seen[0] <= target <= seen[255]:
+        raise BenchError(f"ring {ring} spans {seen[0] / 1e6:.1f} to {seen[255] / 1e6:.1f} MHz at {vctrl:.3f} V, "
+                         f"not {target / 1e6:.3f} MHz")
+    for _ in range(12):
+        low = max(code for code, f in seen.items() if f <= target)
+        high = min(code for code, f in seen.items() if f > target)
+        if high < low:
+            raise BenchError(f"ring {ring} is not monotonic near {target / 1e6:.3f} MHz")
+        if high - low == 1:
+            break
+        code = min(max(secant_code(seen, target), low + 1), high - 1)
+        seen[code] = ring_frequency(corner, ring, code, vctrl)
+    else:
+        raise BenchError(f"ring {ring}: band search did not bracket {target / 1e6:.3f} MHz in 12 runs")
+    nearest = low if target - seen[low] <= seen[high] - target else high
+    return nearest, seen[nearest]
+
+
+FIT_VOLTS = [0.4, 0.625, 0.85, 1.075, 1.3]
+
+
+def ring_curves(corner, code1, code2):
+    """Both rings' frequency against vctrl at their preset bands."""
+    cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in FIT_VOLTS]
+    runs = parallel([lambda case=case: ring_frequency(corner, *case) for case in cases], 2)
+    return np.array(runs[:len(FIT_VOLTS)]), np.array(runs[len(FIT_VOLTS):])
+
+
