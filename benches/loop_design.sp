@@ -15,7 +15,7 @@ vn10 n10 0 0
 vn21 n21 0 0
 vn20 n20 0 0
 
-*real:refdiv xrefdiv vdd 0 ref ref2 ref3 refdiv
+*real:refdiv xrefdiv vdd 0 0 ref ref2 ref3 refdiv
 xref2 ref ref2 beh_div ratio=2 ; beh:refdiv
 xref3 ref ref3 beh_div ratio=3 ; beh:refdiv
 

@@ -22,9 +22,13 @@ rn21 n21_src n21 1k
 vn20 n20_src 0 {((n2-2)-2*floor((n2-2)/2))*vdd}
 rn20 n20_src n20 1k
 
+* reference divider held in reset through the operating point
+vrst rst_src 0 pulse({vdd} 0 1n 100p 100p 1 2)
+rrst rst_src rst_div 1k
+
 * transistor blocks
 xbias vdd 0 en_bias n21 n20 vbn vbp vbnc vbpc iref1 iref2 bias
-xrefdiv vdd 0 ref_in ref2 ref3 refdiv
+xrefdiv vdd 0 rst_div ref_in ref2 ref3 refdiv
 xpfd1 vdd 0 ref2 div1 up1 upb1 dn1 dnb1 pfd
 xcp1 vdd 0 en_cp1 preset1 vmid1 iref1 up1 upb1 dn1 dnb1 vctrl1 chargepump
 xlf1 vctrl1 0 loopfilter r_l=115 ca_w=36 cb_w=11

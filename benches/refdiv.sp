@@ -11,7 +11,10 @@ vdd1 vdd1 0 {vdd}
 vref refs 0 sin({vdd/2} {vpp/2} {fref})
 rref refs ref 1k
 
-xdut vdd1 vss ref ref2 ref3 refdiv
+* reset released while the sine is low, so the first rising crossing after it raises ref2 and the second ref3
+vrst rsts 0 pwl(0 {vdd} {0.75/fref} {vdd} {0.75/fref+100p} 0)
+rrst rsts rst 1k
+xdut vdd1 vss rst ref ref2 ref3 refdiv
 
 * loads: the ref input of pfd1 and the div input of pfd2, wire
 xload2 vdd vss ref2 vss up2 upb2 dn2 dnb2 pfd

@@ -6,7 +6,7 @@
 
 * shared
 xbias vdd vss en_bias n21 n20 vbn vbp vbnc vbpc iref1 iref2 bias
-xrefdiv vdd vss ref_in ref2 ref3 refdiv
+xrefdiv vdd vss rst_div ref_in ref2 ref3 refdiv
 
 * primary loop
 xring1 vdd vss en_ring vctrl1 vbn vbp band1_7 band1_6 band1_5 band1_4 band1_3 band1_2 band1_1 band1_0
