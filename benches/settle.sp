@@ -1,0 +1,38 @@
+diorc settling run, rings and divn1 behavioural as fitted at this corner, the mixer and every other block on transistors
+.param n2=2 vstart1=0.85 vstart2=0.85 tstop=4u trelease=10n txo=13n
+.include $ROOT/benches/settle_common.sp
+.include $ROOT/benches/settle_loop1.sp
+.include $ROOT/benches/settle_stages.sp
+.include $ROOT/benches/settle_taps.sp
+
+* secondary loop, pfd inputs swapped as in the core
+xdivn2 vdd 0 mix n21 n20 rst_div div2 tog2 divn2
+xpfd2 vdd 0 div2 ref3 up2 upb2 dn2 dnb2 pfd
+xcp2 vdd 0 en_cp2 preset2 vmid2 iref2 up2 upb2 dn2 dnb2 vctrl2 chargepump
+xlf2 vctrl2 0 loopfilter r_l=23 ca_w=92 cb_w=33.5
+xvcmon2 vdd 0 clk vctrl2 vmid2 hi2 lo2 vcmon
+
+* wire loads as in the core
+cw_div2 div2 0 8f
+cw_up2 up2 0 4f
+cw_upb2 upb2 0 4f
+cw_dn2 dn2 0 4f
+cw_dnb2 dnb2 0 4f
+cw_vctrl2 vctrl2 0 20f
+cw_vmid2 vmid2 0 5f
+
+.ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1} v(vctrl2)={vstart2} v(xlf2.za)={vstart2}
+.options method=trap
+.tran 100p {tstop} 0 1n
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(vctrl1) v(vctrl2) v(ref2) v(div1) v(ref3) v(div2) v(mix) v(phase1) v(phase2)
+run
+rusage all
+wrdata settle.dat v(vctrl1) v(vctrl2) v(ref2) v(div1) v(ref3) v(div2) v(mix) v(phase1) v(phase2)
+.endc
+.end

@@ -1,0 +1,36 @@
+* supply, reference, enables, reset, the reference divider and the behavioural rings of the settling benches
+vdd vdd 0 {vdd}
+
+* 32 mhz crystal oscillator output and the logic clock, through their source impedances
+vxo xo 0 pulse(0 {vdd} {txo} 300p 300p 15.325n 31.25n)
+rxo xo ref_in 1k
+vclk clk_src 0 pulse(0 {vdd} {txo} 100p 100p 15.525n 31.25n)
+rclk clk_src clk 1k
+
+* enables, presets and the pump 2 word through 1 kohm
+ven en_src 0 {vdd}
+ren_bias en_src en_bias 1k
+ren_cp1 en_src en_cp1 1k
+ren_cp2 en_src en_cp2 1k
+vpreset preset_src 0 0
+rpreset1 preset_src preset1 1k
+rpreset2 preset_src preset2 1k
+vn21 n21_src 0 {(floor((n2-2)/2)-2*floor((n2-2)/4))*vdd}
+rn21 n21_src n21 1k
+vn20 n20_src 0 {((n2-2)-2*floor((n2-2)/2))*vdd}
+rn20 n20_src n20 1k
+
+* refdiv and divn2 held in reset through the operating point
+vrst rst_src 0 pulse({vdd} 0 {trelease} 100p 100p 1 2)
+rrst rst_src rst_div 1k
+xrefdiv vdd 0 rst_div ref_in ref2 ref3 refdiv
+
+* behavioural rings and divn1 (models.sp, written by the bench): each ring's phase node integrates its fitted
+* frequency in cycles, and the ring's node n0 and divn1's node mb are made from that phase
+.include models.sp
+xdivn1_output vdd 0 div1_mb div1 settle_divn1_output
+
+* wire loads as in the core
+cw_ref2 ref2 0 10f
+cw_ref3 ref3 0 10f
+cw_div1 div1 0 8f

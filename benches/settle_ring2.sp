@@ -1,0 +1,17 @@
+ring 2 node and tap waveforms at one band code and one control voltage
+.param code=128 vctrl=0.85 settle=15n cycles=4
+.include $ROOT/benches/ring2_loads.sp
+.include $ROOT/benches/band_code.sp
+
+.options method=trap
+.csparam tstop={settle+cycles*4.2n}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xring.n0) v(ring_out)
+tran 20p $&tstop 0 20p
+wrdata node.dat v(xring.n0) v(ring_out)
+.endc
+.end

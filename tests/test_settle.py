@@ -1,0 +1,272 @@
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import settle  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import BenchError, REFERENCE_HZ  # noqa: E402
+
+
+def uneven_times(stop, points, seed=1):
+    rng = np.random.default_rng(seed)
+    return np.sort(np.concatenate(([0.0, stop], rng.uniform(0, stop, points))))
+
+
+def evaluate(expression, node, phase):
+    text = expression.replace(f"v({node})", "x").replace("pi", "np.pi")
+    text = text.replace("cos(", "np.cos(").replace("sin(", "np.sin(")
+    return eval(text, {"np": np, "x": phase})
+
+
+# node_harmonics and harmonic_expression
+
+def test_harmonics_of_a_known_node():
+    f = 450e6
+    t = uneven_times(5 / f, 4000)
+    theta = 2 * np.pi * f * t
+    v = 0.9 + 0.8 * np.sin(theta) + 0.1 * np.sin(3 * theta) + 0.05 * np.cos(2 * theta) - 0.05
+    c = settle.node_harmonics(t, v, 0.9, 5)
+    assert c[0].real == pytest.approx(0.85, abs=2e-3)
+    assert c[1] == pytest.approx(-0.8j, abs=3e-3)
+    assert c[2] == pytest.approx(0.05, abs=3e-3)
+    assert c[3] == pytest.approx(-0.1j, abs=3e-3)
+    assert abs(c[4]) < 3e-3 and abs(c[5]) < 3e-3
+
+
+def test_expression_rebuilds_an_uneven_node():
+    # slow rise and fast fall, as a ring node has
+    f = 450e6
+    t = uneven_times(6 / f, 6000, seed=2)
+    phase = (f * t) % 1
+    v = np.interp(phase, [0, 0.25, 0.45, 0.55, 0.6, 0.95, 1], [0.9, 1.6, 1.8, 0.9, 0.05, 0.05, 0.9])
+    c = settle.node_harmonics(t, v, 0.9, 7)
+    grid = np.linspace(0, 1, 201)
+    rebuilt = evaluate(settle.harmonic_expression(c, "phase1"), "phase1", grid)
+    exact = np.interp(grid, [0, 0.25, 0.45, 0.55, 0.6, 0.95, 1], [0.9, 1.6, 1.8, 0.9, 0.05, 0.05, 0.9])
+    assert np.sqrt(np.mean((rebuilt - exact) ** 2)) < 0.05
+    # the fast edge stays the fast one
+    slope = np.gradient(rebuilt, grid)
+    assert 2 < np.interp(0.125, grid, slope) < 4
+    assert np.interp(0.575, grid, slope) < -10
+
+
+def test_harmonics_need_two_cycles():
+    f = 450e6
+    t = np.linspace(0, 1.5 / f, 500)
+    with pytest.raises(MeasureError):
+        settle.node_harmonics(t, 0.9 + 0.9 * np.sin(2 * np.pi * f * t), 0.9, 3)
+
+
+def test_harmonics_refuse_garbled_input():
+    t = np.linspace(0, 10e-9, 500)
+    v = 0.9 + 0.9 * np.sin(2 * np.pi * 450e6 * t)
+    v[100] = np.nan
+    with pytest.raises(MeasureError):
+        settle.node_harmonics(t, v, 0.9, 3)
+    with pytest.raises(MeasureError):
+        settle.node_harmonics(t[::-1], v, 0.9, 3)
+
+
+# edge_times
+
+def trapezoid(t, period, rise, fall, vdd=1.8):
+    phase = (t / period) % 1
+    return vdd * np.interp(phase, [0, rise / period, 0.5, 0.5 + fall / period, 1], [0, 1, 1, 0, 0])
+
+
+def test_edge_times_of_known_edges():
+    t = uneven_times(20e-9, 20000)
+    rise, fall = settle.edge_times(t, trapezoid(t, 2.2e-9, 200e-12, 100e-12), 1.8)
+    assert rise == pytest.approx(120e-12, rel=0.03)
+    assert fall == pytest.approx(60e-12, rel=0.03)
+    rise, fall = settle.edge_times(t, trapezoid(t, 2.2e-9, 100e-12, 200e-12), 1.8)
+    assert rise == pytest.approx(60e-12, rel=0.03)
+    assert fall == pytest.approx(120e-12, rel=0.03)
+
+
+def test_edge_times_refuse_a_flat_or_short_trace():
+    t = np.linspace(0, 10e-9, 100)
+    with pytest.raises(MeasureError):
+        settle.edge_times(t, np.full(t.size, 0.9), 1.8)
+    with pytest.raises(MeasureError):
+        settle.edge_times(t, trapezoid(t, 8e-9, 200e-12, 100e-12), 1.8)
+
+
+# integrated_frequency
+
+def test_integrated_frequency():
+    t = uneven_times(4e-6, 3000)
+    phase = 426.667e6 * t + 0.02 * np.sin(2 * np.pi * 1e6 * t) - 7
+    assert settle.integrated_frequency(t, phase, 2e-6, 4e-6) == pytest.approx(426.667e6, rel=1e-7)
+    assert settle.integrated_frequency(t, 2 * phase, 2e-6, 4e-6) == pytest.approx(853.334e6, rel=1e-7)
+
+
+def test_integrated_frequency_refuses_bad_input():
+    t = np.linspace(0, 4e-6, 100)
+    with pytest.raises(MeasureError):
+        settle.integrated_frequency(t, 426e6 * t, 3e-6, 5e-6)
+    with pytest.raises(MeasureError):
+        settle.integrated_frequency(t, -426e6 * t, 2e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        settle.integrated_frequency(t, np.full(t.size, np.nan), 2e-6, 4e-6)
+    with pytest.raises(MeasureError):
+        settle.integrated_frequency(t[:50], 426e6 * t, 1e-6, 2e-6)
+
+
+# comparison_errors
+
+def test_comparison_errors_sign():
+    reference = np.arange(10) * 62.5e-9
+    errors = settle.comparison_errors(reference[2:5] + np.array([1e-9, -2e-9, 0.1e-9]), reference)
+    assert errors == pytest.approx([1e-9, -2e-9, 0.1e-9])
+
+
+def test_comparison_errors_refuse_no_reference():
+    with pytest.raises(MeasureError):
+        settle.comparison_errors(np.array([1e-9]), np.array([]))
+
+
+# settling_figures and recovery_figures
+
+def square(t, period, delay, vdd=1.8, edge=100e-12):
+    """A 50 % clock whose rising edges cross vdd/2 at delay + k period."""
+    phase = ((t - delay) / period + edge / 2 / period) % 1
+    return vdd * np.interp(phase, [0, edge / period, 0.5, 0.5 + edge / period, 1], [0, 1, 1, 0, 0])
+
+
+def settled(error2=0.0, late1=0.1e-9, late2=2e-9, extra=None):
+    t = np.arange(0, 2.6e-6, 20e-12)
+    f1, f2 = 448e6, 426.6666667e6 * (1 + error2)
+    mix = square(t, 1 / (f1 - f2), 3e-9)
+    if extra is not None:
+        mix = np.where((t > extra) & (t < extra + 2e-9), 1.8 - mix, mix)
+    return {"time": t, "v(ref2)": square(t, 62.5e-9, 14e-9), "v(div1)": square(t, 62.5e-9, 14e-9 + late1),
+            "v(ref3)": square(t, 93.75e-9, 45e-9), "v(div2)": square(t, 2 / (f1 - f2), 45e-9 + late2 + 3e-9),
+            "v(mix)": mix, "v(phase1)": f1 * (t - 3e-9) - 0.5, "v(phase2)": f2 * t,
+            "v(vctrl1)": np.full(t.size, 0.86), "v(vctrl2)": np.full(t.size, 0.84)}
+
+
+def test_settling_figures_of_a_settled_run():
+    figures = dict(settle.settling_figures(settled(error2=50e-6), 2, 426.6666667e6, 1.8))
+    assert figures["fout_error_ppm"] == pytest.approx(50, abs=0.5)
+    assert figures["phase1_first_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["phase1_last_ns"] == pytest.approx(0.1, abs=0.01)
+    assert figures["vctrl1_end"] == pytest.approx(0.86) and figures["vctrl2_end"] == pytest.approx(0.84)
+    assert figures["divn2_count_errors"] == 0 and figures["mixer_cycle_errors"] == 0
+    figures = dict(settle.settling_figures(settled(error2=-80e-6, late1=-0.3e-9), 2, 426.6666667e6, 1.8))
+    assert figures["fout_error_ppm"] == pytest.approx(80, abs=0.5)
+    assert figures["phase1_window_ns"] == pytest.approx(0.3, abs=0.01)
+
+
+def test_settling_figures_count_an_extra_mixer_cycle():
+    figures = dict(settle.settling_figures(settled(extra=1.2e-6), 2, 426.6666667e6, 1.8))
+    assert figures["mixer_cycle_errors"] == 1
+    assert figures["divn2_count_errors"] == 1
+
+
+def test_settling_figures_refuse_a_short_or_garbled_run():
+    data = settled()
+    short = {name: values[data["time"] < 1.5e-6] for name, values in data.items()}
+    with pytest.raises(BenchError):
+        settle.settling_figures(short, 2, 426.6666667e6, 1.8)
+    data["v(phase2)"] = data["v(phase2)"][::-1].copy()
+    with pytest.raises(MeasureError):
+        settle.settling_figures(data, 2, 426.6666667e6, 1.8)
+
+
+def test_recovery_figures():
+    t = np.arange(0, 2.2e-6, 20e-12)
+    data = {"time": t, "v(ref2)": square(t, 62.5e-9, 14e-9), "v(div1)": square(t, 62.5e-9, 14e-9 - 2e-9),
+            "v(phase1)": 448e6 * (1 - 300e-6) * t, "v(vctrl1)": np.linspace(1.7, 0.9, t.size)}
+    figures = dict(settle.recovery_figures(data, 448e6, 1.8))
+    assert figures["recovery1_error_ppm"] == pytest.approx(300, abs=0.5)
+    assert figures["recovery1_phase_window_ns"] == pytest.approx(2, abs=0.01)
+    assert figures["recovery1_vctrl1_peak"] == pytest.approx(1.7)
+    assert figures["recovery1_vctrl1_end"] == pytest.approx(0.9 + 0.8 * 0.1 / 2.2, abs=1e-3)
+
+
+# start of the settling run
+
+def test_start_phases_place_both_first_edges():
+    f1, f2 = 447.76e6, 426.41e6
+    phase1, phase2 = settle.start_phases(f1, f2)
+    first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
+    assert phase1 + f1 * first1 == pytest.approx(0, abs=1e-9)
+    crossing = (settle.FIRST_REFERENCE + 1 / REFERENCE_HZ + settle.REFDIV_DELAY + settle.START_ERROR2
+                - settle.MIXER_DELAY)
+    difference = lambda t: (phase1 + f1 * t) - (phase2 + f2 * t)
+    assert difference(crossing) == pytest.approx(round(difference(crossing)), abs=1e-9)
+    # no whole cycle between the release and the planned crossing
+    assert round(difference(crossing)) - 1 < difference(settle.RELEASE - settle.MIXER_DELAY)
+
+
+def test_start_phases_refuse_a_difference_out_of_reach():
+    settle.start_phases(448e6, 438e6)
+    settle.start_phases(448e6, 420e6)
+    with pytest.raises(BenchError):
+        settle.start_phases(448e6, 414e6)
+
+
+def test_shifted_starts_move_both_first_edges_earlier():
+    f1, f2 = 447.76e6, 426.41e6
+    planned = settle.start_phases(f1, f2)
+    shifted = settle.shifted_starts(planned, f1, f2, 0.3e-9, -2e-9)
+    first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
+    assert shifted[0] + f1 * (first1 - 0.3e-9) == pytest.approx(0, abs=1e-9)
+    crossing = (settle.FIRST_REFERENCE + 1 / REFERENCE_HZ + settle.REFDIV_DELAY + settle.START_ERROR2
+                - settle.MIXER_DELAY)
+    difference = lambda phases, t: (phases[0] + f1 * t) - (phases[1] + f2 * t)
+    assert difference(shifted, crossing + 2e-9) == pytest.approx(difference(planned, crossing), abs=1e-9)
+
+
+def test_shifted_starts_refuse_a_start_far_from_plan():
+    planned = settle.start_phases(448e6, 426.67e6)
+    with pytest.raises(BenchError):
+        settle.shifted_starts(planned, 448e6, 426.67e6, 3e-9, 0)
+    with pytest.raises(BenchError):
+        settle.shifted_starts(planned, 448e6, 426.67e6, 0, -12e-9)
+
+
+# behavioural models
+
+def test_models_count_cycles_and_divide_by_n1():
+    volts = [0.4, 0.85, 1.3]
+    text = settle.behavioural_models({1: (volts, [430e6, 448e6, 466e6], np.array([0.9, -0.8j]), -14.0)}, 28, 1.8)
+    source = next(line for line in text.splitlines() if line.startswith("bphase1"))
+    points = [float(cell) for cell in re.search(r"pwl\(v\(vctrl1\), (.*)\)$", source).group(1).split(",")]
+    assert points[0::2] == volts
+    assert np.array(points[1::2]) == pytest.approx([0.430, 0.448, 0.466])
+    assert "cphase1 phase1 0 1n" in text and ".ic v(phase1)=-14.0" in text
+    assert "v(phase1) / 28)" in text
+    node = next(line for line in text.splitlines() if line.startswith("bnode1")).split("v = ")[1]
+    assert evaluate(node, "phase1", 0.25) == pytest.approx(1.7)
+
+
+# transistor stages copied from the cells
+
+def device(path, subckt, name):
+    inside = False
+    for line in (ROOT / path).read_text().splitlines():
+        cells = line.split()
+        if cells[:2] == [".subckt", subckt]:
+            inside = True
+        elif cells[:1] == [".ends"]:
+            inside = False
+        elif inside and cells and cells[0] == name:
+            return line.split(";")[0].split()[4:]
+    raise AssertionError(f"{name} not in {subckt} of {path}")
+
+
+@pytest.mark.parametrize("stage, name, subckt, cell", [
+    ("settle_tap", "xmtp", "ring", "xmtp0"), ("settle_tap", "xmtn", "ring", "xmtn0"),
+    ("settle_divn1_input", "xmn2", "divn1", "xmn2"), ("settle_divn1_input", "xmp2", "divn1", "xmp2"),
+    ("settle_divn1_input", "xmn4", "divn1", "xmn4"), ("settle_divn1_input", "xmp4", "divn1", "xmp4"),
+    ("settle_divn1_output", "xmn14", "divn1_cell", "xmn14"), ("settle_divn1_output", "xmp14", "divn1_cell", "xmp14")])
+def test_stages_match_their_cells(stage, name, subckt, cell):
+    path = "spice/ring.sp" if subckt == "ring" else "spice/divn1.sp"
+    assert device("benches/settle_stages.sp", stage, name) == device(path, subckt, cell)
