@@ -1,5 +1,5 @@
 diorc settling run, rings and divn1 behavioural as fitted at this corner, the mixer and every other block on transistors
-.param n2=2 vstart1=0.85 vstart2=0.85 tstop=3u trelease=10n txo=13n
+.param n2=2 vstart1=0.85 vstart2=0.85 tstop=3.5u trelease=10n txo=13n
 .include $ROOT/benches/settle_common.sp
 .include $ROOT/benches/settle_loop1.sp
 .include $ROOT/benches/settle_stages.sp
@@ -22,7 +22,8 @@ cw_vctrl2 vctrl2 0 20f
 cw_vmid2 vmid2 0 5f
 
 .ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1} v(vctrl2)={vstart2} v(xlf2.za)={vstart2}
-.options method=trap
+* klu moved no comparison by more than 3 ps and no mixer edge by more than 7 ps in 300 ns at tt, and saves 6 to 14 %
+.options method=trap klu
 * steps of at most 60 ps keep the mixer's sample where 20 ps steps put it; with longer steps the time step lags the
 * two rings' edges and the sampler chatters as ring 1's edge passes ring 2's, which divn2 counts as mixer cycles
 .tran 60p {tstop} 0 60p

@@ -1,5 +1,5 @@
 diorc recovery of loop 1 from a high control voltage, ring 1 and divn1 behavioural as fitted at this corner
-.param n2=2 vstart1=1.7 tstop=5u trelease=10n txo=13n
+.param n2=2 vstart1=1.7 tstop=7u trelease=10n txo=13n
 .include $ROOT/benches/settle_common.sp
 .include $ROOT/benches/settle_loop1.sp
 .include $ROOT/benches/settle_stages.sp
@@ -8,7 +8,7 @@ diorc recovery of loop 1 from a high control voltage, ring 1 and divn1 behaviour
 vi2 iref2 0 1
 
 .ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1}
-.options method=trap
+.options method=trap klu
 .tran 100p {tstop} 0 1n
 
 .control

@@ -187,12 +187,14 @@ def settling_figures(data, n2, f2, vdd):
     start = t[-1] - WINDOW
     if start < FIRST_REFERENCE:
         raise BenchError(f"a settling run of {t[-1] * 1e6:g} us leaves no {WINDOW * 1e6:g} us window")
-    edges = {name: measure.crossings(t, data[f"v({name})"], vdd / 2) for name in ("ref2", "div1", "ref3", "div2", "mix")}
+    names = ("ref2", "div1", "ref3", "div2", "mix")
+    edges = {name: measure.crossings(t, data[f"v({name})"], vdd / 2) for name in names}
     fout = integrated_frequency(t, data["v(phase2)"], start, t[-1])
     figures = [("fout_mhz", fout / 1e6), ("fout_error_ppm", abs(measure.ppm_error(fout, f2)))]
 
     # a divider edge in the last half period may have its reference edge after the end
-    for loop, divider, reference, period in ((1, "div1", "ref2", 2 / REFERENCE_HZ), (2, "div2", "ref3", 3 / REFERENCE_HZ)):
+    for loop, divider, reference, cycles in ((1, "div1", "ref2", 2), (2, "div2", "ref3", 3)):
+        period = cycles / REFERENCE_HZ
         compared = edges[divider][(edges[divider] > RELEASE) & (edges[divider] < t[-1] - period / 2)]
         errors = comparison_errors(compared, edges[reference])
         late = errors[compared >= start]
@@ -244,8 +246,8 @@ def recovery_figures(data, f1, vdd):
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py settle")
     parser.add_argument("--channel", type=int, default=80)
-    parser.add_argument("--tstop", type=float, default=3e-6, help="length of the settling run")
-    parser.add_argument("--recovery-tstop", type=float, default=5e-6, help="length of the recovery run")
+    parser.add_argument("--tstop", type=float, default=3.5e-6, help="length of the settling run")
+    parser.add_argument("--recovery-tstop", type=float, default=7e-6, help="length of the recovery run")
     options = parser.parse_args(arguments)
     n1, n2, f1, f2 = channel(options.channel)
     vmid = VMID * corner.vdd / 1.8
