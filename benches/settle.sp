@@ -1,5 +1,5 @@
 diorc settling run, rings and divn1 behavioural as fitted at this corner, the mixer and every other block on transistors
-.param n2=2 vstart1=0.85 vstart2=0.85 tstop=3.5u trelease=10n txo=13n
+.param n2=2 vstart1=0.85 vstart2=0.85 tstop=5u trelease=10n txo=13n
 .include $ROOT/benches/settle_common.sp
 .include $ROOT/benches/settle_loop1.sp
 .include $ROOT/benches/settle_stages.sp
@@ -22,10 +22,10 @@ cw_vctrl2 vctrl2 0 20f
 cw_vmid2 vmid2 0 5f
 
 .ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1} v(vctrl2)={vstart2} v(xlf2.za)={vstart2}
-* klu moved no comparison by more than 3 ps and no mixer edge by more than 7 ps in 300 ns at tt, and saves 6 to 14 %
+* klu saves 6 to 14 % and moved no comparison by more than 3 ps in 300 ns at tt
 .options method=trap klu
-* steps of at most 60 ps keep the mixer's sample where 20 ps steps put it; with longer steps the time step lags the
-* two rings' edges and the sampler chatters as ring 1's edge passes ring 2's, which divn2 counts as mixer cycles
+* steps are held to 60 ps, where the mixer samples as it does with 20 ps steps. Longer steps place the two rings'
+* edges some tens of ps wrong, and the sampler then chatters as ring 1's edge passes ring 2's
 .tran 60p {tstop} 0 60p
 
 .control

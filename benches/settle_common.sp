@@ -25,7 +25,7 @@ vrst rst_src 0 pulse({vdd} 0 {trelease} 100p 100p 1 2)
 rrst rst_src rst_div 1k
 xrefdiv vdd 0 rst_div ref_in ref2 ref3 refdiv
 
-* behavioural rings and divn1 (models.sp, written by the bench): each ring's phase node integrates its fitted
+* behavioural rings and divn1, written by the bench into models.sp. Each ring's phase node integrates its fitted
 * frequency in cycles, and the ring's node n0 and divn1's node mb are made from that phase
 .include models.sp
 xdivn1_output vdd 0 div1_mb div1 settle_divn1_output

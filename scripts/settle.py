@@ -27,8 +27,8 @@ RECOVERY_FRACTION = 1.7 / 1.89
 # measurements
 
 def node_harmonics(t, v, level, harmonics):
-    """Fourier coefficients of v against its own phase in cycles, which is zero at every rising crossing of level and
-    runs linearly in time between crossings: v(phase) = Re sum c[k] exp(2 pi i k phase), c[0] the mean."""
+    """Fourier coefficients c of v against its own phase in cycles, so that v(phase) = Re sum c[k] exp(2 pi i k phase).
+    The phase is zero at every rising crossing of level and runs linearly in time between crossings."""
     edges = measure.crossings(t, v, level, "rise")
     if edges.size < 3:
         raise MeasureError(f"{edges.size} rising crossings of {level:g}, needs 3 for two whole cycles")
@@ -92,7 +92,7 @@ def comparison_errors(divider_edges, reference_edges):
 # behavioural rings and divn1
 
 def phase_source(ring, volts, frequencies, start):
-    """A node whose voltage counts the ring's cycles: the fitted frequency against vctrl into 1 nF, from t = 0."""
+    """A node whose voltage counts the ring's cycles, charged from t = 0 by the fitted frequency against vctrl."""
     points = ", ".join(f"{v:.6g}, {f * 1e-9:.9e}" for v, f in zip(volts, frequencies))
     return [f"bphase{ring} 0 phase{ring} i = u(time) * pwl(v(vctrl{ring}), {points})",
             f"cphase{ring} phase{ring} 0 1n",
@@ -137,8 +137,8 @@ def node_run(corner, ring, code, vctrl):
 
 
 def start_run(corner, rings, n1, n2, vctrl):
-    """The start of the settling run with both rings held at vctrl, in 20 ps steps: the taps' edges with their loads,
-    and how far the first div1 and div2 edges land from the first ref2 and ref3 edges plus the chosen errors."""
+    """The start of the settling run with both rings held at vctrl, in 20 ps steps. Returns the taps' edges with their
+    loads, and how far the first div1 and div2 edges land from the first ref2 and ref3 edges plus the chosen errors."""
     name = "start"
     (corner.folder / name).mkdir(parents=True, exist_ok=True)
     (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
@@ -246,7 +246,7 @@ def recovery_figures(data, f1, vdd):
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py settle")
     parser.add_argument("--channel", type=int, default=80)
-    parser.add_argument("--tstop", type=float, default=3.5e-6, help="length of the settling run")
+    parser.add_argument("--tstop", type=float, default=5e-6, help="length of the settling run")
     parser.add_argument("--recovery-tstop", type=float, default=7e-6, help="length of the recovery run")
     options = parser.parse_args(arguments)
     n1, n2, f1, f2 = channel(options.channel)

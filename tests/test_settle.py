@@ -163,6 +163,28 @@ def test_settling_figures_of_a_settled_run():
     assert figures["phase1_window_ns"] == pytest.approx(0.3, abs=0.01)
 
 
+def clock(t, rises, width, vdd=1.8, edge=100e-12):
+    """A clock with its rising edges crossing vdd/2 at rises and high for width."""
+    times, levels = [], []
+    for rise in rises:
+        times += [rise - edge / 2, rise + edge / 2, rise + width - edge / 2, rise + width + edge / 2]
+        levels += [0, vdd, vdd, 0]
+    return np.interp(t, times, levels, left=0, right=0)
+
+
+@pytest.mark.parametrize("early, late", [(0.1e-9, -0.3e-9), (-0.3e-9, 0.1e-9)])
+def test_settling_window_takes_the_largest_error_in_either_order(early, late):
+    data = settled()
+    t = data["time"]
+    rises = 14e-9 + np.arange(42) * 62.5e-9
+    rises += np.where(rises < 1.5e-6, early, late)
+    data["v(div1)"] = clock(t, rises, 31e-9)
+    figures = dict(settle.settling_figures(data, 2, 426.6666667e6, 1.8))
+    assert figures["phase1_window_ns"] == pytest.approx(0.3, abs=0.01)
+    assert figures["phase1_first_ns"] == pytest.approx(early * 1e9, abs=0.01)
+    assert figures["phase1_last_ns"] == pytest.approx(late * 1e9, abs=0.01)
+
+
 def test_settling_figures_count_an_extra_mixer_cycle():
     figures = dict(settle.settling_figures(settled(extra=1.2e-6), 2, 426.6666667e6, 1.8))
     assert figures["mixer_cycle_errors"] == 1
