@@ -264,9 +264,29 @@ def test_models_count_cycles_and_divide_by_n1():
     assert points[0::2] == volts
     assert np.array(points[1::2]) == pytest.approx([0.430, 0.448, 0.466])
     assert "cphase1 phase1 0 1n" in text and ".ic v(phase1)=-14.0" in text
-    assert "v(phase1) / 28)" in text
     node = next(line for line in text.splitlines() if line.startswith("bnode1")).split("v = ")[1]
     assert evaluate(node, "phase1", 0.25) == pytest.approx(1.7)
+
+
+def divider(phase, n1=28, vdd=1.8):
+    expression = settle.divider_source(n1, vdd).split("v = ")[1].replace("tanh(", "np.tanh(")
+    return evaluate(expression, "phase1", phase)
+
+
+def test_divider_output_is_high_for_one_ring_cycle():
+    # mb is low, so div1 is high, from each multiple of N1 for one cycle of ring 1
+    for start in (0, 28, -56):
+        assert divider(start + np.array([0.1, 0.5, 0.9])) == pytest.approx([0, 0, 0], abs=1e-3)
+        assert divider(start + np.array([-0.1, 1.1, 14])) == pytest.approx([1.8, 1.8, 1.8], abs=1e-3)
+    assert divider(np.array([26.5, 27.5, 28.5]), n1=27) == pytest.approx([1.8, 0, 1.8], abs=1e-3)
+
+
+def test_divider_edges_take_about_70_ps():
+    f1 = 448e6
+    t = np.linspace(-0.2e-9, 0.2e-9, 4001)
+    mb = divider(f1 * t)
+    fall = np.interp(0.2 * 1.8, mb[::-1], t[::-1]) - np.interp(0.8 * 1.8, mb[::-1], t[::-1])
+    assert fall == pytest.approx(70e-12, rel=0.1)
 
 
 # transistor stages copied from the cells
