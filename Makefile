@@ -12,6 +12,7 @@ signoff:
 	@for config in $(CONFIGS); do signoff run $$config || exit 1; done
 
 lock:
+	signoff sim signoff/diorc.toml settle --corner tt
 	signoff sim signoff/diorc.toml loop --corner tt
 
 design:

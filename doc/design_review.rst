@@ -3,8 +3,8 @@ Design review
 
 Each row is a failing case found against the plan, with its severity, the fix (or the reason there is none) and the
 test or run that covers it. Rows 1 to 10 came from the first review of the plan, row 11 from a second reading of it,
-and rows 12 to 14 were found while the first-cut circuits were built. A row whose check is not built yet names the
-pending item that holds it open.
+rows 12 to 14 were found while the first-cut circuits were built, and rows 15 to 26 came from a review of the first
+closed loop on first-cut transistors. A row whose check is not built yet names the pending item that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -115,4 +115,88 @@ pending item that holds it open.
      - low
      - The benches start the rings enabled at their operating point. The sequencer must wait after enabling the
        rings before its first count.
+     - Pending with the logic (``logic``).
+   * - 15
+     - The transistor run set each ring's band and control voltage but not the phases, so loop 2's first comparison
+       was about half a period from its reference and only 1 (tt) and 0 (ss_hot) of its comparisons fell within a
+       quarter period. Lock on transistors was not shown at any corner.
+     - high
+     - The ``loop`` bench sets the start itself (the reference source's delay, the ring node held by ``.ic``, a small
+       trim of a ring's start control voltage, the dividers' release), steps the reference phase at a fixed time and
+       runs at least ten comparisons of loop 2 after the step.
+     - ``lock_typical_count``, ``lock_typical_correction``, ``lock_corners_count`` and ``lock_corners_correction``
+       (``loop`` bench), with the start errors it prints.
+   * - 16
+     - The reference divider had no reset, so the operating point chose the state of its divide-by-2. From one of
+       the two states loop 1 went above the pump's compliance at ff_cold, and once divn1 led by 2.6 ns or more PFD1
+       held UP for the whole high half of ref2 each cycle, so the filter gained charge the wrong way.
+     - high
+     - refdiv clears its state in reset (the dividers' reset), so the first reference edge after release raises ref2
+       and the second raises ref3. The detector's reset holds until both flops are cleared. ``pfd_slip`` slips the
+       divider edge well past +-5 ns with edges like refdiv's and divn1's at every corner. The pump's idle current
+       above compliance is measured. Loop 1's recovery from a forced start at 1.7 V at ff_cold is a project row.
+     - ``pfd_slip``, ``loop1_recovery`` (``settle`` bench) and ``lock_corners_correction``.
+   * - 17
+     - CI took 54 to 63 minutes with half of the benches, and the rest of the plan would take it past the 120 minutes
+       after which nothing lands.
+     - high
+     - Each bench has a CPU budget a corner (blocks 15 minutes, settle 20, loop 25, each deck 3), printed against its
+       measured CPU by ``.ci/run``. The whole run must stay within 45 minutes on 8 cores.
+     - The CPU table of ``.ci/run``.
+   * - 18
+     - The lock row passed on its behavioural half alone while the transistor run failed its correction check at
+       every corner.
+     - medium
+     - The lock holds its transistor half as rows of their own (count and correction, at tt and at every corner), and
+       the README states the lock as its two runs, each figure naming its run.
+     - The four transistor lock rows.
+   * - 19
+     - A fault on a model row would rerun the band sweeps, because the model's rows were planned on the ``blocks``
+       bench.
+     - medium
+     - The model runs in its own bench, ``model``, which measures only what the model needs.
+     - Pending with the model (``model``).
+   * - 20
+     - The control node carries the ring's control input, two comparator inputs and wiring that the filter does not
+       count, which lowers loop 1's phase margin by about 2.5 degrees at its largest gain.
+     - medium
+     - The model takes the control node's capacitance measured at the lock's bias.
+     - Pending with the model (``phase_margin1``, ``phase_margin2``).
+   * - 21
+     - With the first-cut filters and the largest ring gain, loop 1 reaches 1.76 MHz (limit 1.6) and loop 2 1.14 MHz
+       (limit 1.07) with 49 degrees.
+     - high
+     - Each loop is designed at both ends of its gain spread, with CA/CB of 20 or more, once the model confirms it.
+     - Pending with the model (``bandwidth1``, ``bandwidth2``, ``phase_margin1``, ``phase_margin2``).
+   * - 22
+     - The worst band steps at the carries (0.43 to 0.55 % at tt) are larger than a model fitted on a coarse grid of
+       codes would see, so the ramp row and the band-step case could pass falsely.
+     - high
+     - Every adjacent step must be at most 0.4 % at every corner, and the model takes each ring's frequency on every
+       code its cases cross.
+     - Pending with the rings' bank (``lsb``) and the model.
+   * - 23
+     - PFD2 sees ring 1's time errors f1/(f1 - f2) times larger (about 21 at k = 80), so a transistor run started
+       2 % off on loop 1, or a 5 ns reference step, would slip loop 2 on a sound circuit.
+     - medium
+     - Loop 1 starts within about 60 ps and loop 2 within 2 % of its period, and the reference step is sized so that
+       PFD2's peak stays under a quarter period.
+     - The start errors and step size printed by the ``loop`` bench, and the four transistor lock rows.
+   * - 24
+     - The settling run replaced the mixer by the ideal difference frequency, so it settled a loop 2 without the
+       staircase that makes it a bang-bang loop.
+     - medium
+     - The ``settle`` bench keeps the transistor mixer between the behavioural rings' edges and divn2.
+     - ``lock_typical`` and ``lock_corners``.
+   * - 25
+     - The whole plan adds up to about 275 CPU minutes, 38 to 43 minutes on 8 cores as the first cut packed.
+     - medium
+     - The settling and transistor runs are separate benches that run side by side, the model-row fault is aimed at
+       the shortest bench that moves its row, and fault reruns are listed in the CPU table.
+     - The CPU table of ``.ci/run``.
+   * - 26
+     - A LOCKCFG window that is not a multiple of 6 reference cycles makes divn2's count alternate, so lock2 never
+       holds.
+     - low
+     - The window field counts units of 6 reference cycles (16 at reset, 96 cycles).
      - Pending with the logic (``logic``).

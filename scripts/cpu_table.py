@@ -8,6 +8,10 @@ from pathlib import Path
 SOURCES = [("command.log", re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)", re.M), "CPU"),
            ("run.log", re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"), "elapsed")]
 
+# CPU budget a corner, in seconds
+BUDGETS = {"blocks": 900, "model": 600, "settle": 1200, "loop": 1500, "logic": 180, "flow": 600,
+           "cp": 180, "mixer": 180, "pfd_slip": 180}
+
 
 def cpu_seconds(folder):
     for log, pattern, kind in SOURCES:
@@ -19,22 +23,35 @@ def cpu_seconds(folder):
     return None, None
 
 
-def main(build):
-    rows = []
+def rows(build):
+    found = []
     for spec in sorted(path for path in Path(build).glob("*/spec") if ".sim." not in path.parent.name):
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
                 seconds, kind = cpu_seconds(corner)
-                rows.append((spec.parent.name, bench.name, corner.name,
-                             "not recorded" if seconds is None else f"{seconds:.0f}", kind or ""))
-    if not rows:
+                budget = BUDGETS.get(bench.name)
+                if seconds is None:
+                    verdict = "not recorded"
+                elif budget is None:
+                    verdict = "no budget"
+                else:
+                    verdict = "over" if seconds > budget else "within"
+                found.append((spec.parent.name, bench.name, corner.name,
+                              "" if seconds is None else f"{seconds:.0f}", kind or "",
+                              "" if budget is None else str(budget), verdict))
+    return found
+
+
+def main(build):
+    table = rows(build)
+    if not table:
         print(f"no bench runs under {build}")
         return 1
-    print("| configuration | bench | corner | seconds | kind |")
-    print("|---|---|---|---|---|")
-    for row in rows:
+    print("| configuration | bench | corner | seconds | kind | budget | |")
+    print("|---|---|---|---|---|---|---|")
+    for row in table:
         print("| " + " | ".join(row) + " |")
-    return 1 if any(row[3] == "not recorded" for row in rows) else 0
+    return 1 if any(row[-1] in ("not recorded", "no budget") for row in table) else 0
 
 
 if __name__ == "__main__":
