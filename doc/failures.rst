@@ -176,3 +176,13 @@ cause is not found yet. The detector losing a divider edge near zero phase error
 node from elsewhere than the pump at 1.7 V and above, are the first suspects, and the next run must save the
 detector's UP and DN. The ``loop_correction`` row stays open.
 
+
+Reference divider without a defined start
+-----------------------------------------
+
+refdiv had no reset, so the operating point chose the state of its divide-by-2. Two runs of the same ff_cold core
+deck, one with three 0 V sense sources added, started ref2's first rising edge at 2.6 ns and at 34 ns, and only the
+second locked. refdiv now takes the dividers' reset: with its clock held low it clears ref2, q0 and ref3, so the
+first reference edge after release raises ref2 and the second raises ref3. In ``benches/refdiv.sp`` (reset
+released while the sine is low) ref2 rose 0.48, 1.33 and -0.33 ns from the first rising crossing of the reference
+after release and ref3 the same from the second, at tt, ss_hot and ff_cold, and both stayed low in reset.
