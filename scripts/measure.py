@@ -262,28 +262,41 @@ def pulses(t, v, level):
 
 
 def detector_errors(ref_edges, div_edges, up, dn, longest):
-    """Check a phase detector cycle by cycle. For each reference edge paired with the nearest divider edge, the UP
-    pulse that starts at the reference edge and the DN pulse that starts at the divider edge must both exist and
-    end within `longest` of the later edge. Returns the number of failed cycles and, per good cycle, the offset
-    (divider minus reference) and the width difference (UP minus DN), which a working detector makes equal."""
+    """Check a phase detector cycle by cycle. A cycle runs from half a reference period before its reference edge to
+    half a period after, and its divider edge is the one nearest the reference edge. It must hold exactly one UP pulse,
+    starting within `longest` of the reference edge, and exactly one DN pulse, starting within `longest` of the divider
+    edge, and both must end after the later edge and within `longest` of it. Returns the number of failed cycles and,
+    per good cycle, the offset (divider minus reference) and the width difference (UP minus DN), which a working
+    detector makes equal."""
     ref_edges = _vector(ref_edges, "ref_edges", minimum=2)
     div_edges = _vector(div_edges, "div_edges", minimum=2)
-    up_starts, up_widths = (_vector(part, "up") for part in up)
-    dn_starts, dn_widths = (_vector(part, "dn") for part in dn)
+    _increasing(ref_edges, "ref_edges")
+    up_starts, up_widths = (_vector(part, "up", minimum=0) for part in up)
+    dn_starts, dn_widths = (_vector(part, "dn", minimum=0) for part in dn)
+    if up_starts.size != up_widths.size or dn_starts.size != dn_widths.size:
+        raise MeasureError("pulse starts and widths differ in number")
+    longest = _scalar(longest, "longest")
+    half = np.median(np.diff(ref_edges)) / 2
+    if longest <= 0 or longest >= half:
+        raise MeasureError(f"longest {longest:g} must lie between 0 and half the reference period {half:g}")
+
     failures = 0
     offsets, differences = [], []
     for ref in ref_edges:
         div = div_edges[np.argmin(np.abs(div_edges - ref))]
-        up_index = np.flatnonzero(np.abs(up_starts - ref) < longest)
-        dn_index = np.flatnonzero(np.abs(dn_starts - div) < longest)
+        up_index = np.flatnonzero((up_starts >= ref - half) & (up_starts < ref + half))
+        dn_index = np.flatnonzero((dn_starts >= ref - half) & (dn_starts < ref + half))
         if up_index.size != 1 or dn_index.size != 1:
             failures += 1
             continue
-        up_end = up_starts[up_index[0]] + up_widths[up_index[0]]
-        dn_end = dn_starts[dn_index[0]] + dn_widths[dn_index[0]]
-        if max(up_end, dn_end) > max(ref, div) + longest:
+        up_start, up_width = up_starts[up_index[0]], up_widths[up_index[0]]
+        dn_start, dn_width = dn_starts[dn_index[0]], dn_widths[dn_index[0]]
+        later = max(ref, div)
+        ends = np.array([up_start + up_width, dn_start + dn_width])
+        if abs(up_start - ref) >= longest or abs(dn_start - div) >= longest or np.any(ends < later) or \
+                np.any(ends > later + longest):
             failures += 1
             continue
         offsets.append(div - ref)
-        differences.append(up_widths[up_index[0]] - dn_widths[dn_index[0]])
+        differences.append(up_width - dn_width)
     return failures, np.array(offsets), np.array(differences)

@@ -7,6 +7,10 @@ import numpy as np
 
 import measure
 
+# the slip must reach past both the divider's pulse width and the loop's pull-in leads
+REACH = 9e-9
+NEAR = 2e-9
+
 
 def main():
     folder = Path(os.environ.get("SIGNOFF_DIR", "."))
@@ -21,16 +25,26 @@ def main():
 
         # the first cycle leaves the power-up state and the last may be cut off by the stop time
         refs = refs[1:-1]
-        failures, offsets, differences = measure.detector_errors(refs, divs, up, dn, 2e-9)
-        near = np.abs(offsets) <= 2e-9
-        if np.count_nonzero(near) < 50:
-            raise measure.MeasureError(f"only {np.count_nonzero(near)} cycles within 2 ns of zero offset")
+        if refs.size < 2 or divs.size < 2:
+            raise measure.MeasureError(f"{refs.size} reference and {divs.size} divider edges")
+        slips = np.array([divs[np.argmin(np.abs(divs - ref))] - ref for ref in refs])
+        if slips.max() < REACH or slips.min() > -REACH:
+            raise measure.MeasureError(
+                f"the divider edge slips only from {slips.max() * 1e9:.2f} to {slips.min() * 1e9:.2f} ns")
+        failures, offsets, differences = measure.detector_errors(refs, divs, up, dn, NEAR)
+        near = np.abs(offsets) <= NEAR
+        if np.count_nonzero(np.abs(slips) <= NEAR) < 50:
+            raise measure.MeasureError(f"only {np.count_nonzero(np.abs(slips) <= NEAR)} cycles within 2 ns of zero offset")
+        if not np.any(near):
+            raise measure.MeasureError("no good cycle within 2 ns of zero offset")
     except measure.MeasureError as error:
         print(f"pfd_post: {error}", file=sys.stderr)
         return 1
 
     print(f"pfd_cycles = {refs.size}")
     print(f"pfd_failures = {failures}")
+    print(f"pfd_lag_ns = {slips.max() * 1e9:.3f}")
+    print(f"pfd_lead_ns = {-slips.min() * 1e9:.3f}")
     print(f"pfd_offset_error_ps = {np.max(np.abs(differences[near] - offsets[near])) * 1e12:.2f}")
     return 0
 

@@ -358,3 +358,52 @@ def test_detector_stuck_or_missing_pulse_fails():
     assert measure.detector_errors(refs, divs, up, missing, 2e-9)[0] == 1
     with pytest.raises(MeasureError):
         measure.detector_errors(refs, divs, up, (divs, [NAN, 1e-9, 1e-9]), 2e-9)
+
+
+def test_detector_extra_pulse_fails_its_cycle():
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    divs = refs + 0.2e-9
+    reset = 0.35e-9
+    up = (np.array([0.0, 62.5e-9, 80e-9, 125e-9]), np.array([0.55e-9, 0.55e-9, 0.3e-9, 0.55e-9]))
+    dn = (divs, np.full(3, reset))
+    assert measure.detector_errors(refs, divs, up, dn, 2e-9)[0] == 1
+    extra_dn = (np.array([0.2e-9, 30e-9, 62.7e-9, 125.2e-9]), np.full(4, reset))
+    up = (refs, np.full(3, 0.55e-9))
+    assert measure.detector_errors(refs, divs, up, extra_dn, 2e-9)[0] == 1
+
+
+def test_detector_pulse_ending_before_the_later_edge_fails():
+    # the divider leads by 3 ns and its DN ends 2.1 ns after its edge, before the reference edge arrives
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    divs = refs - np.array([3e-9, 1e-9, 3e-9])
+    reset = 0.35e-9
+    up = (refs, np.array([31.25e-9, reset, 31.25e-9]))
+    dn = (divs, np.array([2.1e-9, 1e-9 + reset, 2.1e-9]))
+    assert measure.detector_errors(refs, divs, up, dn, 2e-9)[0] == 2
+    # UP cut short as well, so only the early end is wrong
+    up = (refs, np.full(3, reset))
+    assert measure.detector_errors(refs, divs, up, dn, 2e-9)[0] == 2
+
+
+def test_detector_without_pulses_fails_every_cycle():
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    divs = refs + 0.5e-9
+    empty = (np.array([]), np.array([]))
+    dn = (divs, np.full(3, 0.35e-9))
+    assert measure.detector_errors(refs, divs, empty, dn, 2e-9)[0] == 3
+    assert measure.detector_errors(refs, divs, empty, empty, 2e-9)[0] == 3
+
+
+@pytest.mark.parametrize("longest", [0.0, -1e-9, 40e-9, NAN])
+def test_detector_rejects_window(longest):
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    pulses = (refs, np.full(3, 0.35e-9))
+    with pytest.raises(MeasureError):
+        measure.detector_errors(refs, refs, pulses, pulses, longest)
+
+
+def test_detector_rejects_unpaired_widths():
+    refs = np.array([0.0, 62.5e-9, 125e-9])
+    pulses = (refs, np.full(3, 0.35e-9))
+    with pytest.raises(MeasureError):
+        measure.detector_errors(refs, refs, (refs, np.full(2, 0.35e-9)), pulses, 2e-9)

@@ -53,33 +53,77 @@ def train(t, starts, ends):
     return 1.8 * (np.searchsorted(starts, t, "right") > np.searchsorted(ends, t, "right"))
 
 
-def detector_case(folder, stuck_at=None):
-    period, reset = 62.5e-9, 0.35e-9
-    refs = 5e-9 + period * np.arange(130)
-    divs = refs + 2.4e-9 - 40e-12 * np.arange(130)
-    ends = np.maximum(refs, divs) + reset
-    dn_ends = ends.copy()
+def slip_schedule():
+    # as the deck: two cycles at +10 ns, 250 ps steps to +2 ns, 40 ps steps to -2 ns, 250 ps steps to -10.25 ns
+    coarse = 10e-9 - 250e-12 * np.arange(33)
+    fine = 2e-9 - 40e-12 * np.arange(1, 101)
+    return np.concatenate([[10e-9, 10e-9], coarse, fine, -2e-9 - 250e-12 * np.arange(1, 34)])
+
+
+def detector_case(folder, offsets=None, stuck_at=None, extra_at=None, level_sensitive=False):
+    period, reset, width = 62.5e-9, 0.35e-9, 2.1e-9
+    offsets = slip_schedule() if offsets is None else offsets
+    count = offsets.size
+    refs = 5e-9 + period * np.arange(count)
+    divs = refs + offsets
+    up_ends = np.maximum(refs, divs) + reset
+    dn_ends = up_ends.copy()
     if stuck_at is not None:
         dn_ends[stuck_at] = divs[stuck_at] + 20e-9
+    if level_sensitive:
+        # a DN that ends with its short input never meets the reference edge, so UP runs to the reference's fall
+        early = divs + width < refs
+        dn_ends[early] = divs[early] + width
+        up_ends[early] = refs[early] + period / 2
+    up_starts = refs
+    if extra_at is not None:
+        order = np.argsort(np.append(refs, refs[extra_at] + 20e-9))
+        up_starts = np.append(refs, refs[extra_at] + 20e-9)[order]
+        up_ends = np.append(up_ends, refs[extra_at] + 20.3e-9)[order]
+
     # samples 1 ps either side of every edge, so each crossing interpolates to the edge itself
-    edges = np.concatenate([refs, refs + period / 2, divs, divs + period / 2, ends, dn_ends])
-    t = np.unique(np.concatenate([[0.0], edges - 1e-12, edges + 1e-12, [131 * period]]))
-    columns = {"v(ref)": train(t, refs, refs + period / 2), "v(div)": train(t, divs, divs + period / 2),
-               "v(up)": train(t, refs, ends), "v(dn)": train(t, divs, dn_ends)}
+    edges = np.concatenate([refs, refs + period / 2, divs, divs + width, up_starts, up_ends, dn_ends])
+    t = np.unique(np.concatenate([[0.0], edges - 1e-12, edges + 1e-12, [(count + 1) * period]]))
+    columns = {"v(ref)": train(t, refs, refs + period / 2), "v(div)": train(t, divs, divs + width),
+               "v(up)": train(t, up_starts, up_ends), "v(dn)": train(t, divs, dn_ends)}
     write_table(folder / "pfd_slip.dat", ("time", t), columns)
+    return offsets
 
 
 def test_pfd_post_clean_detector(tmp_path):
     detector_case(tmp_path)
     result = run("pfd_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
+    assert figures(result, "pfd_cycles") == [166]
     assert figures(result, "pfd_failures") == [0]
+    assert figures(result, "pfd_lag_ns") == pytest.approx([10.0], abs=1e-3)
+    assert figures(result, "pfd_lead_ns") == pytest.approx([10.0], abs=1e-3)
     assert figures(result, "pfd_offset_error_ps")[0] < 1
 
 
 def test_pfd_post_counts_a_stuck_pulse(tmp_path):
     detector_case(tmp_path, stuck_at=60)
     assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [1]
+
+
+def test_pfd_post_counts_an_extra_pulse(tmp_path):
+    detector_case(tmp_path, extra_at=100)
+    assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [1]
+
+
+def test_pfd_post_counts_each_lead_past_a_short_divider_pulse(tmp_path):
+    offsets = detector_case(tmp_path, level_sensitive=True)
+    # cycles kept by the post: the first and last reference edges are dropped
+    expected = np.count_nonzero(offsets[1:-1] < -2.1e-9)
+    assert expected == 32
+    assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [expected]
+
+
+def test_pfd_post_refuses_a_short_slip(tmp_path):
+    detector_case(tmp_path, offsets=2.4e-9 - 40e-12 * np.arange(130))
+    result = run("pfd_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "slips only" in result.stderr
 
 
 def test_pfd_post_garbled_file_fails(tmp_path):
