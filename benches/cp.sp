@@ -1,4 +1,4 @@
-charge pump up/down mismatch over the output range
+charge pump up/down mismatch over the output range, and its idle current up to the supply
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -75,6 +75,20 @@ let cp2_5u = -i(vmb)
 let cp2_7u5 = -i(vmc)
 let cp2_10u = -i(vmd)
 wrdata cp_dn.dat cp1_20u cp2_5u cp2_7u5 cp2_10u
+
+* both off, output swept from 0.4 V to the supply in seven steps, positive current leaving the pump. The stop
+* lies half a step past the supply so that rounding cannot drop the last point.
+alter vdn dc=0
+alter vdnb dc=$&vsupply
+let idle_step = ($&vsupply - 0.4)/7
+let idle_stop = $&vsupply + idle_step/2
+dc vout 0.4 $&idle_stop $&idle_step
+let cp1_20u = i(vma)
+let cp2_5u = i(vmb)
+let cp2_7u5 = i(vmc)
+let cp2_10u = i(vmd)
+let supply = 0*v(out) + $&vsupply
+wrdata cp_idle.dat cp1_20u cp2_5u cp2_7u5 cp2_10u supply
 rusage
 .endc
 .end

@@ -300,3 +300,21 @@ def detector_errors(ref_edges, div_edges, up, dn, longest):
         offsets.append(div - ref)
         differences.append(up_width - dn_width)
     return failures, np.array(offsets), np.array(differences)
+
+
+def idle_worst(sweep, current, low, high):
+    """The idle current of largest magnitude over low to high, with its sign, and the sweep voltage where it lies."""
+    sweep = _vector(sweep, "sweep", minimum=2)
+    current = _vector(current, "current", minimum=2)
+    if sweep.size != current.size:
+        raise MeasureError(f"sweep has {sweep.size} points but current has {current.size}")
+    _increasing(sweep, "sweep")
+    low = _scalar(low, "low")
+    high = _scalar(high, "high")
+    if low >= high:
+        raise MeasureError(f"range {low:g} to {high:g} is empty")
+    if sweep[0] > low + 1e-6 or sweep[-1] < high - 1e-6:
+        raise MeasureError(f"sweep {sweep[0]:g} to {sweep[-1]:g} V misses {low:g} to {high:g} V")
+    inside = np.flatnonzero((sweep >= low - 1e-6) & (sweep <= high + 1e-6))
+    worst = inside[np.argmax(np.abs(current[inside]))]
+    return float(current[worst]), float(sweep[worst])

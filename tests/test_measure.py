@@ -407,3 +407,26 @@ def test_detector_rejects_unpaired_widths():
     pulses = (refs, np.full(3, 0.35e-9))
     with pytest.raises(MeasureError):
         measure.detector_errors(refs, refs, (refs, np.full(2, 0.35e-9)), pulses, 2e-9)
+
+
+# pump idle current
+
+def test_idle_worst_keeps_sign_and_place():
+    sweep = np.array([0.4, 0.8, 1.3, 1.7])
+    assert measure.idle_worst(sweep, [1e-12, -3e-9, 2e-9, 1e-12], 0.4, 1.7) == pytest.approx((-3e-9, 0.8))
+    assert measure.idle_worst(sweep, [1e-12, 2e-9, -3e-9, 5e-9], 0.4, 1.7) == pytest.approx((5e-9, 1.7))
+    assert measure.idle_worst(sweep, [1e-12, 2e-9, -3e-9, 5e-9], 0.4, 1.3) == pytest.approx((-3e-9, 1.3))
+    assert measure.idle_worst(sweep, [4e-9, 2e-9, -3e-9, 1e-12], 0.4, 1.3) == pytest.approx((4e-9, 0.4))
+
+
+@pytest.mark.parametrize("sweep, current, low, high", [
+    ([0.4, 0.8, 1.3], [1e-12, 1e-12, 1e-12], 0.4, 1.7),
+    ([0.5, 0.8, 1.3], [1e-12, 1e-12, 1e-12], 0.4, 1.3),
+    ([0.4, 0.8, 1.3], [1e-12, 1e-12], 0.4, 1.3),
+    ([0.4, 1.3, 0.8], [1e-12, 1e-12, 1e-12], 0.4, 1.3),
+    ([0.4, 0.8, 1.3], [1e-12, NAN, 1e-12], 0.4, 1.3),
+    ([0.4, 0.8, 1.3], [1e-12, 1e-12, 1e-12], 1.3, 0.4),
+])
+def test_idle_worst_rejects(sweep, current, low, high):
+    with pytest.raises(MeasureError):
+        measure.idle_worst(sweep, current, low, high)

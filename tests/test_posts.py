@@ -27,11 +27,15 @@ def write_table(path, scale, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def pump_case(folder, up_scale, down_scale):
+def pump_case(folder, up_scale, down_scale, idle=None, supply=1.8):
     sweep = np.linspace(0.4, 1.3, 10)
     currents = {"cp1_20u": 20e-6, "cp2_5u": 5e-6, "cp2_7u5": 7.5e-6, "cp2_10u": 10e-6}
     write_table(folder / "cp_up.dat", ("v-sweep", sweep), {k: np.full(10, v * up_scale) for k, v in currents.items()})
     write_table(folder / "cp_dn.dat", ("v-sweep", sweep), {k: np.full(10, v * down_scale) for k, v in currents.items()})
+    idle_sweep = np.linspace(0.4, supply, 8)
+    idle = {k: np.full(idle_sweep.size, 1e-12) for k in currents} if idle is None else idle(idle_sweep)
+    idle["supply"] = np.full(idle_sweep.size, supply)
+    write_table(folder / "cp_idle.dat", ("v-sweep", idle_sweep), idle)
 
 
 def test_cp_post_known_mismatch_both_ways(tmp_path):
@@ -46,6 +50,43 @@ def test_cp_post_known_mismatch_both_ways(tmp_path):
 def test_cp_post_missing_file_fails(tmp_path):
     pump_case(tmp_path, 1.0, 1.0)
     (tmp_path / "cp_dn.dat").unlink()
+    assert run("cp_post.py", tmp_path).returncode != 0
+
+
+def idle_with(top, middle):
+    def currents(sweep):
+        idle = {k: np.full(sweep.size, 1e-12) for k in SETTINGS}
+        idle["cp2_7u5"][-1] = top
+        idle["cp1_20u"][3] = middle
+        return idle
+    return currents
+
+
+def test_cp_post_idle_worst_either_place_and_sign(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, idle=idle_with(2e-9, -0.5e-9), supply=1.71)
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "idle_na") == pytest.approx([2.0])
+    assert figures(result, "idle_at_v") == pytest.approx([1.71])
+    pump_case(tmp_path, 1.0, 1.0, idle=idle_with(0.5e-9, -2e-9), supply=1.71)
+    result = run("cp_post.py", tmp_path)
+    assert figures(result, "idle_na") == pytest.approx([2.0])
+    assert figures(result, "idle_at_v") == pytest.approx([0.96])
+
+
+def test_cp_post_idle_sweep_short_of_the_supply_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, supply=1.89)
+    path = tmp_path / "cp_idle.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not at the supply" in result.stderr
+
+
+def test_cp_post_missing_idle_file_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0)
+    (tmp_path / "cp_idle.dat").unlink()
     assert run("cp_post.py", tmp_path).returncode != 0
 
 
