@@ -189,7 +189,7 @@ def test_cpu_table_reads_command_and_deck_benches(tmp_path):
     assert result.returncode != 0
     assert "| diorc | loop | tt | 1234 | CPU |" in result.stdout
     assert "| diorc | cp | ss_hot | 57 | elapsed |" in result.stdout
-    assert "| diorc | cp | ff_cold | not recorded |  |" in result.stdout
+    assert "| diorc | cp | ff_cold |  |  | 180 | not recorded |" in result.stdout
 
 
 def test_cpu_table_without_runs_fails(tmp_path):
