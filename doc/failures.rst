@@ -55,7 +55,8 @@ Core too large for the transistor run
 
 The first-cut core had 1218 MOSFETs and cost about 1.35 s of CPU a nanosecond at tt, so the 1.1 us transistor run of
 the ``loop`` bench had not finished after 60 minutes. The dividers, reference divider and detectors were rebuilt
-with fewer devices (divn1 126, divn2 63, refdiv 54, each PFD 42) and the separate reset flop cell was dropped. The core
+with fewer devices (divn1 126, divn2 63, refdiv 54, each PFD 42; the detector has 51 since its reset was
+rebuilt) and the separate reset flop cell was dropped. The core
 now runs at about 1.1 s a nanosecond.
 
 First-cut ring
@@ -171,11 +172,55 @@ In the transistor run at ff_cold, the reference divider's first edge came at 2.6
 divn1's at 33.6 ns, so the first comparison sent vctrl1 to 1.69 V by 40 ns and ring 1 to about 478 MHz. Loop 1
 pulled the phase error down from 27 ns to -0.4 ns at 565 ns, but from the next comparison on, while divn1 led the
 reference by 2 to 30 ns, its filter gained 110 to 240 fC a comparison and vctrl1 rose from 1.26 V to 1.85 V. The
-settling run at ff_cold, with behavioural rings and dividers and the same detector and pump, locks (16.4 ppm). The
-cause is not found yet. The detector losing a divider edge near zero phase error, or charge reaching the control
-node from elsewhere than the pump at 1.7 V and above, are the first suspects, and the next run must save the
-detector's UP and DN. The ``loop_correction`` row stays open.
+cause was in the detector (next entry), and the undefined start in the reference divider (below).
 
+Detector outputs that followed a short divider pulse
+----------------------------------------------------
+
+Once divn1 led the reference by 2.6 ns or more, PFD1's UP stayed high for the whole high half of ref2 and DN lasted
+only 2.2 to 2.3 ns. A deck of the detector alone at ff_cold, with ref2-like and divn1-like edges (a 2.2 ns divider
+pulse, the pump's switch gates as load), showed the same at leads of 2.6, 3 and 5 ns (UP 31.3 ns, DN 2.24 ns every
+cycle), and after twelve cycles of a 10 ns lag as well, while a 2 ns lead and a 50 % divider pulse at a 3 ns lead
+were clean. Each output was a NAND of its state node and its input, so DN ended when the divider's short pulse fell,
+and the reset, a NOR of the two outputs' complements, never saw both outputs set. rst peaked at 19 mV, ua and da
+stayed above 1.82 V, and UP ended only when ref2 fell. The reset did not end early, as first suspected: it never
+began. The old ``pfd_slip`` bench used a 50 % divider pulse and slipped only over +-2.4 ns, so it could not show
+this. Each output is now latched by its own complement until its state node is cleared, and the reset is a
+keeper-held stage that rises when both outputs are set and falls only when both state nodes and both outputs are
+clear (51 devices a detector). In the same deck at ff_cold the fixed detector gave UP 0.28 ns and DN the lead plus
+0.28 ns at a 3 ns lead, and at release ua and da were at most 23 mV at tt, ss_hot and ff_cold. ``pfd_slip`` now
+slips a 2.1 ns divider pulse from +10 ns to -10 ns. The old detector fails it with 37 (tt), 39 (ss_hot) and 35
+(ff_cold) bad cycles, and the new one passes at all three.
+
+Detector held in reset by its own keeper
+----------------------------------------
+
+In the first sizing of the new reset, the node driving the reset inverter had an nmos keeper of w=0.42, l=1 against a
+release stack of four pmos in series, and the inverter's pmos had been widened to 1.26 um, which raised its trip
+point. In ``benches/pfd.sp`` at ff_cold every measurement failed. The keeper held the node at 0.29 V from the
+operating point on, so rst stayed high and neither flop could set. The node floats low only between the two flops
+clearing, so the nmos keeper was removed and the release stack sized to pull the node to the supply. The same bench
+then gave overlaps of 291, 373 and 509 ps at ff_cold, tt and ss_hot at zero offset.
+
+Reset overlap stretched by a long keeper gate
+---------------------------------------------
+
+The first working version of the new reset held its node low with an nmos of w=0.42, l=4 gated by rst. Its 1.7 um2
+of gate loaded rst with about 14 fF and fought the four-pmos release stack. At ff_cold the overlap was 440 ps and the
+reset lasted 5.1 ns, against 269 ps and 167 ps for the old detector. Removing the keeper (above) and widening the
+reset driver brought the overlap to 291 ps and the reset to 323 ps at ff_cold.
+
+Pump current read through a held output
+---------------------------------------
+
+To find the pump's idle current above compliance, its output was held at 1.59 V by a voltage source at ff_cold and
+its current printed after a 30.8 ns UP pulse. The current alternated between about +4 and -3 uA from one time step to
+the next, the trapezoidal method's ringing in a capacitive current into an ideal source, so single samples read
+microamps either way. The charge over the idle window is the figure to use: 10 fC over the 29 ns after that pulse (a
+tail of the pulse, 2 % of the 502 fC it moved), the same with gear integration, and less than 1.3 fC after the fixed
+detector's pulses up to 1.7 V. The ``cp`` bench now measures the idle current by a DC sweep from 0.4 V to the supply
+(``idle_na``): at most 0.068 nA at tt, 4.28 nA at ss_hot (at 1.71 V) and 0.012 nA at ff_cold, 0.27 fC a comparison at
+the worst, so it is harmless and the pump is unchanged.
 
 Reference divider without a defined start
 -----------------------------------------
