@@ -91,7 +91,7 @@ cw_n7 n7 vss 0.2f
 cw_mb mb vss 0.6f
 .ends divn1_last
 
-.subckt divn1 vdd vss clk n3 n2 n1 n0 rst out tog
+.subckt divn1_input vdd vss clk rst p mi rstb a m
 * reset complement and clock gate, the chain clock stops low in reset
 xmn1 rstb rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
 xmp1 rstb rst vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, static
@@ -102,8 +102,20 @@ xmp3 ckb rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmn4 ck ckb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; drives the first cell's eight clocked gates, about 12 fF
 xmp4 ck ckb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; twice the nmos for equal edges
 
-* 2/3 chain, each cell clocked by the state of the one before
-x1 vdd vss ck rst rstb n0 m2 a1 out divn1_cell
+* first 2/3 cell
+x1 vdd vss ck rst rstb p mi a m divn1_cell
+
+* wire loads
+cw_ckb ckb vss 1f
+cw_gate gate vss 0.2f
+cw_ck ck vss 3f
+.ends divn1_input
+
+.subckt divn1 vdd vss clk n3 n2 n1 n0 rst out tog
+* reset complement, clock gate and first cell
+xin vdd vss clk rst n0 m2 rstb a1 out divn1_input
+
+* rest of the 2/3 chain, each cell clocked by the state of the one before
 x2 vdd vss a1 rst rstb n1 m3 a2 m2 divn1_cell
 x3 vdd vss a2 rst rstb n2 m4 a3 m3 divn1_cell
 x4 vdd vss a3 rst rstb n3 a4 m4 divn1_last
@@ -124,9 +136,6 @@ xmn11 tog rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 
 * wire loads
 cw_rstb rstb vss 3f
-cw_ckb ckb vss 1f
-cw_gate gate vss 0.2f
-cw_ck ck vss 3f
 cw_a1 a1 vss 2f
 cw_a2 a2 vss 2f
 cw_a3 a3 vss 2f

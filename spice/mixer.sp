@@ -27,7 +27,7 @@ cw_s1 s1 vss 0.5f
 cw_sf sf vss 0.4f
 .ends mixer_dff
 
-.subckt mixer vdd vss d clk q
+.subckt mixer_sampler vdd vss d clk sample
 * tspc sampler, clocked devices sit next to the dynamic nodes against charge sharing
 xmp1 n1 d vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; two in series, charge x in the low half period
 xmp2 x clk n1 vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmp1
@@ -40,6 +40,19 @@ xmn4 sb clk n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=
 xmn5 n3 y vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; as xmn4
 xmn6 sample sb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, isolates the dynamic node from the transmission gate
 xmp6 sample sb vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos, trip point near mid-supply
+
+* wire loads
+cw_n1 n1 vss 0.2f
+cw_x x vss 0.6f
+cw_y y vss 0.6f
+cw_n2 n2 vss 0.2f
+cw_sb sb vss 0.8f
+cw_n3 n3 vss 0.2f
+.ends mixer_sampler
+
+.subckt mixer vdd vss d clk q
+* tspc sampler
+xs vdd vss d clk sample mixer_sampler
 
 * retiming flops on the next two ring-2 edges
 xmn7 ckb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, one local inverter for both flops
@@ -54,12 +67,6 @@ xmn9 q qb vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 pd=1
 xmp9 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=1.28 l=0.15 ad=0.3712 as=0.3712 pd=3.14 ps=3.14 ; twice the nmos for equal edges
 
 * wire loads
-cw_n1 n1 vss 0.2f
-cw_x x vss 0.6f
-cw_y y vss 0.6f
-cw_n2 n2 vss 0.2f
-cw_sb sb vss 0.8f
-cw_n3 n3 vss 0.2f
 cw_sample sample vss 0.6f
 cw_ckb ckb vss 1.5f
 cw_retime1 retime1 vss 0.8f
