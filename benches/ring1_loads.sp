@@ -1,4 +1,8 @@
-* ring 1 from the real bias, loaded as in the core by divn1 (counting n1) and the mixer's data input
+* ring 1 from the real bias, in sections: the ring, divn1 counting n1, divn1's input stage alone, and the mixer's
+* sampler. The mixer's clock is held low, so of the mixer only the sampler loads ring_out; the retiming flops run on
+* ring 2 and are left out.
+
+.lib ring
 vdd vdd 0 {vdd}
 vbe bias_en_src 0 {vdd}
 rbe bias_en_src bias_en 1k
@@ -15,14 +19,29 @@ vring vdd_ring 0 {vdd}
 xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
 + tap4 tap3 tap2 tap1 ring_out ring
 .ic v(xring.n0)=0
+cw_ring_out ring_out 0 15f
 
-vn13 n13 0 {vdd*(floor((n1-16)/8)-2*floor((n1-16)/16))}
-vn12 n12 0 {vdd*(floor((n1-16)/4)-2*floor((n1-16)/8))}
-vn11 n11 0 {vdd*(floor((n1-16)/2)-2*floor((n1-16)/4))}
-vn10 n10 0 {vdd*((n1-16)-2*floor((n1-16)/2))}
 * divn1 is held in reset through the operating point, because its TSPC dynamic nodes leave no unique DC
 * solution and ngspice falls back to a transient operating point of about 20 minutes at ss_hot
 vrst rst 0 pulse({vdd} 0 1n 100p 100p 1 2)
+vn10 n10 0 {vdd*((n1-16)-2*floor((n1-16)/2))}
+.endl ring
+
+.lib divn1
+vn13 n13 0 {vdd*(floor((n1-16)/8)-2*floor((n1-16)/16))}
+vn12 n12 0 {vdd*(floor((n1-16)/4)-2*floor((n1-16)/8))}
+vn11 n11 0 {vdd*(floor((n1-16)/2)-2*floor((n1-16)/4))}
 xdivn1 vdd 0 ring_out n13 n12 n11 n10 rst div1 tog1 divn1
-xmixer vdd 0 ring_out 0 mix mixer
-cw_ring_out ring_out 0 15f
+.endl divn1
+
+.lib input
+* The rest of divn1 is clocked by the first cell's state, so it does not change the load on ring_out. The first
+* cell's modulus input is held low, so the cell divides by 2 as it does in all but one of its cycles a divider period.
+vmi mi_src 0 0
+rmi mi_src m2 1k
+xdivn1 vdd 0 ring_out rst n10 m2 rstb a1 div1 divn1_input
+.endl input
+
+.lib sampler
+xsampler vdd 0 ring_out 0 sample mixer_sampler
+.endl sampler

@@ -1,18 +1,20 @@
-ring 1 with the band code counting up within one transient
-.param vctrl=0.85 step=13n start=30n codes=64 n1=27
-.include $ROOT/benches/ring1_loads.sp
+ring 1 loaded by the input stages that ring_out drives, the band code from band_sweep.sp
+.param vctrl=0.85 n1=27 tstep=40p tstop=100n
+.lib $ROOT/benches/ring1_loads.sp ring
+.lib $ROOT/benches/ring1_loads.sp input
+.lib $ROOT/benches/ring1_loads.sp sampler
 .include band_sweep.sp
 
-* 40 ps is 50 steps a cycle of the fastest band
-.options method=trap
-.csparam tstop={start+codes*step+1n}
+.options method=trap klu
+.csparam tstep={tstep}
+.csparam tstop={tstop}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(ring_out) i(vring)
-tran 40p $&tstop 0 40p
-wrdata ring_sweep.dat v(ring_out) i(vring)
+save v(ring_out) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)
+tran $&tstep $&tstop 0 $&tstep
+wrdata ring_sweep.dat v(ring_out) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)
 .endc
 .end

@@ -3,7 +3,7 @@ ring 2 at one band code and one control voltage
 .include $ROOT/benches/ring2_loads.sp
 .include $ROOT/benches/band_code.sp
 
-.options method=trap
+.options method=trap klu
 .csparam tstop={settle+cycles*4.2n}
 .control
 set num_threads=1

@@ -1,4 +1,6 @@
 * ring 2 from the real bias, loaded as in the core by the mixer's clock and outbuf into the transceiver's 100 fF
+* Nothing is cut for the sweeps. The clock drives the sampler, the local clock inverter and both retiming flops,
+* whose states set its gate load, and the mixer's output buffer, the only part it does not reach, is four devices.
 vdd vdd 0 {vdd}
 vbe bias_en_src 0 {vdd}
 rbe bias_en_src bias_en 1k

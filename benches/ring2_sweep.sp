@@ -1,18 +1,18 @@
-ring 2 with the band code counting up within one transient
-.param vctrl=0.85 step=13n start=30n codes=64
+ring 2 with its loads, the band code from band_sweep.sp
+.param vctrl=0.85 tstep=40p tstop=100n
 .include $ROOT/benches/ring2_loads.sp
 .include band_sweep.sp
 
-* 40 ps is 50 steps a cycle of the fastest band
-.options method=trap
-.csparam tstop={start+codes*step+1n}
+.options method=trap klu
+.csparam tstep={tstep}
+.csparam tstop={tstop}
 .control
 set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(ring_out) i(vring)
-tran 40p $&tstop 0 40p
-wrdata ring_sweep.dat v(ring_out) i(vring)
+save v(ring_out) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)
+tran $&tstep $&tstop 0 $&tstep
+wrdata ring_sweep.dat v(ring_out) v(xring.n0) v(xring.n1) v(xring.n2) v(xring.n3) v(xring.n4)
 .endc
 .end

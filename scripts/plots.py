@@ -21,9 +21,10 @@ def tuning(spec, corner, vdd, out):
     figure, axes = plt.subplots(figsize=(6, 3.6))
     for vctrl, style in ((0.4, "--"), (1.3, "-")):
         for ring, colour, width in ((1, "tab:blue", 2.5), (2, "tab:red", 1)):
-            f = np.concatenate([blocks.sweep_frequencies(spec / "blocks" / corner / blocks.sweep_name(ring, vctrl, first),
-                                                        vdd, first) for first in range(0, 256, blocks.SWEEP_CODES)])
-            axes.plot(np.arange(256), f / 1e6, style, color=colour, lw=width, label=f"ring {ring}, {vctrl} V")
+            parts = [blocks.sweep_frequencies(spec / "blocks" / corner / blocks.sweep_name(ring, vctrl, first), vdd)
+                     for first in range(0, 256, blocks.SWEEP_CODES)]
+            codes, f = (np.concatenate(columns) for columns in zip(*parts))
+            axes.plot(codes, f / 1e6, style, color=colour, lw=width, label=f"ring {ring}, {vctrl} V")
     axes.axhspan(400, 448, color="0.9", label="ring 2 targets")
     axes.set_xlabel("band code")
     axes.set_ylabel("frequency (MHz)")
@@ -61,7 +62,7 @@ def main():
     try:
         tuning(Path(options.blocks), options.corner, options.vdd, out / f"tuning_{options.corner}.png")
         lock(Path(options.loop), options.corner, out / f"lock_{options.corner}.png")
-    except measure.MeasureError as error:
+    except (measure.MeasureError, blocks.BenchError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
     return 0

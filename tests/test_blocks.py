@@ -1,10 +1,12 @@
 import sys
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import blocks  # noqa: E402
+import measure  # noqa: E402
 import spicerun  # noqa: E402
 from rings import secant_code  # noqa: E402
 
@@ -47,29 +49,150 @@ def sweep_code(text, time):
     return code
 
 
-def test_band_sweep_counts_up_one_code_a_step():
-    text = blocks.band_sweep_sources(1.8, 30e-9, 13e-9)
+def test_band_sources_follow_the_schedule():
+    schedule = [(0.0, 126), (30e-9, 127), (34e-9, 128), (37e-9, 255), (41e-9, 0)]
+    text = blocks.band_sweep_sources(1.8, schedule)
     assert text.count("vsweep") == 8
-    for code in (0, 1, 2, 127, 128, 200, 255):
-        assert sweep_code(text, 30e-9 + code * 13e-9 + 6.5e-9) == code
-    # bit 0 switches 3 ps after the step and bit 7 38 ps after it
-    assert sweep_code(text, 30e-9 + 128 * 13e-9 + 2e-12) == 127
-    assert sweep_code(text, 30e-9 + 128 * 13e-9 + 150e-12) == 128
+    for (start, code), (stop, _) in zip(schedule, schedule[1:] + [(60e-9, None)]):
+        assert sweep_code(text, (start + stop) / 2) == code
+    # bit 0 switches 3 ps after its time and bit 7 38 ps after it
+    assert sweep_code(text, 34e-9 + 2e-12) == 127
+    assert sweep_code(text, 34e-9 + 150e-12) == 128
 
 
-def test_band_sweep_part_starts_at_its_first_code():
-    text = blocks.band_sweep_sources(1.8, 30e-9, 13e-9, first=192, codes=64)
-    assert sweep_code(text, 0.0) == 192
-    assert sweep_code(text, 30e-9 + 6.5e-9) == 192
-    assert sweep_code(text, 30e-9 + 63 * 13e-9 + 6.5e-9) == 255
-    assert sweep_code(text, 30e-9 + 70 * 13e-9) == 255
+@pytest.mark.parametrize("schedule", [[(1e-9, 0), (2e-9, 1)], [(0.0, 0), (2e-9, 1), (2e-9, 2)],
+                                      [(0.0, 0), (3e-9, 1), (2e-9, 2)], [(0.0, 0), (1e-9, 256)]])
+def test_band_sources_reject_a_bad_schedule(schedule):
+    with pytest.raises(spicerun.BenchError):
+        blocks.band_sweep_sources(1.8, schedule)
+
+
+ENDS = (1 / 300e6, 1 / 540e6)
+
+
+def test_band_period_runs_from_slowest_to_fastest():
+    assert blocks.band_period(ENDS, 0) == pytest.approx(ENDS[0])
+    assert blocks.band_period(ENDS, 255) == pytest.approx(ENDS[1])
+    assert blocks.band_period(ENDS, 100) > blocks.band_period(ENDS, 101)
+
+
+def test_switch_settle_grows_with_the_top_bit():
+    period = 2.5e-9
+    assert blocks.switch_settle(0, period) == 0
+    settles = [blocks.switch_settle(1 << bit, period) for bit in range(8)]
+    assert settles == sorted(settles) and len(set(settles)) == 8
+    # 127 to 128 flips every bit, 128 to 129 only bit 0
+    assert blocks.switch_settle(128, period) > 1e-9 > 0.3e-9 > blocks.switch_settle(129, period)
+    assert blocks.switch_settle(64, period) - blocks.switch_settle(32, period) < 0.3e-9
+    assert blocks.switch_settle(129, period) == blocks.switch_settle(1, period)
 
 
 def test_sweep_parts_cover_every_code_once():
     measured = []
     for first in range(0, 256, blocks.SWEEP_CODES):
-        start, codes, lead = blocks.sweep_span(first)
-        measured += list(range(start, start + codes))[lead:]
+        _, windows, _, _ = blocks.sweep_plan(ENDS, first)
+        measured += [code for code, _, _ in windows]
     assert measured == list(range(256))
-    assert blocks.sweep_span(0) == (0, blocks.SWEEP_CODES, 0)
-    assert blocks.sweep_span(64)[0] == 64 - blocks.SWEEP_LEAD
+
+
+@pytest.mark.parametrize("first", [0, 128])
+def test_sweep_plan_windows_follow_their_codes(first):
+    schedule, windows, step, stop = blocks.sweep_plan(ENDS, first)
+    text = blocks.band_sweep_sources(1.8, schedule)
+    assert schedule[0] == (0.0, max(first - 1, 0))
+    assert windows[0][1] >= blocks.SWEEP_START
+    for (code, start, end), (_, next_start, _) in zip(windows, windows[1:] + [(None, stop, None)]):
+        period = blocks.band_period(ENDS, code)
+        assert end - start == pytest.approx(blocks.SWEEP_SPAN * blocks.SWEEP_MARGIN * period)
+        assert end <= next_start
+        assert sweep_code(text, start) == sweep_code(text, end - 1e-12) == code
+    # the step gives the part's fastest code SWEEP_STEPS steps a cycle, and no more than 1 ps fewer
+    fastest = blocks.band_period(ENDS, windows[-1][0])
+    assert fastest / (step + 1e-12) < blocks.SWEEP_STEPS <= fastest / step
+
+
+def test_sweep_plan_rejects_codes_past_the_bank():
+    with pytest.raises(spicerun.BenchError):
+        blocks.sweep_plan(ENDS, 200)
+
+
+def ring_nodes(segments, duty=0.3, rate=2e-12):
+    """Five stage nodes of a ring that runs each (stop, frequency) segment in turn, high for duty of each period, the
+    stages a fifth of a period apart."""
+    stops = np.array([stop for stop, _ in segments])
+    t = np.arange(0, stops[-1], rate)
+    f = np.array([frequency for _, frequency in segments])[np.searchsorted(stops, t, side="right").clip(max=len(stops) - 1)]
+    phase = np.concatenate([[0], np.cumsum(f[1:] * np.diff(t))])
+    offset = np.cos(np.pi * duty)
+    return t, [0.9 + 0.9 * (np.sin(2 * np.pi * (phase + stage / 5)) - offset) for stage in range(5)]
+
+
+def test_stage_periods_known_answer():
+    t, nodes = ring_nodes([(20e-9, 400e6), (40e-9, 800e6)])
+    periods, counts = blocks.stage_periods(t, nodes, 0.9, [(5e-9, 17e-9), (22e-9, 22e-9 + 1.2 / 800e6)])
+    assert periods == pytest.approx([1 / 400e6, 1 / 800e6], rel=1e-5)
+    assert 30 <= counts[0] <= 40 and counts[1] >= 1
+
+
+def test_stage_periods_pair_like_edges_only():
+    # with a 30 % duty, a rise-to-fall interval is 0.3 period, so any mixing reads far off
+    t, nodes = ring_nodes([(20e-9, 500e6)], duty=0.3)
+    periods, _ = blocks.stage_periods(t, nodes, 0.9, [(3e-9, 3e-9 + 1.15 / 500e6)])
+    assert periods[0] == pytest.approx(2e-9, rel=1e-5)
+
+
+def test_stage_periods_fail_a_window_without_a_whole_period():
+    t, nodes = ring_nodes([(20e-9, 400e6)])
+    with pytest.raises(measure.MeasureError):
+        blocks.stage_periods(t, nodes, 0.9, [(5e-9, 5e-9 + 0.9 / 400e6)])
+    with pytest.raises(measure.MeasureError):
+        blocks.stage_periods(t, nodes, 0.9, [(5e-9, 15e-9)], least=41)
+
+
+@pytest.mark.parametrize("window", [(-1e-9, 5e-9), (5e-9, 25e-9), (8e-9, 6e-9)])
+def test_stage_periods_reject_a_window_off_the_trace(window):
+    t, nodes = ring_nodes([(20e-9, 400e6)])
+    with pytest.raises(measure.MeasureError):
+        blocks.stage_periods(t, nodes, 0.9, [window])
+
+
+def test_stage_periods_reject_a_garbled_trace():
+    t, nodes = ring_nodes([(20e-9, 400e6)])
+    with pytest.raises(measure.MeasureError):
+        blocks.stage_periods(t, [nodes[0][:-1]], 0.9, [(5e-9, 15e-9)])
+    nodes[2][100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        blocks.stage_periods(t, nodes, 0.9, [(5e-9, 15e-9)])
+
+
+def write_part(folder, segments, windows, step):
+    t, nodes = ring_nodes(segments)
+    names = " ".join(blocks.STAGES)
+    rows = "\n".join(" ".join(f"{value:.12e}" for value in row) for row in zip(t, *nodes))
+    (folder / "ring_sweep.dat").write_text(f"time {names}\n{rows}\n")
+    blocks.write_windows(folder, windows, step)
+
+
+def test_sweep_frequencies_read_a_part_folder(tmp_path):
+    write_part(tmp_path, [(10e-9, 300e6), (20e-9, 310e6)], [(7, 2e-9, 9e-9), (8, 12e-9, 18e-9)], 40e-12)
+    codes, frequencies = blocks.sweep_frequencies(tmp_path, 1.8)
+    assert list(codes) == [7, 8]
+    assert frequencies == pytest.approx([300e6, 310e6], rel=1e-5)
+
+
+def test_sweep_frequencies_fail_a_coarse_step(tmp_path):
+    # 60 ps is 54 steps a cycle at 310 MHz
+    write_part(tmp_path, [(10e-9, 300e6), (20e-9, 310e6)], [(7, 2e-9, 9e-9), (8, 12e-9, 18e-9)], 60e-12)
+    with pytest.raises(spicerun.BenchError):
+        blocks.sweep_frequencies(tmp_path, 1.8)
+
+
+@pytest.mark.parametrize("text", [None, "", "# step 4e-11\n", "# step 4e-11\n7 2e-9\n", "# step x\n7 2e-9 9e-9\n"])
+def test_sweep_frequencies_fail_missing_or_garbled_windows(tmp_path, text):
+    write_part(tmp_path, [(10e-9, 300e6)], [(7, 2e-9, 9e-9)], 40e-12)
+    if text is None:
+        (tmp_path / "windows.txt").unlink()
+    else:
+        (tmp_path / "windows.txt").write_text(text)
+    with pytest.raises(spicerun.BenchError):
+        blocks.sweep_frequencies(tmp_path, 1.8)
