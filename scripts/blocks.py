@@ -12,9 +12,11 @@ WORKERS = 2
 # sweep plan
 SWEEP_CODES = 128
 SWEEP_START = 40e-9
-SWEEP_STEPS = 60
-SWEEP_LEAST_STEPS = 55
-SWEEP_SPAN = 1.15
+SWEEP_STEPS = 50
+SWEEP_LEAST_STEPS = 45
+# the ten stage crossings of a period come at most 0.113 period apart, so a window of 1.11 estimated periods and the
+# margin holds a whole period even where the estimate runs 1.5 % short
+SWEEP_SPAN = 1.11
 SWEEP_MARGIN = 1.03
 SWEEP_LEAST_PERIODS = 1
 
