@@ -12,16 +12,18 @@ WORKERS = 2
 # sweep plan
 SWEEP_CODES = 128
 SWEEP_START = 40e-9
-SWEEP_STEPS = 50
-SWEEP_LEAST_STEPS = 45
+SWEEP_STEPS = 60
+SWEEP_LEAST_STEPS = 55
 # the ten stage crossings of a period come at most 0.113 period apart, so a window of 1.11 estimated periods and the
 # margin holds a whole period even where the estimate runs 1.5 % short
 SWEEP_SPAN = 1.11
 SWEEP_MARGIN = 1.03
 SWEEP_LEAST_PERIODS = 1
 
-# rough end-band runs that size the sweep windows
-ROUGH_STOP = 25e-9
+# rough end-band runs that size the sweep windows: code 0 from the start, then code 255
+ROUGH_SWITCH = 25e-9
+ROUGH_SETTLE = 3.5e-9
+ROUGH_STOP = 36e-9
 ROUGH_STEP = 40e-12
 
 # vmid end bands, as measured by benches/ring1.sp and ring2.sp
@@ -159,14 +161,15 @@ def band_run(corner, ring, name, schedule, step, stop, vctrl, temp=None):
     return folder
 
 
-def rough_period(corner, ring, code, vctrl):
-    """A code's period over the 10 ns after the ring's start, enough to size the sweep windows."""
-    folder = band_run(corner, ring, f"ring{ring}_rough_{code}_v{vctrl:.2f}", [(0.0, code)], ROUGH_STEP, ROUGH_STOP,
-                      vctrl)
+def rough_ends(corner, ring, vctrl):
+    """Periods of codes 0 and 255, code 0 over the 10 ns after the ring's start and code 255 after a switch to it,
+    enough to size the sweep windows."""
+    folder = band_run(corner, ring, f"ring{ring}_rough_v{vctrl:.2f}", [(0.0, 0), (ROUGH_SWITCH, 255)], ROUGH_STEP,
+                      ROUGH_STOP, vctrl)
     data = measure.read_wrdata(folder / "ring_sweep.dat", STAGES)
     periods, _ = stage_periods(data["time"], [data[name] for name in STAGES], corner.vdd / 2,
-                               [(RING_SETTLE, data["time"][-1])])
-    return periods[0]
+                               [(RING_SETTLE, ROUGH_SWITCH), (ROUGH_SWITCH + ROUGH_SETTLE, data["time"][-1])])
+    return tuple(periods)
 
 
 def vmid_frequency(corner, ring, code, vmid, temp):
@@ -208,10 +211,8 @@ def run(corner, arguments):
 
     # rough end bands at both control voltages; ring 2 is the same cell with its own loads, so its windows come from
     # ring 1's, and a window that then holds too few periods fails the run
-    cases = [(code, vctrl) for vctrl in (0.4, 1.3) for code in (0, 255)]
-    rough = parallel([lambda case=case: rough_period(corner, 1, *case) for case in cases], WORKERS)
-    ends = {(ring, vctrl): (rough[2 * index], rough[2 * index + 1]) for ring in (1, 2)
-            for index, vctrl in enumerate((0.4, 1.3))}
+    rough = parallel([lambda vctrl=vctrl: rough_ends(corner, 1, vctrl) for vctrl in (0.4, 1.3)], WORKERS)
+    ends = {(ring, vctrl): rough[index] for ring in (1, 2) for index, vctrl in enumerate((0.4, 1.3))}
 
     # band sweeps, end bands at vmid over the temperature range, and divn1 at ring 1's fastest band
     vmid = VMID * corner.vdd / 1.8

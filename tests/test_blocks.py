@@ -181,8 +181,8 @@ def test_sweep_frequencies_read_a_part_folder(tmp_path):
 
 
 def test_sweep_frequencies_fail_a_coarse_step(tmp_path):
-    # 75 ps is 43 steps a cycle at 310 MHz
-    write_part(tmp_path, [(10e-9, 300e6), (20e-9, 310e6)], [(7, 2e-9, 9e-9), (8, 12e-9, 18e-9)], 75e-12)
+    # 60 ps is 54 steps a cycle at 310 MHz
+    write_part(tmp_path, [(10e-9, 300e6), (20e-9, 310e6)], [(7, 2e-9, 9e-9), (8, 12e-9, 18e-9)], 60e-12)
     with pytest.raises(spicerun.BenchError):
         blocks.sweep_frequencies(tmp_path, 1.8)
 
