@@ -77,7 +77,9 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
        runs: a settling run with behavioural rings, dividers and mixer fitted at the corner, and about ten reference
        cycles of the whole core on transistors from the lock's bands and control voltages, run side by side. Each
        ring is swept in its own transient, because two free-running rings in one transient need the time points of
-       both, and each sweep runs in four parts, four at a time.
+       both. Each sweep runs in two parts of 128 codes with the loads cut to the input stages that the ring's output
+       drives, each code for about one period read from all five stage nodes, at 60 steps a cycle of the part's
+       fastest code, which brought ``blocks`` from 4279 to 5025 s of CPU a corner to 796 to 844 s.
      - CPU time of each bench and corner, printed by ``.ci/run``. The whole run is still longer than the 30 minutes
        that CI aims at (``cpu``), and the transistor run does not yet start in lock (``loop_correction``).
    * - 10

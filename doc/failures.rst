@@ -231,3 +231,44 @@ second locked. refdiv now takes the dividers' reset: with its clock held low it 
 first reference edge after release raises ref2 and the second raises ref3. In ``benches/refdiv.sp`` (reset
 released while the sine is low) ref2 rose 0.48, 1.33 and -0.33 ns from the first rising crossing of the reference
 after release and ref3 the same from the second, at tt, ss_hot and ff_cold, and both stayed low in reset.
+
+Conditional sections in a load deck
+-----------------------------------
+
+The first cut of the cut-load deck chose between the whole divn1 and its input stage with ``.if``. Every run then
+stopped while reading the kit's models ("Undefined parameter [rrdl]", "[cp1f]" and more). A deck of one
+``sky130_fd_pr__res_high_po`` inside an ``.if`` fails the same way and runs without it, so ngspice's ``.if`` and
+the kit's parameter files do not mix. ``benches/ring1_loads.sp`` now holds ``.lib`` sections (ring, divn1, input,
+sampler), and each bench deck names the sections it needs.
+
+Short sweep windows at 50 steps a cycle
+---------------------------------------
+
+With the loads cut to the input stages, ring 1 at 1.3 V (codes 124 to 131, tt, 60 ns a code) read 0.21 % slow at a
+40 ps step (63 steps a cycle) and 0.34 % slow at 50 ps (51 steps a cycle) against a 20 ps run, and at 50 ps the
+periods inside one code scattered by up to 0.15 %, so a window of one or two periods could not resolve a 0.2 % band
+step. The sweep now gives the fastest code of each part 60 steps a cycle and fails a part whose measured fastest code
+has fewer than 55, and it reads each code from the crossings of all five stage nodes, ten a period and at most 0.113
+period apart, so a window of 1.11 estimated periods holds at least one whole period. At 50 steps a cycle the
+``blocks`` run at ff_cold read ring 1 with 14 reversals and ring 2 with 4. Against a reference part at 150 steps a
+cycle (ring 1, 1.3 V, codes 128 to 255, ff_cold) the codes scattered by 0.075 % at 50 steps, 0.058 % at 56 and
+0.042 % at 60. The scatter is the integration's own period jitter, so longer windows help little and more steps a
+great deal.
+
+Windows after the large band bits
+---------------------------------
+
+In the first ``blocks`` run at tt with one-period windows, the periods inside the windows of codes 64, 160, 192 and
+224 spread by 0.10 to 0.16 %, against 0.01 % elsewhere. Bits 5 and 6 drive 32 and 64 switch gates, and after they
+switch the stages take about half a period to even out. The settle before a window now adds half a period for bit 5
+and above and scales down below it, and the worst spread fell to 0.04 %.
+
+Start-up drift in the vmid window
+---------------------------------
+
+The vmid rows average ring_out from 15 to 57 ns after the operating point, and the ring is still settling then: at
+tt the frequency over 45 to 57 ns is 0.11 to 0.12 % below the 15 to 57 ns average at -40 C, 0.19 to 0.29 % below at
+27 C and 0.39 to 0.55 % below at 125 C. The rows therefore read fast, which is pessimistic for the slowest band and
+optimistic for the fastest by up to 0.55 %. Every vmid row still holds with that much taken off (the closest,
+ring1_vmid_high at ss_hot, 488.5 MHz against 480). The window is kept so that the rows compare with earlier runs, and
+the drift stays open (``ring_settling``).
