@@ -11,7 +11,7 @@ vdd1 vdd1 0 {vdd}
 vref refs 0 sin({vdd/2} {vpp/2} {fref})
 rref refs ref 1k
 
-* reset released while the sine is low, so the first rising crossing after it raises ref2 and the second ref3
+* reset released while the sine is low, so the first rising crossing after it raises both ref2 and ref3
 vrst rsts 0 pwl(0 {vdd} {0.75/fref} {vdd} {0.75/fref+100p} 0)
 rrst rsts rst 1k
 xdut vdd1 vss rst ref ref2 ref3 refdiv

@@ -39,8 +39,8 @@ xmnh7 hs ref2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=
 xmph7 hs ref2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
 xmphr hs rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
 
-* divide by 3, q0+ = nor(q0, ref3) and ref3+ = q0, self-correcting from any state; reset clears q0 and ref3, so
-* the second reference edge raises ref3
+* divide by 3, q0+ = nor(q0, ref3) and ref3+ = q0, self-correcting from any state; reset sets q0 and clears ref3,
+* so the first reference edge raises ref3 together with ref2 and both loops make their first comparison at once
 xmp7 sp q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; three in series, clocked nor writes the master node
 xmp8 sq ref3 sp vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmp7
 xmp9 q0m ck sq vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; as xmp7, clocked, next to the master node
@@ -57,7 +57,7 @@ xmnq05 q0 q0s vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 
 xmpq05 q0 q0s vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; twice the nmos for equal edges
 xmnq06 q0s q0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, a three-pmos writer still wins at ff_cold
 xmpq06 q0s q0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=3 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long keeper, as the nmos
-xmpq0r q0s rstb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
+xmnq0r q0s rst vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, overrides the long keeper
 xmnq11 q1m ckb q0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, master open while the clock is low
 xmpq11 q1m ck q0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, as the nmos
 xmnq12 q1mo q1m vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, drives the slave gate
