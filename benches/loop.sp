@@ -1,6 +1,6 @@
-diorc core on transistors, started in lock with a phase error
+diorc core on transistors, started in lock, with a reference phase step
 .param n1=28 n2=2 code1=128 code2=128 vstart1=0.85 vstart2=0.85
-.param tstop=1.1u tstep=40p
+.param release=1n pumps=1 tstop=1.1u tstep=44p
 
 * channel and band words, decoded here so the script passes plain numbers
 .param c13={floor((n1-16)/8)-2*floor((n1-16)/16)} c12={floor((n1-16)/4)-2*floor((n1-16)/8)}
@@ -9,8 +9,8 @@ diorc core on transistors, started in lock with a phase error
 
 vdd vdd 0 {vdd}
 
-* 32 mhz crystal oscillator output through its source impedance
-vxo xo 0 pulse(0 {vdd} 2n 300p 300p 15.325n 31.25n)
+* 32 mhz crystal oscillator output, its edges and phase step written by the script
+.include reference.sp
 rxo xo ref_in 1k
 
 * logic clock, enables, presets and words through 1 kohm
@@ -20,14 +20,16 @@ ven en_src 0 {vdd}
 ren_bias en_src en_bias 1k
 vring ring_src 0 {vdd}
 rring ring_src en_ring 1k
-ren_cp1 en_src en_cp1 1k
-ren_cp2 en_src en_cp2 1k
+* the start probes run with both pumps off, so that the rings run free and the dividers still count
+vpump pump_src 0 {pumps*vdd}
+ren_cp1 pump_src en_cp1 1k
+ren_cp2 pump_src en_cp2 1k
 vpreset preset_src 0 0
 rpreset1 preset_src preset1 1k
 rpreset2 preset_src preset2 1k
 * the dividers are held in reset through the operating point, because their TSPC dynamic nodes leave no unique
-* DC solution, and released before the first reference edge
-vrst rst_src 0 pulse({vdd} 0 1n 100p 100p 1 2)
+* DC solution, and released between two ring-1 edges while the reference is still low
+vrst rst_src 0 pulse({vdd} 0 {release} 100p 100p 1 2)
 rrst rst_src rst_div 1k
 
 vn13 n13_src 0 {c13*vdd}
@@ -84,9 +86,10 @@ xcore vdd 0 ref_in clk en_bias en_ring en_cp1 en_cp2 preset1 preset2 rst_div
 * transceiver's mixer input
 cload out 0 100f
 
+* each filter charged to its ring's start voltage, and each ring started from the same held node
 .ic v(xcore.vctrl1)={vstart1} v(xcore.xlf1.za)={vstart1} v(xcore.vctrl2)={vstart2} v(xcore.xlf2.za)={vstart2}
 .ic v(xcore.xring1.n0)=0 v(xcore.xring2.n0)=0
-.options method=trap
+.options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 
 .control
@@ -94,8 +97,8 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-save v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.mix)
+save v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.ring2_out) v(xcore.mix) v(xcore.up1) v(xcore.dn1) v(xcore.up2) v(xcore.dn2)
 run
-wrdata loop.dat v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.mix)
+wrdata loop.dat v(out) v(xcore.vctrl1) v(xcore.vctrl2) v(xcore.xlf1.za) v(xcore.xlf2.za) i(vdd) v(xcore.ref2) v(xcore.div1) v(xcore.ref3) v(xcore.div2) v(xcore.ring1_out) v(xcore.ring2_out) v(xcore.mix) v(xcore.up1) v(xcore.dn1) v(xcore.up2) v(xcore.dn2)
 .endc
 .end

@@ -1,174 +1,471 @@
 import argparse
 import re
+import time
+from dataclasses import dataclass, replace
 
 import numpy as np
 
 import measure
-from rings import FIT_VOLTS, RING_SETTLE, band_search, ring_curves
-from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, parallel, report, simulate
+from rings import ring_run, secant_code
+from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, children_cpu, parallel, report, simulate
+
+PERIOD = 1 / REFERENCE_HZ
+EDGE = 300e-12
+
+# design values of the pumps and the filter resistor, used only for the linear estimate of the step;
+# icp r tracks within 5 % over corners, so the nominal pair stands for every corner
+PUMP1_A = 20e-6
+PUMP2_UNIT_A = 2.5e-6
+XHIGH_PO_OHM = 2000.0
+
+# ring 2's own bench, short runs fitted for the settled frequency
+BENCH_SETTLE = "5n"
+BENCH_CYCLES = 8
+BENCH_FIT_FROM = 10e-9
+KVCO_STEP = 0.15
+
+# start probes of the whole core with both pumps off
+FIRST_PROBE = 70e-9
+FIT_FROM = 10e-9
+SETTLED_FROM = 55e-9
+EARLIEST_RELEASE = 3e-9
+FREQUENCY_TOLERANCE = 300e-6
+MIXER_GUARD = 0.6e-9
+RING_GUARD = 0.35e-9
+
+# start window and step
+START1_LIMIT = 60e-12
+START2_LIMIT = 0.02
+STEP_MARGIN = 0.6
+SMALLEST_STEP = 0.6e-9
+
+SIGNALS = ["v(out)", "v(xcore.vctrl1)", "v(xcore.vctrl2)", "v(xcore.xlf1.za)", "v(xcore.xlf2.za)", "i(vdd)",
+           "v(xcore.ref2)", "v(xcore.div1)", "v(xcore.ref3)", "v(xcore.div2)", "v(xcore.ring1_out)",
+           "v(xcore.ring2_out)", "v(xcore.mix)", "v(xcore.up1)", "v(xcore.dn1)", "v(xcore.up2)", "v(xcore.dn2)"]
+EDGES = ("ref2", "div1", "ref3", "div2", "ring1_out", "ring2_out", "mix")
+FALLS = ("ring1_out", "mix")
 
 
-def phase_domain_models(curves, n1, n2, vdd, release):
-    """divn1 at ring 1's fitted frequency over N1, divn2 at the rings' difference over N2 (the mixer's average
-    output), and ring 2 over 64, whose phase gives the output frequency. Each phase node integrates its frequency in
-    cycles on 1 nF from the release on, and a sharp sine of it makes the divider edge, so the crossings come from
-    the integrated phase and not from a sampled control voltage. The dividers start 0.1 and 0.05 of a period short
-    of their first edge, a few ns after the reference edges that follow the release at the typical corner."""
-    def table(ring, scale):
-        points = ", ".join(f"{v:g}, {f * scale:.9e}" for v, f in zip(FIT_VOLTS, curves[ring - 1]))
-        return f"pwl(v(vctrl{ring}), {points})"
-
-    def edges(name, phase):
-        return f"b{name} {name} 0 v = {vdd / 2:g} * (1 + tanh(200 * sin(2 * pi * v({phase}))))"
-
-    running = f"u(time - {release:g})"
-    return "\n".join([
-        f"bphase1 0 phase1 i = 1e-9 * {running} * {table(1, 1 / n1)}",
-        f"bphase2 0 phase2 i = 1e-9 * {running} * ({table(1, 1 / n2)} - {table(2, 1 / n2)})",
-        f"bphase_out 0 phase_out i = 1e-9 * {running} * {table(2, 1 / 64)}",
-        "cphase1 phase1 0 1n",
-        "cphase2 phase2 0 1n",
-        "cphase_out phase_out 0 1n",
-        ".ic v(phase1)=0.9 v(phase2)=0.95 v(phase_out)=0",
-        edges("div1", "phase1"),
-        edges("div2", "phase2")]) + "\n"
+@dataclass(frozen=True)
+class Start:
+    codes: tuple
+    vstarts: tuple
+    release: float
+    delay: float
 
 
-def first_edge_after(t, v, level, time):
-    edges = measure.crossings(t, v, level, "rise")
-    edges = edges[edges > time]
-    if edges.size == 0:
-        raise BenchError(f"no rising edge after {time * 1e9:.1f} ns")
-    return edges[0]
+def settled_frequency(edges, start):
+    """The frequency a ring settles to, from its rising edges after start. Each period's frequency is fitted with a
+    constant plus one exponential decay, the time constant chosen from a grid, because a ring started from the
+    operating point runs several percent fast and takes tens of ns to settle."""
+    edges = np.asarray(edges, dtype=float)
+    edges = edges[edges >= start]
+    if edges.size < 9:
+        raise measure.MeasureError(f"{edges.size} edges after {start:g} s, a settled frequency needs 9")
+    if np.any(np.diff(edges) <= 0):
+        raise measure.MeasureError("edges are not strictly increasing")
+    middle = (edges[1:] + edges[:-1]) / 2 - edges[0]
+    frequency = 1 / np.diff(edges)
+    best = None
+    for tau in np.geomspace(2e-9, 20e-9, 80):
+        basis = np.column_stack([np.ones_like(middle), np.exp(-middle / tau)])
+        coefficients = np.linalg.lstsq(basis, frequency, rcond=None)[0]
+        residual = float(np.sum((basis @ coefficients - frequency) ** 2))
+        if best is None or residual < best[0]:
+            best = (residual, float(coefficients[0]))
+    return best[1]
 
 
-def settling_run(corner, n1, n2, f2, curves, tstop):
-    """Behavioural rings, mixer and dividers from preset bands at vmid, so the run reaches lock within the CPU
-    budget; the reference divider, detectors, pumps, filters, bias and monitors are transistors."""
-    vmid = VMID * corner.vdd / 1.8
-    release = 96e-9
-    folder = corner.folder / "settle"
-    folder.mkdir(parents=True, exist_ok=True)
-    (folder / "phase_models.sp").write_text(phase_domain_models(curves, n1, n2, corner.vdd, release))
-    _, folder = simulate(corner, "settle", "loop_settle.sp", dict(n2=n2, vstart1=vmid, vstart2=vmid, tstop=tstop))
-    data = measure.read_wrdata(folder / "settle.dat", ["v(vctrl1)", "v(vctrl2)", "v(ref2)", "v(div1)",
-                                                       "v(ref3)", "v(div2)", "v(phase_out)"])
-    t = data["time"]
-    if t[-1] < tstop * 0.999:
-        raise BenchError(f"settling run stopped at {t[-1] * 1e6:.3f} us")
-    level = corner.vdd / 2
-    start = t[-1] - 2e-6
-    cycles = 64 * (data["v(phase_out)"][-1] - np.interp(start, t, data["v(phase_out)"]))
-    fout = cycles / (t[-1] - start)
-    ref2 = measure.crossings(t, data["v(ref2)"], level)
-    ref3 = measure.crossings(t, data["v(ref3)"], level)
-    first1 = first_edge_after(t, data["v(div1)"], level, release)
-    first2 = first_edge_after(t, data["v(div2)"], level, release)
-    return [("settle_phase1_ns", measure.phase_offset(first1, ref2) * 1e9),
-            ("settle_phase2_ns", measure.phase_offset(first2, ref3) * 1e9),
-            ("settle_vctrl1_end", float(np.mean(data["v(vctrl1)"][t >= start]))),
-            ("settle_vctrl2_end", float(np.mean(data["v(vctrl2)"][t >= start]))),
-            ("fout_mhz", fout / 1e6),
-            ("fout_error_ppm", abs(measure.ppm_error(fout, f2)))]
+def reference_source(vdd, delay, tstop, step_time=None, step=0.0):
+    """The crystal clock as a piecewise-linear source: the first rising edge is centred on delay, and every edge
+    centred at or after step_time comes step later."""
+    if delay <= EDGE or not 0 <= step < PERIOD / 2 - 2 * EDGE:
+        raise BenchError(f"reference delay {delay:g} or step {step:g} out of range")
+    points = [(0.0, 0.0)]
+    n = 0
+    while points[-1][0] < tstop:
+        for centre, low, high in ((delay + n * PERIOD, 0.0, vdd), (delay + (n + 0.5) * PERIOD, vdd, 0.0)):
+            if step_time is not None and centre >= step_time:
+                centre += step
+            points += [(centre - EDGE / 2, low), (centre + EDGE / 2, high)]
+        n += 1
+    if any(b[0] <= a[0] for a, b in zip(points, points[1:])):
+        raise BenchError("reference edges overlap")
+    cells = [f"{t:.15g} {v:.6g}" for t, v in points]
+    lines = [" ".join(cells[i:i + 6]) for i in range(0, len(cells), 6)]
+    return "vxo xo 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
-def filter_capacitances(loop):
-    """CA and CB of a loop filter from its instance in the core, at the MIM's nominal 2 fF/um2 (the capacitor corner
-    moves both alike, and only their ratio and sign matter here)."""
+def release_plan(edges, release, delay, earliest):
+    """The release and reference delay that put both first comparisons in lock, from a probe of the whole core
+    with the pumps off. Each divider's gate passes its clock only once released, so a release while the clock is
+    high counts as its first edge. divn1's first edge comes a fixed number of ring-1 edges later, divn2's at its
+    second mixer edge, and ref2 and ref3 a fixed time after the first reference edge; the probe gives each. Moving
+    the release by whole ring-1 periods moves div1, and with it the reference, in steps of a ring-1 period while the
+    mixer edges stay where the rings put them, so one release in each mixer period brings div2 within half a
+    ring-1 period of ref3. The delay then aligns ref2 with div1."""
+    ring, mix = edges["ring1_out"], edges["mix"]
+    for name in ("div1", "div2", "ref2", "ref3", "mix", "mix_fall", "ring1_out", "ring1_out_fall"):
+        if edges[name].size == 0:
+            raise BenchError(f"the probe has no {name} edge")
+    first = first_clock(ring, edges["ring1_out_fall"], release)
+    clocked = int(np.searchsorted(ring, edges["div1"][0])) - 1
+    if clocked <= first:
+        raise BenchError("divn1's first edge comes before its first clock after the release")
+    count = clocked - first
+    clock1 = edges["div1"][0] - ring[clocked]
+    after = first_clock(mix, edges["mix_fall"], release)
+    if after + 1 >= mix.size:
+        raise BenchError("the probe ends before divn2's second clock after the release")
+    clock2 = edges["div2"][0] - mix[after + 1]
+    if not 0 < clock2 < 3e-9:
+        raise BenchError(f"divn2's first edge is {clock2 * 1e9:.2f} ns from its second clock after the release")
+    latency2 = edges["ref2"][0] - delay
+    latency3 = edges["ref3"][0] - delay
+
+    plans = []
+    last = min(ring[-1], max(mix[-1], edges["mix_fall"][-1]))
+    for position in release_positions(edges):
+        if position < earliest:
+            continue
+        if position >= last:
+            break
+        i = first_clock(ring, edges["ring1_out_fall"], position)
+        j = first_clock(mix, edges["mix_fall"], position)
+        if i + count >= ring.size or j + 1 >= mix.size:
+            continue
+        div1 = ring[i + count] + clock1
+        new_delay = div1 - latency2
+        error = mix[j + 1] + clock2 - (new_delay + latency3)
+        plans.append((position, new_delay, error, ring[i + count] - ring[i + count - 1]))
+    inside = [plan for plan in plans if abs(plan[2]) <= plan[3] / 2 + 1e-12]
+    if not inside:
+        raise BenchError("no release inside the probe brings loop 2 within half a ring-1 period")
+    release, delay, error, _ = min(inside, key=lambda plan: plan[0])
+    return release, delay, error
+
+
+def first_clock(rises, falls, time):
+    """Index of the rising edge that a divider released at time counts first. Released while its clock is high,
+    the release stands for the last rising edge, which may be index -1 for a clock that starts high."""
+    later_rise = rises[rises > time]
+    later_fall = falls[falls > time]
+    if later_rise.size == 0 and later_fall.size == 0:
+        raise BenchError(f"no clock edge after {time * 1e9:.2f} ns")
+    high = later_rise.size == 0 or (later_fall.size > 0 and later_fall[0] < later_rise[0])
+    return int(np.searchsorted(rises, time)) - (1 if high else 0)
+
+
+def release_positions(edges):
+    """Release times in the middle of each half period of ring 1, kept clear of its edges and of the mixer's."""
+    ring = np.sort(np.concatenate([edges["ring1_out"], edges["ring1_out_fall"]]))
+    mix = np.sort(np.concatenate([edges["mix"], edges["mix_fall"]]))
+    positions = []
+    for left, right in zip(ring[:-1], ring[1:]):
+        middle = (left + right) / 2
+        if middle - left < RING_GUARD or (mix.size and np.min(np.abs(mix - middle)) < MIXER_GUARD):
+            continue
+        positions.append(middle)
+    return positions
+
+
+def expm(matrix):
+    """Matrix exponential by scaling and squaring of its Taylor series."""
+    norm = np.linalg.norm(matrix, 1)
+    squarings = max(0, int(np.ceil(np.log2(norm / 0.5)))) if norm > 0.5 else 0
+    scaled = matrix / 2 ** squarings
+    result = np.eye(len(matrix))
+    term = np.eye(len(matrix))
+    for k in range(1, 20):
+        term = term @ scaled / k
+        result = result + term
+    for _ in range(squarings):
+        result = result @ result
+    return result
+
+
+def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9):
+    """Both loops as a continuous-time linear model, for a reference that comes 1 s later from t = 0 (scale by the
+    step). The states are each filter's two voltages and each ring's time shift. Each detector and pump gives
+    its current times the phase error in cycles of its comparison; ring 1's shift reaches the mixer edges f1 / (f1 -
+    f2) times larger, ring 2's f2 / (f1 - f2) times larger the other way. Returns the time, loop 1's error (div1
+    after ref2) and loop 2's error (div2 after ref3). The detectors' sampling and the mixer's staircase are left out."""
+    difference = f1 - f2
+    rates = (f1 / n1, difference / n2)
+    (r1, ca1, cb1), (r2, ca2, cb2) = filters
+    a = np.zeros((7, 7))
+    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, and the reference's shift held at 1
+    a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
+    a[0, 2] += pumps[0] * rates[0] / cb1
+    a[0, 6] -= pumps[0] * rates[0] / cb1
+    a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
+    a[2, 0] = -kvco[0] / f1
+    a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
+    mixer = np.array([f1, -f2]) / difference
+    a[3, 6] += pumps[1] * rates[1] / cb2
+    a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
+    a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
+    a[5, 3] = -kvco[1] / f2
+    transition = expm(a * dt)
+    state = np.zeros(7)
+    state[6] = 1.0
+    steps = int(round(duration / dt))
+    trace = np.empty((steps + 1, 7))
+    trace[0] = state
+    for k in range(steps):
+        state = transition @ state
+        trace[k + 1] = state
+    t = np.arange(steps + 1) * dt
+    shift1, shift2 = trace[:, 2], trace[:, 5]
+    return t, shift1 - 1, mixer[0] * shift1 + mixer[1] * shift2 - 1
+
+
+def step_size(peak, quarter):
+    """The reference step whose estimated PFD2 peak is STEP_MARGIN of a quarter of loop 2's comparison period, with
+    peak the estimate for a 1 s step."""
+    if not peak > 0:
+        raise BenchError(f"estimated PFD2 peak {peak:g} is not positive")
+    step = STEP_MARGIN * quarter / peak
+    if step < SMALLEST_STEP:
+        raise BenchError(f"the step that keeps PFD2 inside a quarter period, {step * 1e9:.2f} ns, is too small "
+                         "for loop 1's fit")
+    return step
+
+
+def comparisons(t, charge, divider, reference, period, after):
+    """Phase error and filter charge step of each comparison whose reference edge comes after `after` and whose
+    error lies within a quarter period. A comparison a quarter period or more apart may be a slipped cycle, whose
+    phase the nearest edge misreads. The charge step runs from 1 ns before the comparison's first edge to a quarter
+    period after its last, or to the next comparison's start if that comes first."""
+    divider = np.asarray(divider, dtype=float)
+    reference = np.asarray(reference, dtype=float)
+    if reference.size == 0:
+        raise measure.MeasureError("no reference edges")
+    nearest = [reference[np.argmin(np.abs(reference - edge))] for edge in divider]
+    starts = [min(edge, ref) - 1e-9 for edge, ref in zip(divider, nearest)]
+    errors, steps = [], []
+    for k, (edge, ref) in enumerate(zip(divider, nearest)):
+        error = edge - ref
+        if ref < after or abs(error) >= period / 4:
+            continue
+        end = max(edge, ref) + period / 4
+        if k + 1 < len(divider):
+            end = min(end, starts[k + 1])
+        if end > t[-1]:
+            continue
+        errors.append(error)
+        steps.append(float(np.interp(end, t, charge) - np.interp(starts[k], t, charge)))
+    return np.array(errors), np.array(steps)
+
+
+def peak_deviation(t, v, reference, after):
+    """The largest departure, after `after`, of v's mean over each reference period from its mean over the period
+    before `after` (or from the start, if that is shorter), signed, and the time of that period's middle after
+    `after`."""
+    reference = np.asarray(reference, dtype=float)
+    later = reference[reference >= after]
+    if later.size < 3:
+        raise measure.MeasureError("fewer than two reference periods after the step")
+    period = float(np.median(np.diff(later)))
+    if after - t[0] < period / 4:
+        raise measure.MeasureError("less than a quarter reference period before the step")
+
+    def mean(a, b):
+        inside = (t > a) & (t < b)
+        points = np.concatenate(([a], t[inside], [b]))
+        values = np.interp(points, t, v)
+        return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (b - a))
+
+    base = mean(max(t[0], after - period), after)
+    deviations = [(mean(a, b) - base, (a + b) / 2 - after) for a, b in zip(later[:-1], later[1:])]
+    return max(deviations, key=lambda item: abs(item[0]))
+
+
+def count_errors(clock, divider, n):
+    """Divider periods that hold other than n clock edges."""
+    if len(divider) < 2:
+        raise measure.MeasureError(f"{len(divider)} divider edges, a count needs 2")
+    return int(np.sum(measure.counts_per_period(clock, divider) != n))
+
+
+def filter_values(loop):
+    """R, CA and CB of a loop filter from its instance in the core: the resistor at the nominal xhigh_po sheet
+    resistance, the MIM capacitors at 2 fF/um2 (stacked pair for CA)."""
     match = re.search(rf"^xlf{loop} .*loopfilter(.*)$", CORE.read_text(), re.M)
     if not match:
         raise BenchError(f"no loop filter {loop} in {CORE}")
     values = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(1)))
     side = lambda name: float(values[name]) + 0.15
     units = float(values.get("ca_units", 1))
-    return 2 * 2e-15 * side("ca_w") ** 2 * units, 2e-15 * side("cb_w") ** 2
+    return (XHIGH_PO_OHM * float(values["r_l"]), 2 * 2e-15 * side("ca_w") ** 2 * units, 2e-15 * side("cb_w") ** 2)
 
 
-def transistor_run(corner, n1, n2, codes, starts, tstop):
-    """The whole core on transistors for ten reference cycles of loop 2, started in lock. The dividers leave reset
-    at 1 ns, so the first comparison carries whatever phase error that start leaves; every later comparison must
-    move the filter's charge the way that cancels its phase error."""
-    _, folder = simulate(corner, "core", "loop.sp",
-                         dict(n1=n1, n2=n2, code1=codes[0], code2=codes[1], vstart1=starts[0], vstart2=starts[1],
-                              tstop=tstop), core=True)
-    names = ["v(out)", "v(xcore.vctrl1)", "v(xcore.vctrl2)", "v(xcore.xlf1.za)", "v(xcore.xlf2.za)", "i(vdd)",
-             "v(xcore.ref2)", "v(xcore.div1)", "v(xcore.ref3)", "v(xcore.div2)", "v(xcore.ring1_out)", "v(xcore.mix)"]
-    data = measure.read_wrdata(folder / "loop.dat", names)
-    t = data["time"]
-    if t[-1] < tstop * 0.999:
-        raise BenchError(f"transistor run stopped at {t[-1] * 1e6:.3f} us")
-    level = corner.vdd / 2
-    edges = {name: measure.crossings(t, data[f"v(xcore.{name})"], level) for name in
-             ("ref2", "div1", "ref3", "div2", "ring1_out", "mix")}
-    if edges["div1"].size < 12 or edges["div2"].size < 11:
-        raise BenchError(f"only {edges['div1'].size} divn1 and {edges['div2'].size} divn2 edges")
+def bench_frequency(corner, code, vctrl):
+    data = ring_run(corner, 2, f"bench_{code}_v{vctrl:.3f}",
+                    dict(code=code, vctrl=vctrl, settle=BENCH_SETTLE, cycles=BENCH_CYCLES))
+    return settled_frequency(measure.crossings(data["time"], data["v(ring_out)"], corner.vdd / 2), BENCH_FIT_FROM)
 
-    wrong = 0
-    for clock, divider, n in (("ring1_out", "div1", n1), ("mix", "div2", n2)):
-        marks = edges[divider][edges[divider] > RING_SETTLE]
-        wrong += int(np.sum(measure.counts_per_period(edges[clock], marks) != n))
-    figures = [("count_errors", wrong)]
 
-    failures = 0
-    for loop, divider, reference, gain_sign, period in ((1, edges["div1"], edges["ref2"], +1, 2 / REFERENCE_HZ),
-                                                        (2, edges["div2"], edges["ref3"], -1, 3 / REFERENCE_HZ)):
-        ca, cb = filter_capacitances(loop)
-        charge = ca * data[f"v(xcore.xlf{loop}.za)"] + cb * data[f"v(xcore.vctrl{loop})"]
-        errors = [measure.phase_offset(edge, reference) for edge in divider]
-        starts_of = [min(edge, edge - error) - 1e-9 for edge, error in zip(divider, errors)]
+def band_plan(corner, targets, vmid):
+    """Each ring's code nearest its target at vmid, its gain there and the control voltage that reaches the target,
+    all from ring 2's own bench: the rings are one cell, and the core probes correct the rest."""
+    seen = {}
 
-        # a comparison a quarter period or more apart may be a slipped cycle, whose phase the nearest edge misreads
-        kept, steps = [], []
-        for k in range(1, len(divider) - 1):
-            if abs(errors[k]) < period / 4:
-                kept.append(errors[k])
-                steps.append(float(np.interp(starts_of[k + 1], t, charge) - np.interp(starts_of[k], t, charge)))
-        figures.append((f"phase{loop}_first_ns", errors[1] * 1e9))
-        figures.append((f"comparisons{loop}", len(kept)))
-        if len(kept) < 3 or np.ptp(kept) < 0.5e-9:
-            failures += 1
-            continue
-        slope, offset = measure.pump_fit(kept, steps, 0.5e-9)
-        figures.append((f"pump{loop}_gain_ua", gain_sign * slope * 1e6))
-        figures.append((f"static_phase{loop}_ns", -offset / slope * 1e9))
-        failures += gain_sign * slope <= 0
-    figures.append(("correction_errors", failures))
+    def measure_codes(codes):
+        codes = sorted(set(codes) - set(seen))
+        for code, f in zip(codes, parallel([lambda c=c: bench_frequency(corner, c, vmid) for c in codes], 2)):
+            seen[code] = f
 
-    window = t[-1] - 200e-9
-    figures.append(("power_mw", measure.supply_power_mw(t, data["i(vdd)"], corner.vdd, t[-1] - window, t[-1])))
-    fout = measure.window_frequencies(t, data["v(out)"], level, [t[-1] - window], window * (1 - 1e-9), 0)[0]
-    figures.append(("transistor_fout_mhz", fout / 1e6))
-    return figures
+    measure_codes([96, 224])
+    for _ in range(2):
+        measure_codes([min(max(secant_code(seen, f), 0), 255) for f in targets])
+    codes = [min(seen, key=lambda c: abs(seen[c] - f)) for f in targets]
+    upper = parallel([lambda c=c: bench_frequency(corner, c, vmid + KVCO_STEP) for c in codes], 2)
+    plan = []
+    for code, high, target in zip(codes, upper, targets):
+        kvco = (high - seen[code]) / KVCO_STEP
+        if kvco <= 0:
+            raise BenchError(f"ring 2 at code {code} does not speed up with its control voltage")
+        plan.append((code, kvco, vmid + (target - seen[code]) / kvco))
+    return plan
+
+
+def core_run(corner, name, plan, start, tstop, pumps, step_time=None, step=0.0):
+    folder = corner.folder / name
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "reference.sp").write_text(reference_source(corner.vdd, start.delay, tstop, step_time, step))
+    params = dict(n1=plan["n1"], n2=plan["n2"], code1=start.codes[0], code2=start.codes[1],
+                  vstart1=f"{start.vstarts[0]:.6f}", vstart2=f"{start.vstarts[1]:.6f}",
+                  release=f"{start.release:.6e}", pumps=int(pumps), tstop=f"{tstop:.6e}", tstep=f"{plan['tstep']:.6e}")
+    _, folder = simulate(corner, name, "loop.sp", params, core=True)
+    data = measure.read_wrdata(folder / "loop.dat", SIGNALS)
+    if data["time"][-1] < tstop * (1 - 1e-6):
+        raise BenchError(f"{name} stopped at {data['time'][-1] * 1e9:.1f} ns")
+    edges = {node: measure.crossings(data["time"], data[f"v(xcore.{node})"], corner.vdd / 2) for node in EDGES}
+    for node in FALLS:
+        edges[f"{node}_fall"] = measure.crossings(data["time"], data[f"v(xcore.{node})"], corner.vdd / 2, "fall")
+    return data, edges
+
+
+def probe(corner, plan, start, name, tstop):
+    _, edges = core_run(corner, name, plan, start, tstop, pumps=False)
+    return edges
+
+
+def calibrate(corner, plan, bands):
+    """Probes of the whole core with the pumps off: a short one sets each ring's control voltage from its settled
+    frequency, then long ones, from which the release and delay come, until both rings settle within the tolerance
+    or three probes have run. The gains come from ring 2's bench until two probes give their own."""
+    targets = plan["targets"]
+    kvco = [band[1] for band in bands]
+    start = Start(tuple(band[0] for band in bands), tuple(band[2] for band in bands), EARLIEST_RELEASE, 40e-9)
+    edges = probe(corner, plan, start, "probe1", FIRST_PROBE)
+    measured = [settled_frequency(edges[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
+    history = [(start.vstarts, measured)]
+    long_probe = None
+    for number in (2, 3):
+        vstarts = tuple(v + (f_t - f) / k for v, f_t, f, k in zip(start.vstarts, targets, measured, kvco))
+        release = next((p for p in release_positions(edges) if p >= EARLIEST_RELEASE), None)
+        if release is None:
+            raise BenchError("the probe has no ring-1 edges")
+        start = Start(start.codes, vstarts, release, release + 32e-9)
+        ring_period = 1 / targets[0]
+        tstop = release + plan["mixer_period"] + 17 * ring_period + PERIOD + 3e-9
+        edges = probe(corner, plan, start, f"probe{number}", tstop)
+        measured = []
+        for r in (1, 2):
+            ring = edges[f"ring{r}_out"]
+            measured.append(measure.mean_frequency(ring[ring >= SETTLED_FROM]))
+        history.append((vstarts, measured))
+        long_probe = (start, edges, measured)
+        if all(abs(f / f_t - 1) <= FREQUENCY_TOLERANCE for f, f_t in zip(measured, targets)):
+            break
+        (v_a, f_a), (v_b, f_b) = history[-2], history[-1]
+        kvco = [(fb - fa) / (vb - va) if abs(vb - va) > 1e-4 else k
+                for va, vb, fa, fb, k in zip(v_a, v_b, f_a, f_b, kvco)]
+    return long_probe, len(history)
 
 
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py loop")
     parser.add_argument("--channel", type=int, default=80)
-    parser.add_argument("--tstop", type=float, default=8e-6, help="length of the settling run")
-    parser.add_argument("--runs", default="settle,core", help="loop runs to make: settle, core or both")
     options = parser.parse_args(arguments)
-    k, tstop, runs = options.channel, options.tstop, options.runs.split(",")
-    n1, n2, f1, f2 = channel(k)
+    n1, n2, f1, f2 = channel(options.channel)
+    plan = dict(n1=n1, n2=n2, targets=(f1, f2), tstep=1 / (50 * f1), mixer_period=1 / (f1 - f2))
     vmid = VMID * corner.vdd / 1.8
-    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid),
-                                                     lambda: band_search(corner, 2, f2, vmid)], 2)
-    report("code1", code1)
-    report("code2", code2)
-    report("f1_start_mhz", f1_start / 1e6)
-    report("f2_start_mhz", f2_start / 1e6)
 
-    curves = ring_curves(corner, code1, code2)
-    for ring, curve in enumerate(curves, 1):
-        report(f"kvco{ring}_mhz_per_v", (curve[3] - curve[1]) / (FIT_VOLTS[3] - FIT_VOLTS[1]) / 1e6)
-    starts = [measure.invert_curve(FIT_VOLTS, curves[0], f1), measure.invert_curve(FIT_VOLTS, curves[1], f2)]
+    bands = band_plan(corner, (f1, f2), vmid)
+    for ring, (code, kvco, vstart) in enumerate(bands, 1):
+        report(f"code{ring}", code)
+        report(f"kvco{ring}_mhz_per_v", kvco / 1e6)
 
-    jobs = []
-    if "settle" in runs:
-        jobs.append(lambda: settling_run(corner, n1, n2, f2, curves, tstop))
-    if "core" in runs:
-        jobs.append(lambda: transistor_run(corner, n1, n2, (code1, code2), starts, 1.1e-6))
-    for figures in parallel(jobs, 2):
-        for name, value in figures:
-            report(name, value)
+    (probed, edges, measured), probes = calibrate(corner, plan, bands)
+    report("probes", probes)
+    for ring, (f, target) in enumerate(zip(measured, (f1, f2)), 1):
+        report(f"vstart{ring}", probed.vstarts[ring - 1])
+        report(f"start_freq{ring}_ppm", measure.ppm_error(f, target))
+    release, delay, planned2 = release_plan(edges, probed.release, probed.delay, EARLIEST_RELEASE)
+    start = replace(probed, release=release, delay=delay)
+    report("release_ns", release * 1e9)
+    report("ref_delay_ns", delay * 1e9)
+    report("start2_plan_ns", planned2 * 1e9)
+
+    filters = [filter_values(1), filter_values(2)]
+    _, _, error2 = step_response(f1, f2, n1, n2, [b[1] for b in bands], (PUMP1_A, n2 * PUMP2_UNIT_A), filters)
+    step = step_size(float(np.max(np.abs(error2))), 3 * PERIOD / 4)
+    report("step_ns", step * 1e9)
+    report("pfd2_peak_estimate_ns", step * float(np.max(np.abs(error2))) * 1e9)
+    report("start_cpu_s", time.process_time() + children_cpu())
+
+    # both loops compare first on the first reference edge; every later edge is stepped, and the run ends a
+    # quarter period after the charge of loop 2's tenth comparison from then on
+    step_time = delay + 0.75 * PERIOD
+    tstop = delay + 30 * PERIOD + step + 1.5 * PERIOD + 1e-9
+    data, edges = core_run(corner, "core", plan, start, tstop, pumps=True, step_time=step_time, step=step)
+    figures = transistor_figures(corner, data, edges, plan, step_time)
+    for name, value in figures:
+        report(name, value)
+
+    start1, start2 = dict(figures)["start1_error_ps"] * 1e-12, dict(figures)["start2_error_ns"] * 1e-9
+    if abs(start1) > START1_LIMIT or abs(start2) > START2_LIMIT * 3 * PERIOD:
+        raise BenchError(f"the transistor run did not start in lock: first comparisons {start1 * 1e12:.1f} ps "
+                         f"and {start2 * 1e9:.2f} ns")
 
 
+def transistor_figures(corner, data, edges, plan, step_time):
+    t = data["time"]
+    figures = []
+    start1 = edges["div1"][0] - edges["ref2"][0]
+    start2 = edges["div2"][0] - edges["ref3"][0]
+    figures += [("start1_error_ps", start1 * 1e12), ("start2_error_ns", start2 * 1e9)]
+
+    wrong = count_errors(edges["ring1_out"], edges["div1"], plan["n1"])
+    wrong += count_errors(edges["mix"], edges["div2"], plan["n2"])
+    figures.append(("count_errors", wrong))
+
+    failures = 0
+    for loop, reference, gain_sign, period in ((1, "ref2", +1, 2 * PERIOD), (2, "ref3", -1, 3 * PERIOD)):
+        ca, cb = filter_values(loop)[1:]
+        charge = ca * data[f"v(xcore.xlf{loop}.za)"] + cb * data[f"v(xcore.vctrl{loop})"]
+        errors, steps = comparisons(t, charge, edges[f"div{loop}"], edges[reference], period, step_time)
+        figures.append((f"comparisons{loop}", len(errors)))
+        if len(errors):
+            figures.append((f"pfd{loop}_peak_ns", float(np.max(np.abs(errors))) * 1e9))
+        if len(errors) < 3 or np.ptp(errors) < 0.5e-9:
+            failures += 1
+            continue
+        slope, offset = measure.pump_fit(errors, steps, 0.5e-9)
+        figures.append((f"pump{loop}_gain_ua", gain_sign * slope * 1e6))
+        figures.append((f"static_phase{loop}_ns", -offset / slope * 1e9))
+        failures += gain_sign * slope <= 0
+    figures.append(("correction_errors", failures))
+
+    for loop, reference in ((1, "ref2"), (2, "ref3")):
+        deviation, when = peak_deviation(t, data[f"v(xcore.vctrl{loop})"], edges[reference], step_time)
+        figures += [(f"vctrl{loop}_peak_mv", deviation * 1e3), (f"vctrl{loop}_peak_ns", when * 1e9)]
+
+    window = 200e-9
+    figures.append(("power_mw", measure.supply_power_mw(t, data["i(vdd)"], corner.vdd, t[-1] - window, t[-1])))
+    fout = measure.window_frequencies(t, data["v(out)"], corner.vdd / 2, [t[-1] - window], window * (1 - 1e-9), 0)[0]
+    figures.append(("transistor_fout_mhz", fout / 1e6))
+    return figures

@@ -1,0 +1,274 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+import loop  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import BenchError, channel  # noqa: E402
+
+NS = 1e-9
+
+
+def ring_edges(f_settled, excess, tau, stop):
+    """Rising edges of a ring whose frequency starts excess above f_settled and decays with tau."""
+    t = np.linspace(0, stop, 400001)
+    phase = f_settled * (t + excess * tau * (1 - np.exp(-t / tau)))
+    return np.interp(np.arange(1, int(phase[-1])), phase, t)
+
+
+def pwl_points(text):
+    cells = text[text.index("pwl(") + 4:text.rindex(")")].replace("\n+", " ").split()
+    return np.array(cells[0::2], dtype=float), np.array(cells[1::2], dtype=float)
+
+
+def bank(code):
+    return 1 / (1 / 300e6 - code * (1 / 300e6 - 1 / 540e6) / 255)
+
+
+# settled frequency
+
+def test_settled_frequency_of_a_ring_settling_from_fast():
+    edges = ring_edges(445e6, 0.08, 8 * NS, 70 * NS)
+    assert edges.size == 30
+    assert loop.settled_frequency(edges, 10 * NS) == pytest.approx(445e6, rel=5e-5)
+    # a plain mean over the same edges reads fast
+    assert (edges.size - 1) / (edges[-1] - edges[0]) > 446e6
+
+
+def test_settled_frequency_of_a_settled_ring():
+    edges = np.arange(1, 40) / 424e6
+    assert loop.settled_frequency(edges, 0) == pytest.approx(424e6, rel=1e-9)
+
+
+@pytest.mark.parametrize("edges", [np.arange(1, 8) / 424e6, np.array([1, 2, 2, 3, 4, 5, 6, 7, 8, 9, 10]) * NS])
+def test_settled_frequency_rejects(edges):
+    with pytest.raises(MeasureError):
+        loop.settled_frequency(edges, 0)
+
+
+# reference source
+
+def test_reference_edges_and_step():
+    text = loop.reference_source(1.8, 10 * NS, 200 * NS, step_time=70 * NS, step=1.2 * NS)
+    t, v = pwl_points(text)
+    assert np.all(np.diff(t) > 0) and set(v) == {0.0, 1.8}
+    rises = [(a + b) / 2 for a, b, va, vb in zip(t, t[1:], v, v[1:]) if va == 0 and vb == 1.8]
+    falls = [(a + b) / 2 for a, b, va, vb in zip(t, t[1:], v, v[1:]) if va == 1.8 and vb == 0]
+    assert rises[:2] == pytest.approx([10 * NS, 41.25 * NS], abs=1e-15)
+    assert rises[2:4] == pytest.approx([73.7 * NS, 104.95 * NS], abs=1e-15)
+    assert falls[1] == pytest.approx(56.875 * NS, abs=1e-15)
+    assert falls[2] == pytest.approx(89.325 * NS, abs=1e-15)
+    assert t[-1] >= 200 * NS
+
+
+def test_reference_without_step_keeps_its_period():
+    t, v = pwl_points(loop.reference_source(1.71, 5 * NS, 100 * NS))
+    rises = np.array([(a + b) / 2 for a, b, va, vb in zip(t, t[1:], v, v[1:]) if vb > va])
+    assert np.diff(rises) == pytest.approx(31.25 * NS, abs=1e-15)
+    assert max(v) == 1.71
+
+
+@pytest.mark.parametrize("delay, step", [(0.1 * NS, 0), (5 * NS, -1 * NS), (5 * NS, 16 * NS)])
+def test_reference_rejects(delay, step):
+    with pytest.raises(BenchError):
+        loop.reference_source(1.8, delay, 100 * NS, 50 * NS, step)
+
+
+# release plan
+
+def probe_edges():
+    """Ring 1 rising every 2 ns from 1 ns and falling 1 ns later, the mixer rising every 40 ns from 10 ns and
+    falling 20 ns later, released at 2.5 ns (both clocks low) with the reference edge at 32.7 ns: divn1 answers
+    0.5 ns after the 16th ring-1 edge past the release, divn2 0.3 ns after the second mixer edge, ref2 0.8 ns and
+    ref3 0.9 ns after the reference edge."""
+    ring = 1 * NS + 2 * NS * np.arange(100)
+    mix = 10 * NS + 40 * NS * np.arange(5)
+    return dict(ring1_out=ring, ring1_out_fall=ring + 1 * NS, mix=mix, mix_fall=mix + 20 * NS,
+                div1=np.array([ring[16] + 0.5 * NS]), div2=np.array([mix[1] + 0.3 * NS]),
+                ref2=np.array([32.7 * NS + 0.8 * NS]), ref3=np.array([32.7 * NS + 0.9 * NS]))
+
+
+def test_first_clock_counts_a_release_while_high():
+    rises, falls = np.array([1.0, 3.0, 5.0]), np.array([2.0, 4.0, 6.0])
+    assert loop.first_clock(rises, falls, 2.5) == 1
+    assert loop.first_clock(rises, falls, 3.5) == 1
+    assert loop.first_clock(rises, falls, 0.5) == 0
+    # a clock that starts high
+    assert loop.first_clock(np.array([3.0]), np.array([2.0, 4.0]), 1.0) == -1
+    with pytest.raises(BenchError):
+        loop.first_clock(rises, falls, 7.0)
+
+
+def test_release_plan_known_answer():
+    release, delay, error = loop.release_plan(probe_edges(), 2.5 * NS, 32.7 * NS, 3 * NS)
+    # released in the low phase before the ring-1 edge at 19 ns, div1 follows the edge at 49 ns, and the mixer is
+    # low, so div2 follows its edge at 50 ns
+    assert release == pytest.approx(18.5 * NS)
+    assert delay == pytest.approx(49.5 * NS - 0.8 * NS)
+    assert error == pytest.approx(50.3 * NS - (delay + 0.9 * NS))
+    assert error == pytest.approx(0.7 * NS)
+
+
+def test_release_plan_keeps_clear_of_mixer_edges():
+    edges = probe_edges()
+    edges["mix"] = edges["mix"] + 8.7 * NS
+    edges["mix_fall"] = edges["mix_fall"] + 8.7 * NS
+    edges["div2"] = np.array([edges["mix"][1] + 0.3 * NS])
+    release, delay, error = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    crossings = np.concatenate([edges["mix"], edges["mix_fall"]])
+    assert np.min(np.abs(crossings - release)) >= loop.MIXER_GUARD - 1e-15
+    assert np.min(np.abs(np.concatenate([edges["ring1_out"], edges["ring1_out_fall"]]) - release)) >= 0.5 * NS - 1e-15
+    assert abs(error) <= 1 * NS + 1e-15
+
+
+def test_release_plan_refuses_a_divider_off_its_mixer_edge():
+    edges = probe_edges()
+    edges["div2"] = np.array([edges["mix"][2] + 0.3 * NS])
+    with pytest.raises(BenchError):
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+
+
+def test_release_plan_refuses_a_short_probe():
+    edges = probe_edges()
+    edges["ring1_out"] = edges["ring1_out"][:20]
+    edges["ring1_out_fall"] = edges["ring1_out_fall"][:20]
+    with pytest.raises(BenchError):
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    edges = probe_edges()
+    edges["div2"] = np.array([])
+    with pytest.raises(BenchError):
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+
+
+# linear estimate of the step
+
+FILTERS = [(230e3, 5.2e-12, 0.25e-12), (46e3, 34e-12, 2.26e-12)]
+
+
+def test_step_response_both_loops_return_to_lock():
+    n1, n2, f1, f2 = channel(80)
+    t, error1, error2 = loop.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 5e-6), FILTERS, duration=12e-6)
+    assert error1[0] == -1 and error2[0] == -1
+    assert abs(error1[-1]) < 0.01 and abs(error2[-1]) < 0.1
+    # ring 1 follows the reference first, and the mixer edges run ahead of ref3 by many times the step
+    assert 10 < np.max(error2) < 20
+
+
+def test_step_response_without_loop_2_multiplies_ring_1():
+    n1, n2, f1, f2 = channel(80)
+    _, error1, error2 = loop.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 0), FILTERS, duration=10e-6)
+    assert abs(error1[-1]) < 1e-3
+    assert error2[-1] == pytest.approx(f2 / (f1 - f2), rel=1e-3)
+
+
+def test_step_response_matches_a_second_order_loop():
+    n1, n2, f1, f2 = channel(80)
+    r, ca, kvco, pump = 120e3, 5.2e-12, 33e6, 20e-6
+    t, error1, _ = loop.step_response(f1, f2, n1, n2, (kvco, 31e6), (pump, 0), [(r, ca, ca * 1e-5), FILTERS[1]],
+                                      duration=3e-6, dt=0.2e-9)
+    wn = np.sqrt(kvco * pump / (n1 * ca))
+    zeta = kvco * r * pump / n1 / (2 * wn)
+    assert 0.3 < zeta < 1
+    wd = wn * np.sqrt(1 - zeta ** 2)
+    expected = np.exp(-zeta * wn * t) * (-np.cos(wd * t) + zeta * wn / wd * np.sin(wd * t))
+    assert error1[t > 5e-9] == pytest.approx(expected[t > 5e-9], abs=0.01)
+
+
+def test_step_size():
+    assert loop.step_size(15.0, 23.4375 * NS) == pytest.approx(0.6 * 23.4375 * NS / 15)
+    with pytest.raises(BenchError):
+        loop.step_size(40.0, 23.4375 * NS)
+    with pytest.raises(BenchError):
+        loop.step_size(0.0, 23.4375 * NS)
+
+
+# comparisons, peaks and counts
+
+def comparison_case(gain, errors, period=62.5 * NS):
+    """References every period from 20 ns, dividers at the given errors, and a filter charge that each comparison
+    moves by gain times its error 0.5 ns after its later edge."""
+    reference = 20 * NS + period * np.arange(len(errors))
+    divider = reference + np.array(errors)
+    t = np.linspace(0, reference[-1] + period, 200001)
+    charge = np.zeros_like(t)
+    for ref, edge, error in zip(reference, divider, errors):
+        charge += gain * error * (t > max(ref, edge) + 0.5 * NS)
+    return t, charge, divider, reference, period
+
+
+def test_comparisons_known_answer():
+    errors = [3 * NS, -1 * NS, 2 * NS, 20 * NS, -0.5 * NS, 0.7 * NS]
+    t, charge, divider, reference, period = comparison_case(20e-6, errors)
+    kept, steps = loop.comparisons(t, charge, divider, reference, period, reference[1])
+    # the first is before the step and the fourth beyond a quarter period
+    assert kept == pytest.approx([-1 * NS, 2 * NS, -0.5 * NS, 0.7 * NS], abs=1e-15)
+    assert steps == pytest.approx(20e-6 * kept, rel=1e-6)
+
+
+def test_comparisons_sign_follows_the_charge():
+    errors = [1 * NS, -2 * NS, 1.5 * NS, -0.5 * NS]
+    t, charge, divider, reference, period = comparison_case(-5e-6, errors, 93.75 * NS)
+    kept, steps = loop.comparisons(t, charge, divider, reference, period, 0)
+    assert np.all(np.sign(steps) == -np.sign(kept))
+
+
+def test_comparisons_drop_one_the_trace_ends_in():
+    errors = [1 * NS, -2 * NS, 1.5 * NS]
+    t, charge, divider, reference, period = comparison_case(20e-6, errors)
+    keep = t < reference[-1] + 5 * NS
+    kept, _ = loop.comparisons(t[keep], charge[keep], divider, reference, period, 0)
+    assert kept == pytest.approx([1 * NS, -2 * NS], abs=1e-15)
+
+
+def test_comparisons_need_a_reference():
+    with pytest.raises(MeasureError):
+        loop.comparisons(np.array([0, 1.0]), np.zeros(2), np.array([0.5]), np.array([]), 1.0, 0)
+
+
+def test_peak_deviation_finds_the_larger_swing():
+    reference = 10 * NS * np.arange(20)
+    t = np.linspace(0, 190 * NS, 19001)
+    v = 0.8 + 0.03 * ((t > 60 * NS) & (t < 70 * NS)) - 0.05 * ((t > 120 * NS) & (t < 130 * NS))
+    deviation, when = loop.peak_deviation(t, v, reference, 50 * NS)
+    assert deviation == pytest.approx(-0.05, rel=1e-3)
+    assert when == pytest.approx(75 * NS)
+    deviation, when = loop.peak_deviation(t, 1.6 - v, reference, 50 * NS)
+    assert deviation == pytest.approx(0.05, rel=1e-3)
+
+
+def test_peak_deviation_needs_a_period_before_the_step():
+    reference = 10 * NS * np.arange(20)
+    t = np.linspace(0, 190 * NS, 1901)
+    with pytest.raises(MeasureError):
+        loop.peak_deviation(t, np.ones_like(t), reference, 2 * NS)
+
+
+def test_count_errors():
+    clock = 0.1 * NS + NS * np.arange(400)
+    divider = 0.3 * NS + NS * np.concatenate([28 * np.arange(5), [141, 169, 197]])
+    assert loop.count_errors(clock, divider, 28) == 1
+    assert loop.count_errors(clock, divider, 29) == 6
+    with pytest.raises(MeasureError):
+        loop.count_errors(clock, divider[:1], 28)
+
+
+def test_filter_values_from_the_core():
+    r, ca, cb = loop.filter_values(2)
+    assert r == pytest.approx(46e3)
+    assert ca == pytest.approx(34e-12, rel=0.01) and cb == pytest.approx(2.26e-12, rel=0.01)
+    assert loop.filter_values(1)[0] == pytest.approx(230e3)
+
+
+# band plan on a made-up bank
+
+def test_band_plan_picks_nearest_codes_and_their_voltages(monkeypatch):
+    gain = 30e6
+    monkeypatch.setattr(loop, "bench_frequency", lambda corner, code, vctrl: bank(code) + gain * (vctrl - 0.85))
+    targets = (bank(200) + 0.2e6, bank(150) - 0.3e6)
+    plan = loop.band_plan(None, targets, 0.85)
+    assert [p[0] for p in plan] == [200, 150]
+    assert [p[1] for p in plan] == pytest.approx([gain, gain])
+    assert [p[2] for p in plan] == pytest.approx([0.85 + 0.2e6 / gain, 0.85 - 0.3e6 / gain])
