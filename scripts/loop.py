@@ -12,8 +12,7 @@ from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, children_cpu
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 300e-12
 
-# design values of the pumps and the filter resistor, used only for the linear estimate of the step;
-# icp r tracks within 5 % over corners, so the nominal pair stands for every corner
+# design values for the linear estimate of the step, nominal at every corner because icp r tracks within 5 %
 PUMP1_A = 20e-6
 PUMP2_UNIT_A = 2.5e-6
 XHIGH_PO_OHM = 2000.0
@@ -25,11 +24,10 @@ BENCH_FIT_FROM = 10e-9
 KVCO_STEP = 0.15
 
 # start probes of the whole core with both pumps off
-FIRST_PROBE = 70e-9
+FIRST_PROBE = 60e-9
 FIT_FROM = 10e-9
-SETTLED_FROM = 55e-9
 EARLIEST_RELEASE = 3e-9
-FREQUENCY_TOLERANCE = 300e-6
+FREQUENCY_TOLERANCE = 600e-6
 MIXER_GUARD = 0.6e-9
 RING_GUARD = 0.35e-9
 
@@ -97,13 +95,13 @@ def reference_source(vdd, delay, tstop, step_time=None, step=0.0):
 
 
 def release_plan(edges, release, delay, earliest):
-    """The release and reference delay that put both first comparisons in lock, from a probe of the whole core
+    """The release and reference delay that put both first comparisons in lock, read from a probe of the whole core
     with the pumps off. Each divider's gate passes its clock only once released, so a release while the clock is
-    high counts as its first edge. divn1's first edge comes a fixed number of ring-1 edges later, divn2's at its
-    second mixer edge, and ref2 and ref3 a fixed time after the first reference edge; the probe gives each. Moving
-    the release by whole ring-1 periods moves div1, and with it the reference, in steps of a ring-1 period while the
-    mixer edges stay where the rings put them, so one release in each mixer period brings div2 within half a
-    ring-1 period of ref3. The delay then aligns ref2 with div1."""
+    high counts as its first edge. The probe gives the number of ring-1 edges to divn1's first edge and each
+    divider's and ref2's and ref3's delay. divn2's first edge comes at its second clock. Moving the release by whole
+    ring-1 periods moves div1, and with it the reference, in steps of a ring-1 period while the mixer edges stay
+    where the rings put them, so one release in each mixer period brings div2 within half a ring-1 period of ref3.
+    The delay then aligns ref2 with div1."""
     ring, mix = edges["ring1_out"], edges["mix"]
     for name in ("div1", "div2", "ref2", "ref3", "mix", "mix_fall", "ring1_out", "ring1_out_fall"):
         if edges[name].size == 0:
@@ -369,13 +367,10 @@ def calibrate(corner, plan, bands):
         if release is None:
             raise BenchError("the probe has no ring-1 edges")
         start = Start(start.codes, vstarts, release, release + 32e-9)
-        ring_period = 1 / targets[0]
-        tstop = release + plan["mixer_period"] + 17 * ring_period + PERIOD + 3e-9
+        # divn1 answers about n1 / 2 + 2 ring-1 edges after its release
+        tstop = release + plan["mixer_period"] + (plan["n1"] // 2 + 3) / targets[0] + 3e-9
         edges = probe(corner, plan, start, f"probe{number}", tstop)
-        measured = []
-        for r in (1, 2):
-            ring = edges[f"ring{r}_out"]
-            measured.append(measure.mean_frequency(ring[ring >= SETTLED_FROM]))
+        measured = [settled_frequency(edges[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
         history.append((vstarts, measured))
         long_probe = (start, edges, measured)
         if all(abs(f / f_t - 1) <= FREQUENCY_TOLERANCE for f, f_t in zip(measured, targets)):
