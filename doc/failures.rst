@@ -162,8 +162,11 @@ point, the first comparisons were 9.7 ns late on loop 1 and 43 ns early on loop 
 instead of 448 MHz from 15 to 40 ns. Loop 1 swung ring 1 up to 460 MHz and loop 2 slipped cycles for about 600 ns of
 the 1.1 us run. With the dividers released from reset at 1 ns, loop 1's first comparison is 0.78 ns late, but loop 2
 still starts 43 ns (tt) and 45 ns (ss_hot) early, about half its reference period, because its divider counts mixer
-edges whose phase is set by the rings' start-up, and it is still pulling in at 1.1 us. The release of each divider
-and the rings' start phase must come from the core itself, which stays open (``loop_correction``).
+edges whose phase is set by the rings' start-up, and it is still pulling in at 1.1 us. The ``loop`` bench now sets
+the start itself from short probes of the whole core with both pumps off: each ring's start control voltage, the
+dividers' release (which moves div1 in ring-1 periods while the mixer edges stay put) and the reference delay
+(which lines ref2 up with div1). Loop 1's first comparison now lies within 13.4 ps and loop 2's within 0.78 ns at
+tt, ss_hot and ff_cold, and both loops correct the right way after a reference phase step at all three.
 
 Loop 1 charging the wrong way at ff_cold
 ----------------------------------------
@@ -227,10 +230,48 @@ Reference divider without a defined start
 
 refdiv had no reset, so the operating point chose the state of its divide-by-2. Two runs of the same ff_cold core
 deck, one with three 0 V sense sources added, started ref2's first rising edge at 2.6 ns and at 34 ns, and only the
-second locked. refdiv now takes the dividers' reset: with its clock held low it clears ref2, q0 and ref3, so the
-first reference edge after release raises ref2 and the second raises ref3. In ``benches/refdiv.sp`` (reset
-released while the sine is low) ref2 rose 0.48, 1.33 and -0.33 ns from the first rising crossing of the reference
-after release and ref3 the same from the second, at tt, ss_hot and ff_cold, and both stayed low in reset.
+second locked. refdiv now takes the dividers' reset: with its clock held low it clears ref2 and ref3 and sets q0,
+so the first reference edge after release raises ref2 and ref3 together and both loops make their first comparison
+at once. ``benches/refdiv.sp`` (reset released while the sine is low) gives ref2 and ref3 on the first rising
+crossing after release with no miscounts at tt, ss_hot and ff_cold, and both stay low in reset. A first version
+cleared q0 as well, so ref3 rose on the second edge. At k = 80 no release then put loop 2 in lock, whatever the
+rings' start phase: div2's first edge comes between the mixer's low time (18.8 ns at tt) and a mixer period more
+after the release, and ref3's came divn1's start latency (about 35 ns, 16 ring-1 edges) plus one reference period
+after it, 66.3 ns at tt.
+
+Ring start voltage from the single-ring bench
+---------------------------------------------
+
+The transistor run set each ring's start control voltage from its frequency on the single-ring bench. In core runs
+at tt with both pumps off (codes 193 and 173, 200 ns, 40 ps steps), ring 1 settled at 445.73 MHz and ring 2 at
+424.33 MHz, 0.5 % and 0.55 % below their targets, which puts the mixer output about 11 % off and loop 2 out of lock
+from its first comparison. Two causes add up. A ring started from the operating point runs about 8 % fast and
+settles with a time constant of 8 to 10 ns and a slower tail, so the bench's window from 15 to 57 ns reads about
+0.3 % fast (``ring_settling``). The bench also steps at 20 ps and the core at 40 to 45 ps (50 steps a cycle), and the
+coarser step alone slows a ring by about 0.3 %. The ``loop`` bench now takes only the codes and the gain from the
+ring bench, with an exponential fit for the settled frequency, and sets each start voltage from probes of the whole
+core with both pumps off, at the main run's step.
+
+divn2 counting its release as a clock edge
+------------------------------------------
+
+In a core run at tt released at 31.1 ns while the mixer output was high, div2 rose 0.39 ns after the first mixer edge
+that followed, not the second, and loop 2's first comparison was 46.3 ns early. Both feedback dividers gate their
+clock with the reset (clock and not reset), so a release while the clock is high gives the chain a rising edge at
+once. The ``loop`` bench now releases in the middle of a half period of ring 1, at least 0.6 ns from any mixer edge,
+and counts the release as the first clock edge of a divider whose clock is high. The sequencer must release the
+dividers with the same care.
+
+Ring frequency that moves with the time grid
+--------------------------------------------
+
+Two probes of the whole core at tt with identical circuits and start, whose only difference was a reference delay
+1 ns later (both pumps off, 44.6 ps steps), settled ring 1 at 448.117 and 448.030 MHz and ring 2 at 426.638 and
+426.652 MHz. The same pair with 20 ps steps agreed within 1 ppm (ring 1) and 8 ppm (ring 2), so the spread comes
+from the time grid, which follows every source breakpoint. A frequency tolerance of 150 ppm made the bench chase that
+spread with a third probe, and its correction fell short because ring 2's bench reads a gain 8 to 13 % above the
+core's (33.9 against 31 MHz/V at tt). The start tolerance is now 600 ppm, which a linear model of both loops puts at
+about 3.5 ns of extra PFD2 error.
 
 Conditional sections in a load deck
 -----------------------------------
