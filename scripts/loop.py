@@ -31,6 +31,11 @@ FREQUENCY_TOLERANCE = 600e-6
 MIXER_GUARD = 0.6e-9
 RING_GUARD = 0.35e-9
 
+# least distance between the ring-1 edge the mixer samples and the ring-2 edges around it, because the rings' phases
+# differ by about 20 ps between a probe and the run with the pumps on, and a closer sample can fall on the next
+# ring-2 edge there, a whole ring-2 period later at PFD2
+SAMPLE_MARGIN = 50e-12
+
 # start window and step
 START1_LIMIT = 60e-12
 START2_LIMIT = 0.02
@@ -101,6 +106,7 @@ def release_plan(edges, release, delay, earliest):
     divider's and ref2's and ref3's delay. divn2's first edge comes at its second clock. Moving the release by whole
     ring-1 periods moves div1, and with it the reference, in steps of a ring-1 period while the mixer edges stay
     where the rings put them, so one release in each mixer period brings div2 within half a ring-1 period of ref3.
+    The earliest such release whose mixer edge was sampled clear of the ring-2 edges is taken, or else the clearest.
     The delay then aligns ref2 with div1."""
     ring, mix = edges["ring1_out"], edges["mix"]
     for name in ("div1", "div2", "ref2", "ref3", "mix", "mix_fall", "ring1_out", "ring1_out_fall"):
@@ -135,12 +141,29 @@ def release_plan(edges, release, delay, earliest):
         div1 = ring[i + count] + clock1
         new_delay = div1 - latency2
         error = mix[j + 1] + clock2 - (new_delay + latency3)
-        plans.append((position, new_delay, error, ring[i + count] - ring[i + count - 1]))
+        plans.append((position, new_delay, error, ring[i + count] - ring[i + count - 1],
+                      sample_margin(ring, edges["ring2_out"], mix[j + 1])))
     inside = [plan for plan in plans if abs(plan[2]) <= plan[3] / 2 + 1e-12]
     if not inside:
         raise BenchError("no release inside the probe brings loop 2 within half a ring-1 period")
-    release, delay, error, _ = min(inside, key=lambda plan: plan[0])
-    return release, delay, error
+    clear = [plan for plan in inside if plan[4] >= SAMPLE_MARGIN]
+    release, delay, error, _, margin = (min(clear, key=lambda plan: plan[0]) if clear
+                                        else max(inside, key=lambda plan: plan[4]))
+    return release, delay, error, margin
+
+
+def sample_margin(ring1, ring2, mixer_edge):
+    """How far the ring-1 rise that a mixer output edge reports lies from the nearer of the two ring-2 rises that
+    bracket it. The mixer samples ring 1 on a ring-2 rise and retimes the sample on the next two, so its output
+    rises just after the second ring-2 rise past the sampling one."""
+    ring1 = np.asarray(ring1, dtype=float)
+    ring2 = np.asarray(ring2, dtype=float)
+    index = int(np.searchsorted(ring2, mixer_edge)) - 3
+    if index < 1 or ring1.size == 0:
+        raise BenchError(f"no sampling ring-2 edge before the mixer edge at {mixer_edge * 1e9:.2f} ns")
+    sample, before = ring2[index], ring2[index - 1]
+    rise = ring1[np.argmin(np.abs(ring1 - sample))]
+    return float(min(abs(rise - sample), abs(rise - before)))
 
 
 def first_clock(rises, falls, time):
@@ -367,8 +390,9 @@ def calibrate(corner, plan, bands):
         if release is None:
             raise BenchError("the probe has no ring-1 edges")
         start = Start(start.codes, vstarts, release, release + 32e-9)
-        # divn1 answers about n1 / 2 + 2 ring-1 edges after its release
-        tstop = release + plan["mixer_period"] + (plan["n1"] // 2 + 3) / targets[0] + 3e-9
+        # divn1 answers about n1 / 2 + 2 ring-1 edges after its release; two mixer periods give the plan a
+        # second mixer edge to choose
+        tstop = release + 2 * plan["mixer_period"] + (plan["n1"] // 2 + 3) / targets[0] + 3e-9
         edges = probe(corner, plan, start, f"probe{number}", tstop)
         measured = [settled_frequency(edges[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
         history.append((vstarts, measured))
@@ -399,11 +423,12 @@ def run(corner, arguments):
     for ring, (f, target) in enumerate(zip(measured, (f1, f2)), 1):
         report(f"vstart{ring}", probed.vstarts[ring - 1])
         report(f"start_freq{ring}_ppm", measure.ppm_error(f, target))
-    release, delay, planned2 = release_plan(edges, probed.release, probed.delay, EARLIEST_RELEASE)
+    release, delay, planned2, margin = release_plan(edges, probed.release, probed.delay, EARLIEST_RELEASE)
     start = replace(probed, release=release, delay=delay)
     report("release_ns", release * 1e9)
     report("ref_delay_ns", delay * 1e9)
     report("start2_plan_ns", planned2 * 1e9)
+    report("start2_sample_margin_ps", margin * 1e12)
 
     filters = [filter_values(1), filter_values(2)]
     _, _, error2 = step_response(f1, f2, n1, n2, [b[1] for b in bands], (PUMP1_A, n2 * PUMP2_UNIT_A), filters)

@@ -86,7 +86,8 @@ def probe_edges():
     ref3 0.9 ns after the reference edge."""
     ring = 1 * NS + 2 * NS * np.arange(100)
     mix = 10 * NS + 40 * NS * np.arange(5)
-    return dict(ring1_out=ring, ring1_out_fall=ring + 1 * NS, mix=mix, mix_fall=mix + 20 * NS,
+    return dict(ring1_out=ring, ring1_out_fall=ring + 1 * NS, ring2_out=0.5 * NS + 2 * NS * np.arange(100),
+                mix=mix, mix_fall=mix + 20 * NS,
                 div1=np.array([ring[16] + 0.5 * NS]), div2=np.array([mix[1] + 0.3 * NS]),
                 ref2=np.array([32.7 * NS + 0.8 * NS]), ref3=np.array([32.7 * NS + 0.9 * NS]))
 
@@ -103,13 +104,45 @@ def test_first_clock_counts_a_release_while_high():
 
 
 def test_release_plan_known_answer():
-    release, delay, error = loop.release_plan(probe_edges(), 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, margin = loop.release_plan(probe_edges(), 2.5 * NS, 32.7 * NS, 3 * NS)
     # released in the low phase before the ring-1 edge at 19 ns, div1 follows the edge at 49 ns, and the mixer is
     # low, so div2 follows its edge at 50 ns
     assert release == pytest.approx(18.5 * NS)
     assert delay == pytest.approx(49.5 * NS - 0.8 * NS)
     assert error == pytest.approx(50.3 * NS - (delay + 0.9 * NS))
     assert error == pytest.approx(0.7 * NS)
+    assert margin == pytest.approx(0.5 * NS)
+
+
+def test_release_plan_passes_over_a_mixer_edge_sampled_at_a_ring_2_edge():
+    edges = probe_edges()
+    # the ring-2 edge that samples for the mixer edge at 50 ns moves to 20 ps after a ring-1 rise
+    edges["ring2_out"][22] = 45.02 * NS
+    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    assert release > 50 * NS
+    assert margin == pytest.approx(0.5 * NS)
+    assert error == pytest.approx(0.7 * NS)
+    # with no clear mixer edge left in the probe, the clearest one is taken
+    edges["ring2_out"] = 1.02 * NS + 2 * NS * np.arange(100)
+    edges["ring2_out"][22] = 45.03 * NS
+    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    assert release == pytest.approx(18.5 * NS)
+    assert margin == pytest.approx(0.03 * NS)
+
+
+def test_sample_margin_both_sides():
+    ring2 = 2 * NS * np.arange(8)
+    # sampled at 6 ns, reported just after the ring-2 edge at 10 ns
+    assert loop.sample_margin([6.03 * NS], ring2, 10.19 * NS) == pytest.approx(0.03 * NS)
+    assert loop.sample_margin([4.05 * NS], ring2, 10.19 * NS) == pytest.approx(0.05 * NS)
+    assert loop.sample_margin([5.0 * NS, 1.0 * NS], ring2, 10.19 * NS) == pytest.approx(1.0 * NS)
+
+
+def test_sample_margin_needs_edges_before_the_mixer_edge():
+    with pytest.raises(BenchError):
+        loop.sample_margin([1.0 * NS], 2 * NS * np.arange(8), 4.1 * NS)
+    with pytest.raises(BenchError):
+        loop.sample_margin([], 2 * NS * np.arange(8), 10.19 * NS)
 
 
 def test_release_plan_keeps_clear_of_mixer_edges():
@@ -117,7 +150,7 @@ def test_release_plan_keeps_clear_of_mixer_edges():
     edges["mix"] = edges["mix"] + 8.7 * NS
     edges["mix_fall"] = edges["mix_fall"] + 8.7 * NS
     edges["div2"] = np.array([edges["mix"][1] + 0.3 * NS])
-    release, delay, error = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, _ = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
     crossings = np.concatenate([edges["mix"], edges["mix_fall"]])
     assert np.min(np.abs(crossings - release)) >= loop.MIXER_GUARD - 1e-15
     assert np.min(np.abs(np.concatenate([edges["ring1_out"], edges["ring1_out_fall"]]) - release)) >= 0.5 * NS - 1e-15
