@@ -313,3 +313,14 @@ tt the frequency over 45 to 57 ns is 0.11 to 0.12 % below the 15 to 57 ns averag
 optimistic for the fastest by up to 0.55 %. Every vmid row still holds with that much taken off (the closest,
 ring1_vmid_high at ss_hot, 488.5 MHz against 480). The window is kept so that the rows compare with earlier runs, and
 the drift stays open (``ring_settling``).
+
+Loop 2's start moved by one ring-2 period
+-----------------------------------------
+
+With the rebuilt detector in the core, the ``loop`` bench at ff_cold planned loop 2's first comparison 0.51 ns late
+and found it 2.84 ns late, over the 1.875 ns allowed. The difference is one ring-2 period (2.34 ns). In the probe
+(pumps off) the mixer had sampled a ring-1 rise that came 1.1 ps after the ring-2 edge at 45.42 ns and still read it
+high, while in the run with the pumps on the rings stood about 20 ps further apart at 40 ns, so the same rise came
+17.6 ps after that edge, was read on the next one, and the mixer edge and div2 moved a whole ring-2 period later.
+The release plan now takes a mixer edge whose sampled ring-1 rise lies at least 50 ps from the ring-2 edges around
+it, and the probe runs two mixer periods so that the plan has a second mixer edge to choose.
