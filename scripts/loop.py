@@ -99,50 +99,55 @@ def reference_source(vdd, delay, tstop, step_time=None, step=0.0):
     return "vxo xo 0 pwl(" + "\n+ ".join(lines) + ")\n"
 
 
-def release_plan(edges, release, delay, earliest):
-    """The release and reference delay that put both first comparisons in lock, read from a probe of the whole core
-    with the pumps off. Each divider's gate passes its clock only once released, so a release while the clock is
-    high counts as its first edge. The probe gives the number of ring-1 edges to divn1's first edge and each
-    divider's and ref2's and ref3's delay. divn2's first edge comes at its second clock. Moving the release by whole
-    ring-1 periods moves div1, and with it the reference, in steps of a ring-1 period while the mixer edges stay
-    where the rings put them, so one release in each mixer period brings div2 within half a ring-1 period of ref3.
-    The earliest such release whose mixer edge was sampled clear of the ring-2 edges is taken, or else the clearest.
-    The delay then aligns ref2 with div1."""
-    ring, mix = edges["ring1_out"], edges["mix"]
+def release_plan(structure, release, delay, path, earliest):
+    """The release and reference delay that put both first comparisons in lock. Each divider's gate passes its clock
+    only once released, so a release while the clock is high counts as its first edge. The structure probe, whose
+    dividers were released at release and whose reference began at delay, gives the number of ring-1 edges to
+    divn1's first edge and each divider's and ref2's and ref3's delay; divn2's first edge comes at its second clock.
+    The path probe, with the pumps on and nothing compared, gives the rings' and the mixer's edges as the run will
+    have them. Moving the release by whole ring-1 periods moves div1, and with it the reference, in steps of a
+    ring-1 period while the mixer edges stay where the rings put them, so one release in each mixer period brings
+    div2 within half a ring-1 period of ref3. The earliest such release whose mixer edge was sampled clear of the
+    ring-2 edges is taken, or else the clearest. The delay then aligns ref2 with div1."""
     for name in ("div1", "div2", "ref2", "ref3", "mix", "mix_fall", "ring1_out", "ring1_out_fall"):
-        if edges[name].size == 0:
-            raise BenchError(f"the probe has no {name} edge")
-    first = first_clock(ring, edges["ring1_out_fall"], release)
-    clocked = int(np.searchsorted(ring, edges["div1"][0])) - 1
+        if structure[name].size == 0:
+            raise BenchError(f"the structure probe has no {name} edge")
+    for name in ("mix", "mix_fall", "ring1_out", "ring1_out_fall", "ring2_out"):
+        if path[name].size == 0:
+            raise BenchError(f"the path probe has no {name} edge")
+    ring, mix = structure["ring1_out"], structure["mix"]
+    first = first_clock(ring, structure["ring1_out_fall"], release)
+    clocked = int(np.searchsorted(ring, structure["div1"][0])) - 1
     if clocked <= first:
         raise BenchError("divn1's first edge comes before its first clock after the release")
     count = clocked - first
-    clock1 = edges["div1"][0] - ring[clocked]
-    after = first_clock(mix, edges["mix_fall"], release)
+    clock1 = structure["div1"][0] - ring[clocked]
+    after = first_clock(mix, structure["mix_fall"], release)
     if after + 1 >= mix.size:
         raise BenchError("the probe ends before divn2's second clock after the release")
-    clock2 = edges["div2"][0] - mix[after + 1]
+    clock2 = structure["div2"][0] - mix[after + 1]
     if not 0 < clock2 < 3e-9:
         raise BenchError(f"divn2's first edge is {clock2 * 1e9:.2f} ns from its second clock after the release")
-    latency2 = edges["ref2"][0] - delay
-    latency3 = edges["ref3"][0] - delay
+    latency2 = structure["ref2"][0] - delay
+    latency3 = structure["ref3"][0] - delay
 
+    ring, mix = path["ring1_out"], path["mix"]
     plans = []
-    last = min(ring[-1], max(mix[-1], edges["mix_fall"][-1]))
-    for position in release_positions(edges):
+    last = min(ring[-1], max(mix[-1], path["mix_fall"][-1]))
+    for position in release_positions(path):
         if position < earliest:
             continue
         if position >= last:
             break
-        i = first_clock(ring, edges["ring1_out_fall"], position)
-        j = first_clock(mix, edges["mix_fall"], position)
+        i = first_clock(ring, path["ring1_out_fall"], position)
+        j = first_clock(mix, path["mix_fall"], position)
         if i + count >= ring.size or j + 1 >= mix.size:
             continue
         div1 = ring[i + count] + clock1
         new_delay = div1 - latency2
         error = mix[j + 1] + clock2 - (new_delay + latency3)
         plans.append((position, new_delay, error, ring[i + count] - ring[i + count - 1],
-                      sample_margin(ring, edges["ring2_out"], mix[j + 1])))
+                      sample_margin(ring, path["ring2_out"], mix[j + 1])))
     inside = [plan for plan in plans if abs(plan[2]) <= plan[3] / 2 + 1e-12]
     if not inside:
         raise BenchError("no release inside the probe brings loop 2 within half a ring-1 period")
@@ -368,41 +373,39 @@ def core_run(corner, name, plan, start, tstop, pumps, step_time=None, step=0.0):
     return data, edges
 
 
-def probe(corner, plan, start, name, tstop):
-    _, edges = core_run(corner, name, plan, start, tstop, pumps=False)
+def probe(corner, plan, start, name, tstop, pumps=False):
+    _, edges = core_run(corner, name, plan, start, tstop, pumps=pumps)
     return edges
 
 
 def calibrate(corner, plan, bands):
-    """Probes of the whole core with the pumps off: a short one sets each ring's control voltage from its settled
-    frequency, then long ones, from which the release and delay come, until both rings settle within the tolerance
-    or three probes have run. The gains come from ring 2's bench until two probes give their own."""
+    """Probes of the whole core. The first runs with the pumps off and the dividers released early, so that it shows
+    divn1's count to its first edge and each divider's and the reference path's delay, and it sets each ring's start
+    voltage from its settled frequency. The later ones run with the pumps on, as the run has them, but the dividers
+    held in reset and the reference quiet, so that nothing is compared and the rings run as they will in the run up
+    to its release; they give the edges the plan is read from, until both rings settle within the tolerance or
+    three probes have run. The pumps change the rings' frequencies by a few hundred ppm, so the later probes can't
+    run with them off."""
     targets = plan["targets"]
     kvco = [band[1] for band in bands]
     start = Start(tuple(band[0] for band in bands), tuple(band[2] for band in bands), EARLIEST_RELEASE, 40e-9)
-    edges = probe(corner, plan, start, "probe1", FIRST_PROBE)
-    measured = [settled_frequency(edges[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
-    history = [(start.vstarts, measured)]
-    long_probe = None
+    # divn2 answers on its second mixer edge after the release
+    structure = probe(corner, plan, start, "probe1", EARLIEST_RELEASE + 2 * plan["mixer_period"] + 6e-9)
+    measured = [settled_frequency(structure[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
+    structure_start = start
+    path = None
     for number in (2, 3):
         vstarts = tuple(v + (f_t - f) / k for v, f_t, f, k in zip(start.vstarts, targets, measured, kvco))
-        release = next((p for p in release_positions(edges) if p >= EARLIEST_RELEASE), None)
-        if release is None:
-            raise BenchError("the probe has no ring-1 edges")
-        start = Start(start.codes, vstarts, release, release + 32e-9)
         # divn1 answers about n1 / 2 + 2 ring-1 edges after its release; two mixer periods give the plan a
         # second mixer edge to choose
-        tstop = release + 2 * plan["mixer_period"] + (plan["n1"] // 2 + 3) / targets[0] + 3e-9
-        edges = probe(corner, plan, start, f"probe{number}", tstop)
+        tstop = EARLIEST_RELEASE + 2 * plan["mixer_period"] + (plan["n1"] // 2 + 3) / targets[0] + 3e-9
+        start = Start(start.codes, vstarts, tstop + 1e-9, tstop + 1e-9)
+        edges = probe(corner, plan, start, f"probe{number}", tstop, pumps=True)
         measured = [settled_frequency(edges[f"ring{r}_out"], FIT_FROM) for r in (1, 2)]
-        history.append((vstarts, measured))
-        long_probe = (start, edges, measured)
+        path = (start, edges, measured)
         if all(abs(f / f_t - 1) <= FREQUENCY_TOLERANCE for f, f_t in zip(measured, targets)):
             break
-        (v_a, f_a), (v_b, f_b) = history[-2], history[-1]
-        kvco = [(fb - fa) / (vb - va) if abs(vb - va) > 1e-4 else k
-                for va, vb, fa, fb, k in zip(v_a, v_b, f_a, f_b, kvco)]
-    return long_probe, len(history)
+    return structure_start, structure, path, number
 
 
 def run(corner, arguments):
@@ -418,12 +421,13 @@ def run(corner, arguments):
         report(f"code{ring}", code)
         report(f"kvco{ring}_mhz_per_v", kvco / 1e6)
 
-    (probed, edges, measured), probes = calibrate(corner, plan, bands)
+    structure_start, structure, (probed, edges, measured), probes = calibrate(corner, plan, bands)
     report("probes", probes)
     for ring, (f, target) in enumerate(zip(measured, (f1, f2)), 1):
         report(f"vstart{ring}", probed.vstarts[ring - 1])
         report(f"start_freq{ring}_ppm", measure.ppm_error(f, target))
-    release, delay, planned2, margin = release_plan(edges, probed.release, probed.delay, EARLIEST_RELEASE)
+    release, delay, planned2, margin = release_plan(structure, structure_start.release, structure_start.delay, edges,
+                                                    EARLIEST_RELEASE)
     start = replace(probed, release=release, delay=delay)
     report("release_ns", release * 1e9)
     report("ref_delay_ns", delay * 1e9)

@@ -104,7 +104,7 @@ def test_first_clock_counts_a_release_while_high():
 
 
 def test_release_plan_known_answer():
-    release, delay, error, margin = loop.release_plan(probe_edges(), 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, margin = loop.release_plan(probe_edges(), 2.5 * NS, 32.7 * NS, probe_edges(), 3 * NS)
     # released in the low phase before the ring-1 edge at 19 ns, div1 follows the edge at 49 ns, and the mixer is
     # low, so div2 follows its edge at 50 ns
     assert release == pytest.approx(18.5 * NS)
@@ -114,18 +114,34 @@ def test_release_plan_known_answer():
     assert margin == pytest.approx(0.5 * NS)
 
 
+def test_release_plan_reads_the_path_from_its_own_probe():
+    structure = probe_edges()
+    path = {name: structure[name] + 0.4 * NS for name in ("ring1_out", "ring1_out_fall", "ring2_out", "mix",
+                                                           "mix_fall")}
+    release, delay, error, margin = loop.release_plan(structure, 2.5 * NS, 32.7 * NS, path, 3 * NS)
+    assert release == pytest.approx(18.9 * NS)
+    assert delay == pytest.approx(49.5 * NS - 0.8 * NS + 0.4 * NS)
+    assert error == pytest.approx(0.7 * NS)
+    del path["ring2_out"]
+    with pytest.raises(KeyError):
+        loop.release_plan(structure, 2.5 * NS, 32.7 * NS, path, 3 * NS)
+    path["ring2_out"] = np.array([])
+    with pytest.raises(BenchError):
+        loop.release_plan(structure, 2.5 * NS, 32.7 * NS, path, 3 * NS)
+
+
 def test_release_plan_passes_over_a_mixer_edge_sampled_at_a_ring_2_edge():
     edges = probe_edges()
     # the ring-2 edge that samples for the mixer edge at 50 ns moves to 20 ps after a ring-1 rise
     edges["ring2_out"][22] = 45.02 * NS
-    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     assert release > 50 * NS
     assert margin == pytest.approx(0.5 * NS)
     assert error == pytest.approx(0.7 * NS)
     # with no clear mixer edge left in the probe, the clearest one is taken
     edges["ring2_out"] = 1.02 * NS + 2 * NS * np.arange(100)
     edges["ring2_out"][22] = 45.03 * NS
-    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     assert release == pytest.approx(18.5 * NS)
     assert margin == pytest.approx(0.03 * NS)
 
@@ -150,7 +166,7 @@ def test_release_plan_keeps_clear_of_mixer_edges():
     edges["mix"] = edges["mix"] + 8.7 * NS
     edges["mix_fall"] = edges["mix_fall"] + 8.7 * NS
     edges["div2"] = np.array([edges["mix"][1] + 0.3 * NS])
-    release, delay, error, _ = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+    release, delay, error, _ = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     crossings = np.concatenate([edges["mix"], edges["mix_fall"]])
     assert np.min(np.abs(crossings - release)) >= loop.MIXER_GUARD - 1e-15
     assert np.min(np.abs(np.concatenate([edges["ring1_out"], edges["ring1_out_fall"]]) - release)) >= 0.5 * NS - 1e-15
@@ -161,7 +177,7 @@ def test_release_plan_refuses_a_divider_off_its_mixer_edge():
     edges = probe_edges()
     edges["div2"] = np.array([edges["mix"][2] + 0.3 * NS])
     with pytest.raises(BenchError):
-        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
 
 
 def test_release_plan_refuses_a_short_probe():
@@ -169,11 +185,11 @@ def test_release_plan_refuses_a_short_probe():
     edges["ring1_out"] = edges["ring1_out"][:20]
     edges["ring1_out_fall"] = edges["ring1_out_fall"][:20]
     with pytest.raises(BenchError):
-        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     edges = probe_edges()
     edges["div2"] = np.array([])
     with pytest.raises(BenchError):
-        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, 3 * NS)
+        loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
 
 
 # linear estimate of the step
