@@ -31,10 +31,11 @@ FREQUENCY_TOLERANCE = 600e-6
 MIXER_GUARD = 0.6e-9
 RING_GUARD = 0.35e-9
 
-# least distance between the ring-1 edge the mixer samples and the ring-2 edges around it, because the rings' phases
-# differ by about 20 ps between a probe and the run with the pumps on, and a closer sample can fall on the next
-# ring-2 edge there, a whole ring-2 period later at PFD2
-SAMPLE_MARGIN = 50e-12
+# the mixer reads a ring-1 rise up to about 10 ps after the ring-2 crossing as high (at ff_cold a rise 1.1 ps after
+# it was read high and one 17.6 ps after it low); a sample closer than SAMPLE_MARGIN to that point can fall on the
+# next ring-2 edge in the run, a whole ring-2 period later at PFD2
+SAMPLER_OFFSET = 10e-12
+SAMPLE_MARGIN = 20e-12
 
 # start window and step
 START1_LIMIT = 60e-12
@@ -158,17 +159,17 @@ def release_plan(structure, release, delay, path, earliest):
 
 
 def sample_margin(ring1, ring2, mixer_edge):
-    """How far the ring-1 rise that a mixer output edge reports lies from the nearer of the two ring-2 rises that
-    bracket it. The mixer samples ring 1 on a ring-2 rise and retimes the sample on the next two, so its output
-    rises just after the second ring-2 rise past the sampling one."""
+    """How far the ring-1 rises lay from the mixer's decision point on the two ring-2 rises that decided a mixer
+    output edge: the one that read ring 1 high and the one before, which read it low. The mixer samples on a ring-2
+    rise and retimes the sample on the next two, so its output rises just after the second ring-2 rise past the
+    sampling one."""
     ring1 = np.asarray(ring1, dtype=float)
     ring2 = np.asarray(ring2, dtype=float)
     index = int(np.searchsorted(ring2, mixer_edge)) - 3
     if index < 1 or ring1.size == 0:
         raise BenchError(f"no sampling ring-2 edge before the mixer edge at {mixer_edge * 1e9:.2f} ns")
-    sample, before = ring2[index], ring2[index - 1]
-    rise = ring1[np.argmin(np.abs(ring1 - sample))]
-    return float(min(abs(rise - sample), abs(rise - before)))
+    offsets = [ring1[np.argmin(np.abs(ring1 - edge))] - edge - SAMPLER_OFFSET for edge in ring2[index - 1:index + 1]]
+    return float(min(abs(offset) for offset in offsets))
 
 
 def first_clock(rises, falls, time):

@@ -111,7 +111,7 @@ def test_release_plan_known_answer():
     assert delay == pytest.approx(49.5 * NS - 0.8 * NS)
     assert error == pytest.approx(50.3 * NS - (delay + 0.9 * NS))
     assert error == pytest.approx(0.7 * NS)
-    assert margin == pytest.approx(0.5 * NS)
+    assert margin == pytest.approx(0.49 * NS)
 
 
 def test_release_plan_reads_the_path_from_its_own_probe():
@@ -132,26 +132,26 @@ def test_release_plan_reads_the_path_from_its_own_probe():
 
 def test_release_plan_passes_over_a_mixer_edge_sampled_at_a_ring_2_edge():
     edges = probe_edges()
-    # the ring-2 edge that samples for the mixer edge at 50 ns moves to 20 ps after a ring-1 rise
-    edges["ring2_out"][22] = 45.02 * NS
+    # the ring-2 edge that samples for the mixer edge at 50 ns moves to the decision point of a ring-1 rise
+    edges["ring2_out"][22] = 44.99 * NS
     release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     assert release > 50 * NS
-    assert margin == pytest.approx(0.5 * NS)
+    assert margin == pytest.approx(0.49 * NS)
     assert error == pytest.approx(0.7 * NS)
     # with no clear mixer edge left in the probe, the clearest one is taken
-    edges["ring2_out"] = 1.02 * NS + 2 * NS * np.arange(100)
-    edges["ring2_out"][22] = 45.03 * NS
+    edges["ring2_out"] = 0.995 * NS + 2 * NS * np.arange(100)
+    edges["ring2_out"][21:23] = [42.998 * NS, 44.998 * NS]
     release, delay, error, margin = loop.release_plan(edges, 2.5 * NS, 32.7 * NS, edges, 3 * NS)
     assert release == pytest.approx(18.5 * NS)
-    assert margin == pytest.approx(0.03 * NS)
+    assert margin == pytest.approx(8e-12)
 
 
 def test_sample_margin_both_sides():
     ring2 = 2 * NS * np.arange(8)
-    # sampled at 6 ns, reported just after the ring-2 edge at 10 ns
-    assert loop.sample_margin([6.03 * NS], ring2, 10.19 * NS) == pytest.approx(0.03 * NS)
-    assert loop.sample_margin([4.05 * NS], ring2, 10.19 * NS) == pytest.approx(0.05 * NS)
-    assert loop.sample_margin([5.0 * NS, 1.0 * NS], ring2, 10.19 * NS) == pytest.approx(1.0 * NS)
+    # sampled high at 6 ns and low at 4 ns, reported just after the ring-2 edge at 10 ns
+    assert loop.sample_margin([4.12 * NS, 6.03 * NS], ring2, 10.19 * NS) == pytest.approx(20e-12)
+    assert loop.sample_margin([4.02 * NS, 5.95 * NS], ring2, 10.19 * NS) == pytest.approx(10e-12)
+    assert loop.sample_margin([3.5 * NS, 5.5 * NS], ring2, 10.19 * NS) == pytest.approx(0.51 * NS)
 
 
 def test_sample_margin_needs_edges_before_the_mixer_edge():
