@@ -322,5 +322,11 @@ and found it 2.84 ns late, over the 1.875 ns allowed. The difference is one ring
 (pumps off) the mixer had sampled a ring-1 rise that came 1.1 ps after the ring-2 edge at 45.42 ns and still read it
 high, while in the run with the pumps on the rings stood about 20 ps further apart at 40 ns, so the same rise came
 17.6 ps after that edge, was read on the next one, and the mixer edge and div2 moved a whole ring-2 period later.
-The release plan now takes a mixer edge whose sampled ring-1 rise lies at least 50 ps from the ring-2 edges around
-it, and the probe runs two mixer periods so that the plan has a second mixer edge to choose.
+With the pumps off, vctrl1 sat 1 to 1.5 mV lower than with them on, and ring 1 ran about 200 ppm slower. The mixer
+reads ring 1 high only once a ring-1 rise has passed its decision point, which the relative phase of the rings crosses
+in steps of T2 - T1 (112 ps at k = 80) from one ring-2 edge to the next, so any sample lies at most 56 ps from a
+change of edge. The probes that give the plan now run with the pumps on, as the run has them, with the dividers held
+in reset and the reference quiet, so that nothing is compared. A first probe with the pumps off and the dividers
+released gives only divn1's count and the dividers' and reference path's delays. The plan then agreed with the run
+within 2 to 8 ps on loop 2 and 10 ps on loop 1 at tt, ss_hot and ff_cold, and it prefers a mixer edge whose samples
+lie at least 20 ps from the decision point.
