@@ -44,7 +44,7 @@ tran 5p 155n 0 20p
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
-wrdata mixer.dat v(d) v(clk) v(q) v(xdut.sb) v(xdut.retime1)
+wrdata mixer.dat v(d) v(clk) v(q) v(xdut.xs.sb) v(xdut.retime1)
 meas tran tq1 when v(q)=$&vhalf rise=2
 meas tran tq3 when v(q)=$&vhalf rise=4
 meas tran imix avg i(vdd1) from=tq1 to=tq3
@@ -104,7 +104,7 @@ foreach shift -50 -20 -10 -5 -2 2 5 10 20 50
   meas tran tk2 when v(clk)=$&vhalf rise=6
   meas tran tk3 when v(clk)=$&vhalf rise=7
   meas tran tdata when v(d)=$&vhalf rise=1
-  meas tran tsb when v(xdut.sb)=$&vhalf cross=1 from=$&tk
+  meas tran tsb when v(xdut.xs.sb)=$&vhalf cross=1 from=$&tk
   meas tran tr1 when v(xdut.retime1)=$&vhalf cross=1 from=$&tk1
   meas tran tqo when v(q)=$&vhalf cross=1 from=$&tk2
   let tend = tk3 - 10e-12
