@@ -55,7 +55,8 @@ Core too large for the transistor run
 
 The first-cut core had 1218 MOSFETs and cost about 1.35 s of CPU a nanosecond at tt, so the 1.1 us transistor run of
 the ``loop`` bench had not finished after 60 minutes. The dividers, reference divider and detectors were rebuilt
-with fewer devices (divn1 126, divn2 63, refdiv 54, each PFD 42) and the separate reset flop cell was dropped. The core
+with fewer devices (divn1 126, divn2 63, refdiv 54, each PFD 42; the detector has 51 since its reset was
+rebuilt) and the separate reset flop cell was dropped. The core
 now runs at about 1.1 s a nanosecond.
 
 First-cut ring
@@ -161,8 +162,11 @@ point, the first comparisons were 9.7 ns late on loop 1 and 43 ns early on loop 
 instead of 448 MHz from 15 to 40 ns. Loop 1 swung ring 1 up to 460 MHz and loop 2 slipped cycles for about 600 ns of
 the 1.1 us run. With the dividers released from reset at 1 ns, loop 1's first comparison is 0.78 ns late, but loop 2
 still starts 43 ns (tt) and 45 ns (ss_hot) early, about half its reference period, because its divider counts mixer
-edges whose phase is set by the rings' start-up, and it is still pulling in at 1.1 us. The release of each divider
-and the rings' start phase must come from the core itself, which stays open (``loop_correction``).
+edges whose phase is set by the rings' start-up, and it is still pulling in at 1.1 us. The ``loop`` bench now sets
+the start itself from short probes of the whole core with both pumps off: each ring's start control voltage, the
+dividers' release (which moves div1 in ring-1 periods while the mixer edges stay put) and the reference delay
+(which lines ref2 up with div1). Loop 1's first comparison now lies within 13.4 ps and loop 2's within 0.78 ns at
+tt, ss_hot and ff_cold, and both loops correct the right way after a reference phase step at all three.
 
 Loop 1 charging the wrong way at ff_cold
 ----------------------------------------
@@ -171,8 +175,158 @@ In the transistor run at ff_cold, the reference divider's first edge came at 2.6
 divn1's at 33.6 ns, so the first comparison sent vctrl1 to 1.69 V by 40 ns and ring 1 to about 478 MHz. Loop 1
 pulled the phase error down from 27 ns to -0.4 ns at 565 ns, but from the next comparison on, while divn1 led the
 reference by 2 to 30 ns, its filter gained 110 to 240 fC a comparison and vctrl1 rose from 1.26 V to 1.85 V. The
-settling run at ff_cold, with behavioural rings and dividers and the same detector and pump, locks (16.4 ppm). The
-cause is not found yet. The detector losing a divider edge near zero phase error, or charge reaching the control
-node from elsewhere than the pump at 1.7 V and above, are the first suspects, and the next run must save the
-detector's UP and DN. The ``loop_correction`` row stays open.
+cause was in the detector (next entry), and the undefined start in the reference divider (below).
 
+Detector outputs that followed a short divider pulse
+----------------------------------------------------
+
+Once divn1 led the reference by 2.6 ns or more, PFD1's UP stayed high for the whole high half of ref2 and DN lasted
+only 2.2 to 2.3 ns. A deck of the detector alone at ff_cold, with ref2-like and divn1-like edges (a 2.2 ns divider
+pulse, the pump's switch gates as load), showed the same at leads of 2.6, 3 and 5 ns (UP 31.3 ns, DN 2.24 ns every
+cycle), and after twelve cycles of a 10 ns lag as well, while a 2 ns lead and a 50 % divider pulse at a 3 ns lead
+were clean. Each output was a NAND of its state node and its input, so DN ended when the divider's short pulse fell,
+and the reset, a NOR of the two outputs' complements, never saw both outputs set. rst peaked at 19 mV, ua and da
+stayed above 1.82 V, and UP ended only when ref2 fell. The reset did not end early, as first suspected: it never
+began. The old ``pfd_slip`` bench used a 50 % divider pulse and slipped only over +-2.4 ns, so it could not show
+this. Each output is now latched by its own complement until its state node is cleared, and the reset is a
+keeper-held stage that rises when both outputs are set and falls only when both state nodes and both outputs are
+clear (51 devices a detector). In the same deck at ff_cold the fixed detector gave UP 0.28 ns and DN the lead plus
+0.28 ns at a 3 ns lead, and at release ua and da were at most 23 mV at tt, ss_hot and ff_cold. ``pfd_slip`` now
+slips a 2.1 ns divider pulse from +10 ns to -10 ns. The old detector fails it with 37 (tt), 39 (ss_hot) and 35
+(ff_cold) bad cycles, and the new one passes at all three.
+
+Detector held in reset by its own keeper
+----------------------------------------
+
+In the first sizing of the new reset, the node driving the reset inverter had an nmos keeper of w=0.42, l=1 against a
+release stack of four pmos in series, and the inverter's pmos had been widened to 1.26 um, which raised its trip
+point. In ``benches/pfd.sp`` at ff_cold every measurement failed. The keeper held the node at 0.29 V from the
+operating point on, so rst stayed high and neither flop could set. The node floats low only between the two flops
+clearing, so the nmos keeper was removed and the release stack sized to pull the node to the supply. The same bench
+then gave overlaps of 291, 373 and 509 ps at ff_cold, tt and ss_hot at zero offset.
+
+Reset overlap stretched by a long keeper gate
+---------------------------------------------
+
+The first working version of the new reset held its node low with an nmos of w=0.42, l=4 gated by rst. Its 1.7 um2
+of gate loaded rst with about 14 fF and fought the four-pmos release stack. At ff_cold the overlap was 440 ps and the
+reset lasted 5.1 ns, against 269 ps and 167 ps for the old detector. Removing the keeper (above) and widening the
+reset driver brought the overlap to 291 ps and the reset to 323 ps at ff_cold.
+
+Pump current read through a held output
+---------------------------------------
+
+To find the pump's idle current above compliance, its output was held at 1.59 V by a voltage source at ff_cold and
+its current printed after a 30.8 ns UP pulse. The current alternated between about +4 and -3 uA from one time step to
+the next, the trapezoidal method's ringing in a capacitive current into an ideal source, so single samples read
+microamps either way. The charge over the idle window is the figure to use: 10 fC over the 29 ns after that pulse (a
+tail of the pulse, 2 % of the 502 fC it moved), the same with gear integration, and less than 1.3 fC after the fixed
+detector's pulses up to 1.7 V. The ``cp`` bench now measures the idle current by a DC sweep from 0.4 V to the supply
+(``idle_na``): at most 0.068 nA at tt, 4.28 nA at ss_hot (at 1.71 V) and 0.012 nA at ff_cold, 0.27 fC a comparison at
+the worst, so it is harmless and the pump is unchanged.
+
+Reference divider without a defined start
+-----------------------------------------
+
+refdiv had no reset, so the operating point chose the state of its divide-by-2. Two runs of the same ff_cold core
+deck, one with three 0 V sense sources added, started ref2's first rising edge at 2.6 ns and at 34 ns, and only the
+second locked. refdiv now takes the dividers' reset: with its clock held low it clears ref2 and ref3 and sets q0,
+so the first reference edge after release raises ref2 and ref3 together and both loops make their first comparison
+at once. ``benches/refdiv.sp`` (reset released while the sine is low) gives ref2 and ref3 on the first rising
+crossing after release with no miscounts at tt, ss_hot and ff_cold, and both stay low in reset. A first version
+cleared q0 as well, so ref3 rose on the second edge. At k = 80 no release then put loop 2 in lock, whatever the
+rings' start phase: div2's first edge comes between the mixer's low time (18.8 ns at tt) and a mixer period more
+after the release, and ref3's came divn1's start latency (about 35 ns, 16 ring-1 edges) plus one reference period
+after it, 66.3 ns at tt.
+
+Ring start voltage from the single-ring bench
+---------------------------------------------
+
+The transistor run set each ring's start control voltage from its frequency on the single-ring bench. In core runs
+at tt with both pumps off (codes 193 and 173, 200 ns, 40 ps steps), ring 1 settled at 445.73 MHz and ring 2 at
+424.33 MHz, 0.5 % and 0.55 % below their targets, which puts the mixer output about 11 % off and loop 2 out of lock
+from its first comparison. Two causes add up. A ring started from the operating point runs about 8 % fast and
+settles with a time constant of 8 to 10 ns and a slower tail, so the bench's window from 15 to 57 ns reads about
+0.3 % fast (``ring_settling``). The bench also steps at 20 ps and the core at 40 to 45 ps (50 steps a cycle), and the
+coarser step alone slows a ring by about 0.3 %. The ``loop`` bench now takes only the codes and the gain from the
+ring bench, with an exponential fit for the settled frequency, and sets each start voltage from probes of the whole
+core with both pumps off, at the main run's step.
+
+divn2 counting its release as a clock edge
+------------------------------------------
+
+In a core run at tt released at 31.1 ns while the mixer output was high, div2 rose 0.39 ns after the first mixer edge
+that followed, not the second, and loop 2's first comparison was 46.3 ns early. Both feedback dividers gate their
+clock with the reset (clock and not reset), so a release while the clock is high gives the chain a rising edge at
+once. The ``loop`` bench now releases in the middle of a half period of ring 1, at least 0.6 ns from any mixer edge,
+and counts the release as the first clock edge of a divider whose clock is high. The sequencer must release the
+dividers with the same care.
+
+Ring frequency that moves with the time grid
+--------------------------------------------
+
+Two probes of the whole core at tt with identical circuits and start, whose only difference was a reference delay
+1 ns later (both pumps off, 44.6 ps steps), settled ring 1 at 448.117 and 448.030 MHz and ring 2 at 426.638 and
+426.652 MHz. The same pair with 20 ps steps agreed within 1 ppm (ring 1) and 8 ppm (ring 2), so the spread comes
+from the time grid, which follows every source breakpoint. A frequency tolerance of 150 ppm made the bench chase that
+spread with a third probe, and its correction fell short because ring 2's bench reads a gain 8 to 13 % above the
+core's (33.9 against 31 MHz/V at tt). The start tolerance is now 600 ppm, which a linear model of both loops puts at
+about 3.5 ns of extra PFD2 error.
+
+Conditional sections in a load deck
+-----------------------------------
+
+The first cut of the cut-load deck chose between the whole divn1 and its input stage with ``.if``. Every run then
+stopped while reading the kit's models ("Undefined parameter [rrdl]", "[cp1f]" and more). A deck of one
+``sky130_fd_pr__res_high_po`` inside an ``.if`` fails the same way and runs without it, so ngspice's ``.if`` and
+the kit's parameter files do not mix. ``benches/ring1_loads.sp`` now holds ``.lib`` sections (ring, divn1, input,
+sampler), and each bench deck names the sections it needs.
+
+Short sweep windows at 50 steps a cycle
+---------------------------------------
+
+With the loads cut to the input stages, ring 1 at 1.3 V (codes 124 to 131, tt, 60 ns a code) read 0.21 % slow at a
+40 ps step (63 steps a cycle) and 0.34 % slow at 50 ps (51 steps a cycle) against a 20 ps run, and at 50 ps the
+periods inside one code scattered by up to 0.15 %, so a window of one or two periods could not resolve a 0.2 % band
+step. The sweep now gives the fastest code of each part 60 steps a cycle and fails a part whose measured fastest code
+has fewer than 55, and it reads each code from the crossings of all five stage nodes, ten a period and at most 0.113
+period apart, so a window of 1.11 estimated periods holds at least one whole period. At 50 steps a cycle the
+``blocks`` run at ff_cold read ring 1 with 14 reversals and ring 2 with 4. Against a reference part at 150 steps a
+cycle (ring 1, 1.3 V, codes 128 to 255, ff_cold) the codes scattered by 0.075 % at 50 steps, 0.058 % at 56 and
+0.042 % at 60. The scatter is the integration's own period jitter, so longer windows help little and more steps a
+great deal.
+
+Windows after the large band bits
+---------------------------------
+
+In the first ``blocks`` run at tt with one-period windows, the periods inside the windows of codes 64, 160, 192 and
+224 spread by 0.10 to 0.16 %, against 0.01 % elsewhere. Bits 5 and 6 drive 32 and 64 switch gates, and after they
+switch the stages take about half a period to even out. The settle before a window now adds half a period for bit 5
+and above and scales down below it, and the worst spread fell to 0.04 %.
+
+Start-up drift in the vmid window
+---------------------------------
+
+The vmid rows average ring_out from 15 to 57 ns after the operating point, and the ring is still settling then: at
+tt the frequency over 45 to 57 ns is 0.11 to 0.12 % below the 15 to 57 ns average at -40 C, 0.19 to 0.29 % below at
+27 C and 0.39 to 0.55 % below at 125 C. The rows therefore read fast, which is pessimistic for the slowest band and
+optimistic for the fastest by up to 0.55 %. Every vmid row still holds with that much taken off (the closest,
+ring1_vmid_high at ss_hot, 488.5 MHz against 480). The window is kept so that the rows compare with earlier runs, and
+the drift stays open (``ring_settling``).
+
+Loop 2's start moved by one ring-2 period
+-----------------------------------------
+
+With the rebuilt detector in the core, the ``loop`` bench at ff_cold planned loop 2's first comparison 0.51 ns late
+and found it 2.84 ns late, over the 1.875 ns allowed. The difference is one ring-2 period (2.34 ns). In the probe
+(pumps off) the mixer had sampled a ring-1 rise that came 1.1 ps after the ring-2 edge at 45.42 ns and still read it
+high, while in the run with the pumps on the rings stood about 20 ps further apart at 40 ns, so the same rise came
+17.6 ps after that edge, was read on the next one, and the mixer edge and div2 moved a whole ring-2 period later.
+With the pumps off, vctrl1 sat 1 to 1.5 mV lower than with them on, and ring 1 ran about 200 ppm slower. The mixer
+reads ring 1 high only once a ring-1 rise has passed its decision point, which the relative phase of the rings crosses
+in steps of T2 - T1 (112 ps at k = 80) from one ring-2 edge to the next, so any sample lies at most 56 ps from a
+change of edge. The probes that give the plan now run with the pumps on, as the run has them, with the dividers held
+in reset and the reference quiet, so that nothing is compared. A first probe with the pumps off and the dividers
+released gives only divn1's count and the dividers' and reference path's delays. The plan then agreed with the run
+within 2 to 8 ps on loop 2 and 10 ps on loop 1 at tt, ss_hot and ff_cold, and it prefers a mixer edge whose samples
+lie at least 20 ps from the decision point.

@@ -27,11 +27,15 @@ def write_table(path, scale, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def pump_case(folder, up_scale, down_scale):
+def pump_case(folder, up_scale, down_scale, idle=None, supply=1.8):
     sweep = np.linspace(0.4, 1.3, 10)
     currents = {"cp1_20u": 20e-6, "cp2_5u": 5e-6, "cp2_7u5": 7.5e-6, "cp2_10u": 10e-6}
     write_table(folder / "cp_up.dat", ("v-sweep", sweep), {k: np.full(10, v * up_scale) for k, v in currents.items()})
     write_table(folder / "cp_dn.dat", ("v-sweep", sweep), {k: np.full(10, v * down_scale) for k, v in currents.items()})
+    idle_sweep = np.linspace(0.4, supply, 8)
+    idle = {k: np.full(idle_sweep.size, 1e-12) for k in currents} if idle is None else idle(idle_sweep)
+    idle["supply"] = np.full(idle_sweep.size, supply)
+    write_table(folder / "cp_idle.dat", ("v-sweep", idle_sweep), idle)
 
 
 def test_cp_post_known_mismatch_both_ways(tmp_path):
@@ -49,37 +53,118 @@ def test_cp_post_missing_file_fails(tmp_path):
     assert run("cp_post.py", tmp_path).returncode != 0
 
 
+def idle_with(top, middle):
+    def currents(sweep):
+        idle = {k: np.full(sweep.size, 1e-12) for k in SETTINGS}
+        idle["cp2_7u5"][-1] = top
+        idle["cp1_20u"][3] = middle
+        return idle
+    return currents
+
+
+def test_cp_post_idle_worst_either_place_and_sign(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, idle=idle_with(2e-9, -0.5e-9), supply=1.71)
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "idle_na") == pytest.approx([2.0])
+    assert figures(result, "idle_at_v") == pytest.approx([1.71])
+    pump_case(tmp_path, 1.0, 1.0, idle=idle_with(0.5e-9, -2e-9), supply=1.71)
+    result = run("cp_post.py", tmp_path)
+    assert figures(result, "idle_na") == pytest.approx([2.0])
+    assert figures(result, "idle_at_v") == pytest.approx([0.96])
+
+
+def test_cp_post_idle_sweep_short_of_the_supply_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, supply=1.89)
+    path = tmp_path / "cp_idle.dat"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-1]) + "\n")
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "not at the supply" in result.stderr
+
+
+def test_cp_post_missing_idle_file_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0)
+    (tmp_path / "cp_idle.dat").unlink()
+    assert run("cp_post.py", tmp_path).returncode != 0
+
+
 def train(t, starts, ends):
     return 1.8 * (np.searchsorted(starts, t, "right") > np.searchsorted(ends, t, "right"))
 
 
-def detector_case(folder, stuck_at=None):
-    period, reset = 62.5e-9, 0.35e-9
-    refs = 5e-9 + period * np.arange(130)
-    divs = refs + 2.4e-9 - 40e-12 * np.arange(130)
-    ends = np.maximum(refs, divs) + reset
-    dn_ends = ends.copy()
+def slip_schedule():
+    # as the deck: two cycles at +10 ns, 250 ps steps to +2 ns, 40 ps steps to -2 ns, 250 ps steps to -10.25 ns
+    coarse = 10e-9 - 250e-12 * np.arange(33)
+    fine = 2e-9 - 40e-12 * np.arange(1, 101)
+    return np.concatenate([[10e-9, 10e-9], coarse, fine, -2e-9 - 250e-12 * np.arange(1, 34)])
+
+
+def detector_case(folder, offsets=None, stuck_at=None, extra_at=None, level_sensitive=False):
+    period, reset, width = 62.5e-9, 0.35e-9, 2.1e-9
+    offsets = slip_schedule() if offsets is None else offsets
+    count = offsets.size
+    refs = 5e-9 + period * np.arange(count)
+    divs = refs + offsets
+    up_ends = np.maximum(refs, divs) + reset
+    dn_ends = up_ends.copy()
     if stuck_at is not None:
         dn_ends[stuck_at] = divs[stuck_at] + 20e-9
+    if level_sensitive:
+        # a DN that ends with its short input never meets the reference edge, so UP runs to the reference's fall
+        early = divs + width < refs
+        dn_ends[early] = divs[early] + width
+        up_ends[early] = refs[early] + period / 2
+    up_starts = refs
+    if extra_at is not None:
+        order = np.argsort(np.append(refs, refs[extra_at] + 20e-9))
+        up_starts = np.append(refs, refs[extra_at] + 20e-9)[order]
+        up_ends = np.append(up_ends, refs[extra_at] + 20.3e-9)[order]
+
     # samples 1 ps either side of every edge, so each crossing interpolates to the edge itself
-    edges = np.concatenate([refs, refs + period / 2, divs, divs + period / 2, ends, dn_ends])
-    t = np.unique(np.concatenate([[0.0], edges - 1e-12, edges + 1e-12, [131 * period]]))
-    columns = {"v(ref)": train(t, refs, refs + period / 2), "v(div)": train(t, divs, divs + period / 2),
-               "v(up)": train(t, refs, ends), "v(dn)": train(t, divs, dn_ends)}
+    edges = np.concatenate([refs, refs + period / 2, divs, divs + width, up_starts, up_ends, dn_ends])
+    t = np.unique(np.concatenate([[0.0], edges - 1e-12, edges + 1e-12, [(count + 1) * period]]))
+    columns = {"v(ref)": train(t, refs, refs + period / 2), "v(div)": train(t, divs, divs + width),
+               "v(up)": train(t, up_starts, up_ends), "v(dn)": train(t, divs, dn_ends)}
     write_table(folder / "pfd_slip.dat", ("time", t), columns)
+    return offsets
 
 
 def test_pfd_post_clean_detector(tmp_path):
     detector_case(tmp_path)
     result = run("pfd_post.py", tmp_path)
     assert result.returncode == 0, result.stderr
+    assert figures(result, "pfd_cycles") == [166]
     assert figures(result, "pfd_failures") == [0]
+    assert figures(result, "pfd_lag_ns") == pytest.approx([10.0], abs=1e-3)
+    assert figures(result, "pfd_lead_ns") == pytest.approx([10.0], abs=1e-3)
     assert figures(result, "pfd_offset_error_ps")[0] < 1
 
 
 def test_pfd_post_counts_a_stuck_pulse(tmp_path):
     detector_case(tmp_path, stuck_at=60)
     assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [1]
+
+
+def test_pfd_post_counts_an_extra_pulse(tmp_path):
+    detector_case(tmp_path, extra_at=100)
+    assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [1]
+
+
+def test_pfd_post_counts_each_lead_past_a_short_divider_pulse(tmp_path):
+    offsets = detector_case(tmp_path, level_sensitive=True)
+    # cycles kept by the post: the first and last reference edges are dropped
+    expected = np.count_nonzero(offsets[1:-1] < -2.1e-9)
+    assert expected == 32
+    assert figures(run("pfd_post.py", tmp_path), "pfd_failures") == [expected]
+
+
+def test_pfd_post_refuses_a_short_slip(tmp_path):
+    detector_case(tmp_path, offsets=2.4e-9 - 40e-12 * np.arange(130))
+    result = run("pfd_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "slips only" in result.stderr
 
 
 def test_pfd_post_garbled_file_fails(tmp_path):
@@ -104,7 +189,7 @@ def test_cpu_table_reads_command_and_deck_benches(tmp_path):
     assert result.returncode != 0
     assert "| diorc | loop | tt | 1234 | CPU |" in result.stdout
     assert "| diorc | cp | ss_hot | 57 | elapsed |" in result.stdout
-    assert "| diorc | cp | ff_cold | not recorded |  |" in result.stdout
+    assert "| diorc | cp | ff_cold |  |  | 180 | not recorded |" in result.stdout
 
 
 def test_cpu_table_without_runs_fails(tmp_path):
