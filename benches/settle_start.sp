@@ -1,5 +1,5 @@
 diorc start of the settling run at fixed control voltages, for the ring taps' edges and the first divider edges
-.param n2=2 vctrl1=0.85 vctrl2=0.85 tstop=60n trelease=10n txo=13n
+.param n2=2 vctrl1=0.85 vctrl2=0.85 tstop=60n trelease=10n txo=30n
 .include $ROOT/benches/settle_common.sp
 .include $ROOT/benches/settle_stages.sp
 .include $ROOT/benches/settle_taps.sp

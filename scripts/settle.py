@@ -12,7 +12,7 @@ DIVIDER_EDGE = 70e-12
 
 # start of both runs
 RELEASE = 10e-9
-FIRST_REFERENCE = 13e-9
+FIRST_REFERENCE = 30e-9
 REFDIV_DELAY = 1e-9
 MIXER_DELAY = 4e-9
 START_ERROR1 = 0.1e-9
@@ -124,10 +124,11 @@ def start_phases(f1, f2):
     output is high while ring 1's phase leads ring 2's by less than half a cycle, so it rises about MIXER_DELAY after
     the difference passes a whole cycle, and divn2 raises div2 on the first rising mixer edge after its release. That
     crossing is placed at the second reference edge plus the error, and the one before it must raise the mixer
-    before the release, which the mixer reaches from its operating point within a few ring-2 cycles."""
+    before the release, which the mixer reaches from its operating point within a few ring-2 cycles. refdiv leaves
+    reset so that the first reference edge raises ref2 and ref3 together."""
     phase1 = -f1 * (FIRST_REFERENCE + REFDIV_DELAY + START_ERROR1)
     difference = f1 - f2
-    crossing = FIRST_REFERENCE + 1 / REFERENCE_HZ + REFDIV_DELAY + START_ERROR2 - MIXER_DELAY
+    crossing = FIRST_REFERENCE + REFDIV_DELAY + START_ERROR2 - MIXER_DELAY
     if not crossing - 1 / difference + MIXER_DELAY < RELEASE - 1e-9 and RELEASE + 2e-9 < crossing:
         raise BenchError(f"at a difference of {difference / 1e6:.2f} MHz the first divn2 count is not the planned one")
     return phase1, phase1 + difference * crossing

@@ -219,7 +219,7 @@ def test_start_phases_place_both_first_edges():
     phase1, phase2 = settle.start_phases(f1, f2)
     first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
     assert phase1 + f1 * first1 == pytest.approx(0, abs=1e-9)
-    crossing = (settle.FIRST_REFERENCE + 1 / REFERENCE_HZ + settle.REFDIV_DELAY + settle.START_ERROR2
+    crossing = (settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR2
                 - settle.MIXER_DELAY)
     difference = lambda t: (phase1 + f1 * t) - (phase2 + f2 * t)
     assert difference(crossing) == pytest.approx(round(difference(crossing)), abs=1e-9)
@@ -229,9 +229,9 @@ def test_start_phases_place_both_first_edges():
 
 def test_start_phases_refuse_a_difference_out_of_reach():
     settle.start_phases(448e6, 438e6)
-    settle.start_phases(448e6, 420e6)
+    settle.start_phases(448e6, 405e6)
     with pytest.raises(BenchError):
-        settle.start_phases(448e6, 414e6)
+        settle.start_phases(448e6, 385e6)
 
 
 def test_shifted_starts_move_both_first_edges_earlier():
@@ -240,7 +240,7 @@ def test_shifted_starts_move_both_first_edges_earlier():
     shifted = settle.shifted_starts(planned, f1, f2, 0.3e-9, -2e-9)
     first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
     assert shifted[0] + f1 * (first1 - 0.3e-9) == pytest.approx(0, abs=1e-9)
-    crossing = (settle.FIRST_REFERENCE + 1 / REFERENCE_HZ + settle.REFDIV_DELAY + settle.START_ERROR2
+    crossing = (settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR2
                 - settle.MIXER_DELAY)
     difference = lambda phases, t: (phases[0] + f1 * t) - (phases[1] + f2 * t)
     assert difference(shifted, crossing + 2e-9) == pytest.approx(difference(planned, crossing), abs=1e-9)
@@ -306,8 +306,8 @@ def device(path, subckt, name):
 
 @pytest.mark.parametrize("stage, name, subckt, cell", [
     ("settle_tap", "xmtp", "ring", "xmtp0"), ("settle_tap", "xmtn", "ring", "xmtn0"),
-    ("settle_divn1_input", "xmn2", "divn1", "xmn2"), ("settle_divn1_input", "xmp2", "divn1", "xmp2"),
-    ("settle_divn1_input", "xmn4", "divn1", "xmn4"), ("settle_divn1_input", "xmp4", "divn1", "xmp4"),
+    ("settle_divn1_input", "xmn2", "divn1_input", "xmn2"), ("settle_divn1_input", "xmp2", "divn1_input", "xmp2"),
+    ("settle_divn1_input", "xmn4", "divn1_input", "xmn4"), ("settle_divn1_input", "xmp4", "divn1_input", "xmp4"),
     ("settle_divn1_output", "xmn14", "divn1_cell", "xmn14"), ("settle_divn1_output", "xmp14", "divn1_cell", "xmp14")])
 def test_stages_match_their_cells(stage, name, subckt, cell):
     path = "spice/ring.sp" if subckt == "ring" else "spice/divn1.sp"
