@@ -1,6 +1,8 @@
 ring 1 node and tap waveforms at one band code and one control voltage
 .param code=128 vctrl=0.85 settle=15n cycles=4 n1=27
-.include $ROOT/benches/ring1_loads.sp
+.lib $ROOT/benches/ring1_loads.sp ring
+.lib $ROOT/benches/ring1_loads.sp divn1
+.lib $ROOT/benches/ring1_loads.sp sampler
 .include $ROOT/benches/band_code.sp
 
 .options method=trap
