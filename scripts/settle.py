@@ -12,7 +12,6 @@ DIVIDER_EDGE = 70e-12
 
 # start of both runs
 RELEASE = 10e-9
-FIRST_REFERENCE = 30e-9
 REFDIV_DELAY = 1e-9
 MIXER_DELAY = 4e-9
 START_ERROR1 = 0.1e-9
@@ -102,10 +101,13 @@ def phase_source(ring, volts, frequencies, start):
 def divider_source(n1, vdd):
     """divn1's node mb, low for one ring-1 cycle from each multiple of N1 in ring 1's phase, as the divider's output
     is high for one cycle of its clock. The window is where a cosine of the divided phase exceeds its value at the
-    window's ends, sharpened to edges of about DIVIDER_EDGE at the nominal ring frequency."""
+    window's ends, sharpened to edges of about DIVIDER_EDGE at the nominal ring frequency. Before half a count ahead
+    of phase 0 the window is shut, as divn1 held in reset gives no edge, so that the first pulse is the one at 0. The
+    window there is near -2 and deep in the tanh's low rail, so shutting it moves mb by nothing."""
     slope = 2 * np.pi * np.sin(np.pi / n1) * REFERENCE_HZ / 2
     gain = 2 * np.arctanh(0.6) / (slope * DIVIDER_EDGE)
-    window = f"cos(2 * pi * (v(phase1) - 0.5) / {n1}) - {np.cos(np.pi / n1):.12f}"
+    window = (f"cos(2 * pi * (v(phase1) - 0.5) / {n1}) - {np.cos(np.pi / n1):.12f}"
+              f" - 3 * u({-n1 / 2:g} - v(phase1))")
     return f"bdiv1 div1_mb 0 v = {vdd / 2:g} * (1 - tanh({gain:.6g} * ({window})))"
 
 
@@ -119,19 +121,19 @@ def behavioural_models(rings, n1, vdd):
     return "\n".join(lines) + "\n"
 
 
-def start_phases(f1, f2):
-    """Start phases of both rings for the chosen first errors. div1 rises where ring 1's phase reaches 0. The mixer
-    output is high while ring 1's phase leads ring 2's by less than half a cycle, so it rises about MIXER_DELAY after
-    the difference passes a whole cycle, and divn2 raises div2 on the first rising mixer edge after its release. That
-    crossing is placed at the second reference edge plus the error, and the one before it must raise the mixer
-    before the release, which the mixer reaches from its operating point within a few ring-2 cycles. refdiv leaves
-    reset so that the first reference edge raises ref2 and ref3 together."""
-    phase1 = -f1 * (FIRST_REFERENCE + REFDIV_DELAY + START_ERROR1)
-    difference = f1 - f2
-    crossing = FIRST_REFERENCE + REFDIV_DELAY + START_ERROR2 - MIXER_DELAY
-    if not crossing - 1 / difference + MIXER_DELAY < RELEASE - 1e-9 and RELEASE + 2e-9 < crossing:
-        raise BenchError(f"at a difference of {difference / 1e6:.2f} MHz the first divn2 count is not the planned one")
-    return phase1, phase1 + difference * crossing
+def start_plan(f1, f2):
+    """The first reference edge and both rings' start phases for the chosen first errors. div1 rises where ring 1's
+    phase reaches 0. The mixer output is high while ring 1's phase leads ring 2's by less than half a cycle, so it
+    rises about MIXER_DELAY after the difference passes a whole cycle. divn2 answers on its second mixer edge after
+    its release, and a release while the mixer output is high would count as its first, so the first mixer edge is
+    placed a quarter mixer period after the release, and the second START_ERROR2 from ref3. refdiv leaves reset so
+    that the first reference edge raises ref2 and ref3 together."""
+    period = 1 / (f1 - f2)
+    first_mixer = RELEASE + period / 4
+    reference = first_mixer + period - REFDIV_DELAY - START_ERROR2
+    phase1 = -f1 * (reference + REFDIV_DELAY + START_ERROR1)
+    crossing = first_mixer + period - MIXER_DELAY
+    return reference, phase1, phase1 + (f1 - f2) * crossing
 
 
 # runs
@@ -146,14 +148,14 @@ def node_run(corner, ring, code, vctrl):
     return harmonics, edge_times(t, data["v(ring_out)"][keep], corner.vdd)
 
 
-def start_run(corner, rings, n1, n2, vctrl):
+def start_run(corner, rings, n1, n2, vctrl, reference):
     """The start of the settling run with both rings held at vctrl, in 20 ps steps. Returns the taps' edges with their
     loads, and how far the first div1 and div2 edges land from the first ref2 and ref3 edges plus the chosen errors."""
     name = "start"
     (corner.folder / name).mkdir(parents=True, exist_ok=True)
     (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
     _, folder = simulate(corner, name, "settle_start.sp", dict(n2=n2, vctrl1=vctrl, vctrl2=vctrl, trelease=RELEASE,
-                                                                txo=FIRST_REFERENCE))
+                                                                txo=reference, tstop=reference + 20e-9))
     data = measure.read_wrdata(folder / "start.dat", ["v(ring1_out)", "v(ring2_out)", "v(ref2)", "v(ref3)",
                                                       "v(div1)", "v(div2)"])
     t = data["time"]
@@ -170,20 +172,21 @@ def start_run(corner, rings, n1, n2, vctrl):
 
 
 def shifted_starts(starts, f1, f2, late1, late2):
-    """Start phases that move the first div1 edge late1 and the first div2 edge late2 earlier."""
-    if abs(late1) > 2e-9 or abs(late2) > 10e-9:
+    """Start phases that move the first div1 edge late1 and the first div2 edge late2 earlier. The mixer edges move
+    with div2, and the first must stay clear of the release by at least a ns."""
+    if abs(late1) > 2e-9 or abs(late2) > 1 / (f1 - f2) / 4 - 1e-9:
         raise BenchError(f"first edges {late1 * 1e9:.2f} ns (div1) and {late2 * 1e9:.2f} ns (div2) from plan")
     phase1 = starts[0] + f1 * late1
     return phase1, starts[1] + f1 * late1 - (f1 - f2) * late2
 
 
-def settling_run(corner, rings, n1, n2, f2, tstop):
+def settling_run(corner, rings, n1, n2, f2, tstop, reference):
     vmid = VMID * corner.vdd / 1.8
     name = "settle"
     (corner.folder / name).mkdir(parents=True, exist_ok=True)
     (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
     _, folder = simulate(corner, name, "settle.sp", dict(n2=n2, vstart1=vmid, vstart2=vmid, tstop=tstop,
-                                                          trelease=RELEASE, txo=FIRST_REFERENCE))
+                                                          trelease=RELEASE, txo=reference))
     names = ["v(vctrl1)", "v(vctrl2)", "v(ref2)", "v(div1)", "v(ref3)", "v(div2)", "v(mix)", "v(phase1)",
              "v(phase2)"]
     data = measure.read_wrdata(folder / "settle.dat", names)
@@ -195,7 +198,7 @@ def settling_run(corner, rings, n1, n2, f2, tstop):
 def settling_figures(data, n2, f2, vdd):
     t = data["time"]
     start = t[-1] - WINDOW
-    if start < FIRST_REFERENCE:
+    if start < RELEASE:
         raise BenchError(f"a settling run of {t[-1] * 1e6:g} us leaves no {WINDOW * 1e6:g} us window")
     names = ("ref2", "div1", "ref3", "div2", "mix")
     edges = {name: measure.crossings(t, data[f"v({name})"], vdd / 2) for name in names}
@@ -226,12 +229,12 @@ def settling_figures(data, n2, f2, vdd):
     return figures
 
 
-def recovery_run(corner, rings, n1, f1, vstart, tstop):
+def recovery_run(corner, rings, n1, f1, vstart, tstop, reference):
     name = "recovery"
     (corner.folder / name).mkdir(parents=True, exist_ok=True)
     (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
     _, folder = simulate(corner, name, "settle_recovery.sp", dict(vstart1=vstart, tstop=tstop, trelease=RELEASE,
-                                                                   txo=FIRST_REFERENCE))
+                                                                   txo=reference))
     data = measure.read_wrdata(folder / "recovery.dat", ["v(vctrl1)", "v(ref2)", "v(div1)", "v(phase1)"])
     if data["time"][-1] < tstop * 0.999:
         raise BenchError(f"recovery run stopped at {data['time'][-1] * 1e6:.3f} us")
@@ -276,9 +279,9 @@ def run(corner, arguments):
     *nodes, f1_high = parallel(jobs, 2)
 
     # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
-    planned = start_phases(f1_start, f2_start)
+    reference, *planned = start_plan(f1_start, f2_start)
     rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], planned[ring - 1]) for ring in (1, 2)}
-    model_edges, late1, late2 = start_run(corner, rings, n1, n2, vmid)
+    model_edges, late1, late2 = start_run(corner, rings, n1, n2, vmid, reference)
     starts = shifted_starts(planned, f1_start, f2_start, late1, late2)
     rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], starts[ring - 1]) for ring in (1, 2)}
     report("start_late1_ns", late1 * 1e9)
@@ -292,7 +295,8 @@ def run(corner, arguments):
             report(f"ring{ring}_model_{edge}_ps", model_edges[ring - 1][index] * 1e12)
 
     recovery = {1: (list(FIT_VOLTS) + [vstart], np.append(curves[0], f1_high), nodes[0][0], starts[0])}
-    for figures in parallel([lambda: settling_run(corner, rings, n1, n2, f2, options.tstop),
-                             lambda: recovery_run(corner, recovery, n1, f1, vstart, options.recovery_tstop)], 2):
+    for figures in parallel([lambda: settling_run(corner, rings, n1, n2, f2, options.tstop, reference),
+                             lambda: recovery_run(corner, recovery, n1, f1, vstart, options.recovery_tstop,
+                                                          reference)], 2):
         for name, value in figures:
             report(name, value)

@@ -19,8 +19,8 @@ def uneven_times(stop, points, seed=1):
 
 def evaluate(expression, node, phase):
     text = expression.replace(f"v({node})", "x").replace("pi", "np.pi")
-    text = text.replace("cos(", "np.cos(").replace("sin(", "np.sin(")
-    return eval(text, {"np": np, "x": phase})
+    text = text.replace("cos(", "np.cos(").replace("sin(", "np.sin(").replace(" u(", " step(")
+    return eval(text, {"np": np, "x": phase, "step": lambda x: np.heaviside(x, 0)})
 
 
 # node_harmonics and harmonic_expression
@@ -214,44 +214,41 @@ def test_recovery_figures():
 
 # start of the settling run
 
-def test_start_phases_place_both_first_edges():
-    f1, f2 = 447.76e6, 426.41e6
-    phase1, phase2 = settle.start_phases(f1, f2)
-    first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
+@pytest.mark.parametrize("f2", [426.41e6, 415.8e6, 405.1e6])
+def test_start_plan_places_both_first_edges(f2):
+    f1 = 447.76e6
+    period = 1 / (f1 - f2)
+    reference, phase1, phase2 = settle.start_plan(f1, f2)
+    first1 = reference + settle.REFDIV_DELAY + settle.START_ERROR1
     assert phase1 + f1 * first1 == pytest.approx(0, abs=1e-9)
-    crossing = (settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR2
-                - settle.MIXER_DELAY)
     difference = lambda t: (phase1 + f1 * t) - (phase2 + f2 * t)
-    assert difference(crossing) == pytest.approx(round(difference(crossing)), abs=1e-9)
-    # no whole cycle between the release and the planned crossing
-    assert round(difference(crossing)) - 1 < difference(settle.RELEASE - settle.MIXER_DELAY)
-
-
-def test_start_phases_refuse_a_difference_out_of_reach():
-    settle.start_phases(448e6, 438e6)
-    settle.start_phases(448e6, 405e6)
-    with pytest.raises(BenchError):
-        settle.start_phases(448e6, 385e6)
+    # the mixer rises MIXER_DELAY after each whole cycle of the difference
+    crossings = np.arange(np.ceil(difference(0)), np.floor(difference(reference + 10e-9)) + 1)
+    mixer = (crossings - difference(0)) / (f1 - f2) + settle.MIXER_DELAY
+    after = mixer[mixer > settle.RELEASE]
+    # a quarter period after the release, so the mixer is low at the release, and the second lands on ref3
+    assert after[0] - settle.RELEASE == pytest.approx(period / 4, rel=1e-6)
+    assert after[1] - (reference + settle.REFDIV_DELAY) == pytest.approx(settle.START_ERROR2, abs=1e-12)
 
 
 def test_shifted_starts_move_both_first_edges_earlier():
     f1, f2 = 447.76e6, 426.41e6
-    planned = settle.start_phases(f1, f2)
+    reference, *planned = settle.start_plan(f1, f2)
     shifted = settle.shifted_starts(planned, f1, f2, 0.3e-9, -2e-9)
-    first1 = settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR1
+    first1 = reference + settle.REFDIV_DELAY + settle.START_ERROR1
     assert shifted[0] + f1 * (first1 - 0.3e-9) == pytest.approx(0, abs=1e-9)
-    crossing = (settle.FIRST_REFERENCE + settle.REFDIV_DELAY + settle.START_ERROR2
-                - settle.MIXER_DELAY)
     difference = lambda phases, t: (phases[0] + f1 * t) - (phases[1] + f2 * t)
-    assert difference(shifted, crossing + 2e-9) == pytest.approx(difference(planned, crossing), abs=1e-9)
+    assert difference(shifted, 40e-9 + 2e-9) == pytest.approx(difference(planned, 40e-9), abs=1e-9)
 
 
 def test_shifted_starts_refuse_a_start_far_from_plan():
-    planned = settle.start_phases(448e6, 426.67e6)
-    with pytest.raises(BenchError):
-        settle.shifted_starts(planned, 448e6, 426.67e6, 3e-9, 0)
-    with pytest.raises(BenchError):
-        settle.shifted_starts(planned, 448e6, 426.67e6, 0, -12e-9)
+    f1, f2 = 448e6, 405.33e6
+    _, *planned = settle.start_plan(f1, f2)
+    settle.shifted_starts(planned, f1, f2, 1.9e-9, 4.8e-9)
+    settle.shifted_starts(planned, f1, f2, -1.9e-9, -4.8e-9)
+    for late1, late2 in ((2.1e-9, 0), (-2.1e-9, 0), (0, 5.1e-9), (0, -5.1e-9)):
+        with pytest.raises(BenchError):
+            settle.shifted_starts(planned, f1, f2, late1, late2)
 
 
 # behavioural models
@@ -275,10 +272,17 @@ def divider(phase, n1=28, vdd=1.8):
 
 def test_divider_output_is_high_for_one_ring_cycle():
     # mb is low, so div1 is high, from each multiple of N1 for one cycle of ring 1
-    for start in (0, 28, -56):
+    for start in (0, 28, 56):
         assert divider(start + np.array([0.1, 0.5, 0.9])) == pytest.approx([0, 0, 0], abs=1e-3)
         assert divider(start + np.array([-0.1, 1.1, 14])) == pytest.approx([1.8, 1.8, 1.8], abs=1e-3)
     assert divider(np.array([26.5, 27.5, 28.5]), n1=27) == pytest.approx([1.8, 0, 1.8], abs=1e-3)
+
+
+def test_divider_gives_no_pulse_before_half_a_count_ahead_of_phase_0():
+    for phase in (-28.5, -27.9, -27.5, -27.1, -56.5):
+        assert divider(phase) == pytest.approx(1.8, abs=1e-3)
+    # shutting the window moves mb by nothing where it shuts
+    assert divider(-14.001) == pytest.approx(divider(-13.999), abs=1e-9)
 
 
 def test_divider_edges_take_about_70_ps():
