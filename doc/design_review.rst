@@ -86,11 +86,11 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - Drift steps of 0.8 % would come within a factor of two of a cycle slip at PFD2.
      - high
      - The band LSB is 0.3 to 0.4 % of frequency.
-     - ``ring1_lsb_max_pct``, ``ring2_lsb_max_pct`` and the reversal counts of the ``blocks`` bench. The first cut
-       reads 0.43 % (ring 1) and 0.55 % (ring 2) at tt, 0.41 and 0.44 % at ss_hot and 0.45 and 0.50 % at ff_cold,
-       with six (ring 1) and three (ring 2) codes reading slower than the code below at ff_cold, so the step is not
-       yet resolved from divn1's alternating load and the band switch's settling in a 10 ns window (``lsb``). The
-       temperature-ramp row is pending until the model exists.
+     - ``ring1_lsb_max_pct``, ``ring2_lsb_max_pct`` and the reversal counts of the ``blocks`` bench. With
+       one-period windows from every stage node the first cut reads 0.414 % (ring 1) and 0.362 % (ring 2) at tt,
+       0.485 and 0.465 % at ss_hot and 0.303 and 0.331 % at ff_cold, with one ring-1 code reading slower than the
+       code below at ff_cold, so the bank does not meet 0.4 % at its carries yet (``lsb``). The temperature-ramp row
+       is pending until the model exists.
    * - 11
      - A TSPC retiming flop cannot resolve the metastable samples at which loop 2 rests: it has no regenerative pair,
        and about 10.7 million samples a second fall near the data edge.
@@ -134,7 +134,7 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
        held UP for the whole high half of ref2 each cycle, so the filter gained charge the wrong way.
      - high
      - refdiv clears its state in reset (the dividers' reset), so the first reference edge after release raises ref2
-       and the second raises ref3. The detector's reset holds until both flops are cleared. ``pfd_slip`` slips the
+       and ref3 together. The detector's reset holds until both flops are cleared. ``pfd_slip`` slips the
        divider edge well past +-5 ns with edges like refdiv's and divn1's at every corner. The pump's idle current
        above compliance is measured. Loop 1's recovery from a forced start at 1.7 V at ff_cold is a project row.
      - ``pfd_slip``, ``loop1_recovery`` (``settle`` bench) and ``lock_corners_correction``.

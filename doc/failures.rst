@@ -330,3 +330,44 @@ in reset and the reference quiet, so that nothing is compared. A first probe wit
 released gives only divn1's count and the dividers' and reference path's delays. The plan then agreed with the run
 within 2 to 8 ps on loop 2 and 10 ps on loop 1 at tt, ss_hot and ff_cold, and it prefers a mixer edge whose samples
 lie at least 20 ps from the decision point.
+
+A behavioural divider output wider than divn1's
+-----------------------------------------------
+
+The first cut of the ``settle`` bench made divn1's output high for half its period, while divn1's own output is high
+for one ring-1 cycle (about 2.2 ns). The short pulse is what kept the old detector from ever starting its reset
+(the detector's reset that never began, above), so a settling run with the wide pulse could not show that fault.
+The behavioural output is now a window one ring-1 cycle wide, with edges of about 70 ps.
+
+Settling run planned for the old reference divider
+--------------------------------------------------
+
+After refdiv gained its reset, the first reference edge raises ref2 and ref3 together, and divn2 answers on its
+second mixer edge after the release. The ``settle`` bench still planned div2 on the first mixer edge and ref3 on the
+second reference edge, and its start run at every corner found no div2 edge in 60 ns. The plan now places the first
+mixer edge a quarter mixer period after the release, so that the mixer output is low at the release, and the second
+START_ERROR2 from ref3. The reference then starts 43 to 73 ns after time 0, by N2, and the behavioural divn1 would
+have given a pulse one divider period before its first planned edge, which PFD1 would have held as a DN pulse until
+ref2 began. Its window is now shut until half a count before that edge, as divn1 held in reset gives no edge. The
+start runs then placed the first comparisons 0.18 and 0.60 ns (tt) and -0.10 and 0.56 ns (ss_hot) from plan.
+
+Loop 2 walking the mixer staircase
+----------------------------------
+
+From a phase error of about -4.5 ns, loop 2 in the settling run corrects in steps of one ring-2 period (2.34 ns),
+because the mixer output moves only between ring-2 edges, and each step takes 0.25 to 0.75 us. At ss_hot with 60 ps
+steps PFD2 read -8.6 ns at 1.5 us (loop 1's start pulled it out first) and reached its last stair, where it dithers
+between -2.2 and +0.2 ns, only at about 2.5 us. A 3 us run leaves no settled 2 us window, so the run is 5 us long.
+In its last stair PFD2 reads a constant error while the rings' difference phase drifts inside the stair, so the
+output's mean frequency error over 2 us read 20.2 (tt) and 66.9 ppm (ss_hot), the dither of a bang-bang loop and not
+a miscount: divn2 and the mixer counted no cycle wrong.
+
+Loop 1's slow tail from a high control voltage
+----------------------------------------------
+
+The ``loop1_recovery`` run starts vctrl1 and its filter at 1.7/1.89 of the supply. Loop 1 brings vctrl1 back to its
+lock voltage within about 0.5 us, but ring 1 has by then gained some 10 ns on the reference, and that phase error
+decays with the filter zero's time constant, R CA = 1.27 us at tt and longer at ss_hot. Runs of 7 us read 112 ppm
+(tt) and 79 ppm (ss_hot) over the last 1 us against 100, with the phase at ss_hot still drifting 160 ppm in the last
+0.5 us. At tt the phase held within 2 ps from 5.6 to 6.5 us and then moved 110 ps in 0.4 us while vctrl1 fell
+4 mV, whose cause is not found yet. The recovery run is now 10 us long. The tail is the loop's, and the model's loop redesign may shorten it.

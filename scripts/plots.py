@@ -36,13 +36,14 @@ def tuning(spec, corner, vdd, out):
 
 
 def lock(spec, corner, out):
-    data = measure.read_wrdata(spec / "loop" / corner / "settle" / "settle.dat", ["v(vctrl1)", "v(vctrl2)"])
+    data = measure.read_wrdata(spec / "settle" / corner / "settle" / "settle.dat", ["v(vctrl1)", "v(vctrl2)"])
     figure, axes = plt.subplots(figsize=(6, 3.2))
     axes.plot(data["time"] * 1e6, data["v(vctrl1)"], color="tab:blue", lw=0.6, label="vctrl1")
     axes.plot(data["time"] * 1e6, data["v(vctrl2)"], color="tab:red", lw=0.6, label="vctrl2")
     axes.set_xlabel("time (us)")
     axes.set_ylabel("control voltage (V)")
-    axes.set_title(f"Settling run, behavioural rings, dividers and mixer, channel 80, {corner}", fontsize=9)
+    axes.set_title(f"Settling run, behavioural rings and divn1, the rest transistors, channel 80, {corner}",
+                   fontsize=9)
     axes.legend(fontsize=7)
     axes.grid(alpha=0.3)
     figure.tight_layout()
