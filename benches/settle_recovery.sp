@@ -9,7 +9,10 @@ vi2 iref2 0 1
 
 .ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1}
 .options method=trap klu
-.tran 100p {tstop} 0 1n
+* steps are held to 200 ps. Nothing here switches with the ring, so with 1 ns steps one step could cross the whole
+* fall of the behavioural divider's output, and PFD1 then gave an extra DN pulse (tt at 6.89 us, ff_cold at 6.58 and
+* 8.21 us, 10 us runs). With 200 ps steps the same runs gave none and recovered to 1.3 (tt) and 1.1 ppm (ff_cold)
+.tran 100p {tstop} 0 200p
 
 .control
 set num_threads=1

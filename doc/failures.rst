@@ -367,7 +367,19 @@ Loop 1's slow tail from a high control voltage
 
 The ``loop1_recovery`` run starts vctrl1 and its filter at 1.7/1.89 of the supply. Loop 1 brings vctrl1 back to its
 lock voltage within about 0.5 us, but ring 1 has by then gained some 10 ns on the reference, and that phase error
-decays with the filter zero's time constant, R CA = 1.27 us at tt and longer at ss_hot. Runs of 7 us read 112 ppm
-(tt) and 79 ppm (ss_hot) over the last 1 us against 100, with the phase at ss_hot still drifting 160 ppm in the last
-0.5 us. At tt the phase held within 2 ps from 5.6 to 6.5 us and then moved 110 ps in 0.4 us while vctrl1 fell
-4 mV, whose cause is not found yet. The recovery run is now 10 us long. The tail is the loop's, and the model's loop redesign may shorten it.
+decays with the filter zero's time constant, R CA = 1.27 us at tt and longer at ss_hot. In a 7 us run at ss_hot the
+phase was still drifting 160 ppm in the last 0.5 us (79 ppm over the last 1 us, against 100), and at tt the run read
+112 ppm after a drift at 6.5 us of the kind in the next entry. The recovery run is now 10 us long.
+
+Extra detector pulses from a coarse time grid
+---------------------------------------------
+
+The recovery run held its steps to 1 ns, since nothing in it switches with the ring. At ff_cold (7 us) PFD1 gave a DN
+pulse at 4637 ns with no divider edge, 2.1 ns after a normal comparison, and from then on paired each divider edge
+with the next reference edge, so vctrl1 fell to 18 mV before the loop slipped back; the 10 us runs gave such pulses
+at 6.89 us (tt) and at 6.58 and 8.21 us (ff_cold). The listing at 6576 ns shows one step of 400 ps across the whole
+fall of the behavioural divider's output, which has no charge of its own to hold the step down. The detector arms
+its DN flop as its input falls, and a fall that the solver skips in one step let the arming race the input's
+nmos. The same runs with steps held to 200 ps gave no such pulse in 10 us and recovered to 1.3 ppm (tt) and 1.1 ppm
+(ff_cold). The settling run's ring taps keep its steps short at every divider edge. The detector's ``pfd_slip``
+bench, on divn1-like pulses with fine steps, gave no extra pulse in 166 cycles at any corner. The tail is the loop's, and the model's loop redesign may shorten it.
