@@ -34,7 +34,8 @@ def main():
         failures, offsets, differences = measure.detector_errors(refs, divs, up, dn, NEAR)
         near = np.abs(offsets) <= NEAR
         if np.count_nonzero(np.abs(slips) <= NEAR) < 50:
-            raise measure.MeasureError(f"only {np.count_nonzero(np.abs(slips) <= NEAR)} cycles within 2 ns of zero offset")
+            near = np.count_nonzero(np.abs(slips) <= NEAR)
+            raise measure.MeasureError(f"only {near} cycles within 2 ns of zero offset")
         if not np.any(near):
             raise measure.MeasureError("no good cycle within 2 ns of zero offset")
     except measure.MeasureError as error:

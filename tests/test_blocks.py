@@ -121,7 +121,8 @@ def ring_nodes(segments, duty=0.3, rate=2e-12):
     stages a fifth of a period apart."""
     stops = np.array([stop for stop, _ in segments])
     t = np.arange(0, stops[-1], rate)
-    f = np.array([frequency for _, frequency in segments])[np.searchsorted(stops, t, side="right").clip(max=len(stops) - 1)]
+    index = np.searchsorted(stops, t, side="right").clip(max=len(stops) - 1)
+    f = np.array([frequency for _, frequency in segments])[index]
     phase = np.concatenate([[0], np.cumsum(f[1:] * np.diff(t))])
     offset = np.cos(np.pi * duty)
     return t, [0.9 + 0.9 * (np.sin(2 * np.pi * (phase + stage / 5)) - offset) for stage in range(5)]
