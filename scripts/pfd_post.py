@@ -34,8 +34,8 @@ def main():
         failures, offsets, differences = measure.detector_errors(refs, divs, up, dn, NEAR)
         near = np.abs(offsets) <= NEAR
         if np.count_nonzero(np.abs(slips) <= NEAR) < 50:
-            near = np.count_nonzero(np.abs(slips) <= NEAR)
-            raise measure.MeasureError(f"only {near} cycles within 2 ns of zero offset")
+            close = np.count_nonzero(np.abs(slips) <= NEAR)
+            raise measure.MeasureError(f"only {close} cycles within 2 ns of zero offset")
         if not np.any(near):
             raise measure.MeasureError("no good cycle within 2 ns of zero offset")
     except measure.MeasureError as error:
