@@ -24,10 +24,9 @@ cw_vmid2 vmid2 0 5f
 .ic v(vctrl1)={vstart1} v(xlf1.za)={vstart1} v(vctrl2)={vstart2} v(xlf2.za)={vstart2}
 * klu saves 6 to 14 % and moved no comparison by more than 3 ps in 300 ns at tt
 .options method=trap klu
-* steps are held to 120 ps. Against 60 ps over 5 us at tt, divn2 and the mixer counted the same (no count or mixer
-* cycle error in either), the end error read 30.9 against 20.2 ppm, and the CPU fell from about 2340 to 1680 s. Edges
-* of the same circuit moved by up to 50 ps between the two step limits in the first 400 ns, ref2's by 35 ps
-.tran 120p {tstop} 0 120p
+* steps are held to 60 ps. With 120 ps over 5 us the end error read 30.9 against 20.2 ppm at tt and the CPU fell
+* from about 2340 to 1680 s, but at ff_cold the sampler read three mixer cycles wrong and loop 2 slipped
+.tran 60p {tstop} 0 60p
 
 .control
 set num_threads=1

@@ -54,7 +54,7 @@ def main():
     parser = argparse.ArgumentParser()
     default = str(ROOT / "build" / "signoff" / "diorc" / "spec")
     parser.add_argument("--blocks", default=default, help="spec folder of the run whose blocks bench is plotted")
-    parser.add_argument("--loop", default=default, help="spec folder of the run whose loop bench is plotted")
+    parser.add_argument("--settle", default=default, help="spec folder of the run whose settle bench is plotted")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     options = parser.parse_args()
@@ -62,7 +62,7 @@ def main():
     out.mkdir(parents=True, exist_ok=True)
     try:
         tuning(Path(options.blocks), options.corner, options.vdd, out / f"tuning_{options.corner}.png")
-        lock(Path(options.loop), options.corner, out / f"lock_{options.corner}.png")
+        lock(Path(options.settle), options.corner, out / f"lock_{options.corner}.png")
     except (measure.MeasureError, blocks.BenchError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

@@ -54,19 +54,14 @@ def band_search(corner, ring, target, vctrl, cycles=10, settle=RING_SETTLE):
     return nearest, seen[nearest]
 
 
-# control voltages of the rings' fits, as steps from vmid at 1.8 V, scaled with the supply as vmid is
-FIT_STEPS = (-0.45, -0.225, 0, 0.225, 0.45)
-
-
-def fit_volts(vdd):
-    return [(VMID + step) * vdd / 1.8 for step in FIT_STEPS]
+FIT_VOLTS = [0.4, 0.625, 0.85, 1.075, 1.3]
 
 
 def ring_curves(corner, code1, code2, known, cycles=10, settle=RING_SETTLE):
-    """Both rings' frequency at their preset bands against fit_volts. known maps (ring, vctrl) to a frequency
+    """Both rings' frequency at their preset bands against FIT_VOLTS. known maps (ring, vctrl) to a frequency
     already measured, which is not run again."""
-    cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in fit_volts(corner.vdd)]
+    cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in FIT_VOLTS]
     runs = parallel([lambda case=case: known.get((case[0], round(case[2], 6))) or
                      ring_frequency(corner, *case, cycles=cycles, settle=settle) for case in cases], 2)
-    count = len(FIT_STEPS)
+    count = len(FIT_VOLTS)
     return np.array(runs[:count]), np.array(runs[count:])

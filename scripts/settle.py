@@ -4,15 +4,16 @@ import numpy as np
 
 import measure
 from measure import MeasureError
-from rings import RING_SETTLE, band_search, fit_volts, ring_curves, ring_frequency
+from rings import FIT_VOLTS, RING_SETTLE, band_search, ring_curves, ring_frequency
 from spicerun import REFERENCE_HZ, VMID, BenchError, channel, parallel, report, simulate
 
 HARMONICS = 7
-# each ring run of the fits averages from FIT_SETTLE over FIT_CYCLES of the slowest band's period (about seven
-# cycles at the channels). A ring settles from its operating point with a time constant of 8 to 10 ns, so a
-# window from 15 ns reads about 0.3 % fast at tt, and one from 25 ns about three times less
-FIT_SETTLE = 25e-9
-FIT_CYCLES = 4
+# each ring run of the fits averages from FIT_SETTLE over FIT_CYCLES of the slowest band's period (about eighteen
+# cycles at the channels). A ring settles from its operating point with a time constant of 8 to 10 ns, so the fits
+# read about 0.3 % fast at tt (ring_settling). A window from 25 ns over four periods read a third of that, but moved
+# the preset bands and starts, and its runs are not yet checked with 60 ps steps at every corner
+FIT_SETTLE = RING_SETTLE
+FIT_CYCLES = 10
 DIVIDER_EDGE = 70e-12
 
 # start of both runs
@@ -279,7 +280,7 @@ def run(corner, arguments):
     report("f1_start_mhz", f1_start / 1e6)
     report("f2_start_mhz", f2_start / 1e6)
 
-    volts = fit_volts(corner.vdd)
+    volts = list(FIT_VOLTS)
     known = {(1, round(vmid, 6)): f1_start, (2, round(vmid, 6)): f2_start}
     curves = ring_curves(corner, code1, code2, known, FIT_CYCLES, FIT_SETTLE)
     jobs = [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),

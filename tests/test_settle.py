@@ -10,7 +10,7 @@ sys.path.insert(0, str(ROOT / "scripts"))
 import rings  # noqa: E402
 import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
-from spicerun import BenchError, REFERENCE_HZ  # noqa: E402
+from spicerun import BenchError  # noqa: E402
 
 
 def uneven_times(stop, points, seed=1):
@@ -321,12 +321,6 @@ def test_stages_match_their_cells(stage, name, subckt, cell):
 
 # the rings' fits
 
-def test_fit_volts_scale_with_the_supply_about_vmid():
-    assert rings.fit_volts(1.8) == pytest.approx([0.4, 0.625, 0.85, 1.075, 1.3])
-    assert rings.fit_volts(1.71)[2] == pytest.approx(0.85 * 1.71 / 1.8)
-    assert rings.fit_volts(1.89)[0] == pytest.approx(0.4 * 1.89 / 1.8)
-
-
 def test_ring_curves_run_only_what_is_not_known(monkeypatch):
     calls = []
 
@@ -339,4 +333,4 @@ def test_ring_curves_run_only_what_is_not_known(monkeypatch):
     curve1, curve2 = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0}, cycles=6, settle=25e-9)
     assert (1, 193, 0.85, 6) not in calls and (2, 173, 0.85, 6) in calls and len(calls) == 9
     assert curve1[2] == 7.0 and curve1[0] == pytest.approx(1e9 + 0.4)
-    assert curve2 == pytest.approx([2e9 + v for v in rings.fit_volts(1.8)])
+    assert curve2 == pytest.approx([2e9 + v for v in rings.FIT_VOLTS])
