@@ -73,15 +73,15 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - medium
      - The first-cut core cost about 1.35 s of CPU for each nanosecond (1218 MOSFETs, five Newton iterations a point, a
        point every 37 ps), so a 7 us closed loop would take close to three hours a corner. The timing blocks were cut
-       to about 815 MOSFETs in the core (1.1 s a nanosecond at tt), and the ``loop`` bench uses the specification's two
-       runs: a settling run with behavioural rings, dividers and mixer fitted at the corner, and about ten reference
-       cycles of the whole core on transistors from the lock's bands and control voltages, run side by side. Each
+       to about 815 MOSFETs in the core (1.1 s a nanosecond at tt, 1.0 s with KLU), and the lock uses the
+       specification's two runs as two benches: ``settle``, with behavioural rings and divn1 fitted at the corner
+       around the transistor mixer and loops, and ``loop``, the whole core on transistors started in lock. Each
        ring is swept in its own transient, because two free-running rings in one transient need the time points of
        both. Each sweep runs in two parts of 128 codes with the loads cut to the input stages that the ring's output
        drives, each code for about one period read from all five stage nodes, at 60 steps a cycle of the part's
        fastest code, which brought ``blocks`` from 4279 to 5025 s of CPU a corner to 796 to 844 s.
-     - CPU time of each bench and corner, printed by ``.ci/run``. The whole run is still longer than the 30 minutes
-       that CI aims at (``cpu``), and the transistor run does not yet start in lock (``loop_correction``).
+     - CPU time of each bench and corner, printed by ``.ci/run``. The ``settle`` bench is still over its budget and
+       the whole run longer than 45 minutes (``cpu``).
    * - 10
      - Drift steps of 0.8 % would come within a factor of two of a cycle slip at PFD2.
      - high

@@ -358,9 +358,23 @@ From a phase error of about -4.5 ns, loop 2 in the settling run corrects in step
 because the mixer output moves only between ring-2 edges, and each step takes 0.25 to 0.75 us. At ss_hot with 60 ps
 steps PFD2 read -8.6 ns at 1.5 us (loop 1's start pulled it out first) and reached its last stair, where it dithers
 between -2.2 and +0.2 ns, only at about 2.5 us. A 3 us run leaves no settled 2 us window, so the run is 5 us long.
-In its last stair PFD2 reads a constant error while the rings' difference phase drifts inside the stair, so the
-output's mean frequency error over 2 us read 20.2 (tt) and 66.9 ppm (ss_hot), the dither of a bang-bang loop and not
-a miscount: divn2 and the mixer counted no cycle wrong.
+In its last stair PFD2 reads a constant error while the rings' difference phase drifts inside the stair, and the
+output's frequency over 0.25 us windows swings by up to 150 ppm either way. The mean over the last 2 us read 20.2
+(tt), 66.9 (ss_hot) and 11.4 ppm (ff_cold), the dither of a bang-bang loop and not a miscount: divn2 and the mixer
+counted no cycle wrong.
+
+Mixer miscounts with 120 ps steps
+---------------------------------
+
+To bring the settle bench nearer its CPU budget, its settling run was tried with steps held to 120 ps and fits
+from windows after 25 ns. At tt divn2 and the mixer counted the same as with 60 ps, the end error read 30.9 against
+20.2 ppm and the run's CPU fell from about 2340 to 1680 s, and ss_hot read 74.8 ppm. At ff_cold the sampler read
+three mixer cycles wrong, PFD2 jumped to -36 ns at 3 us and -45 ns at 5 us, and the output read 2630 ppm. Between
+the two step limits the edges of the same circuit at tt had moved by up to 50 ps in 400 ns, and the sampler decides
+between ring-2 edges only 112 ps apart in ring 1's phase, so the miscounts are taken to come from that error of the
+time grid and not from the circuit. The run is back
+to 60 ps steps and the first fits, with which all three corners counted every cycle, and the bench stays over its
+budget (``cpu``).
 
 Loop 1's slow tail from a high control voltage
 ----------------------------------------------

@@ -23,49 +23,87 @@ its changes from the original thesis and its results are in `doc/`.
 ## Results
 
 Every figure below is from the schematic netlists simulated in ngspice 45 with the SKY130 models. Nothing is drawn
-or extracted yet, and nothing comes from the model, which is not written yet. The corners are tt (1.8 V, 27 C),
-ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
-capacitors). Every figure comes from one run: `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean
-clone of commit 0629d83 on 2026-12-20.
+or extracted yet, and nothing comes from the edge-by-edge model, which is not written yet. The corners are tt (1.8 V,
+27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
+capacitors). Every figure comes from one run, `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean clone
+of commit cd608dc on 2026-12-21.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.2 | 238.5 | 356.0 |
-| Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 547.2 | 499.5 | 582.9 |
-| Ring 1, least overlap of adjacent bands (%) | at least 3 | 6.14 | 4.96 | 6.80 |
-| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.2 | 238.5 | 356.2 |
-| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 546.7 | 499.8 | 583.0 |
-| Ring 2, least overlap of adjacent bands (%) | at least 3 | 6.19 | 4.97 | 6.96 |
+| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.0 | 238.2 | 356.0 |
+| Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 547.6 | 499.1 | 584.3 |
+| Ring 1, least overlap of adjacent bands (%) | at least 3 | 6.22 | 4.90 | 7.11 |
+| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.1 | 238.2 | 356.1 |
+| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 547.6 | 499.1 | 584.3 |
+| Ring 2, least overlap of adjacent bands (%) | at least 3 | 6.28 | 4.90 | 7.11 |
 | Ring 1 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 432 | 309.5 | 244.5 | 398.5 |
 | Ring 1 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 480 | 525.4 | 488.5 | 566.6 |
 | Ring 2 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 400 | 309.5 | 244.5 | 398.5 |
-| Ring 2 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 448 | 525.4 | 488.5 | 566.7 |
+| Ring 2 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 448 | 525.4 | 488.6 | 566.7 |
+| Largest band step, ring 1 (%) | 0.3 to 0.4 | 0.414 | 0.485 | 0.303 |
+| Largest band step, ring 2 (%) | 0.3 to 0.4 | 0.362 | 0.465 | 0.331 |
 | divn1 miscounts at ring 1's fastest band and 1.3 V | 0 | 0 | 0 | 0 |
 | Pump mismatch, worst of the four current settings (%) | at most 3 | 0.19 | 0.92 | 0.12 |
 | Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 1.55 | | |
 | Mixer retiming flop, regeneration time constant (ps) | | 44.7 | 61.3 | 26.1 |
 | Mixer retiming flop, log10 of the mean time between failures (years) | at least 1 | 7.8 | 2.5 | 21.9 |
-| PFD cycles with a missing or stuck pulse in a 120-cycle slip | 0 | 0 | 0 | 0 |
-| Output frequency error at the end of the settling run (ppm) | at most 100 | 15.2 | 38.6 | 16.4 |
-| Miscounts in the transistor run | 0 | 0 | 0 | 0 |
-| Loops not shown correcting the right way in the transistor run | 0 | 1 | 1 | 1 |
-| Supply power in the transistor run (mW) | at most 20 | 5.42 | | |
+| PFD cycles with a missing, extra or stuck pulse in a 166-cycle slip of +-10 ns | 0 | 0 | 0 | 0 |
 
-The rows of the ring sweeps and the pump limits are the specification's. The vmid, divn1, mixer, PFD, count and
-correction rows are the project's own, tighter than the specification asks. The loop dynamics, spurs, jitter, lock
-time, model agreement, logic and flow rows are not measured yet and are listed in `signoff/pending` with every
-other open item.
+The rows of the ring sweeps and the pump limits are the specification's. The vmid, divn1, mixer and PFD rows are the
+project's own, tighter than the specification asks. The loop dynamics, spurs, jitter, lock time, model agreement,
+logic and flow rows are not measured yet and are listed in `signoff/pending` with every other open item.
 
-The closed loop on transistors is slower than the 30 minutes a corner that the sign-off allows (a 1.1 us run
-of the whole core at tt, finished by hand from a deck the bench wrote, took about 20 minutes of CPU, so 7 us of
-settling would take over two hours), so the `loop`
-bench makes the two runs that the specification accepts in its place. The settling run starts from the preset
-bands at vmid with behavioural rings, dividers and mixer, fitted at that corner to the ring benches, and with every
-other block on transistors. The transistor run is the whole core for 1.1 us (about ten reference cycles of loop 2),
-from which the miscounts, the correction of each loop and the power are read. Loop 2 does not start in lock in that
-run yet, so at tt and ss_hot it has too few comparisons near lock to show its correction. At ff_cold loop 2
-corrects the right way, but loop 1 keeps charging its filter after its divider has moved ahead of the reference,
-which is an open design failure. That row stays open.
+### Lock
+
+The specification accepts two runs in place of one closed loop on transistors, and both must hold.
+
+The settling run (`settle` bench) has behavioural rings and divn1, fitted at the corner to runs of the rings with
+their real loads, each ring's node made from its integrated phase. The mixer, divn2, refdiv, both detectors, pumps
+and filters, the bias and both monitors are transistors. It starts from the preset bands at vmid with first phase
+errors of about 0.1 ns (loop 1) and -4.5 ns (loop 2), runs 5 us at channel 80 in steps of at most 60 ps, and reads
+the output's mean frequency over the last 2 us. A second run starts loop 1 alone with vctrl1 and its filter at
+1.7/1.89 of the supply and reads ring 1's frequency over the last 1 us of 10 us.
+
+The transistor run (`loop` bench) is the whole core at channel 80, started in lock by the bench alone (the
+reference's delay, the ring nodes held by `.ic`, the rings' start control voltages and the dividers' release). At a
+fixed time the reference steps its phase by about 1 ns, sized so that the linear estimate keeps PFD2's peak under a
+quarter period, and the run goes on for at least ten comparisons of loop 2.
+
+| Figure | Run | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 20.2 | 66.9 | 11.4 |
+| Mixer cycles and divn2 counts read wrong | settle | 0 | 0 | 0 | 0 |
+| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.2 | 63.6 | 14.8 |
+| Miscounts | loop | 0 | 0 | 0 | 0 |
+| Comparisons after the step not corrected the right way | loop | 0 | 0 | 0 | 0 |
+| Loop 1's first comparison from its reference (ps) | loop | about 60 | -9.3 | -4.2 | 0.8 |
+| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | 0.60 | 0.85 | 0.56 |
+| Reference phase step (ns) | loop | | 1.03 | 1.06 | 1.01 |
+| PFD2 peak after the step (ns) | loop | under 23.4 | 16.5 | 16.4 | 16.1 |
+| vctrl1 peak deviation (mV) | loop | | -52.5 | -51.4 | -56.1 |
+| vctrl1 peak, time after the step (ns) | loop | | 197 | 197 | 134 |
+| vctrl2 peak deviation (mV) | loop | | -42.4 | -39.1 | -39.6 |
+| vctrl2 peak, time after the step (ns) | loop | | 494 | 682 | 494 |
+| Supply power (mW) | loop | at most 20 at tt | 5.41 | 4.60 | 6.66 |
+
+Loop 2 corrects in steps of one ring-2 period, because the mixer output moves only between ring-2 edges, and in
+its last step it dithers like a bang-bang loop. That dither, and not a miscount, sets the settling run's frequency
+error.
+
+### CPU
+
+`.ci/run` prints the CPU time of every bench and corner against its budget. In the run above:
+
+| Bench | Budget (s) | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| blocks | 900 | 1528 | 1419 | 1489 |
+| settle | 1200 | 3422 | 3194 | 3651 |
+| loop | 1500 | 1580 | 1501 | 1685 |
+
+The settle bench's 5 us settling run, at 60 ps steps because longer ones miscount the mixer at ff_cold, takes most
+of its time, and the bench is more than twice over its budget. Run alone with `signoff sim`, blocks took 796 to
+844 s and loop 1229 to 1463 s, and in the whole run they share eight cores with every other bench. The whole
+`.ci/run` took 62 minutes, over the 45 it must keep to (`cpu` in `signoff/pending`).
 
 ![Ring band sweeps at tt](doc/plots/tuning_tt.png)
 
@@ -74,12 +112,12 @@ which is an open design failure. That row stays open.
 ## Running it
 
 The project needs ngspice 45, Python 3 with NumPy, and `signoff`, the sign-off command installed on the design
-machines (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off; SIGNOFF OPEN means that
+machines (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
 everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine:
 
-    make lock     # the closed loop at the typical corner: lock and power figures
+    make lock     # both lock runs at the typical corner: settle, then loop
     make check    # the tests, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make check`, prints the CPU time of each bench and
