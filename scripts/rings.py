@@ -12,14 +12,12 @@ def ring_run(corner, ring, name, params, temp=None, names=("v(ring_out)",)):
     return measure.read_wrdata(folder / "ring.dat", list(names))
 
 
-def ring_frequency(corner, ring, code, vctrl=VMID, temp=None, cycles=10, settle=RING_SETTLE):
-    """Mean frequency from settle to the end, which lies cycles of the slowest band's period later (about twice as
-    many of a band near the channels)."""
+def ring_frequency(corner, ring, code, vctrl=VMID, temp=None):
     name = f"ring{ring}_{code}_v{vctrl:.3f}" + ("" if temp is None else f"_t{temp:g}")
-    data = ring_run(corner, ring, name, dict(code=code, vctrl=vctrl, cycles=cycles, settle=settle), temp)
+    data = ring_run(corner, ring, name, dict(code=code, vctrl=vctrl), temp)
     t = data["time"]
-    return measure.window_frequencies(t, data["v(ring_out)"], corner.vdd / 2, [settle],
-                                      (t[-1] - settle) * (1 - 1e-9), 0)[0]
+    return measure.window_frequencies(t, data["v(ring_out)"], corner.vdd / 2, [RING_SETTLE],
+                                      (t[-1] - RING_SETTLE) * (1 - 1e-9), 0)[0]
 
 
 def secant_code(seen, target):
@@ -31,11 +29,11 @@ def secant_code(seen, target):
     return int(round(code_a + (1 / target - 1 / f_a) / slope))
 
 
-def band_search(corner, ring, target, vctrl, cycles=10, settle=RING_SETTLE):
+def band_search(corner, ring, target, vctrl):
     """The code whose frequency at vctrl lies nearest the target. The bank adds capacitance as the code falls, so 1/f
     is close to linear in the code: the first guess interpolates 1/f between the end bands, and each later guess
     extends the line through the two codes nearest the target, kept inside the bracket."""
-    seen = {code: ring_frequency(corner, ring, code, vctrl, cycles=cycles, settle=settle) for code in (0, 255)}
+    seen = {code: ring_frequency(corner, ring, code, vctrl) for code in (0, 255)}
     if not seen[0] <= target <= seen[255]:
         raise BenchError(f"ring {ring} spans {seen[0] / 1e6:.1f} to {seen[255] / 1e6:.1f} MHz at {vctrl:.3f} V, "
                          f"not {target / 1e6:.3f} MHz")
@@ -47,7 +45,7 @@ def band_search(corner, ring, target, vctrl, cycles=10, settle=RING_SETTLE):
         if high - low == 1:
             break
         code = min(max(secant_code(seen, target), low + 1), high - 1)
-        seen[code] = ring_frequency(corner, ring, code, vctrl, cycles=cycles, settle=settle)
+        seen[code] = ring_frequency(corner, ring, code, vctrl)
     else:
         raise BenchError(f"ring {ring}: band search did not bracket {target / 1e6:.3f} MHz in 12 runs")
     nearest = low if target - seen[low] <= seen[high] - target else high
@@ -57,11 +55,11 @@ def band_search(corner, ring, target, vctrl, cycles=10, settle=RING_SETTLE):
 FIT_VOLTS = [0.4, 0.625, 0.85, 1.075, 1.3]
 
 
-def ring_curves(corner, code1, code2, known, cycles=10, settle=RING_SETTLE):
+def ring_curves(corner, code1, code2, known):
     """Both rings' frequency at their preset bands against FIT_VOLTS. known maps (ring, vctrl) to a frequency
     already measured, which is not run again."""
     cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in FIT_VOLTS]
-    runs = parallel([lambda case=case: known.get((case[0], round(case[2], 6))) or
-                     ring_frequency(corner, *case, cycles=cycles, settle=settle) for case in cases], 2)
+    runs = parallel([lambda case=case: known.get((case[0], round(case[2], 6))) or ring_frequency(corner, *case)
+                     for case in cases], 2)
     count = len(FIT_VOLTS)
     return np.array(runs[:count]), np.array(runs[count:])

@@ -8,12 +8,6 @@ from rings import FIT_VOLTS, RING_SETTLE, band_search, ring_curves, ring_frequen
 from spicerun import REFERENCE_HZ, VMID, BenchError, channel, parallel, report, simulate
 
 HARMONICS = 7
-# each ring run of the fits averages from FIT_SETTLE over FIT_CYCLES of the slowest band's period (about eighteen
-# cycles at the channels). A ring settles from its operating point with a time constant of 8 to 10 ns, so the fits
-# read about 0.3 % fast at tt (ring_settling). A window from 25 ns over four periods read a third of that, but moved
-# the preset bands and starts, and its runs are not yet checked with 60 ps steps at every corner
-FIT_SETTLE = RING_SETTLE
-FIT_CYCLES = 10
 DIVIDER_EDGE = 70e-12
 
 # start of both runs
@@ -272,39 +266,37 @@ def run(corner, arguments):
     vmid = VMID * corner.vdd / 1.8
     vstart = RECOVERY_FRACTION * corner.vdd
 
-    searches = [lambda ring=ring, target=target: band_search(corner, ring, target, vmid, FIT_CYCLES, FIT_SETTLE)
-                for ring, target in ((1, f1), (2, f2))]
-    (code1, f1_start), (code2, f2_start) = parallel(searches, 2)
+    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid),
+                                                     lambda: band_search(corner, 2, f2, vmid)], 2)
     report("code1", code1)
     report("code2", code2)
     report("f1_start_mhz", f1_start / 1e6)
     report("f2_start_mhz", f2_start / 1e6)
 
-    volts = list(FIT_VOLTS)
     known = {(1, round(vmid, 6)): f1_start, (2, round(vmid, 6)): f2_start}
-    curves = ring_curves(corner, code1, code2, known, FIT_CYCLES, FIT_SETTLE)
+    # the band search has measured each preset band at vmid already
+    curves = ring_curves(corner, code1, code2, known)
     jobs = [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),
-            lambda: ring_frequency(corner, 1, code1, vstart, cycles=FIT_CYCLES,
-                                           settle=FIT_SETTLE)]
+            lambda: ring_frequency(corner, 1, code1, vstart)]
     *nodes, f1_high = parallel(jobs, 2)
 
     # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
     reference, *planned = start_plan(f1_start, f2_start)
-    rings = {ring: (volts, curves[ring - 1], nodes[ring - 1][0], planned[ring - 1]) for ring in (1, 2)}
+    rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], planned[ring - 1]) for ring in (1, 2)}
     model_edges, late1, late2 = start_run(corner, rings, n1, n2, vmid, reference)
     starts = shifted_starts(planned, f1_start, f2_start, late1, late2)
-    rings = {ring: (volts, curves[ring - 1], nodes[ring - 1][0], starts[ring - 1]) for ring in (1, 2)}
+    rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], starts[ring - 1]) for ring in (1, 2)}
     report("start_late1_ns", late1 * 1e9)
     report("start_late2_ns", late2 * 1e9)
     for ring, target in ((1, f1), (2, f2)):
         curve = curves[ring - 1]
-        report(f"kvco{ring}_mhz_per_v", (curve[3] - curve[1]) / (volts[3] - volts[1]) / 1e6)
-        report(f"vctrl{ring}_fit", measure.invert_curve(volts, curve, target))
+        report(f"kvco{ring}_mhz_per_v", (curve[3] - curve[1]) / (FIT_VOLTS[3] - FIT_VOLTS[1]) / 1e6)
+        report(f"vctrl{ring}_fit", measure.invert_curve(FIT_VOLTS, curve, target))
         for index, edge in enumerate(("rise", "fall")):
             report(f"ring{ring}_bench_{edge}_ps", nodes[ring - 1][1][index] * 1e12)
             report(f"ring{ring}_model_{edge}_ps", model_edges[ring - 1][index] * 1e12)
 
-    recovery = {1: (volts + [vstart], np.append(curves[0], f1_high), nodes[0][0], starts[0])}
+    recovery = {1: (list(FIT_VOLTS) + [vstart], np.append(curves[0], f1_high), nodes[0][0], starts[0])}
     for figures in parallel([lambda: settling_run(corner, rings, n1, n2, f2, options.tstop, reference),
                              lambda: recovery_run(corner, recovery, n1, f1, vstart, options.recovery_tstop,
                                                           reference)], 2):

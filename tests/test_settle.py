@@ -324,13 +324,13 @@ def test_stages_match_their_cells(stage, name, subckt, cell):
 def test_ring_curves_run_only_what_is_not_known(monkeypatch):
     calls = []
 
-    def frequency(corner, ring, code, vctrl, cycles, settle):
-        calls.append((ring, code, round(vctrl, 6), cycles))
+    def frequency(corner, ring, code, vctrl):
+        calls.append((ring, code, round(vctrl, 6)))
         return 1e9 * ring + vctrl
 
     monkeypatch.setattr(rings, "ring_frequency", frequency)
     corner = type("Corner", (), {"vdd": 1.8})()
-    curve1, curve2 = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0}, cycles=6, settle=25e-9)
-    assert (1, 193, 0.85, 6) not in calls and (2, 173, 0.85, 6) in calls and len(calls) == 9
+    curve1, curve2 = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0})
+    assert (1, 193, 0.85) not in calls and (2, 173, 0.85) in calls and len(calls) == 9
     assert curve1[2] == 7.0 and curve1[0] == pytest.approx(1e9 + 0.4)
     assert curve2 == pytest.approx([2e9 + v for v in rings.FIT_VOLTS])
