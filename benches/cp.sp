@@ -51,12 +51,14 @@ vmd out_d out 0
 
 .control
 set num_threads=1
+* ngspice in hspice compatibility, as signoff runs it, solves every sweep point from scratch. klu and going straight
+* to gmin stepping cut a run at tt from 73 to 51 s of cpu and left every current the same to 1e-11
+option klu noopiter
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
 
-* up held on; ngspice in hspice compatibility solves each sweep point from
-* scratch, so the sweep takes 100 mv steps to keep the run near half a minute
+* up held on, in 100 mV steps, as every point is solved from scratch
 dc vout 0.4 1.3 0.1
 let cp1_20u = i(vma)
 let cp2_5u = i(vmb)

@@ -29,11 +29,13 @@ def secant_code(seen, target):
     return int(round(code_a + (1 / target - 1 / f_a) / slope))
 
 
-def band_search(corner, ring, target, vctrl):
+def band_search(corner, ring, target, vctrl, workers=1):
     """The code whose frequency at vctrl lies nearest the target. The bank adds capacitance as the code falls, so 1/f
-    is close to linear in the code: the first guess interpolates 1/f between the end bands, and each later guess
-    extends the line through the two codes nearest the target, kept inside the bracket."""
-    seen = {code: ring_frequency(corner, ring, code, vctrl) for code in (0, 255)}
+    is close to linear in the code: the first guess interpolates 1/f between the end bands, run side by side on up to
+    workers, and each later guess extends the line through the two codes nearest the target, kept inside the
+    bracket."""
+    ends = parallel([lambda code=code: ring_frequency(corner, ring, code, vctrl) for code in (0, 255)], workers)
+    seen = dict(zip((0, 255), ends))
     if not seen[0] <= target <= seen[255]:
         raise BenchError(f"ring {ring} spans {seen[0] / 1e6:.1f} to {seen[255] / 1e6:.1f} MHz at {vctrl:.3f} V, "
                          f"not {target / 1e6:.3f} MHz")
@@ -55,11 +57,12 @@ def band_search(corner, ring, target, vctrl):
 FIT_VOLTS = [0.4, 0.625, 0.85, 1.075, 1.3]
 
 
-def ring_curves(corner, code1, code2, known):
-    """Both rings' frequency at their preset bands against FIT_VOLTS. known maps (ring, vctrl) to a frequency
-    already measured, which is not run again."""
+def ring_curves(corner, code1, code2, known, extra=(), workers=2):
+    """Both rings' frequency at their preset bands against FIT_VOLTS, and the results of the extra jobs, run in the
+    same pool of workers. known maps (ring, vctrl) to a frequency already measured, which is not run again."""
     cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in FIT_VOLTS]
-    runs = parallel([lambda case=case: known.get((case[0], round(case[2], 6))) or ring_frequency(corner, *case)
-                     for case in cases], 2)
+    jobs = [lambda case=case: known.get((case[0], round(case[2], 6))) or ring_frequency(corner, *case)
+            for case in cases]
+    runs = parallel(jobs + list(extra), workers)
     count = len(FIT_VOLTS)
-    return np.array(runs[:count]), np.array(runs[count:])
+    return np.array(runs[:count]), np.array(runs[count:2 * count]), runs[2 * count:]

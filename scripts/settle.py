@@ -17,6 +17,9 @@ MIXER_DELAY = 4e-9
 START_ERROR1 = 0.1e-9
 START_ERROR2 = -5e-9
 
+# the fits lie on the bench's critical path, before both long runs, so they take more workers than the runs after them
+FIT_WORKERS = 6
+
 WINDOW = 2e-6
 END = 200e-9
 RECOVERY_WINDOW = 1e-6
@@ -266,8 +269,8 @@ def run(corner, arguments):
     vmid = VMID * corner.vdd / 1.8
     vstart = RECOVERY_FRACTION * corner.vdd
 
-    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid),
-                                                     lambda: band_search(corner, 2, f2, vmid)], 2)
+    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid, 2),
+                                                     lambda: band_search(corner, 2, f2, vmid, 2)], 2)
     report("code1", code1)
     report("code2", code2)
     report("f1_start_mhz", f1_start / 1e6)
@@ -275,10 +278,9 @@ def run(corner, arguments):
 
     known = {(1, round(vmid, 6)): f1_start, (2, round(vmid, 6)): f2_start}
     # the band search has measured each preset band at vmid already
-    curves = ring_curves(corner, code1, code2, known)
     jobs = [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),
             lambda: ring_frequency(corner, 1, code1, vstart)]
-    *nodes, f1_high = parallel(jobs, 2)
+    *curves, (*nodes, f1_high) = ring_curves(corner, code1, code2, known, jobs, FIT_WORKERS)
 
     # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
     reference, *planned = start_plan(f1_start, f2_start)

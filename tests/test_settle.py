@@ -330,7 +330,27 @@ def test_ring_curves_run_only_what_is_not_known(monkeypatch):
 
     monkeypatch.setattr(rings, "ring_frequency", frequency)
     corner = type("Corner", (), {"vdd": 1.8})()
-    curve1, curve2 = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0})
+    curve1, curve2, extra = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0}, [lambda: "a", lambda: "b"], 3)
     assert (1, 193, 0.85) not in calls and (2, 173, 0.85) in calls and len(calls) == 9
     assert curve1[2] == 7.0 and curve1[0] == pytest.approx(1e9 + 0.4)
     assert curve2 == pytest.approx([2e9 + v for v in rings.FIT_VOLTS])
+    assert extra == ["a", "b"]
+
+
+def test_band_search_finds_the_nearest_code_with_the_ends_side_by_side(monkeypatch):
+    calls = []
+
+    def frequency(corner, ring, code, vctrl):
+        calls.append(code)
+        # 1/f a little bowed in the code, as the bank's capacitance is
+        return 1 / (3.4e-9 - 1.5e-9 * code / 255 + 0.05e-9 * (code / 255) ** 2)
+
+    monkeypatch.setattr(rings, "ring_frequency", frequency)
+    corner = type("Corner", (), {"vdd": 1.8})()
+    target = frequency(None, 1, 171.3, 0.85)
+    calls.clear()
+    code, found = rings.band_search(corner, 1, target, 0.85, 2)
+    assert code == 171 and found == pytest.approx(frequency(None, 1, 171, 0.85))
+    assert sorted(calls[:2]) == [0, 255] and len(calls) <= 8
+    with pytest.raises(BenchError):
+        rings.band_search(corner, 1, frequency(None, 1, 255, 0.85) * 1.01, 0.85, 2)
