@@ -31,25 +31,30 @@ def secant_code(seen, target):
 
 def band_search(corner, ring, target, vctrl, workers=1):
     """The code whose frequency at vctrl lies nearest the target. The bank adds capacitance as the code falls, so 1/f
-    is close to linear in the code: the first guess interpolates 1/f between the end bands, run side by side on up to
-    workers, and each later guess extends the line through the two codes nearest the target, kept inside the
-    bracket."""
-    ends = parallel([lambda code=code: ring_frequency(corner, ring, code, vctrl) for code in (0, 255)], workers)
-    seen = dict(zip((0, 255), ends))
+    is close to linear in the code: the first guess interpolates 1/f between the end bands, and each later guess
+    extends the line through the two codes nearest the target, kept inside the bracket. Each guess is run with the
+    codes on either side of it, side by side on up to workers, so that the bracket mostly closes by the second
+    guess."""
+    def run_codes(codes):
+        seen.update(zip(codes, parallel([lambda code=code: ring_frequency(corner, ring, code, vctrl)
+                                         for code in codes], workers)))
+
+    seen = {}
+    run_codes([0, 255])
     if not seen[0] <= target <= seen[255]:
         raise BenchError(f"ring {ring} spans {seen[0] / 1e6:.1f} to {seen[255] / 1e6:.1f} MHz at {vctrl:.3f} V, "
                          f"not {target / 1e6:.3f} MHz")
-    for _ in range(12):
+    for _ in range(8):
         low = max(code for code, f in seen.items() if f <= target)
         high = min(code for code, f in seen.items() if f > target)
         if high < low:
             raise BenchError(f"ring {ring} is not monotonic near {target / 1e6:.3f} MHz")
         if high - low == 1:
             break
-        code = min(max(secant_code(seen, target), low + 1), high - 1)
-        seen[code] = ring_frequency(corner, ring, code, vctrl)
+        guess = min(max(secant_code(seen, target), low + 1), high - 1)
+        run_codes([code for code in (guess - 1, guess, guess + 1) if low < code < high])
     else:
-        raise BenchError(f"ring {ring}: band search did not bracket {target / 1e6:.3f} MHz in 12 runs")
+        raise BenchError(f"ring {ring}: band search did not bracket {target / 1e6:.3f} MHz in 8 rounds")
     nearest = low if target - seen[low] <= seen[high] - target else high
     return nearest, seen[nearest]
 

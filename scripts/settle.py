@@ -269,8 +269,8 @@ def run(corner, arguments):
     vmid = VMID * corner.vdd / 1.8
     vstart = RECOVERY_FRACTION * corner.vdd
 
-    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid, 2),
-                                                     lambda: band_search(corner, 2, f2, vmid, 2)], 2)
+    (code1, f1_start), (code2, f2_start) = parallel([lambda: band_search(corner, 1, f1, vmid, 3),
+                                                     lambda: band_search(corner, 2, f2, vmid, 3)], 2)
     report("code1", code1)
     report("code2", code2)
     report("f1_start_mhz", f1_start / 1e6)

@@ -337,20 +337,25 @@ def test_ring_curves_run_only_what_is_not_known(monkeypatch):
     assert extra == ["a", "b"]
 
 
-def test_band_search_finds_the_nearest_code_with_the_ends_side_by_side(monkeypatch):
+def test_band_search_finds_the_nearest_code(monkeypatch):
     calls = []
 
-    def frequency(corner, ring, code, vctrl):
-        calls.append(code)
-        # 1/f a little bowed in the code, as the bank's capacitance is
-        return 1 / (3.4e-9 - 1.5e-9 * code / 255 + 0.05e-9 * (code / 255) ** 2)
+    def bowed(bow):
+        def frequency(corner, ring, code, vctrl):
+            calls.append(code)
+            return 1 / (3.4e-9 - 1.5e-9 * code / 255 + bow * (code / 255) ** 2)
+        return frequency
 
-    monkeypatch.setattr(rings, "ring_frequency", frequency)
     corner = type("Corner", (), {"vdd": 1.8})()
-    target = frequency(None, 1, 171.3, 0.85)
-    calls.clear()
-    code, found = rings.band_search(corner, 1, target, 0.85, 2)
-    assert code == 171 and found == pytest.approx(frequency(None, 1, 171, 0.85))
-    assert sorted(calls[:2]) == [0, 255] and len(calls) <= 8
-    with pytest.raises(BenchError):
-        rings.band_search(corner, 1, frequency(None, 1, 255, 0.85) * 1.01, 0.85, 2)
+    for bow, rounds in ((0.05e-9, 2), (0.6e-9, 4)):
+        frequency = bowed(bow)
+        monkeypatch.setattr(rings, "ring_frequency", frequency)
+        for exact in (171.3, 171.7, 3.2, 251.8):
+            target = frequency(None, 1, exact, 0.85)
+            calls.clear()
+            code, found = rings.band_search(corner, 1, target, 0.85, 3)
+            assert code == round(exact) and found == pytest.approx(frequency(None, 1, code, 0.85))
+            # both ends, then three codes a round
+            assert calls[:2] == [0, 255] and len(calls) <= 2 + 3 * rounds
+        with pytest.raises(BenchError):
+            rings.band_search(corner, 1, frequency(None, 1, 255, 0.85) * 1.01, 0.85, 3)
