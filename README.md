@@ -26,7 +26,7 @@ Every figure below is from the schematic netlists simulated in ngspice 45 with t
 or extracted yet, and nothing comes from the edge-by-edge model, which is not written yet. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
 capacitors). Every figure comes from one run, `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean clone
-of commit cd608dc on 2026-12-21.
+of commit ffe630c on 2026-12-21.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -92,18 +92,42 @@ error.
 
 ### CPU
 
-`.ci/run` prints the CPU time of every bench and corner against its budget. In the run above:
+`.ci/run` prints the CPU time of every bench and corner against its budget (a deck bench gives its one ngspice
+thread's elapsed time). In the run above:
 
 | Bench | Budget (s) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| blocks | 900 | 1528 | 1419 | 1489 |
-| settle | 1200 | 3422 | 3194 | 3651 |
-| loop | 1500 | 1580 | 1501 | 1685 |
+| blocks | 900 | 1089 | 996 | 1072 |
+| settle | 1200 | 3045 | 2843 | 3412 |
+| loop | 1500 | 1327 | 1264 | 1438 |
+| cp, worst of the corner and its samples | 180 | 124 | 70 | 133 |
+| mixer | 180 | 71 | 71 | 81 |
+| pfd_slip | 180 | 168 | 166 | 170 |
 
-The settle bench's 5 us settling run, at 60 ps steps because longer ones miscount the mixer at ff_cold, takes most
-of its time, and the bench is more than twice over its budget. Run alone with `signoff sim`, blocks took 796 to
-844 s and loop 1229 to 1463 s, and in the whole run they share eight cores with every other bench. The whole
-`.ci/run` took 62 minutes, over the 45 it must keep to (`cpu` in `signoff/pending`).
+The whole `.ci/run` took 54 minutes and 298 minutes of CPU, against the 45 minutes it must keep to (`cpu` in
+`signoff/pending`). Its longest chain is the settle bench at ff_cold: signoff starts it 5 minutes in, behind the
+pump's mismatch samples, its fits and start run take 8 minutes, and its 5 us settling run takes 41 minutes. That run
+has 536 MOSFETs and needs 107 000 time points of at most 60 ps, with 4.7 Newton iterations a point, so it alone is
+twice the bench's budget. The same benches take less CPU when the machine is less loaded (blocks 881 s at tt run
+alone with `signoff sim`).
+
+Each lever was measured on this machine with ngspice run as signoff runs it, in HSPICE compatibility as the kit asks:
+
+| Lever | Bench | Measured | Kept |
+|---|---|---|---|
+| Ring loads cut to the input stages they drive, each code read for about one period from all five stage nodes, steps sized from each part's fastest code | blocks | 71 to 84 min a corner in the first cut, 881 s at tt run alone | yes |
+| KLU | settle | 6 to 14 % of the settling run (300 ns at tt) | yes |
+| KLU | loop | 1.1 to 1.0 s of CPU a nanosecond of the core at tt | yes |
+| KLU and straight gmin stepping at each sweep point | cp | 73 to 51 s at tt, every current the same to 1e-11 | yes |
+| Both end bands of each band search side by side, each later guess with its neighbours, the fits on six workers | settle | no CPU; with the pump deck's lever, the settling runs start 11 to 13 minutes into the sign-off run instead of 18 to 21 | yes |
+| 120 ps steps in the settling run | settle | 2340 to 1680 s at tt | no: three mixer cycles read wrong at ff_cold |
+| 80 ps steps in the settling run | settle | 11 % fewer iterations (200 ns at tt) | no: mixer and divn2 edges move up to 43 ps from a 40 ps run, twice as far as with 60 ps |
+| ngspice device bypass | settle | 17 % (200 ns at tt) | no: in the transistor core it moved ring 1 by a whole cycle in 200 ns |
+| 300 ps steps in the recovery run | settle | 23 % fewer points (10 us) | no: a DN pulse at ff_cold with no divider edge before it |
+| 500 ps steps in the recovery run | settle | about 42 % fewer points | no: loop 1 did not recover at tt (12600 ppm) |
+| 500 ps steps | pfd_slip | 118 to 48 s at ff_cold | no: 60 of 166 cycles failed at tt |
+| Gear integration | settle | 34 % more iterations | no |
+
 
 ![Ring band sweeps at tt](doc/plots/tuning_tt.png)
 
