@@ -144,7 +144,7 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - high
      - Each bench has a CPU budget a corner (blocks 15 minutes, settle 20, loop 25, each deck 3), printed against its
        measured CPU by ``.ci/run``. The whole run must stay within 45 minutes on 8 cores.
-     - The CPU table of ``.ci/run``. The run still takes 54 minutes and the settle bench is over its budget
+     - The CPU table of ``.ci/run``. The run still takes 55 minutes and the settle bench is over its budget
        (``cpu``).
    * - 18
      - The lock row passed on its behavioural half alone while the transistor run failed its correction check at

@@ -26,7 +26,7 @@ Every figure below is from the schematic netlists simulated in ngspice 45 with t
 or extracted yet, and nothing comes from the edge-by-edge model, which is not written yet. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
 capacitors). Every figure comes from one run, `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean clone
-of commit ffe630c on 2026-12-21.
+of commit 3ba6c96 on 2026-12-21.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -97,16 +97,16 @@ thread's elapsed time). In the run above:
 
 | Bench | Budget (s) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| blocks | 900 | 1089 | 996 | 1072 |
-| settle | 1200 | 3045 | 2843 | 3412 |
-| loop | 1500 | 1327 | 1264 | 1438 |
-| cp, worst of the corner and its samples | 180 | 124 | 70 | 133 |
-| mixer | 180 | 71 | 71 | 81 |
-| pfd_slip | 180 | 168 | 166 | 170 |
+| blocks | 900 | 1025 | 963 | 1004 |
+| settle | 1200 | 3235 | 2949 | 3523 |
+| loop | 1500 | 1346 | 1269 | 1491 |
+| cp, worst of the corner and its samples | 180 | 147 | 70 | 124 |
+| mixer | 180 | 70 | 77 | 68 |
+| pfd_slip | 180 | 154 | 164 | 163 |
 
-The whole `.ci/run` took 54 minutes and 298 minutes of CPU, against the 45 minutes it must keep to (`cpu` in
+The whole `.ci/run` took 55 minutes and 302 minutes of CPU, against the 45 minutes it must keep to (`cpu` in
 `signoff/pending`). Its longest chain is the settle bench at ff_cold: signoff starts it 5 minutes in, behind the
-pump's mismatch samples, its fits and start run take 8 minutes, and its 5 us settling run takes 41 minutes. That run
+pump's mismatch samples, its fits and start run take 7 minutes, and its 5 us settling run takes 43 minutes. That run
 has 536 MOSFETs and needs 107 000 time points of at most 60 ps, with 4.7 Newton iterations a point, so it alone is
 twice the bench's budget. The same benches take less CPU when the machine is less loaded (blocks 881 s at tt run
 alone with `signoff sim`).
@@ -115,11 +115,11 @@ Each lever was measured on this machine with ngspice run as signoff runs it, in 
 
 | Lever | Bench | Measured | Kept |
 |---|---|---|---|
-| Ring loads cut to the input stages they drive, each code read for about one period from all five stage nodes, steps sized from each part's fastest code | blocks | 71 to 84 min a corner in the first cut, 881 s at tt run alone | yes |
+| Ring loads cut to the input stages they drive, each code read for about one period from all five stage nodes, steps sized from each part's fastest code | blocks | 4279 to 5025 s a corner in the first cut, 796 to 844 s run alone | yes |
 | KLU | settle | 6 to 14 % of the settling run (300 ns at tt) | yes |
 | KLU | loop | 1.1 to 1.0 s of CPU a nanosecond of the core at tt | yes |
 | KLU and straight gmin stepping at each sweep point | cp | 73 to 51 s at tt, every current the same to 1e-11 | yes |
-| Both end bands of each band search side by side, each later guess with its neighbours, the fits on six workers | settle | no CPU; with the pump deck's lever, the settling runs start 11 to 13 minutes into the sign-off run instead of 18 to 21 | yes |
+| Both end bands of each band search side by side, each later guess with its neighbours, the fits on six workers | settle | no CPU; with the pump deck's lever, the settling runs start 11 to 12 minutes into the sign-off run instead of 18 to 21 | yes |
 | 120 ps steps in the settling run | settle | 2340 to 1680 s at tt | no: three mixer cycles read wrong at ff_cold |
 | 80 ps steps in the settling run | settle | 11 % fewer iterations (200 ns at tt) | no: mixer and divn2 edges move up to 43 ps from a 40 ps run, twice as far as with 60 ps |
 | ngspice device bypass | settle | 17 % (200 ns at tt) | no: in the transistor core it moved ring 1 by a whole cycle in 200 ns |
