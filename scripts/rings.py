@@ -1,5 +1,3 @@
-import numpy as np
-
 import measure
 from spicerun import BenchError, VMID, parallel, simulate
 
@@ -62,12 +60,9 @@ def band_search(corner, ring, target, vctrl, workers=1):
 FIT_VOLTS = [0.4, 0.625, 0.85, 1.075, 1.3]
 
 
-def ring_curves(corner, code1, code2, known, extra=(), workers=2):
-    """Both rings' frequency at their preset bands against FIT_VOLTS, and the results of the extra jobs, run in the
-    same pool of workers. known maps (ring, vctrl) to a frequency already measured, which is not run again."""
+def curve_jobs(corner, code1, code2, known):
+    """Jobs that give both rings' frequency at their preset bands against FIT_VOLTS, ring 1's first. known maps
+    (ring, vctrl) to a frequency already measured, which is not run again."""
     cases = [(ring, code, v) for ring, code in ((1, code1), (2, code2)) for v in FIT_VOLTS]
-    jobs = [lambda case=case: known.get((case[0], round(case[2], 6))) or ring_frequency(corner, *case)
+    return [lambda case=case: known.get((case[0], round(case[2], 6))) or ring_frequency(corner, *case)
             for case in cases]
-    runs = parallel(jobs + list(extra), workers)
-    count = len(FIT_VOLTS)
-    return np.array(runs[:count]), np.array(runs[count:2 * count]), runs[2 * count:]

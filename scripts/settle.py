@@ -4,7 +4,7 @@ import numpy as np
 
 import measure
 from measure import MeasureError
-from rings import FIT_VOLTS, RING_SETTLE, band_search, ring_curves, ring_frequency
+from rings import FIT_VOLTS, RING_SETTLE, band_search, curve_jobs, ring_frequency
 from spicerun import REFERENCE_HZ, VMID, BenchError, channel, parallel, report, simulate
 
 HARMONICS = 7
@@ -278,9 +278,13 @@ def run(corner, arguments):
 
     known = {(1, round(vmid, 6)): f1_start, (2, round(vmid, 6)): f2_start}
     # the band search has measured each preset band at vmid already
-    jobs = [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),
-            lambda: ring_frequency(corner, 1, code1, vstart)]
-    *curves, (*nodes, f1_high) = ring_curves(corner, code1, code2, known, jobs, FIT_WORKERS)
+    jobs = curve_jobs(corner, code1, code2, known)
+    jobs += [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),
+             lambda: ring_frequency(corner, 1, code1, vstart)]
+    results = parallel(jobs, FIT_WORKERS)
+    count = len(FIT_VOLTS)
+    curves = [np.array(results[:count]), np.array(results[count:2 * count])]
+    *nodes, f1_high = results[2 * count:]
 
     # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
     reference, *planned = start_plan(f1_start, f2_start)

@@ -321,7 +321,7 @@ def test_stages_match_their_cells(stage, name, subckt, cell):
 
 # the rings' fits
 
-def test_ring_curves_run_only_what_is_not_known(monkeypatch):
+def test_curve_jobs_run_only_what_is_not_known(monkeypatch):
     calls = []
 
     def frequency(corner, ring, code, vctrl):
@@ -330,11 +330,11 @@ def test_ring_curves_run_only_what_is_not_known(monkeypatch):
 
     monkeypatch.setattr(rings, "ring_frequency", frequency)
     corner = type("Corner", (), {"vdd": 1.8})()
-    curve1, curve2, extra = rings.ring_curves(corner, 193, 173, {(1, 0.85): 7.0}, [lambda: "a", lambda: "b"], 3)
+    results = [job() for job in rings.curve_jobs(corner, 193, 173, {(1, 0.85): 7.0})]
     assert (1, 193, 0.85) not in calls and (2, 173, 0.85) in calls and len(calls) == 9
-    assert curve1[2] == 7.0 and curve1[0] == pytest.approx(1e9 + 0.4)
-    assert curve2 == pytest.approx([2e9 + v for v in rings.FIT_VOLTS])
-    assert extra == ["a", "b"]
+    count = len(rings.FIT_VOLTS)
+    assert results[2] == 7.0 and results[0] == pytest.approx(1e9 + 0.4)
+    assert results[count:] == pytest.approx([2e9 + v for v in rings.FIT_VOLTS])
 
 
 def test_band_search_finds_the_nearest_code(monkeypatch):
