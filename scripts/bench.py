@@ -9,7 +9,7 @@ import measure  # noqa: E402
 from spicerun import BenchError, Corner, children_cpu, report  # noqa: E402
 
 # one module a bench, each with run(corner, arguments)
-BENCHES = ["blocks", "settle", "loop"]
+BENCHES = {"blocks": "blocks", "settle": "settle", "loop": "loop", "model": "modelbench"}
 
 
 def main():
@@ -19,7 +19,7 @@ def main():
     name = sys.argv[1]
     try:
         corner = Corner()
-        importlib.import_module(name).run(corner, sys.argv[2:])
+        importlib.import_module(BENCHES[name]).run(corner, sys.argv[2:])
     except (BenchError, measure.MeasureError) as error:
         print(f"{name} failed: {error}", file=sys.stderr)
         return 1

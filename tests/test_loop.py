@@ -1,10 +1,12 @@
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 import pytest
 
-sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
 import loop  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import BenchError, channel  # noqa: E402
@@ -306,9 +308,19 @@ def test_count_errors():
 
 def test_filter_values_from_the_core():
     r, ca, cb = loop.filter_values(2)
-    assert r == pytest.approx(46e3)
-    assert ca == pytest.approx(34e-12, rel=0.01) and cb == pytest.approx(2.26e-12, rel=0.01)
-    assert loop.filter_values(1)[0] == pytest.approx(230e3)
+    assert r == pytest.approx(35e3)
+    assert ca == pytest.approx(57.7e-12, rel=0.01) and cb == pytest.approx(0.812e-12, rel=0.01)
+    assert loop.filter_values(1)[0] == pytest.approx(172e3)
+
+
+def test_benches_hold_the_cores_filters():
+    core = re.findall(r"^(xlf[12]) \S+ \S+ loopfilter ([^;\n]*)", loop.CORE.read_text(), re.M)
+    assert len(core) == 2
+    for bench in ("settle.sp", "settle_loop1.sp", "loop_design.sp"):
+        lines = re.findall(r"^(xlf[12]) \S+ \S+ loopfilter ([^;\n]*)", (ROOT / "benches" / bench).read_text(), re.M)
+        assert lines
+        for name, values in lines:
+            assert values.split() == dict(core)[name].split(), bench
 
 
 # band plan on a made-up bank

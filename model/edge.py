@@ -1,0 +1,305 @@
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+
+from model.parameters import ModelError
+
+REFERENCE_HZ = 32e6
+
+# gauss-legendre nodes on 0..1 for the phase integral over a segment
+_NODES, _WEIGHTS = np.polynomial.legendre.leggauss(5)
+NODES = [(x + 1) / 2 for x in _NODES]
+WEIGHTS = [w / 2 for w in _WEIGHTS]
+
+# the mixer's output rises this many ring-2 rises after the one that sampled ring 1 high
+RETIMING_RISES = 2
+
+
+def channel(k):
+    """N1, N2 and both ring frequencies of channel k (400 MHz at k = 75, 5.333 MHz steps)."""
+    for n1 in range(27, 31):
+        for n2 in range(2, 5):
+            if 3 * n1 - 2 * n2 == k:
+                f1 = n1 * REFERENCE_HZ / 2
+                return n1, n2, f1, f1 - n2 * REFERENCE_HZ / 3
+    raise ModelError(f"channel {k} is outside 75 to 84")
+
+
+class Ring:
+    """A ring's frequency against its control voltage at one band code and temperature."""
+
+    def __init__(self, fit, code, temp):
+        self.fit, self.code, self.temp = fit, code, temp
+        share = fit.code_share(code)
+        self.slow = self._coefficients(fit, "slow", temp)
+        self.fast = self._coefficients(fit, "fast", temp)
+        self.share = share
+
+    @staticmethod
+    def _coefficients(fit, name, temp):
+        temps = list(fit.temps)
+        fits = fit._fits[name]
+        if len(temps) == 1:
+            return [float(c) for c in fits[0]]
+        k = max(min(int(np.searchsorted(temps, temp, side="right")) - 1, len(temps) - 2), 0)
+        w = (temp - temps[k]) / (temps[k + 1] - temps[k])
+        return [float(c) for c in fits[k] * (1 - w) + fits[k + 1] * w]
+
+    def __call__(self, v):
+        a = self.slow
+        b = self.fast
+        slow = ((a[0] * v + a[1]) * v + a[2]) * v + a[3]
+        fast = ((b[0] * v + b[1]) * v + b[2]) * v + b[3]
+        return self.fit.scale / (self.share / slow + (1 - self.share) / fast)
+
+
+class Filter:
+    """vctrl over CB and the node's own capacitance, R from vctrl to za, CA from za to ground. With a constant current
+    i into vctrl the total charge grows as i t and the difference vctrl - za relaxes to i R CA / (CA + CB) with the
+    time constant R CA CB / (CA + CB), so both voltages are known in closed form."""
+
+    def __init__(self, fit, v, za):
+        self.r, self.ca, self.cb = fit.r, fit.ca, fit.shunt
+        self.total = self.ca + self.cb
+        self.tau = self.r * self.ca * self.cb / self.total
+        self.v, self.za = v, za
+
+    def at(self, current, dt):
+        charge = self.ca * self.za + self.cb * self.v + current * dt
+        final = current * self.r * self.ca / self.total
+        difference = final + (self.v - self.za - final) * math.exp(-dt / self.tau)
+        return (charge + self.ca * difference) / self.total, (charge - self.cb * difference) / self.total
+
+    def control(self, current, times):
+        """vctrl at each of times after now."""
+        q0 = (self.ca * self.za + self.cb * self.v) / self.total
+        rate = current / self.total
+        final = current * self.r * self.ca / self.total
+        start = self.v - self.za - final
+        share = self.ca / self.total
+        return [q0 + rate * t + share * (final + start * math.exp(-t / self.tau)) for t in times]
+
+    def advance(self, current, dt):
+        self.v, self.za = self.at(current, dt)
+
+    def kick(self, charge):
+        self.v += charge / self.cb
+
+
+class Detector:
+    """Tri-state phase-frequency detector whose reset clears both outputs overlap after the later edge."""
+
+    def __init__(self, overlap):
+        self.overlap = overlap
+        self.up = self.dn = False
+        self.reset_at = math.inf
+        self.first = None
+
+    def edge(self, t, which):
+        if which == "up":
+            if self.up:
+                return
+            self.up = True
+        else:
+            if self.dn:
+                return
+            self.dn = True
+        if self.first is None:
+            self.first = (t, which)
+        if self.up and self.dn and self.reset_at == math.inf:
+            self.reset_at = t + self.overlap
+
+    def reset(self):
+        """Clears both outputs; returns the error, later edge less the earlier, signed positive when DN came last."""
+        t, which = self.first
+        later = self.reset_at - self.overlap
+        error = (later - t) * (1 if which == "up" else -1)
+        self.up = self.dn = False
+        self.reset_at = math.inf
+        self.first = None
+        return later, error
+
+
+@dataclass
+class Start:
+    """Each control voltage (za starts equal to it), each ring's phase in cycles at t = 0 and the phase of ring 1 over
+    ring 2 at t = 0, divn2's count of mixer rises already made, and when the reference's first edge comes."""
+    v1: float
+    v2: float
+    phase1: float
+    difference: float
+    reference: float
+    count2: int = 0
+    za1: float = None
+    za2: float = None
+
+
+@dataclass
+class Record:
+    errors1: list = field(default_factory=list)
+    errors2: list = field(default_factory=list)
+    samples: list = field(default_factory=list)
+
+
+class Loop:
+    """Both loops edge by edge. Ring phases integrate each ring's frequency at its control voltage; divn1 rises where
+    ring 1's phase passes a multiple of N1. The mixer samples ring 1 on each ring-2 rise and reads it high while the
+    phase of ring 1 over ring 2 lies in the first half of a cycle, so its output rises on the first ring-2 rise after
+    that phase passes a whole cycle, retimed by RETIMING_RISES more ring-2 rises. divn2 rises on every N2-th mixer
+    rise. PFD1 compares ref2 (UP) with divn1 (DN); PFD2 has its inputs swapped, divn2 (UP) with ref3 (DN). Each pump
+    gives its measured up, down or idle current at the control voltage, and the charge of a pulse pair on reset."""
+
+    def __init__(self, parameters, k, codes, start, temp=None, step_time=math.inf, step=0.0):
+        self.p = parameters
+        self.n1, self.n2, self.f1, self.f2 = channel(k)
+        temp = parameters.temp if temp is None else temp
+        self.rings = [Ring(parameters.ring(1), codes[0], temp), Ring(parameters.ring(2), codes[1], temp)]
+        self.filters = [Filter(parameters.filter(1), start.v1, start.v1 if start.za1 is None else start.za1),
+                        Filter(parameters.filter(2), start.v2, start.v2 if start.za2 is None else start.za2)]
+        self.pumps = [parameters.pump(1, self.n2), parameters.pump(2, self.n2)]
+        self.timing = timing = parameters.timing
+        self.detectors = [Detector(timing.overlap), Detector(timing.overlap)]
+        self.t = 0.0
+        self.phase = [start.phase1, start.phase1 - start.difference]
+        self.reference = start.reference + timing.ref_delay
+        self.step_time, self.step = step_time, step
+        self.ref_index = [0, 0]
+        self.next_div1 = math.floor(self.phase[0] / self.n1 + 1) * self.n1
+        self.offset = timing.mixer_offset * self.f1
+        self.next_half = math.floor(2 * (self.phase[0] - self.phase[1] + self.offset) + 1) / 2
+        self.retiming = []
+        self.pending = []
+        self.count2 = start.count2
+        self.record = Record()
+
+    def reference_edge(self, loop):
+        period = (2 if loop == 1 else 3) / REFERENCE_HZ
+        t = self.reference + self.ref_index[loop - 1] * period
+        return t + self.step if t >= self.step_time else t
+
+    # phase over a segment
+
+    def _currents(self):
+        currents = []
+        for pump, detector, flt in zip(self.pumps, self.detectors, self.filters):
+            up, down, idle = pump.currents(flt.v)
+            if detector.up or detector.dn:
+                currents.append((up if detector.up else 0.0) - (down if detector.dn else 0.0))
+            else:
+                currents.append(idle)
+        return currents
+
+    def _gain(self, ring, dt, current):
+        if dt <= 0:
+            return 0.0
+        frequency = self.rings[ring]
+        volts = self.filters[ring].control(current, [x * dt for x in NODES])
+        return dt * sum(w * frequency(v) for v, w in zip(volts, WEIGHTS))
+
+    def _when(self, value, target, dt_max):
+        """Time within the segment at which a rising phase value(dt) reaches target, or None."""
+        high_value = value(dt_max) - target
+        if high_value < 0:
+            return None
+        low, high = 0.0, dt_max
+        low_value = value(0.0) - target
+        if low_value >= 0:
+            return 0.0
+        for _ in range(80):
+            # regula falsi kept inside the bracket, as phase is nearly straight in time
+            guess = low - low_value * (high - low) / (high_value - low_value)
+            if not low < guess < high:
+                guess = (low + high) / 2
+            guess_value = value(guess) - target
+            if guess_value >= 0:
+                high, high_value = guess, guess_value
+            else:
+                low, low_value = guess, guess_value
+            if high - low < 0.02e-12 or high_value < 1e-10:
+                return high
+        return high
+
+    # events
+
+    def run(self, stop, sample_times=()):
+        samples = sorted(float(t) for t in sample_times if t > self.t)
+        next_sample = 0
+        while True:
+            currents = self._currents()
+            fixed = [(self.reference_edge(1), "ref2"), (self.reference_edge(2), "ref3"), (stop, "stop"),
+                     (self.detectors[0].reset_at, "reset1"), (self.detectors[1].reset_at, "reset2")]
+            if self.pending:
+                fixed.append(min(self.pending))
+            if next_sample < len(samples):
+                fixed.append((samples[next_sample], "sample"))
+            t_next, name = min(fixed)
+            dt = t_next - self.t
+            if dt < -1e-15:
+                raise ModelError(f"event {name} at {t_next:g} s comes before {self.t:g} s")
+            dt = max(dt, 0.0)
+
+            # phase thresholds within the segment
+            gain1 = lambda x: self.phase[0] + self._gain(0, x, currents[0])
+            gain2 = lambda x: self.phase[1] + self._gain(1, x, currents[1])
+            thresholds = [(self.next_div1, gain1, "div1"),
+                          (self.next_half, lambda x: gain1(x) - gain2(x) + self.offset, "mixer")]
+            if self.retiming:
+                thresholds.append((self.retiming[0], gain2, "retimed"))
+            for target, value, tag in thresholds:
+                hit = self._when(value, target, dt)
+                if hit is not None and hit < dt:
+                    dt, name = hit, tag
+            self._advance(dt, currents)
+            if name == "stop":
+                return self.record
+            if name == "sample":
+                self.record.samples.append((self.t, self.phase[0], self.phase[1], self.filters[0].v,
+                                            self.filters[1].v))
+                next_sample += 1
+            else:
+                self._event(name)
+            if self.phase[0] - self.phase[1] < self.next_half - 1.0:
+                raise ModelError(f"ring 2 overtook ring 1 at {self.t * 1e6:.3f} us")
+
+    def _advance(self, dt, currents):
+        for ring in (0, 1):
+            self.phase[ring] += self._gain(ring, dt, currents[ring])
+        for flt, current in zip(self.filters, currents):
+            flt.advance(current, dt)
+        self.t += dt
+
+    def _event(self, name):
+        t = self.t
+        if name == "ref2":
+            self.detectors[0].edge(t, "up")
+            self.ref_index[0] += 1
+        elif name == "ref3":
+            self.detectors[1].edge(t, "dn")
+            self.ref_index[1] += 1
+        elif name == "div1":
+            self.next_div1 += self.n1
+            self.pending.append((t + self.timing.div1_delay, "div1_out"))
+        elif name == "mixer":
+            # a whole cycle passed: the next ring-2 rise samples ring 1 high, retimed RETIMING_RISES rises later
+            if round(2 * self.next_half) % 2 == 0:
+                self.retiming.append(math.floor(self.phase[1]) + 1 + RETIMING_RISES)
+            self.next_half += 0.5
+        elif name == "retimed":
+            self.retiming.pop(0)
+            self.pending.append((t + self.timing.mixer_delay, "mix"))
+        elif name in ("reset1", "reset2"):
+            loop = int(name[-1])
+            later, error = self.detectors[loop - 1].reset()
+            (self.record.errors1 if loop == 1 else self.record.errors2).append((later, error))
+            self.filters[loop - 1].kick(self.pumps[loop - 1].charge)
+        else:
+            self.pending.remove(min(self.pending))
+            if name == "div1_out":
+                self.detectors[0].edge(t, "dn")
+            elif name == "mix":
+                self.count2 += 1
+                if self.count2 % self.n2 == 0:
+                    self.pending.append((t + self.timing.div2_delay, "div2_out"))
+            else:
+                self.detectors[1].edge(t, "up")

@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+
+from model import linear
+from model.edge import REFERENCE_HZ, RETIMING_RISES, Loop, Start, channel
+from model.parameters import ModelError
+
+CHANNELS = range(75, 85)
+WINDOW = (0.55, 1.15)
+LOCK_TOLERANCE = 0.02
+REFERENCE_START = 10e-9
+SPUR_WINDOW = 3e-6
+SPUR_STEP = 0.25e-9
+SPUR_LIMIT_HZ = 50e6
+
+
+def scaled_window(vdd):
+    """The tracking window, set by vcmon's ladder, so it scales with the supply."""
+    return tuple(v * vdd / 1.8 for v in WINDOW)
+
+
+def comparison_period(loop):
+    return (2 if loop == 1 else 3) / REFERENCE_HZ
+
+
+# linearised loops
+
+def lock_points(p, temps):
+    """Every channel, loop, temperature and band code whose lock voltage lies in the tracking window, with the ring
+    gain and pump current there: (k, loop, temp, code, v, gain, icp, n)."""
+    low, high = scaled_window(p.vdd)
+    points = []
+    for k in CHANNELS:
+        n1, n2, f1, f2 = channel(k)
+        for loop, target, n in ((1, f1, n1), (2, f2, n2)):
+            ring = p.ring(loop)
+            for temp in temps:
+                for code in range(256):
+                    if not ring.frequency(code, low, temp) <= target <= ring.frequency(code, high, temp):
+                        continue
+                    v = ring.lock_voltage(code, target, temp)
+                    up, down, _ = p.pump(loop, n2).currents(v)
+                    points.append((k, loop, temp, code, v, ring.gain(code, v, temp), (up + down) / 2, n))
+    for k in CHANNELS:
+        for loop in (1, 2):
+            for temp in temps:
+                if not any(point[:3] == (k, loop, temp) for point in points):
+                    raise ModelError(f"no band of ring {loop} locks channel {k} inside the window at {temp} C")
+    return points
+
+
+def loop_margins(p, point):
+    k, loop, temp, code, v, gain, icp, n = point
+    flt = p.filter(loop)
+    return linear.margins(icp, flt.r, flt.ca, flt.shunt, gain, n, comparison_period(loop) / 2)
+
+
+def linear_figures(p, temps):
+    """Least phase margin and largest bandwidth of each loop over every lock point, with the points that set them."""
+    figures = {}
+    for loop in (1, 2):
+        results = [(loop_margins(p, point), point) for point in lock_points(p, temps) if point[1] == loop]
+        worst_margin = min(results, key=lambda item: item[0][0])
+        widest = max(results, key=lambda item: item[0][2])
+        gains = [point[5] for _, point in results]
+        figures.update({f"pm{loop}_deg": worst_margin[0][0], f"bw{loop}_mhz": widest[0][2] / 1e6,
+                        f"pm{loop}_channel": worst_margin[1][0], f"bw{loop}_channel": widest[1][0],
+                        f"pm{loop}_temp": worst_margin[1][2], f"bw{loop}_temp": widest[1][2],
+                        f"kvco{loop}_least_mhz_per_v": min(gains) / 1e6,
+                        f"kvco{loop}_largest_mhz_per_v": max(gains) / 1e6})
+    return figures
+
+
+# edge model runs
+
+def preset(p, k, vmid):
+    """Band codes nearest each ring's target at vmid and the corner's temperature, as the band search leaves them."""
+    n1, n2, f1, f2 = channel(k)
+    return p.ring(1).nearest_code(f1, vmid, p.temp), p.ring(2).nearest_code(f2, vmid, p.temp)
+
+
+def random_start(k, vmid, seed):
+    """Both control voltages at vmid and seeded start phases: divn1's first edge and the mixer's anywhere in their
+    periods, and divn2 at any count."""
+    n1, n2, f1, f2 = channel(k)
+    rng = np.random.default_rng(seed)
+    return Start(v1=vmid, v2=vmid, phase1=-n1 * rng.uniform(0, 1), difference=rng.uniform(0, 1),
+                 reference=REFERENCE_START, count2=int(rng.integers(0, n2)))
+
+
+def lock_time(record, stop):
+    """Time after which every comparison of both loops stays within LOCK_TOLERANCE of its period, or None when the
+    last miss lies within a tenth of the run's end or either loop made fewer than ten comparisons."""
+    last = 0.0
+    for loop, errors in ((1, record.errors1), (2, record.errors2)):
+        errors = np.asarray(errors, dtype=float).reshape(-1, 2)
+        if len(errors) < 10:
+            return None
+        outside = errors[np.abs(errors[:, 1]) > LOCK_TOLERANCE * comparison_period(loop), 0]
+        if outside.size:
+            last = max(last, float(outside[-1]))
+    if last > 0.9 * stop:
+        return None
+    return last
+
+
+def output_spectrum(times, phase, limit=SPUR_LIMIT_HZ):
+    """Single-sideband spur levels in dBc of a phase (cycles) sampled evenly, against offset frequency, from the
+    amplitude of each line of the phase after its straight trend is taken out. A tone of a radians peak gives
+    sidebands of a/2 each."""
+    times = np.asarray(times, dtype=float)
+    phase = np.asarray(phase, dtype=float)
+    if times.size < 16 or times.size != phase.size:
+        raise ModelError("a spectrum needs at least 16 evenly spaced phase samples")
+    step = np.diff(times)
+    if np.ptp(step) > 1e-6 * np.mean(step):
+        raise ModelError("phase samples are not evenly spaced")
+    # the samples span whole periods, so the trend is the mean frequency and leaves no ramp at the ends
+    trend = np.polyfit(times, phase, 1)
+    deviation = (phase - np.polyval(trend, times)) * 2 * np.pi
+    lines = np.fft.rfft(deviation) / deviation.size
+    amplitude = 2 * np.abs(lines)
+    frequencies = np.fft.rfftfreq(deviation.size, step[0])
+    keep = (frequencies > 0) & (frequencies <= limit)
+    with np.errstate(divide="ignore"):
+        return frequencies[keep], 20 * np.log10(amplitude[keep] / 2)
+
+
+def spur_at(frequencies, levels, offset):
+    k = int(np.argmin(np.abs(frequencies - offset)))
+    if abs(frequencies[k] - offset) > 0.01 * offset:
+        raise ModelError(f"no line near {offset / 1e6:.3f} MHz")
+    return float(levels[k])
+
+
+def channel_run(p, k, vmid, seed, stop, spur_window=0.0):
+    """A lock run of channel k from preset bands at vmid with seeded phases; with spur_window, the loop then runs on
+    and the output's phase is sampled for the spectrum."""
+    codes = preset(p, k, vmid)
+    loop = Loop(p, k, codes, random_start(k, vmid, seed))
+    record = loop.run(stop)
+    locked = lock_time(record, stop)
+    spectrum = None
+    if spur_window:
+        times = stop + np.arange(int(round(spur_window / SPUR_STEP))) * SPUR_STEP
+        record = loop.run(times[-1] + SPUR_STEP / 2, times)
+        samples = np.array(record.samples)
+        spectrum = output_spectrum(samples[:, 0], samples[:, 2])
+    return codes, locked, spectrum
+
+
+# runs from a start in lock
+
+def aligned_start(p, k, codes, error1, error2, reference, temp=None, points=4000):
+    """A start with both rings at their lock voltages and the first divn1 and divn2 edges error1 and error2 after the
+    first reference edge. divn1's edge is set exactly through ring 1's phase; divn2's comes from the mixer, whose
+    output rises only on ring-2 rises, so ring 2's phase is chosen from a fine scan to land it nearest."""
+    n1, n2, f1, f2 = channel(k)
+    temp = p.temp if temp is None else temp
+    voltages = [p.ring(1).lock_voltage(codes[0], f1, temp), p.ring(2).lock_voltage(codes[1], f2, temp)]
+    if None in voltages:
+        raise ModelError(f"codes {codes} do not reach channel {k} within the measured control range")
+    timing = p.timing
+    first = reference + timing.ref_delay
+    phase1 = n1 - f1 * (first + error1 - timing.div1_delay)
+    if not 0 <= phase1 < n1:
+        raise ModelError(f"reference at {reference:g} s leaves divn1 no whole count before its first edge")
+    offset = timing.mixer_offset * f1
+    target = first + error2 - timing.div2_delay - timing.mixer_delay
+    best = None
+    for difference in np.arange(points) / points:
+        phase2 = phase1 - difference
+        crossing = (math.floor(difference + offset) + 1 - difference - offset) / (f1 - f2)
+        rise = math.floor(phase2 + f2 * crossing) + 1 + RETIMING_RISES
+        miss = abs((rise - phase2) / f2 - target)
+        if best is None or miss < best[0]:
+            best = (miss, difference)
+    return Start(v1=voltages[0], v2=voltages[1], phase1=phase1, difference=best[1], reference=reference,
+                 count2=n2 - 1)
+
+
+def step_run(p, k, codes, start, step_time, step, stop, sample_step=SPUR_STEP):
+    """The loops from start through a reference phase step at step_time, with both control voltages sampled."""
+    loop = Loop(p, k, codes, start, step_time=step_time, step=step)
+    return loop.run(stop, np.arange(0.0, stop, sample_step))

@@ -1,0 +1,101 @@
+import argparse
+import concurrent.futures
+import sys
+from dataclasses import replace
+
+import numpy as np
+
+from spicerun import ROOT, VMID, BenchError, parallel, report
+
+sys.path.insert(0, str(ROOT))
+from model import loops  # noqa: E402
+from model.parameters import ModelError, Parameters, PumpFit  # noqa: E402
+
+SEEDS = (1, 2, 3)
+LOCK_STOP = 30e-6
+MODEL_WORKERS = 4
+
+# the pump's own row bounds the mismatch of every sample at 3 %, so the spur runs take that much where the corner's
+# pump has less, in the sign it has
+SPUR_MISMATCH = 0.03
+
+
+def measure_parameters(corner, temps):
+    import blockfit
+    import ringfit
+
+    ring, pumps, filters, timing = parallel([lambda: ringfit.ring_fit(corner, temps, workers=3),
+                                             lambda: blockfit.pump_fits(corner),
+                                             lambda: blockfit.filter_fits(corner),
+                                             lambda: blockfit.timing(corner)], 4)
+    ring2 = replace(ring, scale=1.0)
+    return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rings={"1": ring, "2": ring2},
+                      pumps=pumps, filters=filters, timing=timing)
+
+
+def mismatched(pump, least):
+    """The pump with its down current moved so that up and down differ by at least least of their mean."""
+    up = np.asarray(pump.up, dtype=float)
+    down = np.asarray(pump.down, dtype=float)
+    sign = np.where(up >= down, 1.0, -1.0)
+    ratio = np.where(np.abs(up - down) / ((up + down) / 2) >= least, down / up, (1 - sign * least / 2) /
+                     (1 + sign * least / 2))
+    return replace(pump, down=list(up * ratio))
+
+
+def spur_parameters(p):
+    pumps = {key: mismatched(pump, SPUR_MISMATCH) for key, pump in p.pumps.items()}
+    return replace(p, pumps=pumps)
+
+
+def channel_job(arguments):
+    p, k, vmid, seed, spurs = arguments
+    codes, locked, spectrum = loops.channel_run(p, k, vmid, seed, LOCK_STOP, loops.SPUR_WINDOW if spurs else 0.0)
+    return k, seed, codes, locked, spectrum
+
+
+def edge_figures(p, vmid):
+    spur_p = spur_parameters(p)
+    jobs = [(p, k, vmid, seed, False) for k in loops.CHANNELS for seed in SEEDS]
+    jobs += [(spur_p, k, vmid, SEEDS[0], True) for k in loops.CHANNELS]
+    with concurrent.futures.ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
+        results = list(pool.map(channel_job, jobs))
+    figures = []
+    lock = [(locked, k, seed) for k, seed, _, locked, spectrum in results if spectrum is None]
+    unlocked = [(k, seed) for locked, k, seed in lock if locked is None]
+    figures.append(("unlocked_runs", len(unlocked)))
+    worst = max(lock, key=lambda item: np.inf if item[0] is None else item[0])
+    figures += [("lock_us", (LOCK_STOP if worst[0] is None else worst[0]) * 1e6),
+                ("lock_channel", worst[1]), ("lock_seed", worst[2])]
+    spurs = []
+    for k, _, codes, _, spectrum in results:
+        if spectrum is None:
+            continue
+        frequencies, levels = spectrum
+        spurs.append((k, loops.spur_at(frequencies, levels, 16e6), loops.spur_at(frequencies, levels, 32e6 / 3),
+                      float(np.max(levels)), float(frequencies[np.argmax(levels)])))
+    for index, name in ((1, "spur16"), (2, "spur10"), (3, "spur_worst")):
+        top = max(spurs, key=lambda item: item[index])
+        figures += [(f"{name}_dbc", top[index]), (f"{name}_channel", top[0])]
+    top = max(spurs, key=lambda item: item[3])
+    figures.append(("spur_worst_mhz", top[4] / 1e6))
+    return figures, unlocked
+
+
+def run(corner, arguments):
+    parser = argparse.ArgumentParser(prog="bench.py model")
+    parser.parse_args(arguments)
+    temps = sorted({-40.0, float(corner.temp), 125.0})
+    vmid = VMID * corner.vdd / 1.8
+    try:
+        p = measure_parameters(corner, temps)
+        (corner.folder / "parameters.json").write_text(p.to_json())
+        for name, value in loops.linear_figures(p, temps).items():
+            report(name, value)
+        figures, unlocked = edge_figures(p, vmid)
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    for name, value in figures:
+        report(name, value)
+    for k, seed in unlocked:
+        print(f"note: channel {k} seed {seed} did not lock in {LOCK_STOP * 1e6:g} us")
