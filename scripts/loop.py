@@ -1,5 +1,6 @@
 import argparse
 import re
+import sys
 import time
 from dataclasses import dataclass, replace
 
@@ -7,15 +8,20 @@ import numpy as np
 
 import measure
 from rings import ring_run, secant_code
-from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, children_cpu, parallel, report, simulate
+from spicerun import CORE, REFERENCE_HZ, ROOT, VMID, BenchError, channel, children_cpu, parallel, report, simulate
+
+sys.path.insert(0, str(ROOT))
+from model import loops  # noqa: E402
+from model.parameters import ModelError, Parameters, PumpFit, RingFit  # noqa: E402
 
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 300e-12
 
-# design values for the linear estimate of the step, nominal at every corner because icp r tracks within 5 %
-PUMP1_A = 20e-6
-PUMP2_UNIT_A = 2.5e-6
 XHIGH_PO_OHM = 2000.0
+
+# the model's trial step, and where its reference starts
+TRIAL_STEP = 1e-9
+MODEL_REFERENCE = 40e-9
 
 # ring 2's own bench, short runs fitted for the settled frequency
 BENCH_SETTLE = "5n"
@@ -287,8 +293,8 @@ def comparisons(t, charge, divider, reference, period, after):
 
 def peak_deviation(t, v, reference, after):
     """The largest departure, after `after`, of v's mean over each reference period from its mean over the period
-    before `after` (or from the start, if that is shorter), signed, and the time of that period's middle after
-    `after`."""
+    before `after` (or from the start, if that is shorter), signed, and its time after `after`: that period's middle,
+    moved within the period by a parabola through its neighbours' means."""
     reference = np.asarray(reference, dtype=float)
     later = reference[reference >= after]
     if later.size < 3:
@@ -304,8 +310,17 @@ def peak_deviation(t, v, reference, after):
         return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (b - a))
 
     base = mean(max(t[0], after - period), after)
-    deviations = [(mean(a, b) - base, (a + b) / 2 - after) for a, b in zip(later[:-1], later[1:])]
-    return max(deviations, key=lambda item: abs(item[0]))
+    deviations = [mean(a, b) - base for a, b in zip(later[:-1], later[1:])]
+    centres = (later[:-1] + later[1:]) / 2 - after
+    j = int(np.argmax(np.abs(deviations)))
+    when = centres[j]
+    if 0 < j < len(deviations) - 1:
+        # a parabola through the peak period and its neighbours places the peak within the period
+        left, middle, right = deviations[j - 1:j + 2]
+        curvature = left - 2 * middle + right
+        if curvature != 0:
+            when += float(np.clip(0.5 * (left - right) / curvature, -0.5, 0.5)) * period
+    return deviations[j], float(when)
 
 
 def count_errors(clock, divider, n):
@@ -435,11 +450,16 @@ def run(corner, arguments):
     report("start2_plan_ns", planned2 * 1e9)
     report("start2_sample_margin_ps", margin * 1e12)
 
-    filters = [filter_values(1), filter_values(2)]
-    _, _, error2 = step_response(f1, f2, n1, n2, [b[1] for b in bands], (PUMP1_A, n2 * PUMP2_UNIT_A), filters)
-    step = step_size(float(np.max(np.abs(error2))), 3 * PERIOD / 4)
+    # the edge model sizes the step from a trial step, and must keep PFD2 inside a quarter period
+    parameters = model_parameters(corner, bands, (f1, f2), vmid)
+    trial = model_step(parameters, options.channel, 0.0, planned2, TRIAL_STEP)
+    step = step_size(trial["pfd2_peak"] / TRIAL_STEP, 3 * PERIOD / 4)
+    predicted = model_step(parameters, options.channel, 0.0, planned2, step)
     report("step_ns", step * 1e9)
-    report("pfd2_peak_estimate_ns", step * float(np.max(np.abs(error2))) * 1e9)
+    report("pfd2_peak_model_ns", predicted["pfd2_peak"] * 1e9)
+    if predicted["pfd2_peak"] >= 3 * PERIOD / 4:
+        raise BenchError(f"the model puts PFD2's peak at {predicted['pfd2_peak'] * 1e9:.1f} ns after a "
+                         f"{step * 1e9:.2f} ns step, a quarter period or more")
     report("start_cpu_s", time.process_time() + children_cpu())
 
     # both loops compare first on the first reference edge; every later edge is stepped, and the run ends a
@@ -455,6 +475,78 @@ def run(corner, arguments):
     if abs(start1) > START1_LIMIT or abs(start2) > START2_LIMIT * 3 * PERIOD:
         raise BenchError(f"the transistor run did not start in lock: first comparisons {start1 * 1e12:.1f} ps "
                          f"and {start2 * 1e9:.2f} ns")
+
+    # the model from the transistor run's own start through the same step
+    model = model_step(parameters, options.channel, start1, start2, step)
+    for name, value in agreement(dict(figures), model):
+        report(name, value)
+
+
+def linear_ring(target, gain, lock, temp):
+    """A ring that runs at target at the lock voltage and gains gain Hz/V, for every band code."""
+    volts = list(np.linspace(0.4, 1.3, 7))
+    curve = [target + gain * (v - lock) for v in volts]
+    return RingFit(temps=[temp], volts=volts, slow=[curve], fast=[curve], codes=[0, 255], share=[1.0, 0.0])
+
+
+def model_parameters(corner, bands, targets, vmid):
+    """The edge model at this corner from what the loop bench measures: each ring's gain at its band from ring 2's
+    own bench, the pump currents and the filters at the corner, and the detectors' and dividers' timing."""
+    import blockfit
+
+    currents = blockfit.pump_currents(corner, vmid)
+    filters = blockfit.filter_fits(corner)
+    timing = blockfit.timing(corner)
+    rings = {str(ring): linear_ring(target, gain, lock, corner.temp)
+             for ring, ((_, gain, lock), target) in enumerate(zip(bands, targets), 1)}
+    pumps = {key: PumpFit(volts=[0.4, 1.3], up=[up, up], down=[down, down], idle=[0.0, 0.0])
+             for key, (up, down) in currents.items()}
+    try:
+        return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rings=rings, pumps=pumps,
+                          filters=filters, timing=timing)
+    except ModelError as error:
+        raise BenchError(f"model parameters: {error}") from None
+
+
+def model_step(parameters, k, error1, error2, step):
+    """The edge model started in lock with first comparisons error1 and error2 and run through a reference step as
+    the transistor run is: PFD2's largest error after the step, and each control voltage's peak deviation and its
+    time, measured as transistor_figures measures them."""
+    first = MODEL_REFERENCE + parameters.timing.ref_delay
+    step_time = first + 0.75 * PERIOD
+    stop = first + 30 * PERIOD + step + 1.5 * PERIOD + 1e-9
+    try:
+        start = loops.aligned_start(parameters, k, (0, 0), error1, error2, MODEL_REFERENCE)
+        record = loops.step_run(parameters, k, (0, 0), start, step_time, step, stop)
+    except ModelError as error:
+        raise BenchError(f"model: {error}") from None
+    errors2 = np.asarray(record.errors2, dtype=float).reshape(-1, 2)
+    after = errors2[errors2[:, 0] >= step_time, 1]
+    if after.size < 10:
+        raise BenchError(f"the model made {after.size} comparisons of loop 2 after the step")
+    samples = np.asarray(record.samples, dtype=float)
+    result = {"pfd2_peak": float(np.max(np.abs(after)))}
+    for loop, period in ((1, 2 * PERIOD), (2, 3 * PERIOD)):
+        references = first + period * np.arange(int((stop - first) / period) + 1)
+        references = np.where(references >= step_time, references + step, references)
+        deviation, when = peak_deviation(samples[:, 0], samples[:, 2 + loop], references, step_time)
+        result[f"vctrl{loop}_peak"], result[f"vctrl{loop}_time"] = deviation, when
+    return result
+
+
+def agreement(transistor, model):
+    """Model figures beside the transistor run's, and the worst relative error of each loop's peak and its time."""
+    figures, errors = [], []
+    for loop in (1, 2):
+        peak, when = model[f"vctrl{loop}_peak"], model[f"vctrl{loop}_time"]
+        figures += [(f"model_vctrl{loop}_peak_mv", peak * 1e3), (f"model_vctrl{loop}_peak_ns", when * 1e9)]
+        for measured, modelled in ((transistor[f"vctrl{loop}_peak_mv"] * 1e-3, peak),
+                                   (transistor[f"vctrl{loop}_peak_ns"] * 1e-9, when)):
+            if measured == 0:
+                raise BenchError(f"loop {loop}: the transistor run shows no deviation to compare with")
+            errors.append(abs(modelled - measured) / abs(measured) * 100)
+    figures.append(("model_error_pct", max(errors)))
+    return figures
 
 
 def transistor_figures(corner, data, edges, plan, step_time):

@@ -290,6 +290,16 @@ def test_peak_deviation_finds_the_larger_swing():
     assert deviation == pytest.approx(0.05, rel=1e-3)
 
 
+def test_peak_deviation_places_a_broad_peak_between_period_centres():
+    reference = 10 * NS * np.arange(40)
+    t = np.linspace(0, 390 * NS, 39001)
+    for centre in (138 * NS, 203 * NS):
+        v = 0.8 - 0.05 * np.exp(-(((t - centre) / (40 * NS)) ** 2))
+        deviation, when = loop.peak_deviation(t, v, reference, 50 * NS)
+        assert deviation == pytest.approx(-0.05, rel=0.02)
+        assert when == pytest.approx(centre - 50 * NS, abs=1 * NS)
+
+
 def test_peak_deviation_needs_a_period_before_the_step():
     reference = 10 * NS * np.arange(20)
     t = np.linspace(0, 190 * NS, 1901)
