@@ -1,0 +1,79 @@
+up and down currents of each pump at one output voltage
+.param vout=0.85
+
+vdd vdd 0 {vdd}
+ven en 0 {vdd}
+vpreset preset 0 0
+vmid vmid 0 0.85
+
+* reference currents from the bias block: iref1 and iref2 at N2 = 2, 3 and 4
+ven_bias enbsrc 0 {vdd}
+ren_bias enbsrc en_bias 1k
+vhigh highsrc 0 {vdd}
+vlow lowsrc 0 0
+rn21a lowsrc n21_a 1k
+rn20a lowsrc n20_a 1k
+rn21b lowsrc n21_b 1k
+rn20b highsrc n20_b 1k
+rn21c highsrc n21_c 1k
+rn20c lowsrc n20_c 1k
+xbias_a vdd 0 en_bias n21_a n20_a vbn_a vbp_a vbnc_a vbpc_a iref_a iref_b bias
+xbias_b vdd 0 en_bias n21_b n20_b vbn_b vbp_b vbnc_b vbpc_b spare_b iref_c bias
+xbias_c vdd 0 en_bias n21_c n20_c vbn_c vbp_c vbnc_c vbpc_c spare_c iref_d bias
+
+* unused iref1 outputs sink from a pump-like diode
+xspare_b spare_b spare_b vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.2 as=14.2 pd=2.24 ps=42.84
+xspare_c spare_c spare_c vdd vdd sky130_fd_pr__pfet_01v8 w=80 l=10 nf=8 ad=11.2 as=14.2 pd=2.24 ps=42.84
+
+* steering inputs through the driver's impedance
+vup upsrc 0 {vdd}
+vupb upbsrc 0 0
+vdn dnsrc 0 0
+vdnb dnbsrc 0 {vdd}
+rup upsrc up 1k
+rupb upbsrc upb 1k
+rdn dnsrc dn 1k
+rdnb dnbsrc dnb 1k
+
+* pump 1 at 20 ua, pump 2 at 5, 7.5 and 10 ua
+xcp1 vdd 0 en preset vmid iref_a up upb dn dnb out_a chargepump
+xcp2 vdd 0 en preset vmid iref_b up upb dn dnb out_b chargepump
+xcp3 vdd 0 en preset vmid iref_c up upb dn dnb out_c chargepump
+xcp4 vdd 0 en preset vmid iref_d up upb dn dnb out_d chargepump
+
+* output held and swept, one ammeter a pump
+vout out 0 {vout}
+vma out_a out 0
+vmb out_b out 0
+vmc out_c out 0
+vmd out_d out 0
+
+.csparam vsupply={vdd}
+
+.control
+set num_threads=1
+option klu noopiter
+set numdgt=12
+
+* up held on
+op
+let up_1 = i(vma)
+let up_2_2 = i(vmb)
+let up_2_3 = i(vmc)
+let up_2_4 = i(vmd)
+print up_1 up_2_2 up_2_3 up_2_4
+
+* down held on
+alter vup dc=0
+alter vupb dc=$&vsupply
+alter vdn dc=$&vsupply
+alter vdnb dc=0
+op
+let down_1 = -i(vma)
+let down_2_2 = -i(vmb)
+let down_2_3 = -i(vmc)
+let down_2_4 = -i(vmd)
+print down_1 down_2_2 down_2_3 down_2_4
+rusage
+.endc
+.end
