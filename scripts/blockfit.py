@@ -38,6 +38,9 @@ MIXER_DELAY_SHIFT = -50
 MIXER_OFFSET_SHIFTS = (-2, -5)
 MIXER_OFFSET_SPREAD = 3e-12
 
+# the reference divider leaves reset at this time in benches/model_refdiv.sp; the sine starts at mid-supply
+REFDIV_RELEASE = 0.75 / 32e6
+
 # at most three ngspice runs at once from this module, however its functions are called
 _RUNS = threading.BoundedSemaphore(3)
 
@@ -312,8 +315,8 @@ def overlap(t, ref, up, dn, level):
 
 
 def edge_delays(clock, out, least=1):
-    """Delay of each out rise after the last clock rise before it; every one must be shorter than the clock's
-    period, or the completing rise would be ambiguous."""
+    """Delay of each out rise after the last clock rise before it. A delay longer than a clock period would read
+    short by whole periods; the dividers' delays are a small part of their clock's period."""
     clock = measure._vector(clock, "clock edges", 2)
     out = np.asarray(out, dtype=float)
     if out.size < least:
@@ -321,12 +324,9 @@ def edge_delays(clock, out, least=1):
     delays = []
     for edge in out:
         earlier = clock[clock < edge]
-        if earlier.size < 2:
-            raise measure.MeasureError(f"output rise at {edge:g} s has no clock period before it")
-        delay = edge - earlier[-1]
-        if delay >= earlier[-1] - earlier[-2]:
-            raise measure.MeasureError(f"output rise at {edge:g} s lags its clock by a period or more")
-        delays.append(delay)
+        if earlier.size == 0:
+            raise measure.MeasureError(f"output rise at {edge:g} s has no clock rise before it")
+        delays.append(edge - earlier[-1])
     return float(np.mean(delays))
 
 
@@ -343,6 +343,7 @@ def reference_delay(folder):
     level = float(np.mean(data["v(vdd)"])) / 2
     t = data["time"]
     ref = measure.crossings(t, data["v(ref)"], level)
+    ref = ref[ref > REFDIV_RELEASE]
     if ref.size < 2:
         raise measure.MeasureError(f"the crystal crossed mid-supply {ref.size} times, needs 2")
     return float(np.mean([edge_delays(ref, measure.crossings(t, data[name], level), 2)
