@@ -15,7 +15,7 @@ from spicerun import CORE, VMID, BenchError, parallel, simulate  # noqa: E402
 PUMPS = {"1": "cp1_20u", "2:2": "cp2_5u", "2:3": "cp2_7u5", "2:4": "cp2_10u"}
 PUMP_RANGE = (0.4, 1.3)
 
-# the pulse deck's timing, in step with the parameters of benches/model_pump_pulse.sp
+# pulse deck timing
 PULSE_FIRST = 2e-9
 PULSE_PERIOD = 5e-9
 PULSE_COUNT = 3
@@ -25,7 +25,7 @@ PULSE_LEAD = 1e-9
 FILTER_LEAST_POINTS = 6
 FILTER_TOLERANCE = 1e-3
 
-# control node ramp, one vcmon clock period each way, in step with benches/model_node.sp
+# control node ramp, one vcmon clock period each way
 NODE_START = 5e-9
 NODE_CLOCK = 31.25e-9
 NODE_LEAST_PERIODS = 10
@@ -141,7 +141,8 @@ def pump_fits(corner, overlap=None, workers=3):
     if overlap is None:
         overlap = _checked("detector overlap", detector_overlap, results[1][1])
 
-    _, folder = _run(corner, "model_pump_pulse", "model_pump_pulse.sp", {"width": overlap})
+    _, folder = _run(corner, "model_pump_pulse", "model_pump_pulse.sp",
+                     {"width": overlap, "first": PULSE_FIRST, "period": PULSE_PERIOD, "pulses": PULSE_COUNT})
     held = {key: [float(np.interp(VMID, volts, values)) for values in (up, down, idle)]
             for key, (volts, up, down, idle) in tables.items()}
     charges, _ = _checked("pump pulse", pulse_charge, folder, held)
@@ -270,7 +271,8 @@ def filter_fits(corner, workers=3):
         params.update({name.replace("_", f"{loop}_", 1): value for name, value in filter_instance(loop).items()})
     (_, filter_folder), (_, node_folder) = parallel(
         [lambda: _run(corner, "model_filter", "model_filter.sp", params),
-         lambda: _run(corner, "model_node", "model_node.sp")], min(workers, 2))
+         lambda: _run(corner, "model_node", "model_node.sp", {"start": NODE_START, "tclk": NODE_CLOCK})],
+        min(workers, 2))
     admittances = _checked("filter admittance", filter_admittances, filter_folder)
     node = _checked("control node", node_reading, node_folder)
     fits = {}
@@ -314,15 +316,19 @@ def overlap(t, ref, up, dn, level):
     return float(np.mean(overlaps))
 
 
-def edge_delays(clock, out, least=1):
-    """Delay of each out rise after the last clock rise before it. A delay longer than a clock period would read
-    short by whole periods; the dividers' delays are a small part of their clock's period."""
+def edge_delays(clock, out, least=1, nearest=False):
+    """Delay of each out rise after the last clock rise before it, or signed from the nearest clock rise. A delay
+    longer than a clock period would read short by whole periods; the dividers' delays are a small part of their
+    clock's period."""
     clock = measure._vector(clock, "clock edges", 2)
     out = np.asarray(out, dtype=float)
     if out.size < least:
         raise measure.MeasureError(f"{out.size} output rises, needs {least}")
     delays = []
     for edge in out:
+        if nearest:
+            delays.append(edge - clock[np.argmin(np.abs(clock - edge))])
+            continue
         earlier = clock[clock < edge]
         if earlier.size == 0:
             raise measure.MeasureError(f"output rise at {edge:g} s has no clock rise before it")
@@ -346,7 +352,8 @@ def reference_delay(folder):
     ref = ref[ref > REFDIV_RELEASE]
     if ref.size < 2:
         raise measure.MeasureError(f"the crystal crossed mid-supply {ref.size} times, needs 2")
-    return float(np.mean([edge_delays(ref, measure.crossings(t, data[name], level), 2)
+    # the squarer can trip before the sine reaches mid-supply (at ff_cold), so the delay is signed
+    return float(np.mean([edge_delays(ref, measure.crossings(t, data[name], level), 2, nearest=True)
                           for name in ("v(ref2)", "v(ref3)")]))
 
 

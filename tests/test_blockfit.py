@@ -300,6 +300,22 @@ def test_reference_delay_averages_ref2_and_ref3(tmp_path):
     assert blockfit.reference_delay(tmp_path) == pytest.approx(520 * PS, abs=2 * PS)
 
 
+def test_reference_delay_keeps_its_sign_when_the_squarer_trips_early(tmp_path):
+    t = np.arange(0, 270 * NS, 5 * PS)
+    ref = VDD / 2 + 0.4 * np.sin(2 * np.pi * 32e6 * t - np.pi / 2)
+    crystal = (np.arange(8) + 0.25) / 32e6
+    ref2 = square(t, crystal[1::2][:3] - 290 * PS, crystal[2::2][:3] - 290 * PS)
+    ref3 = square(t, crystal[1::3][:3] - 270 * PS, crystal[2::3][:3] - 270 * PS)
+    write_table(tmp_path / "refdiv.dat", ["time", "v(vdd)", "v(ref)", "v(ref2)", "v(ref3)"],
+                [t, np.full(t.size, VDD), ref, ref2, ref3])
+    assert blockfit.reference_delay(tmp_path) == pytest.approx(-280 * PS, abs=2 * PS)
+
+
+def test_reference_delay_fails_on_a_missing_file(tmp_path):
+    with pytest.raises(MeasureError):
+        blockfit.reference_delay(tmp_path)
+
+
 def mixer_log(tau=44.7 * PS, offset=25.4 * PS, latency=4676.9 * PS, drop=None):
     lines = []
     for shift in (-50, -20, -10, -5, -2):
