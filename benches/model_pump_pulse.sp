@@ -1,5 +1,5 @@
 charge of one up and down pulse pair into each pump's held output
-.param width=200p period=5n first=2n pulses=3
+.param width=380p period=5n first=2n pulses=3 vhold=0.85
 .param tstop={first + pulses*period}
 
 vdd vdd 0 {vdd}
@@ -67,7 +67,7 @@ xcp3 vdd 0 en preset vmid iref_c up_c upb_c dn_c dnb_c out_c chargepump
 xcp4 vdd 0 en preset vmid iref_d up_d upb_d dn_d dnb_d out_d chargepump
 
 * output held near mid-supply, one ammeter a pump
-vout out 0 0.85
+vout out 0 {vhold}
 vma out_a out 0
 vmb out_b out 0
 vmc out_c out 0

@@ -142,7 +142,7 @@ def pump_fits(corner, overlap=None, workers=3):
         overlap = _checked("detector overlap", detector_overlap, results[1][1])
 
     _, folder = _run(corner, "model_pump_pulse", "model_pump_pulse.sp",
-                     {"width": overlap, "first": PULSE_FIRST, "period": PULSE_PERIOD, "pulses": PULSE_COUNT})
+                     {"width": overlap, "first": PULSE_FIRST, "period": PULSE_PERIOD, "pulses": PULSE_COUNT, "vhold": VMID})
     held = {key: [float(np.interp(VMID, volts, values)) for values in (up, down, idle)]
             for key, (volts, up, down, idle) in tables.items()}
     charges, _ = _checked("pump pulse", pulse_charge, folder, held)
