@@ -26,7 +26,7 @@ xdiv1 tap1 div1 beh_div ratio={n1} ; beh:divider
 *real:pfd xpfd1 vdd 0 ref2 div1 up1 upb1 dn1 dnb1 pfd
 xpfd1 ref2 div1 up1 upb1 dn1 dnb1 beh_pfd ; beh:pfd
 xcp1 up1 dn1 vctrl1 beh_pump icp={icp1}
-xlf1 vctrl1 0 loopfilter r_l=86 ca_w=40 cb_w=8.5
+xlf1 vctrl1 0 loopfilter r_l=80 ca_w=48 cb_w=7
 
 * secondary loop
 xring2 vctrl2 tap2 beh_ring f0={f2} kvco={kvco2} phase=0
@@ -37,7 +37,7 @@ xdiv2 mix div2 beh_div ratio={n2} ; beh:divider
 *real:pfd xpfd2 vdd 0 div2 ref3 up2 upb2 dn2 dnb2 pfd
 xpfd2 div2 ref3 up2 upb2 dn2 dnb2 beh_pfd ; beh:pfd
 xcp2 up2 dn2 vctrl2 beh_pump icp={icp2}
-xlf2 vctrl2 0 loopfilter r_l=17.5 ca_w=120 cb_w=20
+xlf2 vctrl2 0 loopfilter r_l=16 ca_w=110 cb_w=20
 
 .ic v(vctrl1)=0.85 v(vctrl2)=0.85 v(xlf1.za)=0.85 v(xlf2.za)=0.85
 .options method=trap

@@ -9,9 +9,13 @@ from model.parameters import ModelError
 CHANNELS = range(75, 85)
 WINDOW = (0.55, 1.15)
 LOCK_TOLERANCE = 0.02
+# a loop counts as locked once its errors have stayed inside the tolerance this long
+LOCK_HOLD = 8e-6
+LOCK_CHUNK = 2e-6
+SPUR_SETTLE = 8e-6
 REFERENCE_START = 10e-9
 SPUR_WINDOW = 3e-6
-SPUR_STEP = 0.25e-9
+SPUR_STEP = 1e-9
 SPUR_LIMIT_HZ = 50e6
 
 
@@ -91,7 +95,7 @@ def random_start(k, vmid, seed):
 
 def lock_time(record, stop):
     """Time after which every comparison of both loops stays within LOCK_TOLERANCE of its period, or None when the
-    last miss lies within a tenth of the run's end or either loop made fewer than ten comparisons."""
+    last miss lies within LOCK_HOLD of the run's end or either loop made fewer than ten comparisons."""
     last = 0.0
     for loop, errors in ((1, record.errors1), (2, record.errors2)):
         errors = np.asarray(errors, dtype=float).reshape(-1, 2)
@@ -100,7 +104,7 @@ def lock_time(record, stop):
         outside = errors[np.abs(errors[:, 1]) > LOCK_TOLERANCE * comparison_period(loop), 0]
         if outside.size:
             last = max(last, float(outside[-1]))
-    if last > 0.9 * stop:
+    if last > stop - LOCK_HOLD:
         return None
     return last
 
@@ -134,20 +138,28 @@ def spur_at(frequencies, levels, offset):
     return float(levels[k])
 
 
-def channel_run(p, k, vmid, seed, stop, spur_window=0.0):
-    """A lock run of channel k from preset bands at vmid with seeded phases; with spur_window, the loop then runs on
-    and the output's phase is sampled for the spectrum."""
+def lock_run(p, k, vmid, seed, stop):
+    """Lock time of channel k from preset bands at vmid with seeded start phases, or None if the loops have not held
+    lock for LOCK_HOLD by stop. The run ends as soon as they have."""
+    loop = Loop(p, k, preset(p, k, vmid), random_start(k, vmid, seed))
+    t = 0.0
+    while t < stop:
+        t = min(t + LOCK_CHUNK, stop)
+        record = loop.run(t)
+        locked = lock_time(record, t)
+        if locked is not None:
+            return locked
+    return None
+
+
+def spur_run(p, k, vmid):
+    """Output spectrum of channel k in lock at its preset bands: started in lock, run SPUR_SETTLE for the dither to
+    find its pattern, then sampled for SPUR_WINDOW."""
     codes = preset(p, k, vmid)
-    loop = Loop(p, k, codes, random_start(k, vmid, seed))
-    record = loop.run(stop)
-    locked = lock_time(record, stop)
-    spectrum = None
-    if spur_window:
-        times = stop + np.arange(int(round(spur_window / SPUR_STEP))) * SPUR_STEP
-        record = loop.run(times[-1] + SPUR_STEP / 2, times)
-        samples = np.array(record.samples)
-        spectrum = output_spectrum(samples[:, 0], samples[:, 2])
-    return codes, locked, spectrum
+    loop = Loop(p, k, codes, aligned_start(p, k, codes, 0.0, 0.0, REFERENCE_START))
+    times = SPUR_SETTLE + np.arange(int(round(SPUR_WINDOW / SPUR_STEP))) * SPUR_STEP
+    samples = np.array(loop.run(times[-1] + SPUR_STEP / 2, times).samples)
+    return output_spectrum(samples[:, 0], samples[:, 2])
 
 
 # runs from a start in lock

@@ -177,10 +177,11 @@ class FilterFit:
 @dataclass
 class Timing:
     """Delays and the detectors' overlap. overlap: how long UP and DN are both high when the two edges coincide.
-    mixer_delay: from the ring-2 rise that samples ring 1 to the mixer's output rise, through the two retiming rises.
+    mixer_delay: from the last of the two retiming ring-2 rises to the mixer's output rise.
     mixer_offset: how long after the ring-2 rise a ring-1 rise is still read high. mixer_tau: regeneration time
     constant of the first retiming flop. div1_delay, div2_delay: from the clock rise that completes a count to the
-    divider's output rise. ref_delay: from the crystal's rise to ref2 and ref3."""
+    divider's output rise. ref_delay: from the crystal's mid-supply crossing to ref2 and ref3, which the squarer can
+    trip before it."""
     overlap: float
     mixer_delay: float
     mixer_offset: float = 0.0
@@ -191,7 +192,8 @@ class Timing:
 
     def __post_init__(self):
         for item in fields(self):
-            _number(f"timing {item.name}", getattr(self, item.name), None if item.name == "mixer_offset" else 0.0)
+            _number(f"timing {item.name}", getattr(self, item.name),
+                    None if item.name in ("mixer_offset", "ref_delay") else 0.0)
 
 
 @dataclass

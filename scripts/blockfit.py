@@ -31,7 +31,7 @@ NODE_CLOCK = 31.25e-9
 NODE_LEAST_PERIODS = 10
 
 # the signoff mixer bench clocks ring 2 at 448 MHz. The mixer's delay is two ring-2 periods (the two retiming
-# flops) and a fixed part, so at another ring-2 frequency it is mixer_delay - 2 / MIXER_RING2_HZ + 2 / f2.
+# flops) and a fixed part, which is what the model takes.
 MIXER_RING2_HZ = 448e6
 MIXER_PERIODS = 2
 MIXER_DELAY_SHIFT = -50
@@ -371,7 +371,8 @@ def mixer_sweep(text):
 
 
 def mixer_timing(folder):
-    """Delay at MIXER_RING2_HZ, offset and regeneration time constant from the signoff mixer bench's log. Its
+    """Delay beyond MIXER_PERIODS ring-2 periods, offset and regeneration time constant from the signoff mixer
+    bench's log, whose ring 2 runs at MIXER_RING2_HZ. Its
     bisection finds the data offset the first retiming flop cannot decide; a sweep point shift ps earlier has its
     data rise pin_offset_ps after the clock and is read high, so the offset read high is pin_offset - shift."""
     try:
@@ -392,7 +393,7 @@ def mixer_timing(folder):
         raise measure.MeasureError("the sweep points give offsets " + ", ".join(f"{x:g}" for x in offsets)
                                    + " s, too far apart")
     figures = dict(timing_post.mixer(folder))
-    return delay, float(np.mean(offsets)), float(figures["tau_ps"]) * 1e-12
+    return delay - periods, float(np.mean(offsets)), float(figures["tau_ps"]) * 1e-12
 
 
 def timing(corner, workers=3):

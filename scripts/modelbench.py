@@ -12,7 +12,7 @@ from model import loops  # noqa: E402
 from model.parameters import ModelError, Parameters, PumpFit  # noqa: E402
 
 SEEDS = (1, 2, 3)
-LOCK_STOP = 30e-6
+LOCK_STOP = 25e-6
 MODEL_WORKERS = 4
 
 # the pump's own row bounds the mismatch of every sample at 3 %, so the spur runs take that much where the corner's
@@ -48,30 +48,30 @@ def spur_parameters(p):
     return replace(p, pumps=pumps)
 
 
-def channel_job(arguments):
-    p, k, vmid, seed, spurs = arguments
-    codes, locked, spectrum = loops.channel_run(p, k, vmid, seed, LOCK_STOP, loops.SPUR_WINDOW if spurs else 0.0)
-    return k, seed, codes, locked, spectrum
+def lock_job(arguments):
+    p, k, vmid, seed = arguments
+    return loops.lock_run(p, k, vmid, seed, LOCK_STOP)
+
+
+def spur_job(arguments):
+    p, k, vmid = arguments
+    return loops.spur_run(p, k, vmid)
 
 
 def edge_figures(p, vmid):
+    cases = [(k, seed) for k in loops.CHANNELS for seed in SEEDS]
     spur_p = spur_parameters(p)
-    jobs = [(p, k, vmid, seed, False) for k in loops.CHANNELS for seed in SEEDS]
-    jobs += [(spur_p, k, vmid, SEEDS[0], True) for k in loops.CHANNELS]
     with concurrent.futures.ProcessPoolExecutor(max_workers=MODEL_WORKERS) as pool:
-        results = list(pool.map(channel_job, jobs))
+        locks = list(pool.map(lock_job, [(p, k, vmid, seed) for k, seed in cases]))
+        spectra = list(pool.map(spur_job, [(spur_p, k, vmid) for k in loops.CHANNELS]))
     figures = []
-    lock = [(locked, k, seed) for k, seed, _, locked, spectrum in results if spectrum is None]
-    unlocked = [(k, seed) for locked, k, seed in lock if locked is None]
+    unlocked = [case for case, locked in zip(cases, locks) if locked is None]
     figures.append(("unlocked_runs", len(unlocked)))
-    worst = max(lock, key=lambda item: np.inf if item[0] is None else item[0])
-    figures += [("lock_us", (LOCK_STOP if worst[0] is None else worst[0]) * 1e6),
-                ("lock_channel", worst[1]), ("lock_seed", worst[2])]
+    worst = max(zip(locks, cases), key=lambda item: np.inf if item[0] is None else item[0])
+    figures += [("lock_us", (LOCK_STOP if worst[0] is None else worst[0]) * 1e6), ("lock_channel", worst[1][0]),
+                ("lock_seed", worst[1][1])]
     spurs = []
-    for k, _, codes, _, spectrum in results:
-        if spectrum is None:
-            continue
-        frequencies, levels = spectrum
+    for k, (frequencies, levels) in zip(loops.CHANNELS, spectra):
         spurs.append((k, loops.spur_at(frequencies, levels, 16e6), loops.spur_at(frequencies, levels, 32e6 / 3),
                       float(np.max(levels)), float(frequencies[np.argmax(levels)])))
     for index, name in ((1, "spur16"), (2, "spur10"), (3, "spur_worst")):

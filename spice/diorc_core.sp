@@ -14,7 +14,7 @@ xring1 vdd vss en_ring vctrl1 vbn vbp band1_7 band1_6 band1_5 band1_4 band1_3 ba
 xdivn1 vdd vss ring1_out n13 n12 n11 n10 rst_div div1 tog1 divn1
 xpfd1 vdd vss ref2 div1 up1 upb1 dn1 dnb1 pfd
 xcp1 vdd vss en_cp1 preset1 vmid1 iref1 up1 upb1 dn1 dnb1 vctrl1 chargepump
-xlf1 vctrl1 vss loopfilter r_l=86 ca_w=40 cb_w=8.5 ; 172k, 6.4p, 0.15p: 1.3 MHz at the largest ring gain, 60 deg or more over its spread (linearised)
+xlf1 vctrl1 vss loopfilter r_l=80 ca_w=48 cb_w=7 ; 169k, 9.3p, 0.10p beside the node's 0.19p: 1.3 MHz at the largest ring gain, 60 deg or more over its spread (linearised)
 xvcmon1 vdd vss clk vctrl1 vmid1 hi1 lo1 vcmon
 
 * secondary loop, pfd inputs swapped because a slow difference must lower ring 2
@@ -24,7 +24,7 @@ xmixer vdd vss ring1_out ring2_out mix mixer
 xdivn2 vdd vss mix n21 n20 rst_div div2 tog2 divn2
 xpfd2 vdd vss div2 ref3 up2 upb2 dn2 dnb2 pfd
 xcp2 vdd vss en_cp2 preset2 vmid2 iref2 up2 upb2 dn2 dnb2 vctrl2 chargepump
-xlf2 vctrl2 vss loopfilter r_l=17.5 ca_w=120 cb_w=20 ; 35k, 58p, 0.81p: 0.85 MHz at the largest ring gain, 64 deg or more over its spread (linearised)
+xlf2 vctrl2 vss loopfilter r_l=16 ca_w=110 cb_w=20 ; 34k, 49p, 0.81p: 0.87 MHz at the largest ring gain, 61 deg or more over its spread (linearised)
 xvcmon2 vdd vss clk vctrl2 vmid2 hi2 lo2 vcmon
 
 * output

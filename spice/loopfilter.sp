@@ -1,4 +1,4 @@
-.subckt loopfilter vctrl vss r_l=17.5 ca_w=120 ca_units=1 cb_w=20
+.subckt loopfilter vctrl vss r_l=16 ca_w=110 ca_units=1 cb_w=20
 xr vctrl za vss sky130_fd_pr__res_xhigh_po w=1 l={r_l} ; same type as the pump reference resistor, so icp*r tracks over corners
 xca1 za vss sky130_fd_pr__cap_mim_m3_1 w={ca_w} l={ca_w} m={ca_units} ; stacked with xca2, 4 ff/um2; no mos cap, it would deplete in the window
 xca2 za vss sky130_fd_pr__cap_mim_m3_2 w={ca_w} l={ca_w} m={ca_units}

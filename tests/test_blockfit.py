@@ -331,7 +331,7 @@ def mixer_log(tau=44.7 * PS, offset=25.4 * PS, latency=4676.9 * PS, drop=None):
 def test_mixer_timing_from_the_signoff_log(tmp_path):
     (tmp_path / "run.log").write_text(mixer_log())
     delay, offset, tau = blockfit.mixer_timing(tmp_path)
-    assert delay == pytest.approx(4676.9 * PS)
+    assert delay == pytest.approx(4676.9 * PS - 2 / 448e6)
     assert offset == pytest.approx(25.4 * PS, abs=0.01 * PS)
     assert tau == pytest.approx(44.7 * PS, rel=1e-3)
 

@@ -318,9 +318,9 @@ def test_count_errors():
 
 def test_filter_values_from_the_core():
     r, ca, cb = loop.filter_values(2)
-    assert r == pytest.approx(35e3)
-    assert ca == pytest.approx(57.7e-12, rel=0.01) and cb == pytest.approx(0.812e-12, rel=0.01)
-    assert loop.filter_values(1)[0] == pytest.approx(172e3)
+    assert r == pytest.approx(32e3)
+    assert ca == pytest.approx(48.5e-12, rel=0.01) and cb == pytest.approx(0.812e-12, rel=0.01)
+    assert loop.filter_values(1)[0] == pytest.approx(160e3)
 
 
 def test_benches_hold_the_cores_filters():
