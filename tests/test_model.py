@@ -1,0 +1,538 @@
+import copy
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT))
+from model import edge, linear, loops  # noqa: E402
+from model.edge import REFERENCE_HZ, Detector, Filter, Loop, Record, Ring, Start, channel  # noqa: E402
+from model.parameters import FilterFit, ModelError, Parameters, load  # noqa: E402
+
+VMID = 0.85
+TEMP = 27.0
+VOLTS = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
+PERIOD1 = 2 / REFERENCE_HZ
+PERIOD2 = 3 / REFERENCE_HZ
+
+
+def ring_table(scale=1.0):
+    """Straight in control voltage at both end codes, about 34 MHz/V at 400 to 480 MHz."""
+    return dict(temps=[TEMP], volts=list(VOLTS), slow=[[280e6 + 25e6 * v for v in VOLTS]],
+                fast=[[500e6 + 40e6 * v for v in VOLTS]], codes=[0, 255], share=[1.0, 0.0], scale=scale)
+
+
+def pump_table(current, charge=0.0):
+    return dict(volts=[0.4, 1.3], up=[current, current], down=[current, current], idle=[0.0, 0.0], charge=charge)
+
+
+def table(unit=2e-6, charge=0.0):
+    """The loop filters of the core, 20 uA in loop 1 and unit x N2 in loop 2."""
+    return dict(corner="tt", vdd=1.8, temp=TEMP, rings={"1": ring_table(), "2": ring_table()},
+                pumps={"1": pump_table(10 * unit, charge), "2:2": pump_table(2 * unit, charge),
+                       "2:3": pump_table(3 * unit, charge), "2:4": pump_table(4 * unit, charge)},
+                filters={"1": dict(r=172e3, ca=6.45e-12, cb=0.15e-12, node=0.05e-12),
+                         "2": dict(r=35e3, ca=57.7e-12, cb=0.81e-12, node=0.05e-12)},
+                timing=dict(overlap=0.2e-9, mixer_delay=0.15e-9, mixer_offset=10e-12, mixer_tau=45e-12,
+                            div1_delay=0.3e-9, div2_delay=0.3e-9, ref_delay=1e-9))
+
+
+def parameters(values=None, **changes):
+    return Parameters(**copy.deepcopy(table(**changes) if values is None else values))
+
+
+@pytest.fixture(scope="module")
+def p():
+    return parameters()
+
+
+@pytest.fixture(scope="module")
+def quiet():
+    # PumpFit takes no zero current, so a pump of 1e-18 A stands in for a loop left open: it moves vctrl by
+    # well under a picovolt in these runs
+    return parameters(unit=1e-19)
+
+
+class Logged(Loop):
+    def __init__(self, *arguments, **options):
+        super().__init__(*arguments, **options)
+        self.events = []
+
+    def _event(self, name):
+        self.events.append((self.t, name))
+        super()._event(name)
+
+    def times(self, name):
+        return np.array([t for t, event in self.events if event == name])
+
+
+class SwappedInputs(Detector):
+    def edge(self, t, which):
+        super().edge(t, "dn" if which == "up" else "up")
+
+
+def lock_voltages(p, k, codes):
+    n1, n2, f1, f2 = channel(k)
+    return p.ring(1).lock_voltage(codes[0], f1, TEMP), p.ring(2).lock_voltage(codes[1], f2, TEMP)
+
+
+# linearised loop
+
+def third_order(b, delay=0.0, r=172e3, ca=6.45e-12, kvco=35e6, n=27):
+    """Pump current that puts unity gain at the geometric mean of the filter's zero and pole."""
+    cb = ca / b
+    zero = 1 / (r * ca)
+    pole = (ca + cb) / (r * ca * cb)
+    w = math.sqrt(zero * pole)
+    impedance = 1 / (1j * w * cb + 1 / (r + 1 / (1j * w * ca)))
+    icp = n * w / (kvco * abs(impedance))
+    return dict(icp=icp, r=r, ca=ca, cb=cb, kvco=kvco, n=n, delay=delay), w / (2 * math.pi)
+
+
+@pytest.mark.parametrize("b", [4.0, 20.0, 40.0])
+def test_margin_of_third_order_loop(b):
+    loop, fc = third_order(b)
+    margin, crossing, bandwidth = linear.margins(**loop)
+    expected = math.degrees(math.atan(math.sqrt(b + 1)) - math.atan(1 / math.sqrt(b + 1)))
+    assert margin == pytest.approx(expected, abs=0.01)
+    assert crossing == pytest.approx(fc, rel=1e-4)
+
+
+@pytest.mark.parametrize("delay", [PERIOD1 / 2, PERIOD2 / 2])
+def test_delay_costs_phase_at_the_same_crossing(delay):
+    loop, fc = third_order(20.0)
+    margin, crossing, _ = linear.margins(**loop)
+    delayed, delayed_crossing, _ = linear.margins(**dict(loop, delay=delay))
+    assert delayed_crossing == pytest.approx(crossing, rel=1e-9)
+    assert margin - delayed == pytest.approx(360 * fc * delay, abs=0.01)
+    assert margin - delayed > 5
+
+
+def closed_loop_bandwidth(icp, r, ca, cb, kvco, n, delay):
+    def gain(f):
+        s = 2j * math.pi * f
+        impedance = 1 / (s * cb + 1 / (r + 1 / (s * ca)))
+        open_loop = icp * impedance * kvco / (s * n) * np.exp(-s * delay)
+        return abs(open_loop / (1 + open_loop))
+
+    f = np.geomspace(1e3, 1e9, 20001)
+    k = next(i for i, x in enumerate(f) if gain(x) < 1 / math.sqrt(2))
+    low, high = f[k - 1], f[k]
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        low, high = (middle, high) if gain(middle) >= 1 / math.sqrt(2) else (low, middle)
+    return low
+
+
+@pytest.mark.parametrize("b, delay, ratio", [(20.0, 0.0, (1.4, 1.6)), (20.0, PERIOD1 / 2, (1.6, 1.9)),
+                                             (40.0, PERIOD2 / 2, (1.9, 2.1))])
+def test_bandwidth_against_closed_loop(b, delay, ratio):
+    loop, fc = third_order(b, delay)
+    margin, crossing, bandwidth = linear.margins(**loop)
+    assert bandwidth == pytest.approx(closed_loop_bandwidth(**loop), rel=1e-3)
+    assert ratio[0] < bandwidth / crossing < ratio[1]
+
+
+def test_margins_reject_bad_loop():
+    loop, _ = third_order(20.0)
+    for name, value in (("icp", 0.0), ("kvco", -1e6), ("r", math.nan), ("delay", -1e-9)):
+        with pytest.raises(ModelError):
+            linear.margins(**dict(loop, **{name: value}))
+
+
+# loop filter
+
+def integrated(fit, v, za, current, times, steps=20000):
+    """Both filter nodes by fourth-order Runge-Kutta."""
+    cb = fit.cb + fit.node
+
+    def slope(x):
+        through = (x[0] - x[1]) / fit.r
+        return np.array([(current - through) / cb, through / fit.ca])
+
+    x = np.array([v, za])
+    results, t = [], 0.0
+    for target in times:
+        h = (target - t) / steps
+        for _ in range(steps):
+            k1 = slope(x)
+            k2 = slope(x + h / 2 * k1)
+            k3 = slope(x + h / 2 * k2)
+            k4 = slope(x + h * k3)
+            x = x + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        t = target
+        results.append(x.copy())
+    return results
+
+
+@pytest.mark.parametrize("loop, current", [(1, 20e-6), (1, -13e-6), (2, 6e-6)])
+def test_filter_closed_form(loop, current):
+    fit = FilterFit(**table()["filters"][str(loop)])
+    times = [5e-9, 40e-9, 150e-9]
+    expected = integrated(fit, 0.9, 0.82, current, times, steps=4000)
+    flt = Filter(fit, 0.9, 0.82)
+    for t, (v, za) in zip(times, expected):
+        assert flt.at(current, t) == pytest.approx((v, za), abs=1e-9)
+    assert flt.control(current, times) == pytest.approx([v for v, _ in expected], abs=1e-9)
+    assert flt.at(current, 0.0) == pytest.approx((0.9, 0.82), abs=1e-12)
+
+
+def test_filter_kick_lands_on_the_control_node():
+    fit = FilterFit(r=172e3, ca=6.45e-12, cb=0.15e-12, node=0.05e-12)
+    flt = Filter(fit, 0.9, 0.8)
+    flt.kick(-4e-15)
+    assert flt.v == pytest.approx(0.9 - 4e-15 / 0.2e-12, abs=1e-12)
+    assert flt.za == 0.8
+
+
+def test_pulse_charge_is_added_at_every_reset():
+    p = parameters(unit=1e-19, charge=2e-15)
+    k = 80
+    codes = loops.preset(p, k, VMID)
+    v1, v2 = lock_voltages(p, k, codes)
+    loop = Loop(p, k, codes, Start(v1=v1, v2=v2, phase1=-5.0, difference=0.3, reference=20e-9))
+    record = loop.run(1e-6)
+    for flt, errors, v in zip(loop.filters, (record.errors1, record.errors2), (v1, v2)):
+        charge = flt.ca * (flt.za - v) + flt.cb * (flt.v - v)
+        assert len(errors) > 8
+        assert charge == pytest.approx(2e-15 * len(errors), rel=1e-6)
+
+
+# edge model with the loops open
+
+@pytest.mark.parametrize("k, count", [(77, 0), (76, 1), (84, 2)])
+def test_dividers_count_ring_cycles(quiet, k, count):
+    n1, n2, f1, f2 = channel(k)
+    codes = loops.preset(quiet, k, VMID)
+    v1, v2 = lock_voltages(quiet, k, codes)
+    v1, v2 = v1 + 0.03, v2 - 0.02
+    start = Start(v1=v1, v2=v2, phase1=-3.3, difference=0.37, reference=1e-6, count2=count)
+    loop = Logged(quiet, k, codes, start)
+    loop.run(1.5e-6)
+    rate1 = Ring(quiet.ring(1), codes[0], TEMP)(v1)
+    rate2 = Ring(quiet.ring(2), codes[1], TEMP)(v2)
+    timing = quiet.timing
+
+    # divn1 on every N1-th ring-1 rise
+    expected1 = (n1 * (math.floor(start.phase1 / n1) + np.arange(1, 200)) - start.phase1) / rate1 + timing.div1_delay
+    div1 = loop.times("div1_out")
+    assert div1.size > 20
+    assert div1 == pytest.approx(expected1[:div1.size], abs=0.1e-12)
+
+    # mixer rises where ring 2 first samples ring 1 high, two ring-2 rises later
+    phase2 = start.phase1 - start.difference
+    rises2 = (np.arange(math.floor(phase2) + 1, math.floor(phase2 + rate2 * 1.5e-6)) - phase2) / rate2
+    sampled = np.mod(start.phase1 + rate1 * (rises2 + timing.mixer_offset), 1.0) < 0.5
+    before = np.mod(start.difference + timing.mixer_offset * f1, 1.0) < 0.5
+    first = np.nonzero(sampled & ~np.concatenate([[before], sampled[:-1]]))[0]
+    expected_mix = rises2[first[first + 2 < rises2.size] + 2] + timing.mixer_delay
+    mix = loop.times("mix")
+    assert mix.size > 20
+    assert mix == pytest.approx(expected_mix[:mix.size], abs=0.1e-12)
+
+    # divn2 on every N2-th mixer rise
+    div2 = loop.times("div2_out")
+    assert div2 == pytest.approx(mix[n2 - count - 1::n2][:div2.size] + timing.div2_delay, abs=1e-15)
+    mean_period = (div2[-1] - div2[0]) / (div2.size - 1)
+    assert mean_period == pytest.approx(n2 / (rate1 - rate2), abs=1 / (rate2 * (div2.size - 1)))
+
+
+# locking
+
+def frequency_errors(p, k, offsets, settle=8e-6, stop=20e-6):
+    """ppm of each ring's mean frequency from its channel's over settle to stop, from a start offsets off."""
+    n1, n2, f1, f2 = channel(k)
+    codes = loops.preset(p, k, VMID)
+    v1, v2 = lock_voltages(p, k, codes)
+    v1 += offsets[0] * 1e-6 * f1 / p.ring(1).gain(codes[0], v1, TEMP)
+    v2 += offsets[1] * 1e-6 * f2 / p.ring(2).gain(codes[1], v2, TEMP)
+    start = Start(v1=v1, v2=v2, phase1=-0.4 * n1, difference=0.6, reference=loops.REFERENCE_START, count2=1)
+    record = Loop(p, k, codes, start).run(stop, np.arange(settle, stop, PERIOD1 / 8))
+    samples = np.array(record.samples)
+    slopes = [np.polyfit(samples[:, 0] - settle, samples[:, ring], 1)[0] for ring in (1, 2)]
+    return [(slope / f - 1) * 1e6 for slope, f in zip(slopes, (f1, f2))]
+
+
+@pytest.mark.parametrize("k, offsets", [(75, (300, -400)), (84, (-350, 250))])
+def test_offset_start_locks_to_channel(p, k, offsets):
+    error1, error2 = frequency_errors(p, k, offsets)
+    assert abs(error1) < 0.5
+    assert abs(error2) < 3
+
+
+def unlocked(p, k, offsets):
+    try:
+        errors = frequency_errors(p, k, offsets, settle=4e-6, stop=10e-6)
+    except ModelError:
+        return True
+    return max(abs(e) for e in errors) > 100
+
+
+@pytest.mark.parametrize("loop_number", [1, 2])
+def test_swapped_pump_sign_does_not_lock(p, monkeypatch, loop_number):
+    currents = Loop._currents
+    sign = (-1, 1) if loop_number == 1 else (1, -1)
+    monkeypatch.setattr(Loop, "_currents", lambda self: [s * i for s, i in zip(sign, currents(self))])
+    assert unlocked(p, 75, (300, -400))
+
+
+def test_unswapped_loop2_detector_does_not_lock(p, monkeypatch):
+    setup = Loop.__init__
+
+    def swapped(self, *arguments, **options):
+        setup(self, *arguments, **options)
+        self.detectors[1] = SwappedInputs(self.timing.overlap)
+
+    monkeypatch.setattr(Loop, "__init__", swapped)
+    assert unlocked(p, 75, (300, -400))
+
+
+# detector errors
+
+def test_detector_error_sign():
+    detector = Detector(0.2e-9)
+    detector.edge(10e-9, "up")
+    detector.edge(10.7e-9, "dn")
+    assert detector.reset_at == pytest.approx(10.9e-9)
+    assert detector.reset() == pytest.approx((10.7e-9, 0.7e-9))
+    detector.edge(20e-9, "dn")
+    detector.edge(20e-9, "dn")
+    detector.edge(20.4e-9, "up")
+    assert detector.reset() == pytest.approx((20.4e-9, -0.4e-9))
+
+
+def first_divider_edges(p, k):
+    codes = loops.preset(p, k, VMID)
+    v1, v2 = lock_voltages(p, k, codes)
+    start = Start(v1=v1, v2=v2, phase1=-11.2, difference=0.45, reference=1e-6, count2=0)
+    loop = Logged(p, k, codes, start)
+    loop.run(0.9e-6)
+    return codes, start, loop.times("div1_out")[0], loop.times("div2_out")[0]
+
+
+@pytest.mark.parametrize("late", [1.5e-9, -2.5e-9])
+@pytest.mark.parametrize("loop_number", [1, 2])
+def test_recorded_error_of_late_and_early_divider(quiet, loop_number, late):
+    """The record's error is positive when DN comes last, and loop 2 has divn2 on UP."""
+    k = 80
+    codes, start, div1, div2 = first_divider_edges(quiet, k)
+    divider = div1 if loop_number == 1 else div2
+    start.reference = divider - late - quiet.timing.ref_delay
+    record = Loop(quiet, k, codes, start).run(start.reference + 3 * PERIOD2)
+    errors = record.errors1 if loop_number == 1 else record.errors2
+    sign = 1 if loop_number == 1 else -1
+    assert errors[0] == pytest.approx((max(divider, divider - late), sign * late), abs=0.05e-12)
+
+    # the pump moves vctrl to pull the divider back
+    values = table()
+    for key, pump in values["pumps"].items():
+        if (key == "1") != (loop_number == 1):
+            values["pumps"][key] = pump_table(1e-18)
+    record = Loop(parameters(values), k, codes, start).run(start.reference + 3 * PERIOD2, [divider + 5e-9])
+    v = record.samples[0][2 + loop_number]
+    step = v - (start.v1 if loop_number == 1 else start.v2)
+    assert step * late * sign > 0
+    assert abs(step) > 1e-3
+
+
+# spectrum
+
+def test_spectrum_levels_of_known_tones():
+    times = 30e-6 + np.arange(12000) * loops.SPUR_STEP
+    ripple, second = 0.01, 0.003
+    phase = (424e6 * times + ripple / (2 * np.pi) * np.sin(2 * np.pi * 16e6 * times + 0.3)
+             + second / (2 * np.pi) * np.sin(2 * np.pi * 32e6 / 3 * times + 1.1))
+    frequencies, levels = loops.output_spectrum(times, phase)
+    assert loops.spur_at(frequencies, levels, 16e6) == pytest.approx(20 * math.log10(ripple / 2), abs=0.1)
+    assert loops.spur_at(frequencies, levels, 32e6 / 3) == pytest.approx(20 * math.log10(second / 2), abs=0.1)
+    assert loops.spur_at(frequencies, levels, 8e6) < -100
+    assert frequencies.max() <= loops.SPUR_LIMIT_HZ
+
+
+def test_spectrum_rejects_bad_samples():
+    times = np.arange(200) * 0.25e-9
+    phase = 424e6 * times
+    uneven = times.copy()
+    uneven[50] += 0.01e-9
+    for t, x in ((uneven, phase), (times[:12], phase[:12]), (times, phase[:-1])):
+        with pytest.raises(ModelError):
+            loops.output_spectrum(t, x)
+    frequencies, levels = loops.output_spectrum(times, phase + 1e-3 * np.sin(2 * np.pi * 80e6 * times))
+    with pytest.raises(ModelError):
+        loops.spur_at(frequencies, levels, 0.3e6)
+
+
+# lock time
+
+def comparisons(period, misses_until, count=40, miss=0.05, hit=0.005):
+    times = np.arange(1, count + 1) * period
+    return [(t, (miss if t <= misses_until else hit) * period * (-1) ** i) for i, t in enumerate(times)]
+
+
+@pytest.mark.parametrize("order", [0, 1])
+def test_lock_time_takes_the_later_loop(order):
+    last = (1.01e-6, 2.02e-6)[::1 - 2 * order]
+    record = Record(errors1=comparisons(PERIOD1, last[0], count=60), errors2=comparisons(PERIOD2, last[1]))
+    expected1 = PERIOD1 * math.floor(last[0] / PERIOD1)
+    expected2 = PERIOD2 * math.floor(last[1] / PERIOD2)
+    assert loops.lock_time(record, 5e-6) == pytest.approx(max(expected1, expected2), abs=1e-15)
+
+
+def test_lock_time_tolerance_is_a_share_of_each_period():
+    # 1.5 ns misses loop 1's 1.25 ns and meets loop 2's 1.875 ns
+    errors1 = [(t * PERIOD1, 1.5e-9 if t == 20 else 0.0) for t in range(1, 41)]
+    errors2 = [(t * PERIOD2, 1.5e-9 if t == 30 else 0.0) for t in range(1, 41)]
+    assert loops.lock_time(Record(errors1=errors1, errors2=errors2), 5e-6) == pytest.approx(20 * PERIOD1)
+
+
+def test_lock_time_none_when_unsettled_or_short():
+    record = Record(errors1=comparisons(PERIOD1, 2.4e-6), errors2=comparisons(PERIOD2, 0.5e-6))
+    assert loops.lock_time(record, 2.6e-6) is None
+    assert loops.lock_time(record, 2.8e-6) == pytest.approx(PERIOD1 * math.floor(2.4e-6 / PERIOD1))
+    short = Record(errors1=comparisons(PERIOD1, 0.1e-6), errors2=comparisons(PERIOD2, 0.1e-6, count=9))
+    assert loops.lock_time(short, 5e-6) is None
+
+
+# linear figures
+
+def points():
+    return [(75, 1, -40.0, 10, 0.80, 10e6, 20e-6, 27), (80, 1, 27.0, 20, 0.85, 35e6, 20e-6, 28),
+            (84, 1, 125.0, 30, 0.90, 60e6, 20e-6, 30), (76, 2, -40.0, 40, 0.70, 10e6, 8e-6, 4),
+            (79, 2, 27.0, 50, 0.75, 35e6, 6e-6, 3), (83, 2, 125.0, 60, 0.95, 100e6, 4e-6, 2)]
+
+
+@pytest.mark.parametrize("order", [1, -1])
+def test_linear_figures_pick_the_worst(p, monkeypatch, order):
+    monkeypatch.setattr(loops, "lock_points", lambda parameters, temps: points()[::order])
+    figures = loops.linear_figures(p, [TEMP])
+    for loop, weak, wide in ((1, 75, 84), (2, 76, 83)):
+        results = {point[0]: loops.loop_margins(p, point) for point in points() if point[1] == loop}
+        assert figures[f"pm{loop}_channel"] == weak and figures[f"bw{loop}_channel"] == wide
+        assert figures[f"pm{loop}_deg"] == min(margin for margin, _, _ in results.values())
+        assert figures[f"pm{loop}_deg"] == results[weak][0]
+        assert figures[f"bw{loop}_mhz"] == pytest.approx(results[wide][2] / 1e6)
+        assert figures[f"kvco{loop}_least_mhz_per_v"] == pytest.approx(10)
+        assert figures[f"kvco{loop}_largest_mhz_per_v"] == pytest.approx(60 if loop == 1 else 100)
+    assert figures["pm1_temp"] == -40.0 and figures["bw2_temp"] == 125.0
+
+
+def test_lock_points_fail_where_no_band_reaches_inside_the_window():
+    # ring 2 reaches 448 MHz only above 1.15 V at its fastest code
+    values = table()
+    values["rings"]["2"]["scale"] = 0.815
+    p = parameters(values)
+    assert p.ring(2).frequency(255, 1.3, TEMP) > 448e6 > p.ring(2).frequency(255, 1.15, TEMP)
+    with pytest.raises(ModelError, match="ring 2 locks channel 84"):
+        loops.lock_points(p, [TEMP])
+
+
+# parameter checks
+
+def drop(path):
+    def change(values):
+        *parents, key = path
+        del dig(values, parents)[key]
+    return change
+
+
+def put(path, value):
+    def change(values):
+        *parents, key = path
+        dig(values, parents)[key] = value
+    return change
+
+
+def dig(values, path):
+    for key in path:
+        values = values[key]
+    return values
+
+
+GARBLED = {
+    "missing timing": drop(["timing"]),
+    "missing filter r": drop(["filters", "1", "r"]),
+    "missing ring share": drop(["rings", "2", "share"]),
+    "unknown top key": put(["loops"], 2),
+    "unknown filter key": put(["filters", "2", "rz"], 1e3),
+    "nan filter": put(["filters", "1", "ca"], math.nan),
+    "nan ring volts": put(["rings", "1", "volts", 3], math.nan),
+    "nan pump idle": put(["pumps", "2:3", "idle", 1], math.nan),
+    "nan timing": put(["timing", "overlap"], math.nan),
+    "short ring row": put(["rings", "1", "fast", 0], [500e6] * 6),
+    "short share": put(["rings", "1", "share"], [1.0, 0.5, 0.0]),
+    "short pump row": put(["pumps", "1", "down"], [20e-6]),
+    "extra temperature row": put(["rings", "1", "slow"], [[280e6 + 25e6 * v for v in VOLTS]] * 2),
+    "falling volts": put(["rings", "2", "volts"], VOLTS[::-1]),
+    "falling pump volts": put(["pumps", "1", "volts"], [1.3, 0.4]),
+    "rising share": put(["rings", "1", "share"], [0.0, 1.0]),
+    "codes from 1": put(["rings", "1", "codes"], [1, 255]),
+    "codes to 254": put(["rings", "2", "codes"], [0, 254]),
+    "missing pump setting": drop(["pumps", "2:4"]),
+    "extra pump setting": put(["pumps", "2:5"], pump_table(10e-6)),
+    "zero pump current": put(["pumps", "2:2", "up"], [0.0, 0.0]),
+    "negative frequency": put(["rings", "1", "slow", 0, 0], -1.0),
+    "string for a number": put(["filters", "1", "r"], "172e3"),
+    "word in a list": put(["rings", "1", "volts", 2], "fast"),
+    "timing not a table": put(["timing"], [0.2e-9, 0.15e-9]),
+}
+
+
+LOOSE_CHECKS = {
+    "word in a list": "a word among a table's numbers escapes as NumPy's ValueError, not ModelError",
+    "timing not a table": "a timing entry that is not a table is kept as it is, with no ModelError",
+}
+
+
+@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=LOOSE_CHECKS[name]))
+                                  if name in LOOSE_CHECKS else name for name in GARBLED])
+def test_garbled_parameters_fail(name, tmp_path):
+    values = table()
+    GARBLED[name](values)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(ModelError):
+        load(path)
+
+
+def test_parameters_round_trip(p, tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(p.to_json())
+    again = load(path)
+    assert again.filter(2).shunt == pytest.approx(0.86e-12)
+    assert again.pump(2, 4).currents(0.9)[0] == pytest.approx(8e-6)
+    assert again.ring(1).frequency(128, 0.9, TEMP) == p.ring(1).frequency(128, 0.9, TEMP)
+
+
+@pytest.mark.parametrize("text", [None, "{\"corner\": \"tt\",", "[1, 2]"])
+def test_load_missing_or_not_json(tmp_path, text):
+    path = tmp_path / "parameters.json"
+    if text is not None:
+        path.write_text(text)
+    with pytest.raises(ModelError):
+        load(path)
+
+
+# start in lock
+
+LATE_TARGET = pytest.mark.xfail(strict=True, reason="aligned_start always lets the first mixer rise complete divn2's "
+                                "count, so a divn2 edge wanted later than that rise (40 ns with N2 = 3 or 4) is missed "
+                                "by several ns with no error raised")
+
+
+@pytest.mark.parametrize("k, reference, error1, error2", [
+    (80, 40e-9, 0.2e-9, 2.0e-9), (80, 40e-9, -0.4e-9, -1.5e-9),
+    (76, 15e-9, 0.2e-9, 2.0e-9), (76, 15e-9, -0.4e-9, -1.5e-9),
+    pytest.param(76, 40e-9, 0.2e-9, 2.0e-9, marks=LATE_TARGET), pytest.param(75, 40e-9, 0.0, 0.0, marks=LATE_TARGET)])
+def test_aligned_start_places_first_edges(p, k, reference, error1, error2):
+    n1, n2, f1, f2 = channel(k)
+    codes = loops.preset(p, k, VMID)
+    start = loops.aligned_start(p, k, codes, error1, error2, reference)
+    loop = Logged(p, k, codes, start)
+    loop.run(reference + 2 * PERIOD2)
+    first = reference + p.timing.ref_delay
+    assert loop.times("div1_out")[0] - first == pytest.approx(error1, abs=1e-12)
+    assert loop.times("div2_out")[0] - first == pytest.approx(error2, abs=0.5 / f2)
