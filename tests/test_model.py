@@ -9,7 +9,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
-from model import edge, linear, loops  # noqa: E402
+from model import linear, loops  # noqa: E402
 from model.edge import REFERENCE_HZ, Detector, Filter, Loop, Record, Ring, Start, channel  # noqa: E402
 from model.parameters import FilterFit, ModelError, Parameters, load  # noqa: E402
 
@@ -52,8 +52,8 @@ def p():
 
 @pytest.fixture(scope="module")
 def quiet():
-    # PumpFit takes no zero current, so a pump of 1e-18 A stands in for a loop left open: it moves vctrl by
-    # well under a picovolt in these runs
+    # PumpFit takes no zero current, so pumps of 1e-18 A and less stand in for open loops: they move vctrl by
+    # well under a nanovolt in these runs
     return parameters(unit=1e-19)
 
 
@@ -96,7 +96,7 @@ def third_order(b, delay=0.0, r=172e3, ca=6.45e-12, kvco=35e6, n=27):
 @pytest.mark.parametrize("b", [4.0, 20.0, 40.0])
 def test_margin_of_third_order_loop(b):
     loop, fc = third_order(b)
-    margin, crossing, bandwidth = linear.margins(**loop)
+    margin, crossing, _ = linear.margins(**loop)
     expected = math.degrees(math.atan(math.sqrt(b + 1)) - math.atan(1 / math.sqrt(b + 1)))
     assert margin == pytest.approx(expected, abs=0.01)
     assert crossing == pytest.approx(fc, rel=1e-4)
@@ -128,6 +128,7 @@ def closed_loop_bandwidth(icp, r, ca, cb, kvco, n, delay):
     return low
 
 
+# the last case keeps 57 deg after the delay takes 15 deg, and its bandwidth is 1.98 times fc
 @pytest.mark.parametrize("b, delay, ratio", [(20.0, 0.0, (1.4, 1.6)), (20.0, PERIOD1 / 2, (1.6, 1.9)),
                                              (40.0, PERIOD2 / 2, (1.9, 2.1))])
 def test_bandwidth_against_closed_loop(b, delay, ratio):
@@ -280,7 +281,7 @@ def test_swapped_pump_sign_does_not_lock(p, monkeypatch, loop_number):
     assert unlocked(p, 75, (300, -400))
 
 
-def test_unswapped_loop2_detector_does_not_lock(p, monkeypatch):
+def test_loop2_with_divn2_on_dn_does_not_lock(p, monkeypatch):
     setup = Loop.__init__
 
     def swapped(self, *arguments, **options):
@@ -289,6 +290,16 @@ def test_unswapped_loop2_detector_does_not_lock(p, monkeypatch):
 
     monkeypatch.setattr(Loop, "__init__", swapped)
     assert unlocked(p, 75, (300, -400))
+
+
+@pytest.mark.xfail(strict=True, reason="the filter has no rails and the pump table is held flat past its ends, so "
+                   "the first comparisons of the model bench's seed 1 on channel 75 (divn1 20 ns late) lift vctrl1 to "
+                   "2.4 V, above the supply, where the ring fit is extrapolated")
+def test_acquisition_keeps_vctrl_inside_the_supply(p):
+    k = 75
+    loop = Loop(p, k, loops.preset(p, k, VMID), loops.random_start(k, VMID, 1))
+    samples = np.array(loop.run(1e-6, np.arange(0, 1e-6, 0.5e-9)).samples)
+    assert samples[:, 3:].min() >= 0 and samples[:, 3:].max() <= p.vdd
 
 
 # detector errors
