@@ -27,14 +27,18 @@ def channel(k):
 
 
 class Ring:
-    """A ring's frequency against its control voltage at one band code and temperature."""
+    """A ring's frequency against its control voltage at one band code and temperature. Past the fitted range the
+    frequency goes on straight with the gain at the range's end, so a loop pulling through it keeps its sign."""
 
     def __init__(self, fit, code, temp):
         self.fit, self.code, self.temp = fit, code, temp
-        share = fit.code_share(code)
+        self.share = fit.code_share(code)
         self.slow = self._coefficients(fit, "slow", temp)
         self.fast = self._coefficients(fit, "fast", temp)
-        self.share = share
+        self.low, self.high = float(fit.volts[0]), float(fit.volts[-1])
+        step = 1e-4
+        self.ends = [(edge, self._fitted(edge), (self._fitted(edge + step) - self._fitted(edge - step)) / (2 * step))
+                     for edge in (self.low, self.high)]
 
     @staticmethod
     def _coefficients(fit, name, temp):
@@ -46,12 +50,31 @@ class Ring:
         w = (temp - temps[k]) / (temps[k + 1] - temps[k])
         return [float(c) for c in fits[k] * (1 - w) + fits[k + 1] * w]
 
-    def __call__(self, v):
+    def _fitted(self, v):
         a = self.slow
         b = self.fast
         slow = ((a[0] * v + a[1]) * v + a[2]) * v + a[3]
         fast = ((b[0] * v + b[1]) * v + b[2]) * v + b[3]
         return self.fit.scale / (self.share / slow + (1 - self.share) / fast)
+
+    def __call__(self, v):
+        if v < self.low or v > self.high:
+            edge, value, gain = self.ends[1 if v > self.high else 0]
+            return value + gain * (v - edge)
+        return self._fitted(v)
+
+    def lock_voltage(self, target):
+        """Control voltage inside the fitted range at which the ring runs at target, or None."""
+        low, high = self.low, self.high
+        if not self(low) <= target <= self(high):
+            return None
+        for _ in range(60):
+            middle = (low + high) / 2
+            if self(middle) < target:
+                low = middle
+            else:
+                high = middle
+        return (low + high) / 2
 
 
 class Filter:
@@ -183,7 +206,7 @@ class Loop:
     def _currents(self):
         currents = []
         for pump, detector, flt in zip(self.pumps, self.detectors, self.filters):
-            up, down, idle = pump.currents(flt.v)
+            up, down, idle = pump.currents(flt.v, self.p.vdd)
             if detector.up or detector.dn:
                 currents.append((up if detector.up else 0.0) - (down if detector.dn else 0.0))
             else:

@@ -95,11 +95,13 @@ def random_start(k, vmid, seed):
 
 def lock_time(record, stop):
     """Time after which every comparison of both loops stays within LOCK_TOLERANCE of its period, or None when the
-    last miss lies within LOCK_HOLD of the run's end or either loop made fewer than ten comparisons."""
+    last miss lies within LOCK_HOLD of the run's end, or either loop made fewer than ten comparisons or none in its
+    last four periods."""
     last = 0.0
     for loop, errors in ((1, record.errors1), (2, record.errors2)):
         errors = np.asarray(errors, dtype=float).reshape(-1, 2)
-        if len(errors) < 10:
+        # a detector that stopped comparing has not locked
+        if len(errors) < 10 or errors[-1, 0] < stop - 4 * comparison_period(loop):
             return None
         outside = errors[np.abs(errors[:, 1]) > LOCK_TOLERANCE * comparison_period(loop), 0]
         if outside.size:
@@ -166,8 +168,9 @@ def spur_run(p, k, vmid):
 
 def aligned_start(p, k, codes, error1, error2, reference, temp=None, points=4000):
     """A start with both rings at their lock voltages and the first divn1 and divn2 edges error1 and error2 after the
-    first reference edge. divn1's edge is set exactly through ring 1's phase; divn2's comes from the mixer, whose
-    output rises only on ring-2 rises, so ring 2's phase is chosen from a fine scan to land it nearest."""
+    first reference edge. divn1's edge is set exactly through ring 1's phase. divn2's comes from the mixer, whose
+    output rises only on ring-2 rises, so ring 2's phase is chosen from a fine scan, with divn2's count started so
+    that the mixer rise nearest the target completes it. Fails when that rise misses by over half a ring-2 period."""
     n1, n2, f1, f2 = channel(k)
     temp = p.temp if temp is None else temp
     voltages = [p.ring(1).lock_voltage(codes[0], f1, temp), p.ring(2).lock_voltage(codes[1], f2, temp)]
@@ -184,12 +187,16 @@ def aligned_start(p, k, codes, error1, error2, reference, temp=None, points=4000
     for difference in np.arange(points) / points:
         phase2 = phase1 - difference
         crossing = (math.floor(difference + offset) + 1 - difference - offset) / (f1 - f2)
-        rise = math.floor(phase2 + f2 * crossing) + 1 + RETIMING_RISES
-        miss = abs((rise - phase2) / f2 - target)
-        if best is None or miss < best[0]:
-            best = (miss, difference)
+        for rises in range(n2):
+            later = crossing + rises / (f1 - f2)
+            rise = math.floor(phase2 + f2 * later) + 1 + RETIMING_RISES
+            miss = abs((rise - phase2) / f2 - target)
+            if best is None or miss < best[0]:
+                best = (miss, difference, rises)
+    if best[0] > 0.5 / f2:
+        raise ModelError(f"divn2's first edge can come no nearer than {best[0] * 1e9:.2f} ns to its target")
     return Start(v1=voltages[0], v2=voltages[1], phase1=phase1, difference=best[1], reference=reference,
-                 count2=n2 - 1)
+                 count2=(n2 - 1 - best[2]) % n2)
 
 
 def step_run(p, k, codes, start, step_time, step, stop, sample_step=SPUR_STEP):

@@ -12,7 +12,10 @@ class ModelError(ValueError):
 
 
 def _numbers(name, values, length=None):
-    array = np.asarray(values, dtype=float)
+    try:
+        array = np.asarray(values, dtype=float)
+    except (TypeError, ValueError):
+        raise ModelError(f"{name} is not a list of numbers") from None
     if array.ndim != 1 or array.size == 0 or not np.all(np.isfinite(array)):
         raise ModelError(f"{name} is not a list of finite numbers")
     if length is not None and array.size != length:
@@ -114,9 +117,8 @@ class RingFit:
     def lock_voltage(self, code, target, temp):
         """The control voltage at which the code runs at target, by bisection over the measured range, or None."""
         volts = np.asarray(self.volts, dtype=float)
-        low, high = volts[0], volts[-1]
-        f_low, f_high = self.frequency(code, low, temp), self.frequency(code, high, temp)
-        if not f_low <= target <= f_high:
+        low, high = float(volts[0]), float(volts[-1])
+        if not self.frequency(code, low, temp) <= target <= self.frequency(code, high, temp):
             return None
         for _ in range(60):
             middle = (low + high) / 2
@@ -147,9 +149,15 @@ class PumpFit:
         _numbers("pump idle", self.idle, volts.size)
         _number("pump charge", self.charge)
 
-    def currents(self, v):
-        return (float(np.interp(v, self.volts, self.up)), float(np.interp(v, self.volts, self.down)),
-                float(np.interp(v, self.volts, self.idle)))
+    def currents(self, v, vdd=None):
+        """Up, down and idle current at v. Past the measured range the up current falls straight to zero at vdd and
+        the down current to zero at ground, as the source and sink leave saturation."""
+        up, down = float(np.interp(v, self.volts, self.up)), float(np.interp(v, self.volts, self.down))
+        if vdd is not None and v > self.volts[-1]:
+            up *= max(0.0, (vdd - v) / (vdd - self.volts[-1]))
+        if v < self.volts[0]:
+            down *= max(0.0, v / self.volts[0])
+        return up, down, float(np.interp(v, self.volts, self.idle))
 
     def mismatch_pct(self):
         up, down = np.asarray(self.up), np.asarray(self.down)
@@ -222,6 +230,8 @@ class Parameters:
                     raise ModelError(f"{name} {key} is not a {kind.__name__}")
         if isinstance(self.timing, dict):
             self.timing = _build(Timing, self.timing, "timing")
+        elif not isinstance(self.timing, Timing):
+            raise ModelError("timing is not a table")
 
     def ring(self, loop):
         return self.rings[str(loop)]

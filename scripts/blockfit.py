@@ -396,6 +396,12 @@ def mixer_timing(folder):
     return delay - periods, float(np.mean(offsets)), float(figures["tau_ps"]) * 1e-12
 
 
+def measured_overlap(corner):
+    """The detector overlap alone, from its own run."""
+    _, folder = _run(corner, "model_pfd", "model_pfd.sp")
+    return _checked("detector overlap", detector_overlap, folder)
+
+
 def timing(corner, workers=3):
     """Detector overlap, mixer, divider and reference delays at the corner, one transient each."""
     runs = parallel([lambda: _run(corner, "model_mixer", "mixer.sp"),

@@ -12,7 +12,7 @@ from spicerun import CORE, REFERENCE_HZ, ROOT, VMID, BenchError, channel, childr
 
 sys.path.insert(0, str(ROOT))
 from model import loops  # noqa: E402
-from model.parameters import ModelError, Parameters, PumpFit, RingFit  # noqa: E402
+from model.parameters import ModelError, Parameters, PumpFit, RingFit, Timing  # noqa: E402
 
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 300e-12
@@ -491,12 +491,14 @@ def linear_ring(target, gain, lock, temp):
 
 def model_parameters(corner, bands, targets, vmid):
     """The edge model at this corner from what the loop bench measures: each ring's gain at its band from ring 2's
-    own bench, the pump currents and the filters at the corner, and the detectors' and dividers' timing."""
+    own bench, and the pump currents, the filters, the control node and the detectors' overlap at the corner."""
     import blockfit
 
-    currents = blockfit.pump_currents(corner, vmid)
-    filters = blockfit.filter_fits(corner)
-    timing = blockfit.timing(corner)
+    currents, filters, overlap = parallel([lambda: blockfit.pump_currents(corner, vmid),
+                                           lambda: blockfit.filter_fits(corner),
+                                           lambda: blockfit.measured_overlap(corner)], 2)
+    # the comparison is made in times after the step, which no fixed delay of a divider or the mixer moves
+    timing = Timing(overlap=overlap, mixer_delay=0.0)
     rings = {str(ring): linear_ring(target, gain, lock, corner.temp)
              for ring, ((_, gain, lock), target) in enumerate(zip(bands, targets), 1)}
     pumps = {key: PumpFit(volts=[0.4, 1.3], up=[up, up], down=[down, down], idle=[0.0, 0.0])

@@ -292,9 +292,6 @@ def test_loop2_with_divn2_on_dn_does_not_lock(p, monkeypatch):
     assert unlocked(p, 75, (300, -400))
 
 
-@pytest.mark.xfail(strict=True, reason="the filter has no rails and the pump table is held flat past its ends, so "
-                   "the first comparisons of the model bench's seed 1 on channel 75 (divn1 20 ns late) lift vctrl1 to "
-                   "2.4 V, above the supply, where the ring fit is extrapolated")
 def test_acquisition_keeps_vctrl_inside_the_supply(p):
     k = 75
     loop = Loop(p, k, loops.preset(p, k, VMID), loops.random_start(k, VMID, 1))
@@ -379,33 +376,40 @@ def test_spectrum_rejects_bad_samples():
 
 # lock time
 
-def comparisons(period, misses_until, count=40, miss=0.05, hit=0.005):
+def comparisons(period, misses_until, count=None, miss=0.05, hit=0.005, stop=None):
+    count = count if count is not None else int(stop / period)
     times = np.arange(1, count + 1) * period
     return [(t, (miss if t <= misses_until else hit) * period * (-1) ** i) for i, t in enumerate(times)]
 
 
 @pytest.mark.parametrize("order", [0, 1])
 def test_lock_time_takes_the_later_loop(order):
+    stop = 12e-6
     last = (1.01e-6, 2.02e-6)[::1 - 2 * order]
-    record = Record(errors1=comparisons(PERIOD1, last[0], count=60), errors2=comparisons(PERIOD2, last[1]))
+    record = Record(errors1=comparisons(PERIOD1, last[0], stop=stop), errors2=comparisons(PERIOD2, last[1], stop=stop))
     expected1 = PERIOD1 * math.floor(last[0] / PERIOD1)
     expected2 = PERIOD2 * math.floor(last[1] / PERIOD2)
-    assert loops.lock_time(record, 5e-6) == pytest.approx(max(expected1, expected2), abs=1e-15)
+    assert loops.lock_time(record, stop) == pytest.approx(max(expected1, expected2), abs=1e-15)
 
 
 def test_lock_time_tolerance_is_a_share_of_each_period():
     # 1.5 ns misses loop 1's 1.25 ns and meets loop 2's 1.875 ns
-    errors1 = [(t * PERIOD1, 1.5e-9 if t == 20 else 0.0) for t in range(1, 41)]
-    errors2 = [(t * PERIOD2, 1.5e-9 if t == 30 else 0.0) for t in range(1, 41)]
-    assert loops.lock_time(Record(errors1=errors1, errors2=errors2), 5e-6) == pytest.approx(20 * PERIOD1)
+    stop = 10e-6
+    errors1 = [(t * PERIOD1, 1.5e-9 if t == 20 else 0.0) for t in range(1, int(stop / PERIOD1) + 1)]
+    errors2 = [(t * PERIOD2, 1.5e-9 if t == 30 else 0.0) for t in range(1, int(stop / PERIOD2) + 1)]
+    assert loops.lock_time(Record(errors1=errors1, errors2=errors2), stop) == pytest.approx(20 * PERIOD1)
 
 
 def test_lock_time_none_when_unsettled_or_short():
-    record = Record(errors1=comparisons(PERIOD1, 2.4e-6), errors2=comparisons(PERIOD2, 0.5e-6))
-    assert loops.lock_time(record, 2.6e-6) is None
-    assert loops.lock_time(record, 2.8e-6) == pytest.approx(PERIOD1 * math.floor(2.4e-6 / PERIOD1))
-    short = Record(errors1=comparisons(PERIOD1, 0.1e-6), errors2=comparisons(PERIOD2, 0.1e-6, count=9))
-    assert loops.lock_time(short, 5e-6) is None
+    last = 2.4e-6
+    for stop, locked in ((last + loops.LOCK_HOLD - 0.2e-6, False), (last + loops.LOCK_HOLD + 0.2e-6, True)):
+        record = Record(errors1=comparisons(PERIOD1, last, stop=stop), errors2=comparisons(PERIOD2, 0.5e-6, stop=stop))
+        expected = PERIOD1 * math.floor(last / PERIOD1) if locked else None
+        assert loops.lock_time(record, stop) == (pytest.approx(expected) if locked else None)
+    short = Record(errors1=comparisons(PERIOD1, 0.1e-6, stop=12e-6), errors2=comparisons(PERIOD2, 0.1e-6, count=9))
+    assert loops.lock_time(short, 12e-6) is None
+    stalled = Record(errors1=comparisons(PERIOD1, 0.1e-6, stop=12e-6), errors2=comparisons(PERIOD2, 0.1e-6, stop=9e-6))
+    assert loops.lock_time(stalled, 12e-6) is None
 
 
 # linear figures
@@ -492,14 +496,7 @@ GARBLED = {
 }
 
 
-LOOSE_CHECKS = {
-    "word in a list": "a word among a table's numbers escapes as NumPy's ValueError, not ModelError",
-    "timing not a table": "a timing entry that is not a table is kept as it is, with no ModelError",
-}
-
-
-@pytest.mark.parametrize("name", [pytest.param(name, marks=pytest.mark.xfail(strict=True, reason=LOOSE_CHECKS[name]))
-                                  if name in LOOSE_CHECKS else name for name in GARBLED])
+@pytest.mark.parametrize("name", list(GARBLED))
 def test_garbled_parameters_fail(name, tmp_path):
     values = table()
     GARBLED[name](values)
@@ -537,7 +534,7 @@ LATE_TARGET = pytest.mark.xfail(strict=True, reason="aligned_start always lets t
 @pytest.mark.parametrize("k, reference, error1, error2", [
     (80, 40e-9, 0.2e-9, 2.0e-9), (80, 40e-9, -0.4e-9, -1.5e-9),
     (76, 15e-9, 0.2e-9, 2.0e-9), (76, 15e-9, -0.4e-9, -1.5e-9),
-    pytest.param(76, 40e-9, 0.2e-9, 2.0e-9, marks=LATE_TARGET), pytest.param(75, 40e-9, 0.0, 0.0, marks=LATE_TARGET)])
+    (76, 40e-9, 0.2e-9, 2.0e-9), (75, 40e-9, 0.0, 0.0)])
 def test_aligned_start_places_first_edges(p, k, reference, error1, error2):
     n1, n2, f1, f2 = channel(k)
     codes = loops.preset(p, k, VMID)
