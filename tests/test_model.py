@@ -526,11 +526,6 @@ def test_load_missing_or_not_json(tmp_path, text):
 
 # start in lock
 
-LATE_TARGET = pytest.mark.xfail(strict=True, reason="aligned_start always lets the first mixer rise complete divn2's "
-                                "count, so a divn2 edge wanted later than that rise (40 ns with N2 = 3 or 4) is missed "
-                                "by several ns with no error raised")
-
-
 @pytest.mark.parametrize("k, reference, error1, error2", [
     (80, 40e-9, 0.2e-9, 2.0e-9), (80, 40e-9, -0.4e-9, -1.5e-9),
     (76, 15e-9, 0.2e-9, 2.0e-9), (76, 15e-9, -0.4e-9, -1.5e-9),
