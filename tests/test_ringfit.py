@@ -1,0 +1,163 @@
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+
+ROOT = Path(__file__).resolve().parents[1]
+sys.path.insert(0, str(ROOT / "scripts"))
+import ringfit  # noqa: E402
+from blocks import STAGES  # noqa: E402
+from measure import MeasureError  # noqa: E402
+from spicerun import BenchError  # noqa: E402
+
+LEVELS = [301e6, 294e6, 312e6, 318e6, 335e6, 329e6, 350e6]
+
+
+def stage_traces(t, frequency, vdd=1.8):
+    """Five stage nodes of a ring whose instantaneous frequency is frequency(t), each a tenth of a period apart."""
+    rate = frequency(t)
+    phase = np.concatenate(([0.0], np.cumsum((rate[1:] + rate[:-1]) / 2 * np.diff(t))))
+    return [vdd / 2 * (1 + np.tanh(4 * np.sin(2 * np.pi * (phase - 0.4 * stage)))) for stage in range(5)]
+
+
+def staircase_file(path, levels, settle, tau=0.0, stop_fraction=1.0):
+    """A staircase of levels on the default plan, each level reached exponentially with time constant tau."""
+    schedule, windows, stop = ringfit.staircase_plan(levels, settle=settle)
+    times = np.array([time for time, _ in schedule])
+    values = np.array(levels, dtype=float)
+
+    def frequency(t):
+        index = np.searchsorted(times, t, side="right") - 1
+        previous = values[np.maximum(index - 1, 0)]
+        elapsed = t - times[index]
+        lag = np.exp(-elapsed / tau) if tau else 0.0
+        return np.where(index == 0, values[0], values[index] + (previous - values[index]) * lag)
+
+    t = np.arange(0.0, stop * stop_fraction, 2e-12)
+    traces = stage_traces(t, frequency)
+    header = "time v(ring_out) " + " ".join(STAGES)
+    rows = np.column_stack([t, traces[4]] + traces)
+    np.savetxt(path, rows, header=header, comments="", fmt="%.12e")
+    return windows
+
+
+# staircase plan and sources
+
+def test_plan_puts_each_window_inside_its_own_level():
+    schedule, windows, stop = ringfit.staircase_plan(ringfit.VOLTS)
+    assert len(windows) == len(ringfit.VOLTS) == len(schedule)
+    assert schedule[0] == (0.0, ringfit.VOLTS[0])
+    assert windows[0] == pytest.approx((ringfit.START, ringfit.START + ringfit.WINDOW))
+    for index, (start, end) in enumerate(windows):
+        assert schedule[index][0] + ringfit.EDGE < start < end
+        if index + 1 < len(schedule):
+            assert end <= schedule[index + 1][0]
+    assert stop > windows[-1][1]
+
+
+def test_vctrl_steps_hold_each_level_until_the_next_step():
+    schedule = [(0.0, 0.4), (40e-9, 0.55), (60e-9, 0.7)]
+    text = ringfit.vctrl_steps(schedule)
+    line = [row for row in text.splitlines() if row.startswith("alter @vc[pwl]")][0]
+    cells = line.split("[")[2].split("]")[0].split()
+    times = [float(cell.rstrip("n")) * 1e-9 if cell.endswith("n") else float(cell) for cell in cells[0::2]]
+    volts = [float(cell) for cell in cells[1::2]]
+    assert np.all(np.diff(times) > 0)
+    assert np.interp(39e-9, times, volts) == pytest.approx(0.4)
+    assert np.interp(50e-9, times, volts) == pytest.approx(0.55)
+    assert np.interp(61e-9, times, volts) == pytest.approx(0.7)
+    assert times[2] - times[1] == pytest.approx(ringfit.EDGE)
+
+
+def test_plan_refuses_an_empty_staircase():
+    with pytest.raises(BenchError):
+        ringfit.staircase_plan([])
+
+
+# staircase reader
+
+def test_reader_gives_each_level_its_own_frequency(tmp_path):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    frequencies = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+    assert frequencies == pytest.approx(LEVELS, rel=2e-4)
+
+
+def test_reader_extrapolates_a_level_still_settling(tmp_path):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=ringfit.TAU)
+    frequencies = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+    steps = np.abs(np.diff(LEVELS))
+    assert np.all(np.abs(frequencies[1:] - LEVELS[1:]) < 0.03 * steps)
+
+    # the plain window means lag by a third of each step
+    plain = 1 / ringfit.stage_periods(*read(tmp_path / "ring_steps.dat"), 0.9, windows)[0]
+    assert np.all(np.abs(plain[1:] - LEVELS[1:]) > 0.2 * steps)
+
+
+def read(path):
+    data = ringfit.measure.read_wrdata(path, STAGES)
+    return data["time"], [data[name] for name in STAGES]
+
+
+def test_reader_refuses_too_few_steps_a_cycle(tmp_path):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    with pytest.raises(BenchError):
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 60e-12)
+
+
+def test_reader_fails_on_a_missing_file(tmp_path):
+    _, windows, _ = ringfit.staircase_plan(LEVELS)
+    with pytest.raises(MeasureError):
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+
+
+def test_reader_fails_on_a_truncated_file(tmp_path):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, stop_fraction=0.8)
+    with pytest.raises(MeasureError):
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+
+
+def test_reader_fails_on_a_garbled_row(tmp_path):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    lines = (tmp_path / "ring_steps.dat").read_text().splitlines()
+    lines[500] = lines[500].replace("e-", "x-", 1)
+    (tmp_path / "ring_steps.dat").write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasureError):
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+
+
+# period share
+
+def test_share_of_periods_straight_in_the_code():
+    slow, fast = 1 / 300e6, 1 / 530e6
+    codes = [0, 32, 64, 128, 200, 255]
+    frequencies = [1 / (slow + (fast - slow) * code / 255) for code in codes]
+    assert ringfit.period_share(codes, frequencies) == pytest.approx([1 - code / 255 for code in codes], abs=1e-9)
+
+
+def test_share_of_a_bowed_bank():
+    codes = [0, 128, 255]
+    frequencies = [300e6, 1 / (0.25 / 300e6 + 0.75 / 530e6), 530e6]
+    assert ringfit.period_share(codes, frequencies) == pytest.approx([1.0, 0.25, 0.0])
+
+
+def test_share_refuses_swapped_ends_and_missing_codes():
+    with pytest.raises(BenchError):
+        ringfit.period_share([0, 128, 255], [530e6, 400e6, 300e6])
+    with pytest.raises(BenchError):
+        ringfit.period_share([32, 128, 255], [330e6, 400e6, 530e6])
+    with pytest.raises(BenchError):
+        ringfit.period_share([0, 128, 255], [300e6, float("nan"), 530e6])
+
+
+# temperatures
+
+class Corner:
+    temp = 27.0
+
+
+def test_temperatures_must_hold_the_corner_and_both_ends():
+    assert ringfit.check_temps(Corner(), [-40, 27, 125]) == [-40.0, 27.0, 125.0]
+    for temps in ([-40, 125], [27, 125], [-40, 27], [125, 27, -40]):
+        with pytest.raises(BenchError):
+            ringfit.check_temps(Corner(), temps)
