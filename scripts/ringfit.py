@@ -136,11 +136,11 @@ def ring_fit(corner, temps, workers=3):
     jobs += [lambda ring=ring: ring_frequency(corner, ring, SCALE_CODE, vmid, corner.temp) for ring in (1, 2)]
     results = parallel(jobs, workers)
 
-    ends = dict(zip(cases, results[:len(cases)]))
-    share = period_share(CODES, results[len(cases)])
+    ends = {case: [float(value) for value in result] for case, result in zip(cases, results)}
+    share = [float(value) for value in period_share(CODES, results[len(cases)])]
     ring1, ring2 = results[len(cases) + 1:]
-    return RingFit(temps=temps, volts=list(VOLTS), slow=[list(ends[(0, temp)]) for temp in temps],
-                   fast=[list(ends[(255, temp)]) for temp in temps], codes=list(CODES), share=share,
+    return RingFit(temps=temps, volts=list(VOLTS), slow=[ends[(0, temp)] for temp in temps],
+                   fast=[ends[(255, temp)] for temp in temps], codes=list(CODES), share=share,
                    scale=float(ring1 / ring2))
 
 
@@ -148,7 +148,7 @@ if __name__ == "__main__":
     import json
     from dataclasses import asdict
 
-    from spicerun import Corner
+    from spicerun import Corner, children_cpu
 
     corner = Corner()
     temps = [float(temp) for temp in sys.argv[1:]] or sorted({-40.0, corner.temp, 125.0})
@@ -158,3 +158,4 @@ if __name__ == "__main__":
         print(f"ringfit failed: {error}", file=sys.stderr)
         sys.exit(1)
     print(json.dumps(asdict(fit), indent=1))
+    print(f"ring_fit_cpu_s = {children_cpu():.1f}")

@@ -34,7 +34,7 @@ def staircase_file(path, levels, settle, tau=0.0, stop_fraction=1.0):
         lag = np.exp(-elapsed / tau) if tau else 0.0
         return np.where(index == 0, values[0], values[index] + (previous - values[index]) * lag)
 
-    t = np.arange(0.0, stop * stop_fraction, 2e-12)
+    t = np.arange(0.0, stop * stop_fraction, 5e-12)
     traces = stage_traces(t, frequency)
     header = "time v(ring_out) " + " ".join(STAGES)
     rows = np.column_stack([t, traces[4]] + traces)
@@ -120,7 +120,7 @@ def test_reader_fails_on_a_truncated_file(tmp_path):
 def test_reader_fails_on_a_garbled_row(tmp_path):
     windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
     lines = (tmp_path / "ring_steps.dat").read_text().splitlines()
-    lines[500] = lines[500].replace("e-", "x-", 1)
+    lines[300] = lines[300].replace("e-", "x-", 1)
     (tmp_path / "ring_steps.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
