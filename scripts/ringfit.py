@@ -3,7 +3,7 @@ import sys
 import numpy as np
 
 import measure
-from blocks import STAGES, band_sweep_sources, stage_periods, switch_settle
+from blocks import STAGES, band_sweep_sources, stage_periods
 from rings import ring_frequency
 from spicerun import ROOT, VMID, BenchError, parallel, simulate
 
@@ -16,14 +16,14 @@ SCALE_CODE = 128
 
 # staircase timing
 START = 30e-9
-VOLT_SETTLE = 10e-9
-CODE_SETTLE = 10e-9
+VOLT_SETTLE = 8e-9
+CODE_SETTLE = 6e-9
 WINDOW = 10e-9
 EDGE = 100e-12
 
-# A control step reaches the frequency through the vctrl share's source node, about 10 ns, and the start from the
-# operating point leaves a tail of about the same time constant. Each window is extrapolated along its own slope
-# over TAU, which leaves under 5 % of the step where 15 ns of settle alone leaves 20 %.
+# A control step reaches the frequency with a time constant of about 10 ns, and the start from the operating point
+# leaves a tail of about the same time constant. Each window is extrapolated along its own slope over TAU: 8 ns after
+# a step the window's mean still lags by a third of the step, the extrapolation by under 4 %.
 TAU = 10e-9
 
 # The frequency read at a fixed time step falls as the square of the step, about 0.2 % at 50 ps and code 0 against
