@@ -3,12 +3,12 @@ import sys
 import numpy as np
 
 import measure
-from blocks import STAGES, band_sweep_sources, stage_periods
+from blocks import STAGES, band_sweep_sources
 from rings import ring_frequency
 from spicerun import ROOT, VMID, BenchError, parallel, simulate
 
 sys.path.insert(0, str(ROOT))
-from model.parameters import RingFit  # noqa: E402
+from model.parameters import ModelError, RingFit  # noqa: E402
 
 VOLTS = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
 CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
@@ -30,6 +30,7 @@ TAU = 10e-9
 # 20 ps, so the steps stay close to the single runs' 20 ps.
 STEP = {0: 25e-12, 255: 20e-12}
 STEPS_PER_CYCLE = 50
+LEAST_PERIODS = 8
 
 
 def staircase_plan(levels, start=START, settle=VOLT_SETTLE, window=WINDOW):
@@ -57,14 +58,25 @@ def vctrl_steps(schedule, edge=EDGE):
 
 
 def settled(t, traces, level, windows, tau=TAU):
-    """Frequency in each window from every stage node's whole periods, extrapolated over tau along the slope between
-    the window's halves."""
-    halves = [(start, (start + stop) / 2) for start, stop in windows] + [((start + stop) / 2, stop)
-                                                                        for start, stop in windows]
-    periods, _ = stage_periods(t, traces, level, halves)
-    first, second = 1 / periods[:len(windows)], 1 / periods[len(windows):]
-    lengths = np.array([stop - start for start, stop in windows])
-    return (first + second) / 2 + (second - first) / (lengths / 2) * tau
+    """Frequency in each window, extrapolated over tau along its slope. Every whole period of every stage node that the
+    window holds, rising to rising and falling to falling, is placed at its middle, and a straight line through their
+    frequencies gives the value and slope at the window's middle. A window must hold LEAST_PERIODS spread over at
+    least a third of its length."""
+    t = np.asarray(t, dtype=float)
+    events = [measure.crossings(t, v, level, edge) for v in traces for edge in ("rise", "fall")]
+    frequencies = []
+    for start, stop in windows:
+        if start < t[0] or stop > t[-1] or stop <= start:
+            raise measure.MeasureError(f"window {start:g} to {stop:g} lies outside the trace {t[0]:g} to {t[-1]:g}")
+        inside = [series[(series >= start) & (series <= stop)] for series in events]
+        middles = np.concatenate([(series[1:] + series[:-1]) / 2 for series in inside]) - (start + stop) / 2
+        values = np.concatenate([1 / np.diff(series) for series in inside])
+        if values.size < LEAST_PERIODS or np.ptp(middles) < (stop - start) / 3:
+            raise measure.MeasureError(f"window {start:g} to {stop:g} holds {values.size} whole periods, too few or "
+                                       "too close together for a slope")
+        slope, middle = np.polyfit(middles, values, 1)
+        frequencies.append(middle + slope * tau)
+    return np.array(frequencies)
 
 
 def read_staircase(path, windows, vdd, step):
@@ -87,7 +99,15 @@ def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SET
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, [(0.0, code)]))
     (folder / "vctrl_steps.sp").write_text(vctrl_steps(schedule))
     _, folder = simulate(corner, name, "model_ring2_volts.sp", dict(vctrl=volts[0], tstep=step, tstop=stop), temp)
-    return read_staircase(folder / "ring_steps.dat", windows, corner.vdd, step)
+    return rising(name, read_staircase(folder / "ring_steps.dat", windows, corner.vdd, step))
+
+
+def rising(name, frequencies):
+    """The frequencies of a control staircase, which must rise at every step: a source left at its first level would
+    give a flat curve and no gain."""
+    if np.any(np.diff(frequencies) <= 0):
+        raise BenchError(f"{name}: the frequency does not rise with every control step")
+    return frequencies
 
 
 def code_staircase(corner, vctrl, temp, codes=CODES, start=START, settle=CODE_SETTLE, window=WINDOW, step=None):
@@ -139,9 +159,12 @@ def ring_fit(corner, temps, workers=3):
     ends = {case: [float(value) for value in result] for case, result in zip(cases, results)}
     share = [float(value) for value in period_share(CODES, results[len(cases)])]
     ring1, ring2 = results[len(cases) + 1:]
-    return RingFit(temps=temps, volts=list(VOLTS), slow=[ends[(0, temp)] for temp in temps],
-                   fast=[ends[(255, temp)] for temp in temps], codes=list(CODES), share=share,
-                   scale=float(ring1 / ring2))
+    try:
+        return RingFit(temps=temps, volts=list(VOLTS), slow=[ends[(0, temp)] for temp in temps],
+                       fast=[ends[(255, temp)] for temp in temps], codes=list(CODES), share=share,
+                       scale=float(ring1 / ring2))
+    except ModelError as error:
+        raise BenchError(f"ring fit: {error}") from None
 
 
 if __name__ == "__main__":

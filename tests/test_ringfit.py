@@ -7,7 +7,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import ringfit  # noqa: E402
-from blocks import STAGES  # noqa: E402
+from blocks import STAGES, stage_periods  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import BenchError  # noqa: E402
 
@@ -90,13 +90,23 @@ def test_reader_extrapolates_a_level_still_settling(tmp_path):
     assert np.all(np.abs(frequencies[1:] - LEVELS[1:]) < 0.03 * steps)
 
     # the plain window means lag by a third of each step
-    plain = 1 / ringfit.stage_periods(*read(tmp_path / "ring_steps.dat"), 0.9, windows)[0]
+    plain = 1 / stage_periods(*read(tmp_path / "ring_steps.dat"), 0.9, windows)[0]
     assert np.all(np.abs(plain[1:] - LEVELS[1:]) > 0.2 * steps)
 
 
 def read(path):
     data = ringfit.measure.read_wrdata(path, STAGES)
     return data["time"], [data[name] for name in STAGES]
+
+
+def test_reader_refuses_a_window_too_short_for_a_slope():
+    t = np.arange(0.0, 40e-9, 5e-12)
+    traces = stage_traces(t, lambda t: np.full_like(t, 240e6))
+    assert ringfit.settled(t, traces, 0.9, [(20e-9, 30e-9)]) == pytest.approx([240e6], rel=2e-4)
+    with pytest.raises(MeasureError):
+        ringfit.settled(t, traces, 0.9, [(20e-9, 25e-9)])
+    with pytest.raises(MeasureError):
+        ringfit.settled(t, traces, 0.9, [(35e-9, 45e-9)])
 
 
 def test_reader_refuses_too_few_steps_a_cycle(tmp_path):
@@ -124,6 +134,13 @@ def test_reader_fails_on_a_garbled_row(tmp_path):
     (tmp_path / "ring_steps.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
         ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+
+
+def test_control_staircase_must_rise_at_every_step():
+    assert list(ringfit.rising("run", [292e6, 294e6, 297e6])) == [292e6, 294e6, 297e6]
+    for frequencies in ([292e6, 292e6, 297e6], [292e6, 297e6, 294e6], [297e6, 294e6, 292e6]):
+        with pytest.raises(BenchError):
+            ringfit.rising("run", frequencies)
 
 
 # period share
