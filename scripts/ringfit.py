@@ -15,16 +15,16 @@ CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]
 SCALE_CODE = 128
 
 # staircase timing
-START = 30e-9
-VOLT_SETTLE = 8e-9
+START = 40e-9
+VOLT_SETTLE = 10e-9
 CODE_SETTLE = 6e-9
 WINDOW = 10e-9
 EDGE = 100e-12
 
-# A control step reaches the frequency with a time constant of about 10 ns, and the start from the operating point
-# leaves a tail of about the same time constant. Each window is extrapolated along its own slope over TAU: 8 ns after
-# a step the window's mean still lags by a third of the step, the extrapolation by under 4 %.
-TAU = 10e-9
+# A control step reaches the frequency with a time constant of 9 to 15 ns, longest at ss_hot, and the start from the
+# operating point leaves a tail of about the same time constant. 8 ns after a step the window's mean still lags by a
+# third of the step, so each window is extrapolated with the time constant that fits the whole staircase best.
+TAUS = np.arange(4e-9, 30.01e-9, 0.25e-9)
 
 # The frequency read at a fixed time step falls as the square of the step, about 0.2 % at 50 ps and code 0 against
 # 20 ps, so the steps stay close to the single runs' 20 ps.
@@ -57,37 +57,53 @@ def vctrl_steps(schedule, edge=EDGE):
         + " ]\n.endc\n"
 
 
-def settled(t, traces, level, windows, tau=TAU):
-    """Frequency in each window, extrapolated over tau along its slope. Every whole period of every stage node that the
-    window holds, rising to rising and falling to falling, is placed at its middle, and a straight line through their
-    frequencies gives the value and slope at the window's middle. A window must hold LEAST_PERIODS spread over at
-    least a third of its length."""
+def window_periods(t, traces, level, windows):
+    """Middle times and frequencies of every whole period of every stage node that each window holds, rising to rising
+    and falling to falling. A window must hold LEAST_PERIODS spread over at least a third of its length."""
     t = np.asarray(t, dtype=float)
     events = [measure.crossings(t, v, level, edge) for v in traces for edge in ("rise", "fall")]
-    frequencies = []
+    samples = []
     for start, stop in windows:
         if start < t[0] or stop > t[-1] or stop <= start:
             raise measure.MeasureError(f"window {start:g} to {stop:g} lies outside the trace {t[0]:g} to {t[-1]:g}")
         inside = [series[(series >= start) & (series <= stop)] for series in events]
-        middles = np.concatenate([(series[1:] + series[:-1]) / 2 for series in inside]) - (start + stop) / 2
-        values = np.concatenate([1 / np.diff(series) for series in inside])
-        if values.size < LEAST_PERIODS or np.ptp(middles) < (stop - start) / 3:
-            raise measure.MeasureError(f"window {start:g} to {stop:g} holds {values.size} whole periods, too few or "
-                                       "too close together for a slope")
-        slope, middle = np.polyfit(middles, values, 1)
-        frequencies.append(middle + slope * tau)
-    return np.array(frequencies)
+        middles = np.concatenate([(series[1:] + series[:-1]) / 2 for series in inside])
+        frequencies = np.concatenate([1 / np.diff(series) for series in inside])
+        if frequencies.size < LEAST_PERIODS or np.ptp(middles) < (stop - start) / 3:
+            raise measure.MeasureError(f"window {start:g} to {stop:g} holds {frequencies.size} whole periods, too few "
+                                       "or too close together for a slope")
+        samples.append((middles, frequencies))
+    return samples
+
+
+def settled(t, traces, level, windows, taus=TAUS):
+    """Each window's frequency once settled, and the time constant. Every level is taken to approach its own value
+    exponentially, all with one time constant, chosen from taus by least squares over the windows after steps. The
+    first level's tail from the operating point has other causes, so it is only extrapolated with that time
+    constant."""
+    samples = window_periods(t, traces, level, windows)
+    scale = np.mean(np.concatenate([frequencies for _, frequencies in samples]))
+
+    def fit(tau, index):
+        middles, frequencies = samples[index]
+        basis = np.column_stack([np.ones_like(middles), np.exp(-(middles - windows[index][0]) / tau)])
+        coefficients, *_ = np.linalg.lstsq(basis, frequencies / scale, rcond=None)
+        return coefficients[0] * scale, float(np.sum((basis @ coefficients - frequencies / scale) ** 2))
+
+    steps = range(1, len(windows)) if len(windows) > 1 else range(1)
+    tau = min(taus, key=lambda tau: sum(fit(tau, index)[1] for index in steps))
+    return np.array([fit(tau, index)[0] for index in range(len(windows))]), tau
 
 
 def read_staircase(path, windows, vdd, step):
-    """Settled frequency of each window. Fails when a window falls outside the trace or a level ran with fewer than
-    STEPS_PER_CYCLE time steps a cycle."""
+    """Settled frequency of each window and the time constant. Fails when a window falls outside the trace or a level
+    ran with fewer than STEPS_PER_CYCLE time steps a cycle."""
     data = measure.read_wrdata(path, STAGES)
-    frequencies = settled(data["time"], [data[name] for name in STAGES], vdd / 2, windows)
+    frequencies, tau = settled(data["time"], [data[name] for name in STAGES], vdd / 2, windows)
     if 1 / (frequencies.max() * step) < STEPS_PER_CYCLE * (1 - 1e-6):
         raise BenchError(f"{path}: {frequencies.max() / 1e6:.1f} MHz has only "
                          f"{1 / (frequencies.max() * step):.1f} time steps a cycle")
-    return frequencies
+    return frequencies, tau
 
 
 def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SETTLE, window=WINDOW, step=None):
@@ -99,7 +115,7 @@ def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SET
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, [(0.0, code)]))
     (folder / "vctrl_steps.sp").write_text(vctrl_steps(schedule))
     _, folder = simulate(corner, name, "model_ring2_volts.sp", dict(vctrl=volts[0], tstep=step, tstop=stop), temp)
-    return rising(name, read_staircase(folder / "ring_steps.dat", windows, corner.vdd, step))
+    return rising(name, read_staircase(folder / "ring_steps.dat", windows, corner.vdd, step)[0])
 
 
 def rising(name, frequencies):
@@ -118,7 +134,7 @@ def code_staircase(corner, vctrl, temp, codes=CODES, start=START, settle=CODE_SE
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, schedule))
     _, folder = simulate(corner, name, "ring2_sweep.sp", dict(vctrl=vctrl, tstep=step, tstop=stop), temp)
-    return read_staircase(folder / "ring_sweep.dat", windows, corner.vdd, step)
+    return read_staircase(folder / "ring_sweep.dat", windows, corner.vdd, step)[0]
 
 
 def period_share(codes, frequencies):

@@ -79,19 +79,22 @@ def test_plan_refuses_an_empty_staircase():
 
 def test_reader_gives_each_level_its_own_frequency(tmp_path):
     windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
-    frequencies = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+    frequencies, _ = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
     assert frequencies == pytest.approx(LEVELS, rel=2e-4)
 
 
-def test_reader_extrapolates_a_level_still_settling(tmp_path):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=ringfit.TAU)
-    frequencies = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+@pytest.mark.parametrize("tau", [9e-9, 15e-9])
+def test_reader_extrapolates_levels_still_settling(tmp_path, tau):
+    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=tau)
+    frequencies, fitted = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
     steps = np.abs(np.diff(LEVELS))
-    assert np.all(np.abs(frequencies[1:] - LEVELS[1:]) < 0.03 * steps)
+    assert fitted == pytest.approx(tau, abs=0.5e-9)
+    assert frequencies[0] == pytest.approx(LEVELS[0], rel=2e-4)
+    assert np.all(np.abs(frequencies[1:] - LEVELS[1:]) < 0.01 * steps)
 
-    # the plain window means lag by a third of each step
+    # the plain window means lag by a tenth of each step or more
     plain = 1 / stage_periods(*read(tmp_path / "ring_steps.dat"), 0.9, windows)[0]
-    assert np.all(np.abs(plain[1:] - LEVELS[1:]) > 0.2 * steps)
+    assert np.all(np.abs(plain[1:] - LEVELS[1:]) > 0.1 * steps)
 
 
 def read(path):
@@ -102,7 +105,7 @@ def read(path):
 def test_reader_refuses_a_window_too_short_for_a_slope():
     t = np.arange(0.0, 40e-9, 5e-12)
     traces = stage_traces(t, lambda t: np.full_like(t, 240e6))
-    assert ringfit.settled(t, traces, 0.9, [(20e-9, 30e-9)]) == pytest.approx([240e6], rel=2e-4)
+    assert ringfit.settled(t, traces, 0.9, [(20e-9, 30e-9)])[0] == pytest.approx([240e6], rel=2e-4)
     with pytest.raises(MeasureError):
         ringfit.settled(t, traces, 0.9, [(20e-9, 25e-9)])
     with pytest.raises(MeasureError):
