@@ -21,10 +21,12 @@ CODE_SETTLE = 6e-9
 WINDOW = 10e-9
 EDGE = 100e-12
 
-# A control step reaches the frequency with a time constant of 9 to 15 ns, longest at ss_hot, and the start from the
-# operating point leaves a tail of about the same time constant. 8 ns after a step the window's mean still lags by a
-# third of the step, so each window is extrapolated with the time constant that fits the whole staircase best.
-TAUS = np.arange(4e-9, 30.01e-9, 0.25e-9)
+# A control step reaches the frequency with a time constant of 9 to 14 ns, longest at ss_hot. 10 ns after a step the
+# window's mean still lags by a quarter of the step, so the steps' tails are fitted with the time constant in TAUS that
+# suits the whole staircase best. Left free, the fit picks 16 ns at ss_hot and code 255 and reads 0.13 % high. The
+# tail of the start from the operating point, 9 to 12 ns, has other causes and is small by the first window.
+TAUS = np.arange(8e-9, 14.01e-9, 0.25e-9)
+START_TAU = 10e-9
 
 # The frequency read at a fixed time step falls as the square of the step, about 0.2 % at 50 ps and code 0 against
 # 20 ps, so the steps stay close to the single runs' 20 ps.
@@ -76,30 +78,36 @@ def window_periods(t, traces, level, windows):
     return samples
 
 
-def settled(t, traces, level, windows, taus=TAUS):
-    """Each window's frequency once settled, and the time constant. Every level is taken to approach its own value
-    exponentially, all with one time constant, chosen from taus by least squares over the windows after steps. The
-    first level's tail from the operating point has other causes, so it is only extrapolated with that time
-    constant."""
+def settled(t, traces, level, schedule, windows, taus=TAUS):
+    """Each window's frequency once settled, and the time constant of the steps. Every step of the schedule after the
+    first level is taken to add its own exponential tail, all with one time constant, which is chosen from taus by
+    least squares over the windows; the tails of earlier steps still run in later windows. The first level's tail from
+    the operating point is fitted with START_TAU."""
     samples = window_periods(t, traces, level, windows)
-    scale = np.mean(np.concatenate([frequencies for _, frequencies in samples]))
+    middles = np.concatenate([middle for middle, _ in samples])
+    values = np.concatenate([frequencies for _, frequencies in samples])
+    scale = values.mean()
+    owner = np.concatenate([np.full(middle.size, index) for index, (middle, _) in enumerate(samples)])
+    steps = [time for time, _ in schedule[1:]]
 
-    def fit(tau, index):
-        middles, frequencies = samples[index]
-        basis = np.column_stack([np.ones_like(middles), np.exp(-(middles - windows[index][0]) / tau)])
-        coefficients, *_ = np.linalg.lstsq(basis, frequencies / scale, rcond=None)
-        return coefficients[0] * scale, float(np.sum((basis @ coefficients - frequencies / scale) ** 2))
+    def fit(tau):
+        levels = (owner[:, None] == np.arange(len(windows))[None, :]).astype(float)
+        tails = [np.exp(-(middles - windows[0][0]) / START_TAU)]
+        tails += [np.where(middles > step, np.exp(-np.clip(middles - step, 0, None) / tau), 0.0) for step in steps]
+        basis = np.column_stack([levels] + tails)
+        coefficients, *_ = np.linalg.lstsq(basis, values / scale - 1, rcond=None)
+        error = float(np.sum((basis @ coefficients - values / scale + 1) ** 2))
+        return (1 + coefficients[:len(windows)]) * scale, error
 
-    steps = range(1, len(windows)) if len(windows) > 1 else range(1)
-    tau = min(taus, key=lambda tau: sum(fit(tau, index)[1] for index in steps))
-    return np.array([fit(tau, index)[0] for index in range(len(windows))]), tau
+    tau = min(taus, key=lambda tau: fit(tau)[1])
+    return fit(tau)[0], tau
 
 
-def read_staircase(path, windows, vdd, step):
+def read_staircase(path, schedule, windows, vdd, step):
     """Settled frequency of each window and the time constant. Fails when a window falls outside the trace or a level
     ran with fewer than STEPS_PER_CYCLE time steps a cycle."""
     data = measure.read_wrdata(path, STAGES)
-    frequencies, tau = settled(data["time"], [data[name] for name in STAGES], vdd / 2, windows)
+    frequencies, tau = settled(data["time"], [data[name] for name in STAGES], vdd / 2, schedule, windows)
     if 1 / (frequencies.max() * step) < STEPS_PER_CYCLE * (1 - 1e-6):
         raise BenchError(f"{path}: {frequencies.max() / 1e6:.1f} MHz has only "
                          f"{1 / (frequencies.max() * step):.1f} time steps a cycle")
@@ -115,7 +123,7 @@ def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SET
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, [(0.0, code)]))
     (folder / "vctrl_steps.sp").write_text(vctrl_steps(schedule))
     _, folder = simulate(corner, name, "model_ring2_volts.sp", dict(vctrl=volts[0], tstep=step, tstop=stop), temp)
-    return rising(name, read_staircase(folder / "ring_steps.dat", windows, corner.vdd, step)[0])
+    return rising(name, read_staircase(folder / "ring_steps.dat", schedule, windows, corner.vdd, step)[0])
 
 
 def rising(name, frequencies):
@@ -134,7 +142,7 @@ def code_staircase(corner, vctrl, temp, codes=CODES, start=START, settle=CODE_SE
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, schedule))
     _, folder = simulate(corner, name, "ring2_sweep.sp", dict(vctrl=vctrl, tstep=step, tstop=stop), temp)
-    return read_staircase(folder / "ring_sweep.dat", windows, corner.vdd, step)[0]
+    return read_staircase(folder / "ring_sweep.dat", schedule, windows, corner.vdd, step)[0]
 
 
 def period_share(codes, frequencies):

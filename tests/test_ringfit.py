@@ -22,24 +22,23 @@ def stage_traces(t, frequency, vdd=1.8):
 
 
 def staircase_file(path, levels, settle, tau=0.0, stop_fraction=1.0):
-    """A staircase of levels on the default plan, each level reached exponentially with time constant tau."""
+    """A staircase of levels on the default plan, each step reached exponentially with time constant tau, so that the
+    tails of earlier steps still run in later levels."""
     schedule, windows, stop = ringfit.staircase_plan(levels, settle=settle)
-    times = np.array([time for time, _ in schedule])
-    values = np.array(levels, dtype=float)
 
     def frequency(t):
-        index = np.searchsorted(times, t, side="right") - 1
-        previous = values[np.maximum(index - 1, 0)]
-        elapsed = t - times[index]
-        lag = np.exp(-elapsed / tau) if tau else 0.0
-        return np.where(index == 0, values[0], values[index] + (previous - values[index]) * lag)
+        value = np.full_like(t, levels[0])
+        for (time, level), (_, before) in zip(schedule[1:], schedule):
+            reached = 1 - np.exp(-np.clip(t - time, 0, None) / tau) if tau else 1.0
+            value += np.where(t > time, (level - before) * reached, 0.0)
+        return value
 
     t = np.arange(0.0, stop * stop_fraction, 5e-12)
     traces = stage_traces(t, frequency)
     header = "time v(ring_out) " + " ".join(STAGES)
     rows = np.column_stack([t, traces[4]] + traces)
     np.savetxt(path, rows, header=header, comments="", fmt="%.12e")
-    return windows
+    return schedule, windows
 
 
 # staircase plan and sources
@@ -78,15 +77,15 @@ def test_plan_refuses_an_empty_staircase():
 # staircase reader
 
 def test_reader_gives_each_level_its_own_frequency(tmp_path):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
-    frequencies, _ = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    frequencies, _ = ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
     assert frequencies == pytest.approx(LEVELS, rel=2e-4)
 
 
-@pytest.mark.parametrize("tau", [9e-9, 15e-9])
+@pytest.mark.parametrize("tau", [9e-9, 13e-9])
 def test_reader_extrapolates_levels_still_settling(tmp_path, tau):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=tau)
-    frequencies, fitted = ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=tau)
+    frequencies, fitted = ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
     steps = np.abs(np.diff(LEVELS))
     assert fitted == pytest.approx(tau, abs=0.5e-9)
     assert frequencies[0] == pytest.approx(LEVELS[0], rel=2e-4)
@@ -105,38 +104,39 @@ def read(path):
 def test_reader_refuses_a_window_too_short_for_a_slope():
     t = np.arange(0.0, 40e-9, 5e-12)
     traces = stage_traces(t, lambda t: np.full_like(t, 240e6))
-    assert ringfit.settled(t, traces, 0.9, [(20e-9, 30e-9)])[0] == pytest.approx([240e6], rel=2e-4)
+    schedule = [(0.0, 0.4)]
+    assert ringfit.settled(t, traces, 0.9, schedule, [(20e-9, 30e-9)])[0] == pytest.approx([240e6], rel=2e-4)
     with pytest.raises(MeasureError):
-        ringfit.settled(t, traces, 0.9, [(20e-9, 25e-9)])
+        ringfit.settled(t, traces, 0.9, schedule, [(20e-9, 25e-9)])
     with pytest.raises(MeasureError):
-        ringfit.settled(t, traces, 0.9, [(35e-9, 45e-9)])
+        ringfit.settled(t, traces, 0.9, schedule, [(35e-9, 45e-9)])
 
 
 def test_reader_refuses_too_few_steps_a_cycle(tmp_path):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
     with pytest.raises(BenchError):
-        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 60e-12)
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 60e-12)
 
 
 def test_reader_fails_on_a_missing_file(tmp_path):
-    _, windows, _ = ringfit.staircase_plan(LEVELS)
+    schedule, windows, _ = ringfit.staircase_plan(LEVELS)
     with pytest.raises(MeasureError):
-        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
 
 
 def test_reader_fails_on_a_truncated_file(tmp_path):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, stop_fraction=0.8)
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, stop_fraction=0.8)
     with pytest.raises(MeasureError):
-        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
 
 
 def test_reader_fails_on_a_garbled_row(tmp_path):
-    windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE)
     lines = (tmp_path / "ring_steps.dat").read_text().splitlines()
     lines[300] = lines[300].replace("e-", "x-", 1)
     (tmp_path / "ring_steps.dat").write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasureError):
-        ringfit.read_staircase(tmp_path / "ring_steps.dat", windows, 1.8, 20e-12)
+        ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
 
 
 def test_control_staircase_must_rise_at_every_step():
