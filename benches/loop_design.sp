@@ -26,7 +26,7 @@ xdiv1 tap1 div1 beh_div ratio={n1} ; beh:divider
 *real:pfd xpfd1 vdd 0 ref2 div1 up1 upb1 dn1 dnb1 pfd
 xpfd1 ref2 div1 up1 upb1 dn1 dnb1 beh_pfd ; beh:pfd
 xcp1 up1 dn1 vctrl1 beh_pump icp={icp1}
-xlf1 vctrl1 0 loopfilter r_l=80 ca_w=48 cb_w=7
+xlf1 vctrl1 0 loopfilter r_l=78 ca_w=42 cb_w=5
 
 * secondary loop
 xring2 vctrl2 tap2 beh_ring f0={f2} kvco={kvco2} phase=0

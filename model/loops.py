@@ -63,8 +63,9 @@ def loop_margins(p, point):
 def linear_figures(p, temps):
     """Least phase margin and largest bandwidth of each loop over every lock point, with the points that set them."""
     figures = {}
+    points = lock_points(p, temps)
     for loop in (1, 2):
-        results = [(loop_margins(p, point), point) for point in lock_points(p, temps) if point[1] == loop]
+        results = [(loop_margins(p, point), point) for point in points if point[1] == loop]
         worst_margin = min(results, key=lambda item: item[0][0])
         widest = max(results, key=lambda item: item[0][2])
         gains = [point[5] for _, point in results]

@@ -14,7 +14,7 @@ xring1 vdd vss en_ring vctrl1 vbn vbp band1_7 band1_6 band1_5 band1_4 band1_3 ba
 xdivn1 vdd vss ring1_out n13 n12 n11 n10 rst_div div1 tog1 divn1
 xpfd1 vdd vss ref2 div1 up1 upb1 dn1 dnb1 pfd
 xcp1 vdd vss en_cp1 preset1 vmid1 iref1 up1 upb1 dn1 dnb1 vctrl1 chargepump
-xlf1 vctrl1 vss loopfilter r_l=80 ca_w=48 cb_w=7 ; 169k, 9.3p, 0.10p beside the node's 0.19p: 1.3 MHz at the largest ring gain, 60 deg or more over its spread (linearised)
+xlf1 vctrl1 vss loopfilter r_l=78 ca_w=42 cb_w=5 ; 165k, 7.1p, 0.05p beside the node's 0.19p: 1.25 MHz at the largest ring gain, 60 deg or more over its spread, r ca 1.2 us for the recovery tail (linearised)
 xvcmon1 vdd vss clk vctrl1 vmid1 hi1 lo1 vcmon
 
 * secondary loop, pfd inputs swapped because a slow difference must lower ring 2

@@ -320,7 +320,7 @@ def test_filter_values_from_the_core():
     r, ca, cb = loop.filter_values(2)
     assert r == pytest.approx(32e3)
     assert ca == pytest.approx(48.5e-12, rel=0.01) and cb == pytest.approx(0.812e-12, rel=0.01)
-    assert loop.filter_values(1)[0] == pytest.approx(160e3)
+    assert loop.filter_values(1)[0] == pytest.approx(156e3)
 
 
 def test_benches_hold_the_cores_filters():
