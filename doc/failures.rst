@@ -397,3 +397,107 @@ its DN flop as its input falls, and a fall that the solver skips in one step let
 nmos. The same runs with steps held to 200 ps gave no such pulse in 10 us and recovered to 1.3 ppm (tt) and 1.1 ppm
 (ff_cold). The settling run's ring taps keep its steps short at every divider edge. The detector's ``pfd_slip``
 bench, on divn1-like pulses with fine steps, gave no extra pulse in 166 cycles at any corner. The tail is the loop's, and the model's loop redesign may shorten it.
+
+Loop filters sized without the control node
+-------------------------------------------
+
+The first redesign of both filters for the measured ring-gain spread took the control node's own capacitance as
+60 fF. The model bench's node run (ring oscillating, both vcmon comparators clocked, idle pump and wiring, a ramp of
+0.2 V up and down over two reference periods) measured 186 fF at tt, 194 fF at ss_hot and 189 fF at ff_cold, three
+times loop 1's CB of the time. Loop 1's CB is now 0.05 pF beside the node's 0.19 pF. A second choice with CA1 of
+9.3 pF met the margins, but the model put loop 1's recovery from 1.7/1.89 of the supply at 40 ppm at ss_hot against
+10 ppm for the first cut, because R CA had grown from 1.27 to 1.57 us, so CA1 is 7.1 pF and R CA 1.17 us.
+
+Pump pulse deck driven the wrong way
+------------------------------------
+
+The first run of ``benches/model_pump_pulse.sp`` (scratch run at tt) fed ``up`` and ``upb`` from the wrong source
+pulses, so both switches were on between the pulses and off during them. The half-swing crossings of ``upb`` showed
+it. The driver now takes the active-high pulse for ``up`` and ``dn`` and its complement for ``upb`` and ``dnb``,
+each through two inverters, and the reader takes the pulse width from ``up`` and ``dn``.
+
+Pulse charge depends on the pulse width
+---------------------------------------
+
+With 200 ps pulses (scratch run at tt) the charge of a pulse pair beyond the held currents was -0.29 fC for pump 1
+and -0.10 to -0.18 fC for pump 2. With pulses as long as the measured detector overlap (380 ps at tt) it was
+-0.034 fC for pump 1 and -0.031 to -0.033 fC for pump 2, because a 200 ps pulse is mostly the switches' turn-on
+transient. The pump fit now runs the pulse pair at the measured overlap, which is 280 to 520 ps over the corners.
+
+Reference crossing read at time zero
+------------------------------------
+
+The reference delay first counted a crystal rise at 2.6e-23 s in the tt run of ``benches/model_refdiv.sp``. The
+sine starts exactly at mid-supply and the level from the mean of ``v(vdd)`` was 0.9000000000000001 V, so the first
+sample read as below it. Rises before the divider leaves reset are now dropped. At ff_cold the squarer trips 286 ps
+before the sine's mid-supply crossing, and the model's timing table first refused the negative delay. It now
+accepts a reference delay of either sign.
+
+Operating-point deck lost its first results
+-------------------------------------------
+
+The first ``benches/model_pump_point.sp`` printed the up and down currents after its second operating point, when
+the first point's vectors were no longer the current plot, and ngspice reported them missing (scratch run at tt).
+Each set is now printed after its own operating point.
+
+Pump sweep as a transient stair
+-------------------------------
+
+A transient deck that held each pump's output on a stair of ten levels in each switch state from one operating
+point was tried in place of the pump deck's from-scratch sweep points (scratch run at tt). It took 76 s of CPU
+against 43 s for ``benches/cp.sp``, from long solves at each step, and was dropped.
+
+Ring frequency read at a coarse time step
+-----------------------------------------
+
+The first control-voltage staircases of ring 2 ran at 50 time steps a cycle of the fastest band at any corner. At
+tt every level read 0.15 to 0.38 % below single runs at 20 ps that had settled for 100 ns (scratch runs). The
+frequency read with trap at a fixed step falls roughly as the square of the step, so the staircases now run at
+25 ps (code 0) and 20 ps (code 255).
+
+Control steps settle slowly
+---------------------------
+
+A staircase of ring 2's control voltage read from the moment of each step lagged by 0.4 % (scratch run at tt with
+30 ns levels). After a step of 0.15 V the frequency moves by about a sixth of the step at once and the rest with a
+time constant of 9 to 14 ns, longest at ss_hot. Each 10 ns window now starts 10 ns after its step, and the steps'
+exponential tails are fitted over the whole staircase with one time constant held between 8 and 14 ns. A fixed
+10 ns tail read 0.10 to 0.15 % low at ss_hot, and a free one chose 16 ns at ss_hot and code 255 and read 0.13 %
+high (scratch runs at all three corners).
+
+Windows too short for the slowest band
+--------------------------------------
+
+At ss_hot and -40 C, ring 2 at code 0 and 0.4 V runs at 217 MHz. A 10 ns window split in halves held no whole
+period of any stage node in its first half, and the ring fit stopped (scratch run at ss_hot). The value and slope
+of a window now come from a straight line through every whole period it holds.
+
+Band code 255 depends on how it was reached
+-------------------------------------------
+
+In a code staircase of ring 2 at 0.85 V and tt, code 255 reached by a step from code 224 ran at 529.93 MHz,
+against 531.24 MHz in a run started at code 255 from the operating point (both ``benches/ring2_sweep.sp`` at 20 ps,
+scratch runs). Code 0 agrees to 0.01 %. The cause was not found. The ring fit takes its end bands from runs started
+at their own code and only the period share from the code staircase, whose ends come from the same run.
+
+Start in lock beyond the first mixer rise
+-----------------------------------------
+
+The model's start in lock first set divn2's count one short of N2, so the first mixer rise always completed it. With
+the reference at 40 ns a divn2 edge wanted later than that rise was missed by 3.9 ns (channel 75) and 10.1 ns
+(channel 76) with no error (model tests). The count now starts so that the mixer rise nearest the target completes
+it, and a start that misses by over half a ring-2 period fails.
+
+Control voltage outside the supply during acquisition
+-----------------------------------------------------
+
+The model's filter first had no rails and each pump table was held flat past its ends. From a seeded start on
+channel 75, divn1 came 20 ns after ref2 and vctrl1 rose to 2.4 V, above the supply (model tests). Past the measured
+range the up current now falls straight to zero at the supply and the down current to zero at ground, and each
+ring's frequency goes on straight with its end gain.
+
+Garbled parameter tables that escaped the checks
+------------------------------------------------
+
+A word among a table's numbers raised NumPy's error instead of the model's, and a timing entry given as a list was
+kept with no error (model tests). Both now fail as a bad parameter table.

@@ -202,57 +202,6 @@ def release_positions(edges):
     return positions
 
 
-def expm(matrix):
-    """Matrix exponential by scaling and squaring of its Taylor series."""
-    norm = np.linalg.norm(matrix, 1)
-    squarings = max(0, int(np.ceil(np.log2(norm / 0.5)))) if norm > 0.5 else 0
-    scaled = matrix / 2 ** squarings
-    result = np.eye(len(matrix))
-    term = np.eye(len(matrix))
-    for k in range(1, 20):
-        term = term @ scaled / k
-        result = result + term
-    for _ in range(squarings):
-        result = result @ result
-    return result
-
-
-def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9):
-    """Both loops as a continuous-time linear model, for a reference that comes 1 s later from t = 0 (scale by the
-    step). The states are each filter's two voltages and each ring's time shift. Each detector and pump gives
-    its current times the phase error in cycles of its comparison; ring 1's shift reaches the mixer edges f1 / (f1 -
-    f2) times larger, ring 2's f2 / (f1 - f2) times larger the other way. Returns the time, loop 1's error (div1
-    after ref2) and loop 2's error (div2 after ref3). The detectors' sampling and the mixer's staircase are left out."""
-    difference = f1 - f2
-    rates = (f1 / n1, difference / n2)
-    (r1, ca1, cb1), (r2, ca2, cb2) = filters
-    a = np.zeros((7, 7))
-    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, and the reference's shift held at 1
-    a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
-    a[0, 2] += pumps[0] * rates[0] / cb1
-    a[0, 6] -= pumps[0] * rates[0] / cb1
-    a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
-    a[2, 0] = -kvco[0] / f1
-    a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
-    mixer = np.array([f1, -f2]) / difference
-    a[3, 6] += pumps[1] * rates[1] / cb2
-    a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
-    a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
-    a[5, 3] = -kvco[1] / f2
-    transition = expm(a * dt)
-    state = np.zeros(7)
-    state[6] = 1.0
-    steps = int(round(duration / dt))
-    trace = np.empty((steps + 1, 7))
-    trace[0] = state
-    for k in range(steps):
-        state = transition @ state
-        trace[k + 1] = state
-    t = np.arange(steps + 1) * dt
-    shift1, shift2 = trace[:, 2], trace[:, 5]
-    return t, shift1 - 1, mixer[0] * shift1 + mixer[1] * shift2 - 1
-
-
 def step_size(peak, quarter):
     """The reference step whose estimated PFD2 peak is STEP_MARGIN of a quarter of loop 2's comparison period, with
     peak the estimate for a 1 s step."""

@@ -8,12 +8,18 @@ import numpy as np
 from spicerun import ROOT, VMID, BenchError, parallel, report
 
 sys.path.insert(0, str(ROOT))
-from model import loops  # noqa: E402
+from model import linear, loops  # noqa: E402
+from model.edge import REFERENCE_HZ  # noqa: E402
 from model.parameters import ModelError, Parameters, PumpFit  # noqa: E402
 
 SEEDS = (1, 2, 3)
 LOCK_STOP = 25e-6
 MODEL_WORKERS = 4
+
+# the linearised loops' check against the edge model: a small reference step on the loop bench's channel
+STEP_CHANNEL = 80
+STEP_SIZE = 0.5e-9
+STEP_SPAN = 2e-6
 
 # the pump's own row bounds the mismatch of every sample at 3 %, so the spur runs take that much where the corner's
 # pump has less, in the sign it has
@@ -82,6 +88,35 @@ def edge_figures(p, vmid):
     return figures, unlocked
 
 
+def step_check(p, vmid, k=STEP_CHANNEL, step=STEP_SIZE):
+    """The edge model's control-voltage peaks after a reference step beside the linearised loops' (no detector
+    sampling, no staircase) at channel k's preset bands: the relative difference of each loop's peak."""
+    import loop
+
+    n1, n2, f1, f2 = loops.channel(k)
+    codes = loops.preset(p, k, vmid)
+    start = loops.aligned_start(p, k, codes, 0.0, 0.0, loops.REFERENCE_START)
+    first = loops.REFERENCE_START + p.timing.ref_delay
+    step_time, stop = first + 0.75 / REFERENCE_HZ, first + STEP_SPAN
+    record = loops.step_run(p, k, codes, start, step_time, step, stop)
+    samples = np.asarray(record.samples, dtype=float)
+    gains = [p.ring(1).gain(codes[0], start.v1, p.temp), p.ring(2).gain(codes[1], start.v2, p.temp)]
+    currents = [sum(p.pump(1, n2).currents(start.v1)[:2]) / 2, sum(p.pump(2, n2).currents(start.v2)[:2]) / 2]
+    filters = [(p.filter(loop_).r, p.filter(loop_).ca, p.filter(loop_).shunt) for loop_ in (1, 2)]
+    t, _, _, vctrl1, vctrl2 = linear.step_response(f1, f2, n1, n2, gains, currents, filters, stop - step_time)
+    figures = []
+    for number, period, linear_trace in ((1, 2 / REFERENCE_HZ, vctrl1), (2, 3 / REFERENCE_HZ, vctrl2)):
+        references = first + period * np.arange(int(STEP_SPAN / period) + 1)
+        references = np.where(references >= step_time, references + step, references)
+        edge_peak, _ = loop.peak_deviation(samples[:, 0], samples[:, 2 + number], references, step_time)
+        times = np.concatenate(([step_time - period, step_time - 1e-12], step_time + t))
+        values = np.concatenate(([0.0, 0.0], linear_trace * step))
+        linear_peak, _ = loop.peak_deviation(times, values, references, step_time)
+        figures += [(f"step_vctrl{number}_edge_mv", edge_peak * 1e3), (f"step_vctrl{number}_linear_mv", linear_peak * 1e3),
+                    (f"step_vctrl{number}_linear_error_pct", abs(linear_peak / edge_peak - 1) * 100)]
+    return figures
+
+
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py model")
     parser.parse_args(arguments)
@@ -93,6 +128,7 @@ def run(corner, arguments):
         for name, value in loops.linear_figures(p, temps).items():
             report(name, value)
         figures, unlocked = edge_figures(p, vmid)
+        figures += step_check(p, vmid)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     for name, value in figures:

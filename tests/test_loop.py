@@ -8,6 +8,7 @@ import pytest
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
 import loop  # noqa: E402
+from model import linear  # noqa: E402
 from measure import MeasureError  # noqa: E402
 from spicerun import BenchError, channel  # noqa: E402
 
@@ -201,7 +202,7 @@ FILTERS = [(230e3, 5.2e-12, 0.25e-12), (46e3, 34e-12, 2.26e-12)]
 
 def test_step_response_both_loops_return_to_lock():
     n1, n2, f1, f2 = channel(80)
-    t, error1, error2 = loop.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 5e-6), FILTERS, duration=12e-6)
+    t, error1, error2, _, _ = linear.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 5e-6), FILTERS, duration=12e-6)
     assert error1[0] == -1 and error2[0] == -1
     assert abs(error1[-1]) < 0.01 and abs(error2[-1]) < 0.1
     # ring 1 follows the reference first, and the mixer edges run ahead of ref3 by many times the step
@@ -210,7 +211,7 @@ def test_step_response_both_loops_return_to_lock():
 
 def test_step_response_without_loop_2_multiplies_ring_1():
     n1, n2, f1, f2 = channel(80)
-    _, error1, error2 = loop.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 0), FILTERS, duration=10e-6)
+    _, error1, error2, _, _ = linear.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 0), FILTERS, duration=10e-6)
     assert abs(error1[-1]) < 1e-3
     assert error2[-1] == pytest.approx(f2 / (f1 - f2), rel=1e-3)
 
@@ -218,8 +219,8 @@ def test_step_response_without_loop_2_multiplies_ring_1():
 def test_step_response_matches_a_second_order_loop():
     n1, n2, f1, f2 = channel(80)
     r, ca, kvco, pump = 120e3, 5.2e-12, 33e6, 20e-6
-    t, error1, _ = loop.step_response(f1, f2, n1, n2, (kvco, 31e6), (pump, 0), [(r, ca, ca * 1e-5), FILTERS[1]],
-                                      duration=3e-6, dt=0.2e-9)
+    t, error1, _, _, _ = linear.step_response(f1, f2, n1, n2, (kvco, 31e6), (pump, 0), [(r, ca, ca * 1e-5), FILTERS[1]],
+                                        duration=3e-6, dt=0.2e-9)
     wn = np.sqrt(kvco * pump / (n1 * ca))
     zeta = kvco * r * pump / n1 / (2 * wn)
     assert 0.3 < zeta < 1
