@@ -43,8 +43,10 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
    * - 4
      - The linear model without the PFD's sampling delay overstates phase margin by about 9 degrees.
      - medium
-     - The linearised model must include half a comparison period of delay.
-     - Pending with the model (``model``).
+     - The linearised model includes half a comparison period of delay.
+     - ``model`` bench (``phase_margin1``, ``phase_margin2``, ``bandwidth1``, ``bandwidth2``), whose linearised loops
+       are printed beside the edge model's response to a reference step (``step_vctrl1_linear_error_pct``,
+       ``step_vctrl2_linear_error_pct``).
    * - 5
      - The lock detector can neither hold nor report lock (windows not a multiple of 6, boundary splits, 32 us to
        report).
@@ -158,19 +160,23 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
        bench.
      - medium
      - The model runs in its own bench, ``model``, which measures only what the model needs.
-     - Pending with the model (``model``).
+     - The ``model`` bench's CPU in the CPU table of ``.ci/run``. The first circuit fault
+       (``tests/faults/pump2_units.patch``) is aimed at it.
    * - 20
      - The control node carries the ring's control input, two comparator inputs and wiring that the filter does not
        count, which lowers loop 1's phase margin by about 2.5 degrees at its largest gain.
      - medium
-     - The model takes the control node's capacitance measured at the lock's bias.
-     - Pending with the model (``phase_margin1``, ``phase_margin2``).
+     - The model takes the control node's capacitance, measured with the ring running and both comparators clocked
+       (186 to 194 fF over the corners, three times loop 1's first CB), and loop 1's CB is sized beside it.
+     - ``phase_margin1``, ``phase_margin2`` (``model`` bench).
    * - 21
      - With the first-cut filters and the largest ring gain, loop 1 reaches 1.76 MHz (limit 1.6) and loop 2 1.14 MHz
        (limit 1.07) with 49 degrees.
      - high
-     - Each loop is designed at both ends of its gain spread, with CA/CB of 20 or more, once the model confirms it.
-     - Pending with the model (``bandwidth1``, ``bandwidth2``, ``phase_margin1``, ``phase_margin2``).
+     - Both filters are redesigned at both ends of the measured gain spread with the control node counted: loop 1
+       165 kOhm, 7.1 pF and 0.05 pF, loop 2 34 kOhm, 49 pF and 0.81 pF, CA/CB of 29 and 49.
+     - ``bandwidth1``, ``bandwidth2``, ``phase_margin1``, ``phase_margin2`` (``model`` bench), with the settle and
+       loop benches rerun on the new filters.
    * - 22
      - The worst band steps at the carries (0.43 to 0.55 % at tt) are larger than a model fitted on a coarse grid of
        codes would see, so the ramp row and the band-step case could pass falsely.

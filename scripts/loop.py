@@ -19,6 +19,9 @@ EDGE = 300e-12
 
 XHIGH_PO_OHM = 2000.0
 
+# share of the peak deviation within which period means place the peak's time
+PEAK_SHARE = 0.8
+
 # the model's trial step, and where its reference starts
 TRIAL_STEP = 1e-9
 MODEL_REFERENCE = 40e-9
@@ -242,8 +245,8 @@ def comparisons(t, charge, divider, reference, period, after):
 
 def peak_deviation(t, v, reference, after):
     """The largest departure, after `after`, of v's mean over each reference period from its mean over the period
-    before `after` (or from the start, if that is shorter), signed, and its time after `after`: that period's middle,
-    moved within the period by a parabola through its neighbours' means."""
+    before `after` (or from the start, if that is shorter), signed, and its time after `after`, the vertex of a
+    parabola through the period means around it."""
     reference = np.asarray(reference, dtype=float)
     later = reference[reference >= after]
     if later.size < 3:
@@ -261,15 +264,24 @@ def peak_deviation(t, v, reference, after):
     base = mean(max(t[0], after - period), after)
     deviations = [mean(a, b) - base for a, b in zip(later[:-1], later[1:])]
     centres = (later[:-1] + later[1:]) / 2 - after
+    deviations = np.array(deviations)
     j = int(np.argmax(np.abs(deviations)))
+    # a broad peak is placed by a parabola through the run of period means within PEAK_SHARE of it, or through the
+    # peak's two neighbours where fewer lie that close
+    near = np.abs(deviations) >= PEAK_SHARE * abs(deviations[j])
+    low, high = j, j
+    while low > 0 and near[low - 1]:
+        low -= 1
+    while high < len(deviations) - 1 and near[high + 1]:
+        high += 1
+    if high - low < 2:
+        low, high = max(j - 1, 0), min(j + 1, len(deviations) - 1)
     when = centres[j]
-    if 0 < j < len(deviations) - 1:
-        # a parabola through the peak period and its neighbours places the peak within the period
-        left, middle, right = deviations[j - 1:j + 2]
-        curvature = left - 2 * middle + right
-        if curvature != 0:
-            when += float(np.clip(0.5 * (left - right) / curvature, -0.5, 0.5)) * period
-    return deviations[j], float(when)
+    if high - low >= 2:
+        curve = np.polyfit(centres[low:high + 1] - centres[j], np.abs(deviations[low:high + 1]), 2)
+        if curve[0] < 0:
+            when += float(np.clip(-curve[1] / (2 * curve[0]), centres[low] - centres[j], centres[high] - centres[j]))
+    return float(deviations[j]), float(when)
 
 
 def count_errors(clock, divider, n):

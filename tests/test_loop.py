@@ -301,6 +301,20 @@ def test_peak_deviation_places_a_broad_peak_between_period_centres():
         assert when == pytest.approx(centre - 50 * NS, abs=1 * NS)
 
 
+def test_peak_deviation_places_a_wobbling_broad_peak_by_its_run():
+    # a parabola whose period means alternate by 0.6 mV, as loop 2's staircase leaves them; its three highest
+    # periods alone would place the peak 15 ns late
+    reference = 100 * NS * np.arange(25)
+    t = np.linspace(0, 2400 * NS, 240001)
+    centre = 523 * NS
+    v = -0.03 * (1 - 0.2 * (np.clip(np.abs(t - centre), 0, 600 * NS) / (250 * NS)) ** 2)
+    v += 0.6e-3 * np.where(np.floor(t / (100 * NS)) % 2 == 0, 1, -1)
+    v = np.where(t < 100 * NS, 0.0, v)
+    deviation, when = loop.peak_deviation(t, v, reference, 100 * NS)
+    assert deviation == pytest.approx(-0.0304, rel=0.01)
+    assert when == pytest.approx(centre - 100 * NS, abs=8 * NS)
+
+
 def test_peak_deviation_needs_a_period_before_the_step():
     reference = 10 * NS * np.arange(20)
     t = np.linspace(0, 190 * NS, 1901)
