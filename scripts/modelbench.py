@@ -117,6 +117,23 @@ def step_check(p, vmid, k=STEP_CHANNEL, step=STEP_SIZE):
     return figures
 
 
+def parameter_figures(p, vmid):
+    """The measured parameters that set the loops, as figures."""
+    timing = p.timing
+    figures = [("overlap_ps", timing.overlap * 1e12), ("mixer_delay_ps", timing.mixer_delay * 1e12),
+               ("mixer_offset_ps", timing.mixer_offset * 1e12), ("mixer_tau_ps", timing.mixer_tau * 1e12),
+               ("node_ff", p.filter(1).node * 1e15)]
+    for loop in (1, 2):
+        flt = p.filter(loop)
+        figures += [(f"r{loop}_kohm", flt.r / 1e3), (f"ca{loop}_pf", flt.ca * 1e12), (f"cb{loop}_pf", flt.cb * 1e12)]
+    for key, pump in p.pumps.items():
+        up, down, _ = pump.currents(vmid)
+        name = key.replace(":", "_")
+        figures += [(f"pump{name}_up_ua", up * 1e6), (f"pump{name}_mismatch_pct", pump.mismatch_pct()),
+                    (f"pump{name}_charge_fc", pump.charge * 1e15)]
+    return figures
+
+
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py model")
     parser.parse_args(arguments)
@@ -125,6 +142,8 @@ def run(corner, arguments):
     try:
         p = measure_parameters(corner, temps)
         (corner.folder / "parameters.json").write_text(p.to_json())
+        for name, value in parameter_figures(p, vmid):
+            report(name, value)
         for name, value in loops.linear_figures(p, temps).items():
             report(name, value)
         figures, unlocked = edge_figures(p, vmid)
@@ -134,4 +153,4 @@ def run(corner, arguments):
     for name, value in figures:
         report(name, value)
     for k, seed in unlocked:
-        print(f"note: channel {k} seed {seed} did not lock in {LOCK_STOP * 1e6:g} us")
+        print(f"channel {k} seed {seed} did not lock in {LOCK_STOP * 1e6:g} us", file=sys.stderr)

@@ -22,8 +22,9 @@ its changes from the original thesis and its results are in `doc/`.
 
 ## Results
 
-Every figure below is from the schematic netlists simulated in ngspice 45 with the SKY130 models. Nothing is drawn
-or extracted yet, and nothing comes from the edge-by-edge model, which is not written yet. The corners are tt (1.8 V,
+Every figure below is from the schematic netlists simulated in ngspice 45 with the SKY130 models, except those of the
+loop dynamics, which come from the edge-by-edge model fed by schematic runs at the same corner. Nothing is drawn or
+extracted yet. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
 capacitors). Every figure comes from one run, `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean clone
 of commit 3ba6c96 on 2026-12-21.
@@ -50,8 +51,42 @@ of commit 3ba6c96 on 2026-12-21.
 | PFD cycles with a missing, extra or stuck pulse in a 166-cycle slip of +-10 ns | 0 | 0 | 0 | 0 |
 
 The rows of the ring sweeps and the pump limits are the specification's. The vmid, divn1, mixer and PFD rows are the
-project's own, tighter than the specification asks. The loop dynamics, spurs, jitter, lock time, model agreement,
-logic and flow rows are not measured yet and are listed in `signoff/pending` with every other open item.
+project's own, tighter than the specification asks. The jitter, temperature-ramp, logic and flow rows are not
+measured yet and are listed in `signoff/pending` with every other open item.
+
+### Loop dynamics
+
+The loop dynamics, spurs and lock time come from the edge-by-edge model in `model/`, run by the `model` bench, which
+first measures at the corner what the model needs: ring 2 with its real loads on a staircase of control voltage at
+codes 0 and 255 at -40 C, the corner's temperature and 125 C, and on a staircase of band codes at vmid (ring 1 is
+ring 2 scaled by their ratio at one code); each pump's up, down and idle currents over 0.4 to 1.3 V and the charge
+of a pulse pair as long as the detector's overlap; each filter's R, CA and CB from an AC fit; the control node's own
+capacitance with the ring running and both monitors clocked; the detector's overlap; and the mixer's and dividers'
+delays. Between detector events the model advances each filter in closed form, and each ring's phase integrates
+its frequency at the filter's voltage. The mixer output rises two ring-2 rises after the first ring-2 rise that finds
+ring 1 high, and divn2 counts those rises.
+
+Phase margin and bandwidth come from the linearised loops with half a comparison period of delay, at every channel,
+every band whose lock voltage lies in the tracking window (0.55 to 1.15 V, scaled with the supply) and -40, 125 C
+and the corner's own temperature. The lock time is the time after which both detectors' errors stay within 2 % of
+their periods, from the preset bands at vmid and three seeded start phases on every channel. The spurs are read from
+the output phase over 3 us in lock, after 8 us to settle, with the pump mismatch raised to 3 %, the limit of the pump
+row, so that every mismatch sample is covered.
+
+@@MODEL
+
+The largest spur up to 50 MHz lies at 1.7 to 2 MHz on channel 79. It is loop 2's staircase dither, which the model
+shows as a limit cycle of PFD2 between two ring-2 rises, and it misses the stretch row.
+
+The filters were redesigned for the ring gain measured at every lock point and the control node's capacitance:
+
+| Filter | R (kOhm) | CA (pF) | CB (pF) | Control node (pF) | Pump (uA) |
+|---|---|---|---|---|---|
+| Loop 1 | 165 | 7.11 | 0.057 | 0.19 | 20 |
+| Loop 2 | 33.9 | 48.5 | 0.81 | 0.19 | 2.5 x N2 |
+
+(R, CA and CB at tt from the model bench's AC fit; the first cut had 244 kOhm, 5.2 pF and 0.25 pF, and 48.7 kOhm,
+34 pF and 2.27 pF.)
 
 ### Lock
 
@@ -66,8 +101,13 @@ the output's mean frequency over the last 2 us. A second run starts loop 1 alone
 
 The transistor run (`loop` bench) is the whole core at channel 80, started in lock by the bench alone (the
 reference's delay, the ring nodes held by `.ic`, the rings' start control voltages and the dividers' release). At a
-fixed time the reference steps its phase by about 1 ns, sized so that the linear estimate keeps PFD2's peak under a
-quarter period, and the run goes on for at least ten comparisons of loop 2.
+fixed time the reference steps its phase by about 1 ns, and the run goes on for at least ten comparisons of loop 2.
+The edge-by-edge model sizes the step from a trial step so that PFD2's peak comes to 60 % of a quarter period, and
+the bench fails if the model puts it at a quarter period or more. The model then runs from the transistor run's own
+first comparisons through the same step, with the pump currents, filters, control node and detector overlap
+measured at the corner and each ring's gain at its band, and each control voltage's peak deviation and its time are
+compared. The peak's time is the vertex of a parabola through the reference-period means within 80 % of the peak,
+because loop 2's staircase leaves a broad, uneven top.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
