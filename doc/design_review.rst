@@ -33,7 +33,8 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - ``benches/bias.sp`` (iref1 20 uA, iref2 at 5, 7.5 and 10 uA, Icp R within 5 % of its tt value at ss_hot and
        ff_cold). The redesigned ring's gain at the bands of 400 to 448 MHz spans 23.8 to 35.5 MHz/V over tt, ss_hot and
        ff_cold (ratio 1.49, single-ring sweeps during design) and the ``loop`` bench prints it at the lock bands.
-       Phase-margin and bandwidth rows, and the gain over -40 to 125 C, are pending until the model exists.
+       The ``model`` bench measures the gain at every lock point over -40 to 125 C and holds both loops to their
+       phase-margin and bandwidth rows there. The gain spread is larger than planned (``kvco_spread``).
    * - 3
      - Loop 2's integrating capacitor does not fit its budget, and a MOS capacitor in CA depletes inside the window.
      - high
@@ -188,9 +189,10 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - PFD2 sees ring 1's time errors f1/(f1 - f2) times larger (about 21 at k = 80), so a transistor run started
        2 % off on loop 1, or a 5 ns reference step, would slip loop 2 on a sound circuit.
      - medium
-     - Loop 1 starts within about 60 ps and loop 2 within 2 % of its period, and the reference step is sized so that
-       PFD2's peak stays under a quarter period.
-     - The start errors and step size printed by the ``loop`` bench, and the four transistor lock rows.
+     - Loop 1 starts within about 60 ps and loop 2 within 2 % of its period, and the edge-by-edge model sizes the
+       reference step so that PFD2's peak stays under a quarter period.
+     - The start errors, the step and the model's PFD2 peak printed by the ``loop`` bench, which fails when the model
+       puts the peak at a quarter period or more, and the four transistor lock rows.
    * - 24
      - The settling run replaced the mixer by the ideal difference frequency, so it settled a loop 2 without the
        staircase that makes it a bang-bang loop.
