@@ -23,9 +23,20 @@ def cpu_seconds(folder):
     return None, None
 
 
+def spec_folders(build):
+    """Each configuration's bench runs, then each fault's reruns in its copy, with the name to print."""
+    for configuration in sorted(path for path in Path(build).iterdir() if path.is_dir() and ".sim." not in path.name):
+        if (configuration / "spec").is_dir():
+            yield configuration.name, configuration / "spec"
+        for fault in sorted(configuration.glob("faults/*/run/spec")):
+            yield f"{configuration.name} fault {fault.parents[1].name}", fault
+
+
 def rows(build):
     found = []
-    for spec in sorted(path for path in Path(build).glob("*/spec") if ".sim." not in path.parent.name):
+    if not Path(build).is_dir():
+        return found
+    for name, spec in spec_folders(build):
         for bench in sorted(path for path in spec.iterdir() if path.is_dir()):
             for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
                 seconds, kind = cpu_seconds(corner)
@@ -36,7 +47,7 @@ def rows(build):
                     verdict = "no budget"
                 else:
                     verdict = "over" if seconds > budget else "within"
-                found.append((spec.parent.name, bench.name, corner.name,
+                found.append((name, bench.name, corner.name,
                               "" if seconds is None else f"{seconds:.0f}", kind or "",
                               "" if budget is None else str(budget), verdict))
     return found

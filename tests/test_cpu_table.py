@@ -43,3 +43,13 @@ def test_sim_runs_and_empty_builds(tmp_path):
     bench_run(tmp_path / "x", "loop", "tt", "command.log", "bench_cpu_s = 10\n")
     (tmp_path / "x" / "diorc").rename(tmp_path / "x" / "diorc.sim.loop")
     assert cpu_table.main(tmp_path / "x") == 1
+
+
+def test_fault_reruns_are_listed(tmp_path):
+    bench_run(tmp_path, "model", "tt", "command.log", "bench_cpu_s = 500\n")
+    rerun = tmp_path / "diorc" / "faults" / "pump2_units" / "run" / "spec" / "model" / "ss_hot"
+    rerun.mkdir(parents=True)
+    (rerun / "command.log").write_text("bw2_mhz = 3.7\nbench_cpu_s = 640\n")
+    table = cpu_table.rows(tmp_path)
+    assert [row[:3] for row in table] == [("diorc", "model", "tt"), ("diorc fault pump2_units", "model", "ss_hot")]
+    assert table[1][3:] == ("640", "CPU", "600", "over")
