@@ -262,7 +262,7 @@ def recovery_figures(data, f1, vdd):
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py settle")
     parser.add_argument("--channel", type=int, default=80)
-    parser.add_argument("--tstop", type=float, default=5e-6, help="length of the settling run")
+    parser.add_argument("--tstop", type=float, default=6e-6, help="length of the settling run")
     parser.add_argument("--recovery-tstop", type=float, default=10e-6, help="length of the recovery run")
     options = parser.parse_args(arguments)
     n1, n2, f1, f2 = channel(options.channel)

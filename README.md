@@ -95,7 +95,7 @@ The specification accepts two runs in place of one closed loop on transistors, a
 The settling run (`settle` bench) has behavioural rings and divn1, fitted at the corner to runs of the rings with
 their real loads, each ring's node made from its integrated phase. The mixer, divn2, refdiv, both detectors, pumps
 and filters, the bias and both monitors are transistors. It starts from the preset bands at vmid with first phase
-errors of about 0.1 ns (loop 1) and -4.5 ns (loop 2), runs 5 us at channel 80 in steps of at most 60 ps, and reads
+errors of about 0.1 ns (loop 1) and -4.5 ns (loop 2), runs 6 us at channel 80 in steps of at most 60 ps, and reads
 the output's mean frequency over the last 2 us. A second run starts loop 1 alone with vctrl1 and its filter at
 1.7/1.89 of the supply and reads ring 1's frequency over the last 1 us of 10 us.
 
