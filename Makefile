@@ -1,7 +1,7 @@
 PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: check test signoff lock design
+.PHONY: check test signoff lock model design
 
 check: test signoff
 
@@ -14,6 +14,9 @@ signoff:
 lock:
 	signoff sim signoff/diorc.toml settle --corner tt
 	signoff sim signoff/diorc.toml loop --corner tt
+
+model:
+	signoff sim signoff/diorc.toml model --corner tt
 
 design:
 	$(PYTHON) scripts/design.py --real $(REAL)

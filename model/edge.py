@@ -63,19 +63,6 @@ class Ring:
             return value + gain * (v - edge)
         return self._fitted(v)
 
-    def lock_voltage(self, target):
-        """Control voltage inside the fitted range at which the ring runs at target, or None."""
-        low, high = self.low, self.high
-        if not self(low) <= target <= self(high):
-            return None
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self(middle) < target:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
-
 
 class Filter:
     """vctrl over CB and the node's own capacitance, R from vctrl to za, CA from za to ground. With a constant current

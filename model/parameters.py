@@ -115,18 +115,21 @@ class RingFit:
         return int(codes[np.argmin(np.abs(frequencies - target))])
 
     def lock_voltage(self, code, target, temp):
-        """The control voltage at which the code runs at target, by bisection over the measured range, or None."""
-        volts = np.asarray(self.volts, dtype=float)
-        low, high = float(volts[0]), float(volts[-1])
-        if not self.frequency(code, low, temp) <= target <= self.frequency(code, high, temp):
-            return None
-        for _ in range(60):
-            middle = (low + high) / 2
-            if self.frequency(code, middle, temp) < target:
-                low = middle
-            else:
-                high = middle
-        return (low + high) / 2
+        """The control voltage at which the code runs at target, within the measured range, or None."""
+        return rising_root(lambda v: self.frequency(code, v, temp), target, float(self.volts[0]), float(self.volts[-1]))
+
+
+def rising_root(function, target, low, high, steps=60):
+    """Where a rising function reaches target between low and high, by bisection, or None if it does not."""
+    if not function(low) <= target <= function(high):
+        return None
+    for _ in range(steps):
+        middle = (low + high) / 2
+        if function(middle) < target:
+            low = middle
+        else:
+            high = middle
+    return (low + high) / 2
 
 
 @dataclass
