@@ -176,8 +176,9 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - high
      - Both filters are redesigned at both ends of the measured gain spread with the control node counted: loop 1
        165 kOhm, 7.1 pF and 0.05 pF, loop 2 34 kOhm, 49 pF and 0.81 pF, CA/CB of 29 and 49. The model confirmed
-       the finding first: with the ff_cold parameters of the ``model`` bench and the first-cut filters as its AC fit
-       measures them at ff_cold, loop 1 had 44.0 degrees and 1.81 MHz and loop 2 47.2 degrees and 1.36 MHz.
+       the finding first: with the ff_cold parameters of a ``signoff sim`` run of the ``model`` bench and the
+       first-cut filters as its AC fit measures them at ff_cold, loop 1 had 44.0 degrees and 1.81 MHz and loop 2
+       47.2 degrees and 1.36 MHz.
      - ``bandwidth1``, ``bandwidth2``, ``phase_margin1``, ``phase_margin2`` (``model`` bench), with the settle and
        loop benches rerun on the new filters.
    * - 22

@@ -86,8 +86,9 @@ The filters were redesigned for the ring gain measured at every lock point and t
 | Loop 2 | 33.9 | 48.5 | 0.81 | 0.19 | 2.5 x N2 |
 
 R, CA and CB are the model bench's AC fit at tt. The first cut had 244 kOhm, 5.2 pF and 0.25 pF for loop 1 and
-48.7 kOhm, 34 pF and 2.27 pF for loop 2. With the model bench's ff_cold parameters and those filters, the model gives
-loop 1 44.0 degrees and 1.81 MHz and loop 2 47.2 degrees and 1.36 MHz, so all four rows failed before the redesign.
+48.7 kOhm, 34 pF and 2.27 pF for loop 2. With the ff_cold parameters of a `signoff sim` run of the model bench
+(commit 8f6cc15) and those filters as the bench's AC fit measured them at ff_cold, the linearised loops give loop 1
+44.0 degrees and 1.81 MHz and loop 2 47.2 degrees and 1.36 MHz, so all four rows failed before the redesign.
 
 ### Lock
 
