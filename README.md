@@ -27,7 +27,7 @@ loop dynamics, which come from the edge-by-edge model fed by schematic runs at t
 extracted yet. The corners are tt (1.8 V,
 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and ff_cold (ff, 1.89 V, -40 C, low resistors and
 capacitors). Every figure comes from one run, `signoff run signoff/diorc.toml`, made by `.ci/run` on a clean clone
-of commit 3ba6c96 on 2026-12-21.
+of commit 5d09aeb on 2026-12-21.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
@@ -46,7 +46,7 @@ of commit 3ba6c96 on 2026-12-21.
 | divn1 miscounts at ring 1's fastest band and 1.3 V | 0 | 0 | 0 | 0 |
 | Pump mismatch, worst of the four current settings (%) | at most 3 | 0.19 | 0.92 | 0.12 |
 | Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 1.55 | | |
-| Mixer retiming flop, regeneration time constant (ps) | | 44.7 | 61.3 | 26.1 |
+| Mixer retiming flop, regeneration time constant (ps) |  | 44.7 | 61.3 | 26.1 |
 | Mixer retiming flop, log10 of the mean time between failures (years) | at least 1 | 7.8 | 2.5 | 21.9 |
 | PFD cycles with a missing, extra or stuck pulse in a 166-cycle slip of +-10 ns | 0 | 0 | 0 | 0 |
 
@@ -73,10 +73,25 @@ their periods, from the preset bands at vmid and three seeded start phases on ev
 the output phase over 3 us in lock, after 8 us to settle, with the pump mismatch raised to 3 %, the limit of the pump
 row, so that every mismatch sample is covered.
 
-@@MODEL
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Loop 1 phase margin, least (deg) | at least 50 | 61.6 | 63.2 | 59.3 |
+| Loop 2 phase margin, least (deg) | at least 50 | 64.1 | 66.0 | 60.9 |
+| Loop 1 closed-loop bandwidth, largest (MHz) | at most 1.6 | 1.15 | 0.95 | 1.30 |
+| Loop 2 closed-loop bandwidth, largest (MHz) | at most 1.07 | 0.80 | 0.65 | 0.90 |
+| Ring 1 gain at the lock points, least to largest (MHz/V) | | 26.2 to 40.2 | 24.2 to 35.6 | 26.3 to 42.3 |
+| Ring 2 gain at the lock points, least to largest (MHz/V) | | 23.8 to 37.6 | 21.6 to 33.6 | 24.0 to 39.2 |
+| Lock time, worst of 10 channels and 3 start phases (us) | at most 20 | 5.2 | 6.9 | 4.6 |
+| Spur at 16 MHz, worst channel (dBc) | at most -35 | -66.5 | -71.5 | -57.3 |
+| Spur at 10.667 MHz, worst channel (dBc) | at most -35 | -67.2 | -68.9 | -66.5 |
+| Largest spur up to 50 MHz, worst channel (dBc) | stretch: at most -40 | -34.6 | -34.2 | -31.6 |
+| Linearised loop 1 against the edge model, vctrl1 peak after a 0.5 ns step (%) |  | 7.2 | 4.3 | 9.1 |
+| Linearised loop 2 against the edge model, vctrl2 peak after a 0.5 ns step (%) |  | 17.9 | 14.5 | 20.5 |
 
-The largest spur up to 50 MHz lies at 1.7 to 2 MHz on channel 79. It is loop 2's staircase dither, which the model
-shows as a limit cycle of PFD2 between two ring-2 rises, and it misses the stretch row.
+The largest spur up to 50 MHz lies at 1.3 to 2 MHz on channel 79 at every corner and misses the stretch row. It is
+taken to be loop 2's staircase dither. In development runs of the model on channel 80, PFD2 stepped between two
+values one ring-2 period apart, and a step every five to eight comparisons puts a line at 1.3 to 2.1 MHz. Channel
+79's runs were not read comparison by comparison.
 
 The filters were redesigned for the ring gain measured at every lock point and the control node's capacitance:
 
@@ -113,19 +128,25 @@ because loop 2's staircase leaves a broad, uneven top.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 20.2 | 66.9 | 11.4 |
+| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 34.4 | 42.0 | 12.0 |
 | Mixer cycles and divn2 counts read wrong | settle | 0 | 0 | 0 | 0 |
-| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.2 | 63.6 | 14.8 |
+| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.4 | 3.5 | 27.2 |
 | Miscounts | loop | 0 | 0 | 0 | 0 |
 | Comparisons after the step not corrected the right way | loop | 0 | 0 | 0 | 0 |
-| Loop 1's first comparison from its reference (ps) | loop | about 60 | -9.3 | -4.2 | 0.8 |
-| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | 0.60 | 0.85 | 0.56 |
-| Reference phase step (ns) | loop | | 1.03 | 1.06 | 1.01 |
-| PFD2 peak after the step (ns) | loop | under 23.4 | 16.5 | 16.4 | 16.1 |
-| vctrl1 peak deviation (mV) | loop | | -52.5 | -51.4 | -56.1 |
-| vctrl1 peak, time after the step (ns) | loop | | 197 | 197 | 134 |
-| vctrl2 peak deviation (mV) | loop | | -42.4 | -39.1 | -39.6 |
-| vctrl2 peak, time after the step (ns) | loop | | 494 | 682 | 494 |
+| Loop 1's first comparison from its reference (ps) | loop | about 60 | 5.3 | 1.1 | -9.4 |
+| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | 0.63 | 0.86 | 0.59 |
+| Reference phase step (ns) | loop | | 1.24 | 1.23 | 1.23 |
+| PFD2 peak after the step (ns) | loop | under 23.4 | 16.0 | 16.3 | 16.0 |
+| vctrl1 peak deviation (mV) | loop | | -54.9 | -51.2 | -56.3 |
+| vctrl1 peak, time after the step (ns) | loop | | 120 | 163 | 72 |
+| vctrl2 peak deviation (mV) | loop | | -30.6 | -31.7 | -31.6 |
+| vctrl2 peak, time after the step (ns) | loop | | 400 | 666 | 307 |
+| Model's PFD2 peak for the chosen step (ns) | loop (model) | under 23.4 | 13.7 | 13.6 | 13.6 |
+| Model's vctrl1 peak deviation (mV) | loop (model) | | -54.7 | -52.0 | -58.8 |
+| Model's vctrl1 peak, time after the step (ns) | loop (model) | | 117 | 144 | 72 |
+| Model's vctrl2 peak deviation (mV) | loop (model) | | -28.4 | -26.3 | -29.8 |
+| Model's vctrl2 peak, time after the step (ns) | loop (model) | | 483 | 612 | 416 |
+| Model against transistors, worst of both peaks and their times (%) | loop | at most 20 | 20.7 | 16.9 | 35.8 |
 | Supply power (mW) | loop | at most 20 at tt | 5.41 | 4.60 | 6.66 |
 
 Loop 2 corrects in steps of one ring-2 period, because the mixer output moves only between ring-2 edges, and in
@@ -139,19 +160,20 @@ thread's elapsed time). In the run above:
 
 | Bench | Budget (s) | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| blocks | 900 | 1025 | 963 | 1004 |
-| settle | 1200 | 3235 | 2949 | 3523 |
-| loop | 1500 | 1346 | 1269 | 1491 |
-| cp, worst of the corner and its samples | 180 | 147 | 70 | 124 |
-| mixer | 180 | 70 | 77 | 68 |
-| pfd_slip | 180 | 154 | 164 | 163 |
+| blocks | 900 | 1131 | 1023 | 1082 |
+| model | 600 | 683 | 539 | 629 |
+| settle | 1200 | 3624 | 3357 | 3866 |
+| loop | 1500 | 1357 | 1338 | 1630 |
+| cp, worst of the corner and its samples | 180 | 192 | 89 | 167 |
+| mixer | 180 | 119 | 113 | 114 |
+| pfd_slip | 180 | 200 | 195 | 190 |
+| model, rerun by the pump2_units fault | 600 | 634 | 517 | 597 |
 
-The whole `.ci/run` took 55 minutes and 302 minutes of CPU, against the 45 minutes it must keep to (`cpu` in
-`signoff/pending`). Its longest chain is the settle bench at ff_cold: signoff starts it 5 minutes in, behind the
-pump's mismatch samples, its fits and start run take 7 minutes, and its 5 us settling run takes 43 minutes. That run
-has 536 MOSFETs and needs 107 000 time points of at most 60 ps, with 4.7 Newton iterations a point, so it alone is
-twice the bench's budget. The same benches take less CPU when the machine is less loaded (blocks 881 s at tt run
-alone with `signoff sim`).
+The whole `.ci/run` took 79 minutes and 389 minutes of CPU, against the 45 minutes it must keep to (`cpu` in
+`signoff/pending`). For its first 27 minutes three development runs shared the machine, and the host took about a
+third of the CPU as steal time. Its longest chain is still the settle bench at ff_cold, whose settling run now lasts
+6 us and took about 50 minutes. The `model` bench takes 9 to 11 minutes of CPU a corner, and the pump-units fault
+reruns it at every corner after the benches (284 s of the run's wall time).
 
 Each lever was measured on this machine with ngspice run as signoff runs it, in HSPICE compatibility as the kit asks:
 
@@ -169,6 +191,7 @@ Each lever was measured on this machine with ngspice run as signoff runs it, in 
 | 500 ps steps in the recovery run | settle | about 42 % fewer points | no: loop 1 did not recover at tt (12600 ppm) |
 | 500 ps steps | pfd_slip | 118 to 48 s at ff_cold | no: 60 of 166 cycles failed at tt |
 | Gear integration | settle | 34 % more iterations | no |
+| Rings for the model from one staircase of control voltage a band and temperature and one of band codes, in place of single runs | model | 278 s at tt for 7 levels at codes 0 and 255 at three temperatures and 9 codes, where a single run costs 14 to 19 s a point | yes |
 
 
 ![Ring band sweeps at tt](doc/plots/tuning_tt.png)
