@@ -207,6 +207,7 @@ everything that failed is on the pending list, `signoff/pending`.
 On a fresh machine:
 
     make lock     # both lock runs at the typical corner: settle, then loop
+    make model    # the model bench at the typical corner
     make check    # the tests, then signoff run on every configuration in signoff/
 
 `.ci/run` installs the Python packages into `build/venv`, runs `make check`, prints the CPU time of each bench and
