@@ -3,7 +3,7 @@ from dataclasses import dataclass, field
 
 import numpy as np
 
-from model.parameters import ModelError
+from model.parameters import ModelError, temperature_weight
 
 REFERENCE_HZ = 32e6
 
@@ -18,12 +18,14 @@ RETIMING_RISES = 2
 
 def channel(k):
     """N1, N2 and both ring frequencies of channel k (400 MHz at k = 75, 5.333 MHz steps)."""
+    if not 75 <= k <= 84:
+        raise ModelError(f"channel {k} is outside 75 to 84")
     for n1 in range(27, 31):
         for n2 in range(2, 5):
             if 3 * n1 - 2 * n2 == k:
                 f1 = n1 * REFERENCE_HZ / 2
                 return n1, n2, f1, f1 - n2 * REFERENCE_HZ / 3
-    raise ModelError(f"channel {k} is outside 75 to 84")
+    raise ModelError(f"channel {k} has no N1, N2 pair")
 
 
 class Ring:
@@ -46,8 +48,7 @@ class Ring:
         fits = fit._fits[name]
         if len(temps) == 1:
             return [float(c) for c in fits[0]]
-        k = max(min(int(np.searchsorted(temps, temp, side="right")) - 1, len(temps) - 2), 0)
-        w = (temp - temps[k]) / (temps[k + 1] - temps[k])
+        k, w = temperature_weight(temps, temp)
         return [float(c) for c in fits[k] * (1 - w) + fits[k + 1] * w]
 
     def _fitted(self, v):

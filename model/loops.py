@@ -200,6 +200,12 @@ def aligned_start(p, k, codes, error1, error2, reference, temp=None, points=4000
                  count2=(n2 - 1 - best[2]) % n2)
 
 
+def reference_edges(first, period, stop, step_time, step):
+    """A detector's reference edges from first to stop, those at or after step_time coming step later."""
+    edges = first + period * np.arange(int((stop - first) / period) + 1)
+    return np.where(edges >= step_time, edges + step, edges)
+
+
 def step_run(p, k, codes, start, step_time, step, stop, sample_step=SPUR_STEP):
     """The loops from start through a reference phase step at step_time, with both control voltages sampled."""
     loop = Loop(p, k, codes, start, step_time=step_time, step=step)

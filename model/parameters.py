@@ -85,9 +85,7 @@ class RingFit:
             if len(values) == 1:
                 result.append(values[0])
             else:
-                k = min(int(np.searchsorted(temps, temp, side="right")) - 1, len(temps) - 2)
-                k = max(k, 0)
-                w = (temp - temps[k]) / (temps[k + 1] - temps[k])
+                k, w = temperature_weight(temps, temp)
                 result.append(values[k] * (1 - w) + values[k + 1] * w)
         return result
 
@@ -117,6 +115,13 @@ class RingFit:
     def lock_voltage(self, code, target, temp):
         """The control voltage at which the code runs at target, within the measured range, or None."""
         return rising_root(lambda v: self.frequency(code, v, temp), target, float(self.volts[0]), float(self.volts[-1]))
+
+
+def temperature_weight(temps, temp):
+    """The measured temperature at or below temp (the last but one at the top) and temp's share of the way to the
+    next, for straight interpolation between two of at least two temperatures."""
+    k = max(min(int(np.searchsorted(temps, temp, side="right")) - 1, len(temps) - 2), 0)
+    return k, (temp - temps[k]) / (temps[k + 1] - temps[k])
 
 
 def rising_root(function, target, low, high, steps=60):

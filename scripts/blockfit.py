@@ -402,15 +402,20 @@ def measured_overlap(corner):
     return _checked("detector overlap", detector_overlap, folder)
 
 
-def timing(corner, workers=3):
-    """Detector overlap, mixer, divider and reference delays at the corner, one transient each."""
-    runs = parallel([lambda: _run(corner, "model_mixer", "mixer.sp"),
-                     lambda: _run(corner, "model_divn1", "model_divn1.sp"),
-                     lambda: _run(corner, "model_divn2", "model_divn2.sp"),
-                     lambda: _run(corner, "model_refdiv", "model_refdiv.sp"),
-                     lambda: _run(corner, "model_pfd", "model_pfd.sp")], workers)
-    mixer, divn1, divn2, refdiv, pfd = (folder for _, folder in runs)
+def timing(corner, workers=3, overlap=None):
+    """Detector overlap (measured here when not given), mixer, divider and reference delays at the corner, one
+    transient each."""
+    jobs = [lambda: _run(corner, "model_mixer", "mixer.sp"),
+            lambda: _run(corner, "model_divn1", "model_divn1.sp"),
+            lambda: _run(corner, "model_divn2", "model_divn2.sp"),
+            lambda: _run(corner, "model_refdiv", "model_refdiv.sp")]
+    if overlap is None:
+        jobs.append(lambda: _run(corner, "model_pfd", "model_pfd.sp"))
+    runs = parallel(jobs, workers)
+    mixer, divn1, divn2, refdiv = (folder for _, folder in runs[:4])
+    if overlap is None:
+        overlap = _checked("detector overlap", detector_overlap, runs[4][1])
     delay, offset, tau = _checked("mixer", mixer_timing, mixer)
-    return _checked("timing", Timing, _checked("detector overlap", detector_overlap, pfd), delay, offset, tau,
+    return _checked("timing", Timing, overlap, delay, offset, tau,
                     _checked("divn1", divider_delay, divn1), _checked("divn2", divider_delay, divn2),
                     _checked("refdiv", reference_delay, refdiv))

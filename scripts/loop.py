@@ -1,6 +1,5 @@
 import argparse
 import re
-import sys
 import time
 from dataclasses import dataclass, replace
 
@@ -8,11 +7,10 @@ import numpy as np
 
 import measure
 from rings import ring_run, secant_code
-from spicerun import CORE, REFERENCE_HZ, ROOT, VMID, BenchError, channel, children_cpu, parallel, report, simulate
+from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, children_cpu, parallel, report, simulate
 
-sys.path.insert(0, str(ROOT))
-from model import loops  # noqa: E402
-from model.parameters import ModelError, Parameters, PumpFit, RingFit, Timing  # noqa: E402
+from model import loops
+from model.parameters import ModelError, Parameters, PumpFit, RingFit, Timing
 
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 300e-12
@@ -490,8 +488,7 @@ def model_step(parameters, k, error1, error2, step):
     samples = np.asarray(record.samples, dtype=float)
     result = {"pfd2_peak": float(np.max(np.abs(after)))}
     for loop, period in ((1, 2 * PERIOD), (2, 3 * PERIOD)):
-        references = first + period * np.arange(int((stop - first) / period) + 1)
-        references = np.where(references >= step_time, references + step, references)
+        references = loops.reference_edges(first, period, stop, step_time, step)
         deviation, when = peak_deviation(samples[:, 0], samples[:, 2 + loop], references, step_time)
         result[f"vctrl{loop}_peak"], result[f"vctrl{loop}_time"] = deviation, when
     return result

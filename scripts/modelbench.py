@@ -5,12 +5,11 @@ from dataclasses import replace
 
 import numpy as np
 
-from spicerun import ROOT, VMID, BenchError, parallel, report
+from spicerun import VMID, BenchError, parallel, report
 
-sys.path.insert(0, str(ROOT))
-from model import linear, loops  # noqa: E402
-from model.edge import REFERENCE_HZ  # noqa: E402
-from model.parameters import ModelError, Parameters, PumpFit  # noqa: E402
+from model import linear, loops
+from model.edge import REFERENCE_HZ
+from model.parameters import ModelError, Parameters, PumpFit
 
 SEEDS = (1, 2, 3)
 LOCK_STOP = 25e-6
@@ -30,10 +29,12 @@ def measure_parameters(corner, temps):
     import blockfit
     import ringfit
 
+    # the pumps' pulse pair runs as long as the detector's overlap, so that comes first, once
+    overlap = blockfit.measured_overlap(corner)
     ring, pumps, filters, timing = parallel([lambda: ringfit.ring_fit(corner, temps, workers=3),
-                                             lambda: blockfit.pump_fits(corner),
+                                             lambda: blockfit.pump_fits(corner, overlap),
                                              lambda: blockfit.filter_fits(corner),
-                                             lambda: blockfit.timing(corner)], 4)
+                                             lambda: blockfit.timing(corner, overlap=overlap)], 4)
     ring2 = replace(ring, scale=1.0)
     return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rings={"1": ring, "2": ring2},
                       pumps=pumps, filters=filters, timing=timing)
@@ -106,8 +107,7 @@ def step_check(p, vmid, k=STEP_CHANNEL, step=STEP_SIZE):
     t, _, _, vctrl1, vctrl2 = linear.step_response(f1, f2, n1, n2, gains, currents, filters, stop - step_time)
     figures = []
     for number, period, linear_trace in ((1, 2 / REFERENCE_HZ, vctrl1), (2, 3 / REFERENCE_HZ, vctrl2)):
-        references = first + period * np.arange(int(STEP_SPAN / period) + 1)
-        references = np.where(references >= step_time, references + step, references)
+        references = loops.reference_edges(first, period, stop, step_time, step)
         edge_peak, _ = loop.peak_deviation(samples[:, 0], samples[:, 2 + number], references, step_time)
         times = np.concatenate(([step_time - period, step_time - 1e-12], step_time + t))
         values = np.concatenate(([0.0, 0.0], linear_trace * step))

@@ -5,10 +5,9 @@ import numpy as np
 import measure
 from blocks import STAGES, band_sweep_sources
 from rings import ring_frequency
-from spicerun import ROOT, VMID, BenchError, parallel, simulate
+from spicerun import VMID, BenchError, parallel, simulate
 
-sys.path.insert(0, str(ROOT))
-from model.parameters import ModelError, RingFit  # noqa: E402
+from model.parameters import ModelError, RingFit
 
 VOLTS = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
 CODES = [0, 32, 64, 96, 128, 160, 192, 224, 255]

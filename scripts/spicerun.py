@@ -2,13 +2,18 @@ import concurrent.futures
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 CORE = ROOT / "spice" / "diorc_core.sp"
 
-REFERENCE_HZ = 32e6
+sys.path.insert(0, str(ROOT))
+from model import edge  # noqa: E402
+from model.parameters import ModelError  # noqa: E402
+
+REFERENCE_HZ = edge.REFERENCE_HZ
 VMID = 0.85
 
 
@@ -18,15 +23,10 @@ class BenchError(RuntimeError):
 
 def channel(k):
     """N1, N2 and the ring frequencies of channel k (400 MHz at k = 75, 5.333 MHz steps)."""
-    if not 75 <= k <= 84:
-        raise BenchError(f"channel {k} is outside 75 to 84")
-    for n1 in range(27, 31):
-        for n2 in range(2, 5):
-            if 3 * n1 - 2 * n2 == k:
-                f1 = n1 * REFERENCE_HZ / 2
-                f2 = f1 - n2 * REFERENCE_HZ / 3
-                return n1, n2, f1, f2
-    raise BenchError(f"channel {k} has no N1, N2 pair")
+    try:
+        return edge.channel(k)
+    except ModelError as error:
+        raise BenchError(str(error)) from None
 
 
 class Corner:
