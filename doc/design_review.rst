@@ -40,7 +40,7 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - high
      - Stacked cap_mim_m3_1 and cap_mim_m3_2, no MOS capacitor. With the detector gain counted correctly (row 12),
        CA2 is 34 pF.
-     - ``spice/loopfilter.sp`` and the settling run of the ``loop`` bench.
+     - ``spice/loopfilter.sp`` and the settling run (``settle`` bench).
    * - 4
      - The linear model without the PFD's sampling delay overstates phase margin by about 9 degrees.
      - medium
@@ -106,7 +106,7 @@ closed loop on first-cut transistors. A row whose check is not built yet names t
      - The first filter values omitted the phase detector's 1/2pi, so the loops ran 2pi slower than designed.
      - high
      - The open-loop gain is Icp Kvco Z(s) / (N s) with Kvco in Hz/V. Loop 1 runs at 20 uA.
-     - The behavioural design deck and the settling run of the ``loop`` bench.
+     - The behavioural design deck and the settling run (``settle`` bench).
    * - 13
      - ngspice applies no temperature coefficient to sky130_fd_pr__res_xhigh_po with this kit (105.96 kohm at -40, 27
        and 125 C), so any circuit whose temperature behaviour rests on that resistor alone would look better than it
