@@ -196,3 +196,92 @@ def test_cpu_table_without_runs_fails(tmp_path):
     result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path)], capture_output=True,
                             text=True)
     assert result.returncode != 0
+
+
+def fit_log(folder, points, extra=""):
+    lines = ["ngspice output before the fit"]
+    for index, (delta, tcq) in enumerate(points):
+        lines += [f"fit_{index}_delta = {delta:.6E}", "Doing analysis at TEMP = 27.000000", f"fit_{index}_tcq = {tcq:.6E}"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n" + extra)
+
+
+def regenerating(tau=45e-12, t0=-1.2e-9, deltas=(1e-15, 3.16228e-16, 1e-16, 3.16228e-17, 1e-17, 3.16228e-18)):
+    return [(delta, t0 - tau * np.log(delta)) for delta in deltas]
+
+
+def mixer_figures(folder):
+    sys.path.insert(0, str(SCRIPTS))
+    import timing_post
+    return dict(timing_post.mixer(folder))
+
+
+def test_mixer_post_known_time_constant_and_mtbf(tmp_path):
+    # points above 1e-15 s lie off the line, as the flop's delay saturates there, and must not enter the fit
+    fit_log(tmp_path, [(1e-12, 1.2e-10), (1e-13, 1.26e-10), (1e-14, 1.96e-10)] + regenerating())
+    figures = mixer_figures(tmp_path)
+    assert figures["tau_ps"] == pytest.approx(45.0, rel=1e-3)
+    assert figures["fit_points"] == 6
+    assert figures["resolve_ns"] == pytest.approx(2.0821, abs=1e-4)
+    resolve = 1 / 448e6 - 150e-12
+    expected = -np.log10(10.7e6 * 2 * np.exp((-1.2e-9 - resolve) / 45e-12) / 100e-12) - np.log10(365.25 * 86400)
+    assert expected == pytest.approx(6.846, abs=0.001)
+    assert figures["log10_mtbf_years"] == pytest.approx(expected, abs=0.01)
+
+
+def test_mixer_post_slower_flop(tmp_path):
+    fit_log(tmp_path, regenerating(tau=90e-12, t0=-2.6e-9))
+    figures = mixer_figures(tmp_path)
+    assert figures["tau_ps"] == pytest.approx(90.0, rel=1e-3)
+    resolve = 1 / 448e6 - 150e-12
+    expected = -np.log10(10.7e6 * 2 * np.exp((-2.6e-9 - resolve) / 90e-12) / 100e-12) - np.log10(365.25 * 86400)
+    assert expected == pytest.approx(-2.236, abs=0.001)
+    assert figures["log10_mtbf_years"] == pytest.approx(expected, abs=0.01)
+
+
+def test_mixer_post_command_prints_figures(tmp_path):
+    fit_log(tmp_path, regenerating())
+    result = run("timing_post.py", tmp_path, "mixer")
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "tau_ps") == pytest.approx([45.0], rel=1e-3)
+
+
+def mixer_fails(folder):
+    sys.path.insert(0, str(SCRIPTS))
+    import measure
+    with pytest.raises(measure.MeasureError):
+        mixer_figures(folder)
+    assert run("timing_post.py", folder, "mixer").returncode != 0
+
+
+def test_mixer_post_half_point_fails(tmp_path):
+    fit_log(tmp_path, regenerating(), extra="fit_6_delta = 1E-18\n")
+    mixer_fails(tmp_path)
+
+
+@pytest.mark.parametrize("number", ["4.7l16E-10", "nan", "inf"])
+def test_mixer_post_garbled_number_fails(tmp_path, number):
+    fit_log(tmp_path, regenerating())
+    path = tmp_path / "run.log"
+    lines = path.read_text().splitlines()
+    lines = [f"fit_2_tcq = {number}" if line.startswith("fit_2_tcq") else line for line in lines]
+    path.write_text("\n".join(lines) + "\n")
+    mixer_fails(tmp_path)
+
+
+def test_mixer_post_without_points_fails(tmp_path):
+    (tmp_path / "run.log").write_text("Total elapsed time (seconds) = 25.2\n")
+    mixer_fails(tmp_path)
+
+
+def test_mixer_post_too_few_points_near_the_switching_point_fails(tmp_path):
+    fit_log(tmp_path, [(1e-12, 1.2e-10), (1e-13, 1.26e-10), (1e-14, 1.96e-10)] + regenerating(deltas=(1e-15, 1e-16)))
+    mixer_fails(tmp_path)
+
+
+def test_mixer_post_rising_slope_fails(tmp_path):
+    fit_log(tmp_path, regenerating(tau=-45e-12, t0=3e-9))
+    mixer_fails(tmp_path)
+
+
+def test_mixer_post_missing_log_fails(tmp_path):
+    mixer_fails(tmp_path)
