@@ -95,6 +95,8 @@ def mixer(folder, ring2_hz=448e6, setup_s=150e-12, samples_per_s=10.7e6, spread_
     if len(pairs) != len(points) or not pairs:
         raise measure.MeasureError("the run log lacks fit points or holds half of one")
     delta, tcq = (np.array(column) for column in zip(*pairs))
+    if not np.all(np.isfinite(delta) & np.isfinite(tcq)):
+        raise measure.MeasureError("the run log holds a fit point that is not a finite number")
     use = delta <= 1.1e-15
     if np.count_nonzero(use) < 3:
         raise measure.MeasureError(f"{np.count_nonzero(use)} fit points lie within 1e-15 s, needs 3")
