@@ -50,6 +50,8 @@ vci2 ci2 0 0.6
 
 .control
 set num_threads=1
+* every sweep point is solved from scratch; klu and going straight to gmin stepping save time
+option klu noopiter
 if tempc < 999
   option temp=$&tempc
 end
@@ -87,12 +89,12 @@ let low2 = vpin2_n4_v - 0.1
 set low2v = $&low2
 
 * each output's spread from 0.1 V below its pin voltage up to 1.2 V
-dc vci1 $low1v 1.2 0.01
+dc vci1 $low1v 1.2 0.02
 let ic = abs(i(vci1))
 let comp1_pct = (vecmax(ic) - vecmin(ic)) / vecmax(ic) * 100
 let comp1_low_v = v(ci1)[0]
 print comp1_pct comp1_low_v
-dc vci2 $low2v 1.2 0.01
+dc vci2 $low2v 1.2 0.02
 let ic = abs(i(vci2))
 let comp2_pct = (vecmax(ic) - vecmin(ic)) / vecmax(ic) * 100
 let comp2_low_v = v(ci2)[0]
@@ -103,5 +105,6 @@ op
 let off_ua = (abs(i(vim1)) + abs(i(vim2))) * 1e6
 let off_supply_ua = -i(vdd) * 1e6
 print off_ua off_supply_ua
+rusage
 .endc
 .end

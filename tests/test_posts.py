@@ -1,4 +1,5 @@
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -184,12 +185,13 @@ def test_cpu_table_reads_command_and_deck_benches(tmp_path):
     (deck / "run.log").write_text("Total analysis time (seconds) = 0.8\nTotal elapsed time (seconds) = 56.7 \n"
                                   "Total analysis time (seconds) = 0.8\n")
     (silent / "run.log").write_text("no timing here\n")
-    result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path)], capture_output=True,
-                            text=True)
+    (tmp_path / "reference.log").write_text("reference_mhz = 383.8879\nreference_cpu_s = 15.90\n")
+    result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path), str(tmp_path / "reference.log")],
+                            capture_output=True, text=True)
     assert result.returncode != 0
-    assert "| diorc | loop | tt | 1234 | CPU |" in result.stdout
-    assert "| diorc | cp | ss_hot | 57 | elapsed |" in result.stdout
-    assert "| diorc | cp | ff_cold |  |  | 180 | not recorded |" in result.stdout
+    assert "| diorc | loop | tt | 1234 | CPU | 77.6 | 94.3 | within |" in result.stdout
+    assert "| diorc | cp | ss_hot | 57 | elapsed | 3.6 | 11.3 | within |" in result.stdout
+    assert "| diorc | cp | ff_cold |  |  |  | 11.3 | not recorded |" in result.stdout
 
 
 def test_cpu_table_without_runs_fails(tmp_path):
@@ -285,3 +287,57 @@ def test_mixer_post_rising_slope_fails(tmp_path):
 
 def test_mixer_post_missing_log_fails(tmp_path):
     mixer_fails(tmp_path)
+
+
+def bias_log(folder, iref1=20.0, n2=5.0, n3=7.5, n4=10.0, resistor=100.0, extra=""):
+    lines = ["Doing analysis at TEMP = 27.000000", f"iref1_ua = {iref1:.10e}", f"iref2_n2_ua = {n2:.10e}",
+             "vpin1_v = 4.8857061954e-01", f"r100_kohm = {resistor:.10e}", f"icpr_v = {iref1 * resistor * 1e-3:.10e}",
+             "No. of Data Rows : 1", f"iref2_n3_ua = {n3:.10e}", f"iref2_n4_ua = {n4:.10e}", extra,
+             "Total elapsed time (seconds) = 74.227"]
+    (folder / "run.log").write_text("\n".join(lines) + "\n")
+
+
+def test_bias_post_known_departures(tmp_path):
+    # 19 uA on 105 kohm is 1.995 V, -0.25 %; 7.5 uA on 105 kohm is +5 %
+    bias_log(tmp_path, iref1=19.0, n2=5.0 / 1.05 * 0.98, n3=7.5, n4=10.0 / 1.05, resistor=105.0)
+    result = run("bias_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "icp_r_cp1_20u_pct") == pytest.approx([-0.25])
+    assert figures(result, "icp_r_cp2_5u_pct") == pytest.approx([-2.0])
+    assert figures(result, "icp_r_cp2_7u5_pct") == pytest.approx([5.0])
+    assert figures(result, "icp_r_cp2_10u_pct") == pytest.approx([0.0], abs=1e-6)
+    assert figures(result, "icp_r_error_pct") == pytest.approx([5.0])
+
+
+def test_bias_post_worst_either_sign_and_setting(tmp_path):
+    bias_log(tmp_path, iref1=20.0 * 0.93, n4=10.0 * 1.04)
+    assert figures(run("bias_post.py", tmp_path), "icp_r_error_pct") == pytest.approx([7.0])
+    bias_log(tmp_path, iref1=20.0 * 1.04, n4=10.0 * 0.93)
+    assert figures(run("bias_post.py", tmp_path), "icp_r_error_pct") == pytest.approx([7.0])
+    bias_log(tmp_path, iref1=20.0 * 1.07, n4=10.0 * 0.96)
+    assert figures(run("bias_post.py", tmp_path), "icp_r_error_pct") == pytest.approx([7.0])
+
+
+def test_bias_post_missing_log_fails(tmp_path):
+    result = run("bias_post.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
+
+
+@pytest.mark.parametrize("line", ["iref2_n3_ua = 7.5O86e+00", "iref2_n3_ua = nan"])
+def test_bias_post_garbled_figure_fails(tmp_path, line):
+    bias_log(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(re.sub(r"(?m)^iref2_n3_ua = .*$", line, path.read_text()))
+    result = run("bias_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "iref2_n3_ua" in result.stderr
+
+
+def test_bias_post_missing_or_repeated_figure_fails(tmp_path):
+    bias_log(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(re.sub(r"(?m)^r100_kohm = .*\n", "", path.read_text()))
+    assert run("bias_post.py", tmp_path).returncode != 0
+    bias_log(tmp_path, extra="iref1_ua = 2.1e+01")
+    assert run("bias_post.py", tmp_path).returncode != 0
