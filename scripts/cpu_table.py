@@ -1,4 +1,5 @@
 #!/usr/bin/env python3
+import math
 import re
 import sys
 from pathlib import Path
@@ -8,9 +9,34 @@ from pathlib import Path
 SOURCES = [("command.log", re.compile(r"^bench_cpu_s = ([0-9.eE+-]+)", re.M), "CPU"),
            ("run.log", re.compile(r"Total elapsed time \(seconds\) = ([0-9.eE+-]+)"), "elapsed")]
 
-# CPU budget a corner, in seconds
-BUDGETS = {"blocks": 900, "model": 600, "settle": 1200, "loop": 1500, "logic": 180, "flow": 600,
-           "cp": 180, "mixer": 180, "pfd_slip": 180}
+REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
+
+# CPU budget a corner, in reference runs. The seconds of the architecture's budget table hold on the faster machines of
+# the kind; this one is of that kind (it ran the mixer bench at tt in 27 s, where a slower one took 113 s) and ran the
+# reference in 15.9 s of CPU, the median of five runs, so each budget is its seconds divided by 15.9.
+BUDGETS = {"blocks": 56.6, "model": 37.7, "settle": 75.4, "loop": 94.3, "logic": 11.3, "flow": 37.7,
+           "cp": 11.3, "mixer": 11.3, "pfd_slip": 11.3, "bias": 11.3}
+
+
+class ReferenceError(ValueError):
+    pass
+
+
+def reference_seconds(path):
+    try:
+        text = Path(path).read_text(errors="replace")
+    except OSError as error:
+        raise ReferenceError(f"cannot read the reference run's log: {error}") from None
+    found = REFERENCE.findall(text)
+    if len(found) != 1:
+        raise ReferenceError(f"{path} gives reference_cpu_s {len(found)} times")
+    try:
+        seconds = float(found[0])
+    except ValueError:
+        raise ReferenceError(f"{path}: reference_cpu_s is not a number: {found[0]}") from None
+    if not math.isfinite(seconds) or seconds <= 0:
+        raise ReferenceError(f"{path}: reference_cpu_s = {found[0]}")
+    return seconds
 
 
 def cpu_seconds(folder):
@@ -19,7 +45,11 @@ def cpu_seconds(folder):
         if path.is_file():
             found = pattern.findall(path.read_text(errors="replace"))
             if found:
-                return float(found[-1]), kind
+                try:
+                    seconds = float(found[-1])
+                except ValueError:
+                    return None, None
+                return (seconds, kind) if math.isfinite(seconds) and seconds >= 0 else (None, None)
     return None, None
 
 
@@ -32,7 +62,8 @@ def spec_folders(build):
             yield f"{configuration.name} fault {fault.parents[1].name}", fault
 
 
-def rows(build):
+def rows(build, reference=None):
+    """One row a bench and corner; without a reference the multiples stay blank and every verdict says so."""
     found = []
     if not Path(build).is_dir():
         return found
@@ -41,29 +72,44 @@ def rows(build):
             for corner in sorted(path for path in bench.iterdir() if path.is_dir()):
                 seconds, kind = cpu_seconds(corner)
                 budget = BUDGETS.get(bench.name)
+                multiple = None if seconds is None or reference is None else seconds / reference
                 if seconds is None:
                     verdict = "not recorded"
                 elif budget is None:
                     verdict = "no budget"
+                elif multiple is None:
+                    verdict = "no reference"
                 else:
-                    verdict = "over" if seconds > budget else "within"
+                    verdict = "over" if multiple > budget else "within"
                 found.append((name, bench.name, corner.name,
                               "" if seconds is None else f"{seconds:.0f}", kind or "",
-                              "" if budget is None else str(budget), verdict))
+                              "" if multiple is None else f"{multiple:.1f}",
+                              "" if budget is None else f"{budget:.1f}", verdict))
     return found
 
 
-def main(build):
-    table = rows(build)
+def main(build, reference_log):
+    try:
+        reference = reference_seconds(reference_log)
+        failure = None
+    except ReferenceError as error:
+        reference, failure = None, str(error)
+    table = rows(build, reference)
     if not table:
         print(f"no bench runs under {build}")
         return 1
-    print("| configuration | bench | corner | seconds | kind | budget | |")
-    print("|---|---|---|---|---|---|---|")
+    if reference is not None:
+        print(f"reference run: {reference:.1f} s of CPU")
+    print("| configuration | bench | corner | seconds | kind | reference runs | budget (reference runs) | |")
+    print("|---|---|---|---|---|---|---|---|")
     for row in table:
         print("| " + " | ".join(row) + " |")
+    if failure:
+        print(f"cpu_table: {failure}", file=sys.stderr)
+        return 1
     return 1 if any(row[-1] in ("not recorded", "no budget") for row in table) else 0
 
 
 if __name__ == "__main__":
-    sys.exit(main(sys.argv[1] if len(sys.argv) > 1 else "build/signoff"))
+    build = sys.argv[1] if len(sys.argv) > 1 else "build/signoff"
+    sys.exit(main(build, sys.argv[2] if len(sys.argv) > 2 else "build/reference/reference.log"))

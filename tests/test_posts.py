@@ -186,8 +186,8 @@ def test_cpu_table_reads_command_and_deck_benches(tmp_path):
                                   "Total analysis time (seconds) = 0.8\n")
     (silent / "run.log").write_text("no timing here\n")
     (tmp_path / "reference.log").write_text("reference_mhz = 383.8879\nreference_cpu_s = 15.90\n")
-    result = subprocess.run([sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path), str(tmp_path / "reference.log")],
-                            capture_output=True, text=True)
+    command = [sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path), str(tmp_path / "reference.log")]
+    result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
     assert "| diorc | loop | tt | 1234 | CPU | 77.6 | 94.3 | within |" in result.stdout
     assert "| diorc | cp | ss_hot | 57 | elapsed | 3.6 | 11.3 | within |" in result.stdout

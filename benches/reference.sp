@@ -1,0 +1,374 @@
+reference run: ring 2 at tt, the yardstick of the CPU table
+* The ring and bias below are frozen copies of those cells as they stood when the unit was set. Keep them as they
+* are when the cells change, so the unit measures the machine and not the design.
+
+vdd vdd 0 1.8
+vbe bias_en_src 0 1.8
+rbe bias_en_src bias_en 1k
+xbias vdd 0 bias_en 0 0 vbn vbp vbnc vbpc iref1 iref2 reference_bias
+vi1 iref1 0 1
+vi2 iref2 0 1
+
+ven ring_en_src 0 1.8
+ren ring_en_src ring_en 1k
+vc vctrl_src 0 0.85
+rc vctrl_src vctrl 1k
+vband7 band7 0 1.8
+vband6 band6 0 0
+vband5 band5 0 0
+vband4 band4 0 0
+vband3 band3 0 0
+vband2 band2 0 0
+vband1 band1 0 0
+vband0 band0 0 0
+
+vring vdd_ring 0 1.8
+xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
++ tap4 tap3 tap2 tap1 ring_out reference_ring
+.ic v(xring.n0)=0
+xmn out ring_out 0 0 sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmp out ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+cw_ring_out ring_out 0 15f
+cw_out out 0 5f
+
+.options method=trap klu
+.control
+set num_threads=1
+tran 20p 120n 0 20p
+meas tran t_first when v(ring_out)=0.9 rise=10
+meas tran t_last when v(ring_out)=0.9 rise=40
+let reference_mhz = 30 / (t_last - t_first) / 1e6
+print reference_mhz
+.endc
+
+.subckt reference_ring vdd vss en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0 tap4 tap3 tap2 tap1 tap0
+
+* enable
+xmpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+
+* bias taps, filtered
+xrfp vbp vbpf vss sky130_fd_pr__res_high_po w=0.5 l=60 ; about 40 kohm, with xcfp a 20 MHz pole
+xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filter cap, keeps ring kicks off the shared vbp
+xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.5 l=60 ; about 40 kohm, with xcfn a 20 MHz pole
+xcfn vbnf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filter cap, keeps ring kicks off the shared vbn
+
+* fixed share, an lvt vgs across high_po
+xmfi fy vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one bias unit into the vgs device
+xmf1 fy fx vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt leaves the follower 0.3 V of drain room at ss; its vgs falls about 5 % from -40 to 125 C
+xmf2 vp fy fx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; flipped follower, lvt and wide so it needs little gate room
+xrfix fx fxs vss sky130_fd_pr__res_high_po w=0.5 l=41.7 ; about 28 kohm, 22 uA at tt; same type as the vctrl resistor, so kvco over f is a resistor ratio
+xmfs fxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the share when disabled, under 2 mV drop
+xmfyo fy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the follower off when disabled
+
+* share rising with temperature, a weak-inversion vgs difference across high_po
+xmqi qa vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one bias unit into the diode
+xmqa qa qa vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak-inversion diode, 0.5 uA a square
+xmqb vp qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 ; sixteen diodes wide, about 85 mV of vgs difference at 22 uA
+xrq qx qxs vss sky130_fd_pr__res_high_po w=1 l=10.7 ; about 3.9 kohm, same type as the other shares
+xmqs qxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the share when disabled
+
+* vctrl share
+xmv vp vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt stays on at 0.55 V when cold; long and wide for flicker
+xrv vx vxs vss sky130_fd_pr__res_high_po w=0.35 l=213 ; about 210 kohm sets the gain, about 8 % of the ring current over 0.4 to 1.3 V
+xmvs vxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the vctrl share when disabled
+
+* mirrors to the headers and footers
+xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; diode, two header fingers; lvt keeps vp near 1 V for the v-to-i drain at ss
+xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; copy into the nmos diode
+xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 ; diode, two footer fingers
+xmpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; headers off when disabled
+xmnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; footers off when disabled
+xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vp against header kicks
+xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vn against footer kicks
+
+* ring stages, starved on both sides
+xmh0 h0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmp0 n0 n4 h0 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
+xmn0 n0 n4 s0 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
+xmf0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh1 h1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmp1 n1 n0 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
+xmn1 n1 n0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
+xmf1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh2 h2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
+xmn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
+xmf2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh3 h3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmp3 n3 n2 h3 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
+xmn3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
+xmf3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh4 h4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmp4 n4 n3 h4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
+xmn4 n4 n3 s4 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
+xmf4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmr0 n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
+xmr1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state low
+xmr2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
+xmr3 n3 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state low
+xmr4 n4 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
+
+* taps
+xmtp0 tap0 n0 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap inverter, same on every node
+xmtn0 tap0 n0 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tap inverter
+xmtp1 tap1 n1 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap inverter, same on every node
+xmtn1 tap1 n1 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tap inverter
+xmtp2 tap2 n2 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap inverter, same on every node
+xmtn2 tap2 n2 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tap inverter
+xmtp3 tap3 n3 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap inverter, same on every node
+xmtn3 tap3 n3 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tap inverter
+xmtp4 tap4 n4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; tap inverter, same on every node
+xmtn4 tap4 n4 vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; tap inverter
+
+* band bit inverters, a unit is switched in while its bit is low
+xmbp0 bandb0 band0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn0 bandb0 band0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp1 bandb1 band1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn1 bandb1 band1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp2 bandb2 band2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn2 bandb2 band2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp3 bandb3 band3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn3 bandb3 band3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp4 bandb4 band4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn4 bandb4 band4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp5 bandb5 band5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn5 bandb5 band5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp6 bandb6 band6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn6 bandb6 band6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmbp7 bandb7 band7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmbn7 bandb7 band7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+
+* band bank, units dealt round the nodes in bit order
+xcb0_0 n0 c0_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw0_0 c0_0 bandb0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb1_1 n1 c1_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw1_1 c1_1 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb1_2 n2 c1_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw1_2 c1_2 bandb1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb2_0 n0 c2_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw2_0 c2_0 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb2_1 n1 c2_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw2_1 c2_1 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb2_3 n3 c2_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw2_3 c2_3 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb2_4 n4 c2_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw2_4 c2_4 bandb2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb3_0 n0 c3_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw3_0 c3_0 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb3_1 n1 c3_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 ; 1 unit
+xmsw3_1 c3_1 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb3_2 n2 c3_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 ; 2 units
+xmsw3_2 c3_2 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb3_3 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 ; 2 units
+xmsw3_3 c3_3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb3_4 n4 c3_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=2 ; 2 units
+xmsw3_4 c3_4 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb4_0 n0 c4_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=4 ; 4 units
+xmsw4_0 c4_0 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb4_1 n1 c4_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=3 ; 3 units
+xmsw4_1 c4_1 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb4_2 n2 c4_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=3 ; 3 units
+xmsw4_2 c4_2 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb4_3 n3 c4_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=3 ; 3 units
+xmsw4_3 c4_3 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb4_4 n4 c4_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=3 ; 3 units
+xmsw4_4 c4_4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb5_0 n0 c5_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=6 ; 6 units
+xmsw5_0 c5_0 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb5_1 n1 c5_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=7 ; 7 units
+xmsw5_1 c5_1 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb5_2 n2 c5_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=7 ; 7 units
+xmsw5_2 c5_2 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb5_3 n3 c5_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=6 ; 6 units
+xmsw5_3 c5_3 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb5_4 n4 c5_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=6 ; 6 units
+xmsw5_4 c5_4 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb6_0 n0 c6_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=13 ; 13 units
+xmsw6_0 c6_0 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb6_1 n1 c6_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=13 ; 13 units
+xmsw6_1 c6_1 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb6_2 n2 c6_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=12 ; 12 units
+xmsw6_2 c6_2 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb6_3 n3 c6_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=13 ; 13 units
+xmsw6_3 c6_3 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb6_4 n4 c6_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=13 ; 13 units
+xmsw6_4 c6_4 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb7_0 n0 c7_0 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=25 ; 25 units
+xmsw7_0 c7_0 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb7_1 n1 c7_1 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=25 ; 25 units
+xmsw7_1 c7_1 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb7_2 n2 c7_2 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=26 ; 26 units
+xmsw7_2 c7_2 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb7_3 n3 c7_3 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=26 ; 26 units
+xmsw7_3 c7_3 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+xcb7_4 n4 c7_4 sky130_fd_pr__cap_mim_m3_1 w=1.08 l=1.08 m=26 ; 26 units
+xmsw7_4 c7_4 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+
+* wire loads
+cw_n0 n0 vss 8f
+cw_n1 n1 vss 8f
+cw_n2 n2 vss 8f
+cw_n3 n3 vss 8f
+cw_n4 n4 vss 8f
+cw_enb enb vss 3f
+cw_vbpf vbpf vss 2f
+cw_vbnf vbnf vss 2f
+cw_fy fy vss 2f
+cw_fx fx vss 1.5f
+cw_fxs fxs vss 0.5f
+cw_qa qa vss 1.5f
+cw_qx qx vss 1f
+cw_qxs qxs vss 0.5f
+cw_vx vx vss 1.5f
+cw_vxs vxs vss 0.5f
+cw_vp vp vss 4f
+cw_vn vn vss 6f
+cw_h0 h0 vss 1.5f
+cw_s0 s0 vss 1.5f
+cw_h1 h1 vss 1.5f
+cw_s1 s1 vss 1.5f
+cw_h2 h2 vss 1.5f
+cw_s2 s2 vss 1.5f
+cw_h3 h3 vss 1.5f
+cw_s3 s3 vss 1.5f
+cw_h4 h4 vss 1.5f
+cw_s4 s4 vss 1.5f
+cw_bandb0 bandb0 vss 2f
+cw_bandb1 bandb1 vss 2.5f
+cw_bandb2 bandb2 vss 3f
+cw_bandb3 bandb3 vss 3.5f
+cw_bandb4 bandb4 vss 4f
+cw_bandb5 bandb5 vss 4.5f
+cw_bandb6 bandb6 vss 5f
+cw_bandb7 bandb7 vss 5.5f
+cw_c0_0 c0_0 vss 0.6f
+cw_c1_1 c1_1 vss 0.6f
+cw_c1_2 c1_2 vss 0.6f
+cw_c2_0 c2_0 vss 0.6f
+cw_c2_1 c2_1 vss 0.6f
+cw_c2_3 c2_3 vss 0.6f
+cw_c2_4 c2_4 vss 0.6f
+cw_c3_0 c3_0 vss 0.6f
+cw_c3_1 c3_1 vss 0.6f
+cw_c3_2 c3_2 vss 1.2f
+cw_c3_3 c3_3 vss 1.2f
+cw_c3_4 c3_4 vss 1.2f
+cw_c4_0 c4_0 vss 2.4f
+cw_c4_1 c4_1 vss 1.8f
+cw_c4_2 c4_2 vss 1.8f
+cw_c4_3 c4_3 vss 1.8f
+cw_c4_4 c4_4 vss 1.8f
+cw_c5_0 c5_0 vss 3.6f
+cw_c5_1 c5_1 vss 4.2f
+cw_c5_2 c5_2 vss 4.2f
+cw_c5_3 c5_3 vss 3.6f
+cw_c5_4 c5_4 vss 3.6f
+cw_c6_0 c6_0 vss 7.8f
+cw_c6_1 c6_1 vss 7.8f
+cw_c6_2 c6_2 vss 7.2f
+cw_c6_3 c6_3 vss 7.8f
+cw_c6_4 c6_4 vss 7.8f
+cw_c7_0 c7_0 vss 15f
+cw_c7_1 c7_1 vss 15f
+cw_c7_2 c7_2 vss 15.6f
+cw_c7_3 c7_3 vss 15.6f
+cw_c7_4 c7_4 vss 15.6f
+.ends reference_ring
+
+.subckt reference_bias vdd vss en n21 n20 vbn vbp vbnc vbpc iref1 iref2
+
+* enable
+xmpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
+xmnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
+xmpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the pmos mirrors off
+xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the nmos mirrors off
+xmpcoff vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the cascode line
+xmncoff vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the cascode line
+
+* constant-gm core
+xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit nmos, 10 uA in w=2 l=2
+xmn2 vbp vbn rcore vss sky130_fd_pr__nfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; four units set the gm ratio
+xrcore rcore vss vss sky130_fd_pr__res_high_po w=1 l=39 ; high_po: its small tc and the res corner offset the mobility, so the current stays flat
+xmp3 vbn vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; unit pmos, 10 uA in w=6 l=2
+xmp4 vbp vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode of the pmos family
+
+* start-up
+xmpsu su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak pull-up, about 1 uA
+xmnsu su vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; releases start-up once the core runs
+xmnsd su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; no start-up while disabled
+xmnst vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kicks the pmos mirrors on
+
+* cascode gates
+* vbnc serves nfet l=2 mirrors at vbn's density (5 uA/um) under an nfet l=2 cascode of the same density,
+* vbpc serves pfet l=2 mirrors at vbp's density (1.67 uA/um) under a pfet l=2 cascode of the same density
+xmpc1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one unit
+xmnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a tenth of unit w/l leaves about 2 vov across the mirror
+xmnc2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
+xmpc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixth of unit w/l
+
+* pump reference voltage, a quarter of vdd
+xrdiv1 vdd rdiv1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=55 ; about 250 kohm a segment, 1.8 uA in all
+xrdiv2 rdiv1 rdiv2 vss sky130_fd_pr__res_xhigh_po w=0.5 l=55 ; divider segment
+xrdiv3 rdiv2 vref vss sky130_fd_pr__res_xhigh_po w=0.5 l=55 ; divider segment
+xrdiv4 vref rdiv4 vss sky130_fd_pr__res_xhigh_po w=0.5 l=55 ; divider segment
+xmndiv rdiv4 en vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; cuts the divider current, drop under 1 mV
+
+* ota forcing vref across the xhigh_po reference resistor
+xmpt otat vbp vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=2 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; half unit tail, 5 uA
+xmpia otaa vref otat vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, long for offset
+xmpib og rref otat vdd sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; input pair, long for offset
+xmnla otaa otaa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmnlb og otaa vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; mirror load
+xmnog og enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; shuts the reference off
+xcog og vss sky130_fd_pr__cap_mim_m3_1 w=20 l=20 ; dominant pole of the reference loop
+xmnr refd og rref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; follower inside the loop
+xrref rref vss vss sky130_fd_pr__res_xhigh_po w=1 l=21 ; about 44.6 kohm, 10 uA at a quarter of vdd; the loop filter resistor type, so Icp R holds over corners
+
+* reference mirror, pmos then a low-voltage cascode nmos
+xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; long for a small vds error, wide so refd stays near 0.8 V for the follower
+xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy into the nmos reference, 10 uA
+xmprc vbr refd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter copy feeds the cascode gate diode
+xmnbr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteen times the cascodes' density, so the mirrors keep about 4 kT/q across them
+xmnrc irn vbr irs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; reference cascode, so every mirror sees the same vds
+xmnrd irs irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; four 2.5 uA units, wide for a low saturation voltage
+xmnroff vbr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascodes off when disabled
+
+* iref1, eight units
+xmno1 io1 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 20 uA
+xmnc1o iref1 vbr io1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; cascode, holds 1 % down to about 0.3 V
+
+* iref2, two units and the n20, n21 legs
+xmno2 io2 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
+xmnc2o iref2 vbr io2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
+xmno3 io3 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA
+xmns3 io3s n20 io3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n20 switch, under 1 mV drop
+xmnc3o iref2 vbr io3s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
+xmno4 io4 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
+xmns4 io4s n21 io4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; n21 switch, under 1 mV drop
+xmnc4o iref2 vbr io4s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
+
+* wire loads
+cw_enb enb vss 2f
+cw_su su vss 0.5f
+cw_rcore rcore vss 1f
+cw_rdiv1 rdiv1 vss 1f
+cw_rdiv2 rdiv2 vss 1f
+cw_rdiv4 rdiv4 vss 0.5f
+cw_vref vref vss 1f
+cw_otat otat vss 1f
+cw_otaa otaa vss 1f
+cw_og og vss 1f
+cw_rref rref vss 1f
+cw_refd refd vss 1.5f
+cw_irn irn vss 4f
+cw_irs irs vss 1f
+cw_vbr vbr vss 4f
+cw_io1 io1 vss 0.5f
+cw_io2 io2 vss 0.5f
+cw_io3 io3 vss 0.5f
+cw_io3s io3s vss 0.5f
+cw_io4 io4 vss 0.5f
+cw_io4s io4s vss 0.5f
+.ends reference_bias
+.end
