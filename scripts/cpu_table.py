@@ -13,9 +13,10 @@ REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
 
 # CPU budget a corner, in reference runs. The seconds of the architecture's budget table hold on the faster machines of
 # the kind; this one is of that kind (it ran the mixer bench at tt in 27 s, where a slower one took 113 s) and ran the
-# reference in 15.9 s of CPU, the median of five runs, so each budget is its seconds divided by 15.9.
-BUDGETS = {"blocks": 56.6, "model": 37.7, "settle": 75.4, "loop": 94.3, "logic": 11.3, "flow": 37.7,
-           "cp": 11.3, "mixer": 11.3, "pfd_slip": 11.3, "bias": 11.3}
+# reference in 16.0 s of CPU (median of seven runs of 14.1 to 16.8 s beside other work), so each budget is its seconds
+# divided by 16.0, rounded down.
+BUDGETS = {"blocks": 56.2, "model": 37.5, "settle": 75.0, "loop": 93.7, "logic": 11.2, "flow": 37.5,
+           "cp": 11.2, "mixer": 11.2, "pfd_slip": 11.2, "bias": 11.2}
 
 
 class ReferenceError(ValueError):

@@ -23,17 +23,17 @@ def test_multiples_of_the_reference(tmp_path):
     bench_run(tmp_path, "loop", "tt", "command.log", "count_errors = 0\nbench_cpu_s = 1500\n")
     bench_run(tmp_path, "cp", "ss_hot", "run.log", "Total elapsed time (seconds) = 95.0 \n")
     table = {(row[1], row[2]): row for row in cpu_table.rows(tmp_path, 20.0)}
-    assert table["loop", "tt"][3:] == ("1500", "CPU", "75.0", "94.3", "within")
-    assert table["cp", "ss_hot"][3:] == ("95", "elapsed", "4.8", "11.3", "within")
+    assert table["loop", "tt"][3:] == ("1500", "CPU", "75.0", "93.7", "within")
+    assert table["cp", "ss_hot"][3:] == ("95", "elapsed", "4.8", "11.2", "within")
     table = {(row[1], row[2]): row for row in cpu_table.rows(tmp_path, 10.0)}
     assert table["loop", "tt"][5] == "150.0"
     assert table["cp", "ss_hot"][5] == "9.5"
 
 
 def test_budgets_judged_both_ways(tmp_path):
-    # 94.3 reference runs of 16 s is 1508.8 s
-    bench_run(tmp_path, "loop", "tt", "command.log", "bench_cpu_s = 1508\n")
-    bench_run(tmp_path, "loop", "ss_hot", "command.log", "bench_cpu_s = 1510\n")
+    # 93.7 reference runs of 16 s is 1499.2 s
+    bench_run(tmp_path, "loop", "tt", "command.log", "bench_cpu_s = 1499\n")
+    bench_run(tmp_path, "loop", "ss_hot", "command.log", "bench_cpu_s = 1500\n")
     table = {row[2]: row[-1] for row in cpu_table.rows(tmp_path, 16.0)}
     assert table == {"tt": "within", "ss_hot": "over"}
     assert cpu_table.main(tmp_path, reference_log(tmp_path, "reference_cpu_s = 16\n")) == 0
@@ -44,7 +44,7 @@ def test_over_budget_does_not_fail_the_table(tmp_path, capsys):
     assert cpu_table.main(tmp_path, reference_log(tmp_path)) == 0
     output = capsys.readouterr().out
     assert "reference run: 20.0 s of CPU" in output
-    assert "| diorc | mixer | tt | 400 | elapsed | 20.0 | 11.3 | over |" in output
+    assert "| diorc | mixer | tt | 400 | elapsed | 20.0 | 11.2 | over |" in output
 
 
 def test_the_last_figure_counts(tmp_path):
@@ -65,7 +65,7 @@ def test_missing_or_garbled_time_fails(tmp_path):
 def test_garbled_reference_fails(tmp_path, text, capsys):
     bench_run(tmp_path, "mixer", "tt", "run.log", "Total elapsed time (seconds) = 25 \n")
     assert cpu_table.main(tmp_path, reference_log(tmp_path, text)) == 1
-    assert "| diorc | mixer | tt | 25 | elapsed |  | 11.3 | no reference |" in capsys.readouterr().out
+    assert "| diorc | mixer | tt | 25 | elapsed |  | 11.2 | no reference |" in capsys.readouterr().out
 
 
 def test_missing_reference_fails(tmp_path):
@@ -91,5 +91,5 @@ def test_fault_reruns_are_listed(tmp_path):
     (rerun / "command.log").write_text("bw2_mhz = 3.7\nbench_cpu_s = 760\n")
     table = cpu_table.rows(tmp_path, 20.0)
     assert [row[:3] for row in table] == [("diorc", "model", "tt"), ("diorc fault pump2_units", "model", "ss_hot")]
-    assert table[0][5:] == ("25.0", "37.7", "within")
-    assert table[1][3:] == ("760", "CPU", "38.0", "37.7", "over")
+    assert table[0][5:] == ("25.0", "37.5", "within")
+    assert table[1][3:] == ("760", "CPU", "38.0", "37.5", "over")

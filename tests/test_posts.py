@@ -189,9 +189,9 @@ def test_cpu_table_reads_command_and_deck_benches(tmp_path):
     command = [sys.executable, str(SCRIPTS / "cpu_table.py"), str(tmp_path), str(tmp_path / "reference.log")]
     result = subprocess.run(command, capture_output=True, text=True)
     assert result.returncode != 0
-    assert "| diorc | loop | tt | 1234 | CPU | 77.6 | 94.3 | within |" in result.stdout
-    assert "| diorc | cp | ss_hot | 57 | elapsed | 3.6 | 11.3 | within |" in result.stdout
-    assert "| diorc | cp | ff_cold |  |  |  | 11.3 | not recorded |" in result.stdout
+    assert "| diorc | loop | tt | 1234 | CPU | 77.6 | 93.7 | within |" in result.stdout
+    assert "| diorc | cp | ss_hot | 57 | elapsed | 3.6 | 11.2 | within |" in result.stdout
+    assert "| diorc | cp | ff_cold |  |  |  | 11.2 | not recorded |" in result.stdout
 
 
 def test_cpu_table_without_runs_fails(tmp_path):
