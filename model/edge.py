@@ -68,13 +68,17 @@ class Ring:
 class Filter:
     """vctrl over CB and the node's own capacitance, R from vctrl to za, CA from za to ground. With a constant current
     i into vctrl the total charge grows as i t and the difference vctrl - za relaxes to i R CA / (CA + CB) with the
-    time constant R CA CB / (CA + CB), so both voltages are known in closed form."""
+    time constant R CA CB / (CA + CB), so both voltages are known in closed form. The ring senses vctrl through a
+    first-order lag (time constant lag), whose output is a constant, a ramp and two exponentials, also in closed
+    form."""
 
-    def __init__(self, fit, v, za):
+    def __init__(self, fit, v, za, lag=0.0, sensed=None):
         self.r, self.ca, self.cb = fit.r, fit.ca, fit.shunt
         self.total = self.ca + self.cb
         self.tau = self.r * self.ca * self.cb / self.total
         self.v, self.za = v, za
+        self.lag = lag
+        self.sensed = v if sensed is None else sensed
 
     def at(self, current, dt):
         charge = self.ca * self.za + self.cb * self.v + current * dt
@@ -91,11 +95,39 @@ class Filter:
         share = self.ca / self.total
         return [q0 + rate * t + share * (final + start * math.exp(-t / self.tau)) for t in times]
 
+    def lagged(self, current, times):
+        """The ring's sensed control voltage at each of times after now: vctrl = level + rate t + swing exp(-t / tau)
+        through the lag. The swing's response, swing tau / (tau - lag) (exp(-t / tau) - exp(-t / lag)), is written
+        with expm1 so that it stays exact as tau nears lag, where it becomes swing t / lag exp(-t / lag)."""
+        if self.lag == 0:
+            return self.control(current, times)
+        lag = self.lag
+        rate = current / self.total
+        final = current * self.r * self.ca / self.total
+        share = self.ca / self.total
+        level = (self.ca * self.za + self.cb * self.v) / self.total + share * final
+        swing = share * (self.v - self.za - final)
+        held = self.sensed - level + rate * lag
+        spread = 1 / lag - 1 / self.tau
+        values = []
+        for t in times:
+            decay = math.exp(-t / lag)
+            x = t * spread
+            ratio = math.expm1(x) / x if x != 0 else 1.0
+            values.append(level + rate * (t - lag) + decay * (held + swing * t / lag * ratio))
+        return values
+
     def advance(self, current, dt):
+        if self.lag:
+            self.sensed = self.lagged(current, [dt])[0]
         self.v, self.za = self.at(current, dt)
+        if not self.lag:
+            self.sensed = self.v
 
     def kick(self, charge):
         self.v += charge / self.cb
+        if not self.lag:
+            self.sensed = self.v
 
 
 class Detector:
@@ -134,8 +166,9 @@ class Detector:
 
 @dataclass
 class Start:
-    """Each control voltage (za starts equal to it), each ring's phase in cycles at t = 0 and the phase of ring 1 over
-    ring 2 at t = 0, divn2's count of mixer rises already made, and when the reference's first edge comes."""
+    """Each control voltage (za and the ring's sensed voltage start equal to it), each ring's phase in cycles at t = 0
+    and the phase of ring 1 over ring 2 at t = 0, divn2's count of mixer rises already made, and when the reference's
+    first edge comes."""
     v1: float
     v2: float
     phase1: float
@@ -144,13 +177,18 @@ class Start:
     count2: int = 0
     za1: float = None
     za2: float = None
+    sensed1: float = None
+    sensed2: float = None
 
 
 @dataclass
 class Record:
+    """errors1 and errors2: (time, error) of each comparison. samples: (t, phase1, phase2, vctrl1, vctrl2) at the
+    asked times. phases: (t, phase1, phase2) at every ref2 edge."""
     errors1: list = field(default_factory=list)
     errors2: list = field(default_factory=list)
     samples: list = field(default_factory=list)
+    phases: list = field(default_factory=list)
 
 
 class Loop:
@@ -159,16 +197,20 @@ class Loop:
     phase of ring 1 over ring 2 lies in the first half of a cycle, so its output rises on the first ring-2 rise after
     that phase passes a whole cycle, retimed by RETIMING_RISES more ring-2 rises. divn2 rises on every N2-th mixer
     rise. PFD1 compares ref2 (UP) with divn1 (DN); PFD2 has its inputs swapped, divn2 (UP) with ref3 (DN). Each pump
-    gives its measured up, down or idle current at the control voltage, and the charge of a pulse pair on reset."""
+    gives its measured up, down or idle current at the control voltage, and the charge of a pulse pair on reset.
+    Rings, pumps and filters are taken at temp, and each ring runs at the frequency of its lagged control voltage."""
 
     def __init__(self, parameters, k, codes, start, temp=None, step_time=math.inf, step=0.0):
         self.p = parameters
         self.n1, self.n2, self.f1, self.f2 = channel(k)
         temp = parameters.temp if temp is None else temp
+        self.temp = temp
         self.rings = [Ring(parameters.ring(1), codes[0], temp), Ring(parameters.ring(2), codes[1], temp)]
-        self.filters = [Filter(parameters.filter(1), start.v1, start.v1 if start.za1 is None else start.za1),
-                        Filter(parameters.filter(2), start.v2, start.v2 if start.za2 is None else start.za2)]
-        self.pumps = [parameters.pump(1, self.n2), parameters.pump(2, self.n2)]
+        self.filters = [Filter(parameters.filter(1, temp), start.v1, start.v1 if start.za1 is None else start.za1,
+                               parameters.ring(1).lag_at(temp), start.sensed1),
+                        Filter(parameters.filter(2, temp), start.v2, start.v2 if start.za2 is None else start.za2,
+                               parameters.ring(2).lag_at(temp), start.sensed2)]
+        self.pumps = [parameters.pump(1, self.n2, temp), parameters.pump(2, self.n2, temp)]
         self.timing = timing = parameters.timing
         self.detectors = [Detector(timing.overlap), Detector(timing.overlap)]
         self.t = 0.0
@@ -205,7 +247,7 @@ class Loop:
         if dt <= 0:
             return 0.0
         frequency = self.rings[ring]
-        volts = self.filters[ring].control(current, [x * dt for x in NODES])
+        volts = self.filters[ring].lagged(current, [x * dt for x in NODES])
         return dt * sum(w * frequency(v) for v, w in zip(volts, WEIGHTS))
 
     def _when(self, value, target, dt_max):
@@ -283,6 +325,7 @@ class Loop:
     def _event(self, name):
         t = self.t
         if name == "ref2":
+            self.record.phases.append((t, self.phase[0], self.phase[1]))
             self.detectors[0].edge(t, "up")
             self.ref_index[0] += 1
         elif name == "ref3":

@@ -8,38 +8,40 @@ def filter_impedance(s, r, ca, cb):
     return (1 + s * r * ca) / (s * (ca + cb) * (1 + s * r * ca * cb / (ca + cb)))
 
 
-def open_loop(f, icp, r, ca, cb, kvco, n, delay):
+def open_loop(f, icp, r, ca, cb, kvco, n, delay, lag=0.0):
     """Open-loop gain at frequencies f of a charge-pump loop, phase in cycles of the compared signal: the detector
-    and pump give icp per cycle of error, the filter turns it into volts, the ring integrates kvco, the divider
-    divides by n, and the detector samples once a comparison period, which the linear model takes as a delay of half
-    that period."""
+    and pump give icp per cycle of error, the filter turns it into volts, the ring follows them through its control
+    lag and integrates kvco, the divider divides by n, and the detector samples once a comparison period, which the
+    linear model takes as a delay of half that period."""
     s = 2j * np.pi * np.asarray(f, dtype=float)
-    return icp * filter_impedance(s, r, ca, cb) * kvco / (s * n) * np.exp(-s * delay)
+    return icp * filter_impedance(s, r, ca, cb) * kvco / (s * n * (1 + s * lag)) * np.exp(-s * delay)
 
 
-def open_loop_phase(f, r, ca, cb, delay):
-    """Unwrapped phase of the open-loop gain in degrees: two integrators, the filter's zero and pole, the delay."""
+def open_loop_phase(f, r, ca, cb, delay, lag=0.0):
+    """Unwrapped phase of the open-loop gain in degrees: two integrators, the filter's zero and pole, the ring's lag,
+    the delay."""
     w = 2 * np.pi * f
     series = ca * cb / (ca + cb)
-    return np.degrees(-np.pi + np.arctan(w * r * ca) - np.arctan(w * r * series) - w * delay)
+    return np.degrees(-np.pi + np.arctan(w * r * ca) - np.arctan(w * r * series) - np.arctan(w * lag) - w * delay)
 
 
-def margins(icp, r, ca, cb, kvco, n, delay):
+def margins(icp, r, ca, cb, kvco, n, delay, lag=0.0):
     """Phase margin in degrees, unity-gain frequency and closed-loop -3 dB bandwidth in Hz of one loop."""
     for name, value in (("icp", icp), ("r", r), ("ca", ca), ("cb", cb), ("kvco", kvco), ("n", n)):
         if not np.isfinite(value) or value <= 0:
             raise ModelError(f"loop parameter {name} = {value!r} is not a positive number")
-    if not np.isfinite(delay) or delay < 0:
-        raise ModelError(f"loop delay {delay!r} is not a non-negative number")
+    for name, value in (("delay", delay), ("lag", lag)):
+        if not np.isfinite(value) or value < 0:
+            raise ModelError(f"loop {name} {value!r} is not a non-negative number")
     f = np.geomspace(1e3, 1e9, 6001)
-    gain = open_loop(f, icp, r, ca, cb, kvco, n, delay)
+    gain = open_loop(f, icp, r, ca, cb, kvco, n, delay, lag)
     magnitude = np.abs(gain)
     below = np.nonzero(magnitude < 1)[0]
     if below.size == 0 or below[0] == 0:
         raise ModelError("the open-loop gain does not cross unity between 1 kHz and 1 GHz")
     k = below[0]
     crossing = _crossing(f, magnitude, k)
-    margin = 180.0 + open_loop_phase(crossing, r, ca, cb, delay)
+    margin = 180.0 + open_loop_phase(crossing, r, ca, cb, delay, lag)
     closed = np.abs(gain / (1 + gain))
     dc = closed[0]
     above = np.nonzero(closed < dc / np.sqrt(2))[0]
@@ -72,34 +74,44 @@ def expm(matrix):
     return result
 
 
-def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9):
+def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9, lags=(0.0, 0.0)):
     """Both loops as a continuous-time linear model, for a reference that comes 1 s later from t = 0 (scale by the
-    step). The states are each filter's two voltages and each ring's time shift. Each detector and pump gives
-    its current times the phase error in cycles of its comparison; ring 1's shift reaches the mixer edges f1 / (f1 -
-    f2) times larger, ring 2's f2 / (f1 - f2) times larger the other way. Returns the time, loop 1's error (div1
-    after ref2), loop 2's error (div2 after ref3) and both control voltages' deviations. The detectors' sampling and
-    the mixer's staircase are left out."""
+    step). The states are each filter's two voltages, each ring's sensed control voltage (behind vctrl by its lag)
+    and each ring's time shift. Each detector and pump gives its current times the phase error in cycles of its
+    comparison; ring 1's shift reaches the mixer edges f1 / (f1 - f2) times larger, ring 2's f2 / (f1 - f2) times
+    larger the other way. Returns the time, loop 1's error (div1 after ref2), loop 2's error (div2 after ref3) and
+    both control voltages' deviations. The detectors' sampling and the mixer's staircase are left out."""
     difference = f1 - f2
     rates = (f1 / n1, difference / n2)
     (r1, ca1, cb1), (r2, ca2, cb2) = filters
-    a = np.zeros((7, 7))
-    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, and the reference's shift held at 1
+    for lag in lags:
+        if not np.isfinite(lag) or lag < 0:
+            raise ModelError(f"ring lag {lag!r} is not a non-negative number")
+    a = np.zeros((9, 9))
+    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, the reference's shift held at 1, sensed1, sensed2
     a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
     a[0, 2] += pumps[0] * rates[0] / cb1
     a[0, 6] -= pumps[0] * rates[0] / cb1
     a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
-    a[2, 0] = -kvco[0] / f1
     a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
     mixer = np.array([f1, -f2]) / difference
     a[3, 6] += pumps[1] * rates[1] / cb2
     a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
     a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
-    a[5, 3] = -kvco[1] / f2
+
+    # each ring's shift follows vctrl directly without a lag, else its sensed state
+    for vctrl, shift, sensed, gain, frequency, lag in ((0, 2, 7, kvco[0], f1, lags[0]),
+                                                      (3, 5, 8, kvco[1], f2, lags[1])):
+        if lag == 0:
+            a[shift, vctrl] = -gain / frequency
+        else:
+            a[sensed, [vctrl, sensed]] = [1 / lag, -1 / lag]
+            a[shift, sensed] = -gain / frequency
     transition = expm(a * dt)
-    state = np.zeros(7)
+    state = np.zeros(9)
     state[6] = 1.0
     steps = int(round(duration / dt))
-    trace = np.empty((steps + 1, 7))
+    trace = np.empty((steps + 1, 9))
     trace[0] = state
     for k in range(steps):
         state = transition @ state

@@ -9,8 +9,10 @@ from model.parameters import ModelError
 CHANNELS = range(75, 85)
 WINDOW = (0.55, 1.15)
 LOCK_TOLERANCE = 0.02
-# a loop counts as locked once its errors have stayed inside the tolerance this long
+# a loop counts as locked once its errors have stayed inside the tolerance this long, with each ring's mean frequency
+# over that time within LOCK_PPM of its target
 LOCK_HOLD = 8e-6
+LOCK_PPM = 100
 LOCK_CHUNK = 2e-6
 SPUR_SETTLE = 8e-6
 REFERENCE_START = 10e-9
@@ -44,7 +46,7 @@ def lock_points(p, temps):
                     if not ring.frequency(code, low, temp) <= target <= ring.frequency(code, high, temp):
                         continue
                     v = ring.lock_voltage(code, target, temp)
-                    up, down, _ = p.pump(loop, n2).currents(v)
+                    up, down, _ = p.pump(loop, n2, temp).currents(v)
                     points.append((k, loop, temp, code, v, ring.gain(code, v, temp), (up + down) / 2, n))
     for k in CHANNELS:
         for loop in (1, 2):
@@ -56,8 +58,9 @@ def lock_points(p, temps):
 
 def loop_margins(p, point):
     k, loop, temp, code, v, gain, icp, n = point
-    flt = p.filter(loop)
-    return linear.margins(icp, flt.r, flt.ca, flt.shunt, gain, n, comparison_period(loop) / 2)
+    flt = p.filter(loop, temp)
+    return linear.margins(icp, flt.r, flt.ca, flt.shunt, gain, n, comparison_period(loop) / 2,
+                          p.ring(loop).lag_at(temp))
 
 
 def linear_figures(p, temps):
@@ -94,10 +97,11 @@ def random_start(k, vmid, seed):
                  reference=REFERENCE_START, count2=int(rng.integers(0, n2)))
 
 
-def lock_time(record, stop):
+def lock_time(record, stop, targets):
     """Time after which every comparison of both loops stays within LOCK_TOLERANCE of its period, or None when the
-    last miss lies within LOCK_HOLD of the run's end, or either loop made fewer than ten comparisons or none in its
-    last four periods."""
+    last miss lies within LOCK_HOLD of the run's end, either loop made fewer than ten comparisons or none in its last
+    four periods, or either ring's mean frequency from then to the end lies over LOCK_PPM from its target in targets
+    (ring 1's and ring 2's, in Hz)."""
     last = 0.0
     for loop, errors in ((1, record.errors1), (2, record.errors2)):
         errors = np.asarray(errors, dtype=float).reshape(-1, 2)
@@ -109,7 +113,22 @@ def lock_time(record, stop):
             last = max(last, float(outside[-1]))
     if last > stop - LOCK_HOLD:
         return None
+    if max(abs(error) for error in frequency_errors_ppm(record, last, stop, targets)) > LOCK_PPM:
+        return None
     return last
+
+
+def frequency_errors_ppm(record, begin, end, targets):
+    """Each ring's mean frequency from begin to end, from the phases the record holds there, in ppm of its target.
+    The phases must reach to within a comparison period of both ends."""
+    phases = np.asarray(record.phases, dtype=float).reshape(-1, 3)
+    inside = phases[(phases[:, 0] >= begin) & (phases[:, 0] <= end)]
+    reach = comparison_period(1)
+    if len(inside) < 2 or inside[0, 0] > begin + reach or inside[-1, 0] < end - reach:
+        raise ModelError(f"the record holds no ring phases from {begin * 1e6:.3f} to {end * 1e6:.3f} us")
+    span = inside[-1, 0] - inside[0, 0]
+    return [((inside[-1, ring] - inside[0, ring]) / span / target - 1) * 1e6
+            for ring, target in zip((1, 2), targets)]
 
 
 def output_spectrum(times, phase, limit=SPUR_LIMIT_HZ):
@@ -144,12 +163,13 @@ def spur_at(frequencies, levels, offset):
 def lock_run(p, k, vmid, seed, stop):
     """Lock time of channel k from preset bands at vmid with seeded start phases, or None if the loops have not held
     lock for LOCK_HOLD by stop. The run ends as soon as they have."""
+    n1, n2, f1, f2 = channel(k)
     loop = Loop(p, k, preset(p, k, vmid), random_start(k, vmid, seed))
     t = 0.0
     while t < stop:
         t = min(t + LOCK_CHUNK, stop)
         record = loop.run(t)
-        locked = lock_time(record, t)
+        locked = lock_time(record, t, (f1, f2))
         if locked is not None:
             return locked
     return None

@@ -41,7 +41,8 @@ class RingFit:
     """A ring's frequency against band code, control voltage and temperature. The bank adds capacitance as the code
     falls, so the period is taken as straight between codes 255 and 0 in each code's share, measured at the corner's
     temperature; the two end codes are measured against control voltage at each temperature and fitted with a cubic.
-    scale is this ring's frequency over the measured ring's, for a ring with other loads."""
+    scale is this ring's frequency over the measured ring's, for a ring with other loads. lag is the time constant
+    from a control step to the new frequency, one value or one a temperature."""
     temps: list
     volts: list
     slow: list
@@ -49,6 +50,7 @@ class RingFit:
     codes: list
     share: list
     scale: float = 1.0
+    lag: object = 0.0
 
     def __post_init__(self):
         temps = _numbers("ring temps", self.temps)
@@ -72,6 +74,12 @@ class RingFit:
         if np.any(np.diff(share) > 0):
             raise ModelError("a ring's period share rises with the code")
         _number("ring scale", self.scale, 0.5)
+        if isinstance(self.lag, list):
+            lags = _numbers("ring lag", self.lag, temps.size)
+            if np.any(lags < 0):
+                raise ModelError("a ring's lag is below zero")
+        else:
+            _number("ring lag", self.lag, 0.0)
         self._fits = {name: [np.polyfit(volts, np.asarray(row, dtype=float), CURVE_DEGREE) for row in getattr(self, name)]
                       for name in ("slow", "fast")}
 
@@ -80,14 +88,16 @@ class RingFit:
         if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
             raise ModelError(f"temperature {temp} lies outside the measured {temps[0]} to {temps[-1]}")
         result = []
+        k, w = temperature_weight(temps, temp) if temps.size > 1 else (0, 0.0)
         for name in ("slow", "fast"):
-            values = [np.polyval(np.polyder(fit) if derivative else fit, v) for fit in self._fits[name]]
-            if len(values) == 1:
-                result.append(values[0])
-            else:
-                k, w = temperature_weight(temps, temp)
-                result.append(values[k] * (1 - w) + values[k + 1] * w)
+            values = [_horner(np.polyder(fit) if derivative else fit, v) for fit in self._fits[name][k:k + 2]]
+            result.append(values[0] if len(values) == 1 else values[0] * (1 - w) + values[1] * w)
         return result
+
+    def lag_at(self, temp):
+        if not isinstance(self.lag, list):
+            return float(self.lag)
+        return float(interpolated(self.temps, np.asarray(self.lag, dtype=float), temp, "ring lag"))
 
     def code_share(self, code):
         if not 0 <= code <= 255:
@@ -117,11 +127,42 @@ class RingFit:
         return rising_root(lambda v: self.frequency(code, v, temp), target, float(self.volts[0]), float(self.volts[-1]))
 
 
+def _horner(coefficients, v):
+    value = 0.0
+    for coefficient in coefficients:
+        value = value * v + float(coefficient)
+    return value
+
+
 def temperature_weight(temps, temp):
     """The measured temperature at or below temp (the last but one at the top) and temp's share of the way to the
     next, for straight interpolation between two of at least two temperatures."""
     k = max(min(int(np.searchsorted(temps, temp, side="right")) - 1, len(temps) - 2), 0)
     return k, (temp - temps[k]) / (temps[k + 1] - temps[k])
+
+
+def interpolated(temps, rows, temp, name):
+    """rows (one a temperature, first axis) at temp, straight between the measured temperatures around it."""
+    temps = np.asarray(temps, dtype=float)
+    if not temps[0] - 1e-9 <= temp <= temps[-1] + 1e-9:
+        raise ModelError(f"{name}: temperature {temp} lies outside the measured {temps[0]:g} to {temps[-1]:g}")
+    if temps.size == 1:
+        return rows[0]
+    k, w = temperature_weight(temps, temp)
+    return rows[k] * (1 - w) + rows[k + 1] * w
+
+
+def _temperatures(name, temps):
+    temps = _numbers(f"{name} temps", temps)
+    _rising(f"{name} temps", temps)
+    return temps
+
+
+def _table_rows(name, rows, temps, length):
+    """One row of length numbers a temperature."""
+    if not isinstance(rows, list) or len(rows) != temps.size:
+        raise ModelError(f"{name} needs one row a temperature, {temps.size} in all")
+    return np.array([_numbers(name, row, length) for row in rows])
 
 
 def rising_root(function, target, low, high, steps=60):
@@ -141,25 +182,46 @@ def rising_root(function, target, low, high, steps=60):
 class PumpFit:
     """A pump's currents against its output voltage: up sourced with UP held, down sunk with DN held, idle into the
     output with both off (positive raises it). charge is the net charge into the output of one UP and DN pulse pair,
-    each as long as the detector's overlap, beyond what the held currents give in that time."""
+    each as long as the detector's overlap, beyond what the held currents give in that time. With temps, up, down and
+    idle hold one row a temperature and charge one value a temperature, and at() gives the fit at one temperature."""
     volts: list
     up: list
     down: list
     idle: list
-    charge: float = 0.0
+    charge: object = 0.0
+    temps: list = None
 
     def __post_init__(self):
         volts = _numbers("pump volts", self.volts)
         _rising("pump volts", volts)
+        if self.temps is None:
+            rows = {name: _numbers(f"pump {name}", getattr(self, name), volts.size)[None, :]
+                    for name in ("up", "down", "idle")}
+            charges = np.array([_number("pump charge", self.charge)])
+        else:
+            temps = _temperatures("pump", self.temps)
+            rows = {name: _table_rows(f"pump {name}", getattr(self, name), temps, volts.size)
+                    for name in ("up", "down", "idle")}
+            if not isinstance(self.charge, list):
+                raise ModelError("pump charge needs one value a temperature")
+            charges = _numbers("pump charge", self.charge, temps.size)
         for name in ("up", "down"):
-            if np.any(_numbers(f"pump {name}", getattr(self, name), volts.size) <= 0):
+            if np.any(rows[name] <= 0):
                 raise ModelError(f"pump {name} holds a current at or below zero")
-        _numbers("pump idle", self.idle, volts.size)
-        _number("pump charge", self.charge)
+        self._rows, self._charges = rows, charges
+
+    def at(self, temp):
+        if self.temps is None:
+            return self
+        values = {name: interpolated(self.temps, rows, temp, "pump").tolist() for name, rows in self._rows.items()}
+        return PumpFit(volts=list(self.volts), charge=float(interpolated(self.temps, self._charges, temp, "pump")),
+                       **values)
 
     def currents(self, v, vdd=None):
         """Up, down and idle current at v. Past the measured range the up current falls straight to zero at vdd and
         the down current to zero at ground, as the source and sink leave saturation."""
+        if self.temps is not None:
+            raise ModelError("a pump fit over temperature gives currents only at one temperature")
         up, down = float(np.interp(v, self.volts, self.up)), float(np.interp(v, self.volts, self.down))
         if vdd is not None and v > self.volts[-1]:
             up *= max(0.0, (vdd - v) / (vdd - self.volts[-1]))
@@ -168,25 +230,47 @@ class PumpFit:
         return up, down, float(np.interp(v, self.volts, self.idle))
 
     def mismatch_pct(self):
-        up, down = np.asarray(self.up), np.asarray(self.down)
+        """Largest mismatch of up and down over voltage and every temperature."""
+        up, down = self._rows["up"], self._rows["down"]
         return float(np.max(np.abs(up - down) / ((up + down) / 2)) * 100)
 
 
 @dataclass
 class FilterFit:
-    """Loop filter: R in series with CA, CB across both, and the control node's own capacitance, which adds to CB."""
-    r: float
-    ca: float
-    cb: float
-    node: float = 0.0
+    """Loop filter: R in series with CA, CB across both, and the control node's own capacitance, which adds to CB.
+    With temps, each is a list of one value a temperature, and at() gives the filter at one temperature."""
+    r: object
+    ca: object
+    cb: object
+    node: object = 0.0
+    temps: list = None
 
     def __post_init__(self):
-        for name in ("r", "ca", "cb"):
-            _number(f"filter {name}", getattr(self, name), 1e-30)
-        _number("filter node", self.node, 0.0)
+        names = ("r", "ca", "cb", "node")
+        if self.temps is None:
+            for name in names:
+                _number(f"filter {name}", getattr(self, name), 0.0 if name == "node" else 1e-30)
+            return
+        temps = _temperatures("filter", self.temps)
+        for name in names:
+            values = getattr(self, name)
+            if not isinstance(values, list):
+                raise ModelError(f"filter {name} needs one value a temperature")
+            values = _numbers(f"filter {name}", values, temps.size)
+            if np.any(values < 0) or (name != "node" and np.any(values < 1e-30)):
+                raise ModelError(f"filter {name} holds a value at or below zero")
+
+    def at(self, temp):
+        if self.temps is None:
+            return self
+        return FilterFit(**{name: float(interpolated(self.temps, np.asarray(getattr(self, name), dtype=float), temp,
+                                                     "filter"))
+                            for name in ("r", "ca", "cb", "node")})
 
     @property
     def shunt(self):
+        if self.temps is not None:
+            raise ModelError("a filter fit over temperature has a shunt capacitance only at one temperature")
         return self.cb + self.node
 
 
@@ -244,11 +328,21 @@ class Parameters:
     def ring(self, loop):
         return self.rings[str(loop)]
 
-    def filter(self, loop):
-        return self.filters[str(loop)]
+    def filter(self, loop, temp=None):
+        """Loop filter at temp (the corner's when None)."""
+        return self._at(self.filters[str(loop)], temp, f"filter {loop}")
 
-    def pump(self, loop, n2):
-        return self.pumps["1" if loop == 1 else f"2:{n2}"]
+    def pump(self, loop, n2, temp=None):
+        """Pump of loop at divide ratio n2 and temp (the corner's when None)."""
+        key = "1" if loop == 1 else f"2:{n2}"
+        return self._at(self.pumps[key], temp, f"pump {key}")
+
+    def _at(self, fit, temp, name):
+        # a fit measured at one temperature carries no temperature of its own, so it serves the corner's alone
+        temp = self.temp if temp is None else temp
+        if fit.temps is None and abs(temp - self.temp) > 1e-9:
+            raise ModelError(f"{name} was measured at {self.temp:g} C only, not at {temp:g} C")
+        return fit.at(temp)
 
     def to_json(self):
         return json.dumps(asdict(self), indent=1)

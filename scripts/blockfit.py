@@ -45,9 +45,13 @@ REFDIV_RELEASE = 0.75 / 32e6
 _RUNS = threading.BoundedSemaphore(3)
 
 
-def _run(corner, name, template, params=None):
+def _run(corner, name, template, params=None, temp=None):
     with _RUNS:
-        return simulate(corner, name, template, params)
+        return simulate(corner, name, template, params, temp)
+
+
+def _named(name, temp):
+    return name if temp is None else f"{name}_t{temp:g}"
 
 
 def _checked(name, function, *args):
@@ -130,26 +134,44 @@ def pulse_charge(folder, held):
     return charges, width
 
 
-def pump_fits(corner, overlap=None, workers=3):
+def pump_fits(corner, overlap=None, workers=3, temps=None):
     """Pump fits from the signoff pump deck and a pulse pair as long as overlap (the detector's, measured here
-    when not given)."""
-    jobs = [lambda: _run(corner, "model_cp", "cp.sp")]
+    when not given), at the corner's temperature or, given temps, at each of them."""
     if overlap is None:
-        jobs.append(lambda: _run(corner, "model_pump_pfd", "model_pfd.sp"))
-    results = parallel(jobs, min(workers, len(jobs)))
-    tables = _checked("pump sweep", pump_tables, results[0][1])
-    if overlap is None:
-        overlap = _checked("detector overlap", detector_overlap, results[1][1])
+        overlap = measured_overlap(corner)
+    runs = [None] if temps is None else [float(temp) for temp in temps]
+    pulse = {"width": overlap, "first": PULSE_FIRST, "period": PULSE_PERIOD, "pulses": PULSE_COUNT, "vhold": VMID}
+    jobs = []
+    for temp in runs:
+        jobs += [lambda temp=temp: _run(corner, _named("model_cp", temp), "cp.sp", temp=temp),
+                 lambda temp=temp: _run(corner, _named("model_pump_pulse", temp), "model_pump_pulse.sp", pulse, temp)]
+    results = parallel(jobs, workers)
 
-    _, folder = _run(corner, "model_pump_pulse", "model_pump_pulse.sp",
-                     {"width": overlap, "first": PULSE_FIRST, "period": PULSE_PERIOD, "pulses": PULSE_COUNT, "vhold": VMID})
-    held = {key: [float(np.interp(VMID, volts, values)) for values in (up, down, idle)]
-            for key, (volts, up, down, idle) in tables.items()}
-    charges, _ = _checked("pump pulse", pulse_charge, folder, held)
+    measured = []
+    for index, temp in enumerate(runs):
+        where = "" if temp is None else f" at {temp:g} C"
+        tables = _checked(f"pump sweep{where}", pump_tables, results[2 * index][1])
+        held = {key: [float(np.interp(VMID, volts, values)) for values in (up, down, idle)]
+                for key, (volts, up, down, idle) in tables.items()}
+        charges, _ = _checked(f"pump pulse{where}", pulse_charge, results[2 * index + 1][1], held)
+        measured.append((tables, charges))
+
     fits = {}
-    for key, (volts, up, down, idle) in tables.items():
-        fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up.tolist(), down.tolist(), idle.tolist(),
-                             charges[key])
+    for key in PUMPS:
+        volts = measured[0][0][key][0]
+        if any(volts.size != tables[key][0].size or np.any(np.abs(volts - tables[key][0]) > 1e-9)
+               for tables, _ in measured):
+            raise BenchError(f"pump {key}: the sweeps at each temperature do not share their voltages")
+        if temps is None:
+            (tables, charges), = measured
+            _, up, down, idle = tables[key]
+            fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up.tolist(), down.tolist(), idle.tolist(),
+                                 charges[key])
+            continue
+        rows = {name: [tables[key][column].tolist() for tables, _ in measured]
+                for column, name in ((1, "up"), (2, "down"), (3, "idle"))}
+        fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), charge=[charges[key] for _, charges in measured],
+                             temps=runs, **rows)
     return fits
 
 
@@ -263,22 +285,35 @@ def node_reading(folder):
     return node_capacitance(data["time"], data["v(vctrl)"], -data["i(vc)"], ring, NODE_START, NODE_CLOCK)
 
 
-def filter_fits(corner, workers=3):
-    """R, CA and CB of each loop filter at the corner, and the control node's own capacitance. The two control
-    nodes carry the same blocks (ring, vcmon, idle pump, 20 fF of wire), so one measurement serves both."""
+def filter_fits(corner, workers=3, temps=None):
+    """R, CA and CB of each loop filter, and the control node's own capacitance, at the corner's temperature or,
+    given temps, at each of them. The two control nodes carry the same blocks (ring, vcmon, idle pump, 20 fF of
+    wire), so one measurement serves both."""
     params = {}
     for loop in (1, 2):
         params.update({name.replace("_", f"{loop}_", 1): value for name, value in filter_instance(loop).items()})
-    (_, filter_folder), (_, node_folder) = parallel(
-        [lambda: _run(corner, "model_filter", "model_filter.sp", params),
-         lambda: _run(corner, "model_node", "model_node.sp", {"start": NODE_START, "tclk": NODE_CLOCK})],
-        min(workers, 2))
-    admittances = _checked("filter admittance", filter_admittances, filter_folder)
-    node = _checked("control node", node_reading, node_folder)
+    runs = [None] if temps is None else [float(temp) for temp in temps]
+    jobs = []
+    for temp in runs:
+        jobs += [lambda temp=temp: _run(corner, _named("model_filter", temp), "model_filter.sp", params, temp),
+                 lambda temp=temp: _run(corner, _named("model_node", temp), "model_node.sp",
+                                        {"start": NODE_START, "tclk": NODE_CLOCK}, temp)]
+    results = parallel(jobs, min(workers, len(jobs)))
+
+    values = {"1": [], "2": []}
+    for index, temp in enumerate(runs):
+        where = "" if temp is None else f" at {temp:g} C"
+        admittances = _checked(f"filter admittance{where}", filter_admittances, results[2 * index][1])
+        node = _checked(f"control node{where}", node_reading, results[2 * index + 1][1])
+        for loop, (f, y) in admittances.items():
+            values[loop].append(_checked(f"filter {loop}{where}", fit_admittance, f, y) + (node,))
     fits = {}
-    for loop, (f, y) in admittances.items():
-        r, ca, cb = _checked(f"filter {loop}", fit_admittance, f, y)
-        fits[loop] = _checked(f"filter {loop}", FilterFit, r, ca, cb, node)
+    for loop, rows in values.items():
+        if temps is None:
+            fits[loop] = _checked(f"filter {loop}", FilterFit, *rows[0])
+        else:
+            r, ca, cb, node = (list(column) for column in zip(*rows))
+            fits[loop] = _checked(f"filter {loop}", FilterFit, r, ca, cb, node, runs)
     return fits
 
 

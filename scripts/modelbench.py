@@ -32,8 +32,8 @@ def measure_parameters(corner, temps):
     # the pumps' pulse pair runs as long as the detector's overlap, so that comes first, once
     overlap = blockfit.measured_overlap(corner)
     ring, pumps, filters, timing = parallel([lambda: ringfit.ring_fit(corner, temps, workers=3),
-                                             lambda: blockfit.pump_fits(corner, overlap),
-                                             lambda: blockfit.filter_fits(corner),
+                                             lambda: blockfit.pump_fits(corner, overlap, temps=temps),
+                                             lambda: blockfit.filter_fits(corner, temps=temps),
                                              lambda: blockfit.timing(corner, overlap=overlap)], 4)
     ring2 = replace(ring, scale=1.0)
     return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rings={"1": ring, "2": ring2},
@@ -47,7 +47,7 @@ def mismatched(pump, least):
     sign = np.where(up >= down, 1.0, -1.0)
     ratio = np.where(np.abs(up - down) / ((up + down) / 2) >= least, down / up, (1 - sign * least / 2) /
                      (1 + sign * least / 2))
-    return replace(pump, down=list(up * ratio))
+    return replace(pump, down=(up * ratio).tolist())
 
 
 def spur_parameters(p):
@@ -102,9 +102,12 @@ def step_check(p, vmid, k=STEP_CHANNEL, step=STEP_SIZE):
     record = loops.step_run(p, k, codes, start, step_time, step, stop)
     samples = np.asarray(record.samples, dtype=float)
     gains = [p.ring(1).gain(codes[0], start.v1, p.temp), p.ring(2).gain(codes[1], start.v2, p.temp)]
-    currents = [sum(p.pump(1, n2).currents(start.v1)[:2]) / 2, sum(p.pump(2, n2).currents(start.v2)[:2]) / 2]
-    filters = [(p.filter(loop_).r, p.filter(loop_).ca, p.filter(loop_).shunt) for loop_ in (1, 2)]
-    t, _, _, vctrl1, vctrl2 = linear.step_response(f1, f2, n1, n2, gains, currents, filters, stop - step_time)
+    currents = [sum(p.pump(1, n2, p.temp).currents(start.v1)[:2]) / 2,
+                sum(p.pump(2, n2, p.temp).currents(start.v2)[:2]) / 2]
+    filters = [(flt.r, flt.ca, flt.shunt) for flt in (p.filter(1, p.temp), p.filter(2, p.temp))]
+    lags = [p.ring(1).lag_at(p.temp), p.ring(2).lag_at(p.temp)]
+    t, _, _, vctrl1, vctrl2 = linear.step_response(f1, f2, n1, n2, gains, currents, filters, stop - step_time,
+                                                   lags=lags)
     figures = []
     for number, period, linear_trace in ((1, 2 / REFERENCE_HZ, vctrl1), (2, 3 / REFERENCE_HZ, vctrl2)):
         references = loops.reference_edges(first, period, stop, step_time, step)
@@ -118,7 +121,8 @@ def step_check(p, vmid, k=STEP_CHANNEL, step=STEP_SIZE):
 
 
 def parameter_figures(p, vmid):
-    """The measured parameters that set the loops, as figures."""
+    """The measured parameters that set the loops, as figures, at the corner's temperature, with the pumps' currents
+    and the ring's lag at both ends of the temperature range too."""
     timing = p.timing
     figures = [("overlap_ps", timing.overlap * 1e12), ("mixer_delay_ps", timing.mixer_delay * 1e12),
                ("mixer_offset_ps", timing.mixer_offset * 1e12), ("mixer_tau_ps", timing.mixer_tau * 1e12),
@@ -126,11 +130,18 @@ def parameter_figures(p, vmid):
     for loop in (1, 2):
         flt = p.filter(loop)
         figures += [(f"r{loop}_kohm", flt.r / 1e3), (f"ca{loop}_pf", flt.ca * 1e12), (f"cb{loop}_pf", flt.cb * 1e12)]
-    for key, pump in p.pumps.items():
+    ends = [(end, temp) for end, temp in (("cold", min(p.ring(1).temps)), ("hot", max(p.ring(1).temps)))
+            if temp != p.temp]
+    figures.append(("lag_ns", p.ring(1).lag_at(p.temp) * 1e9))
+    figures += [(f"lag_{end}_ns", p.ring(1).lag_at(temp) * 1e9) for end, temp in ends]
+    for key, fit in p.pumps.items():
+        pump = fit.at(p.temp)
         up, down, _ = pump.currents(vmid)
         name = key.replace(":", "_")
         figures += [(f"pump{name}_up_ua", up * 1e6), (f"pump{name}_mismatch_pct", pump.mismatch_pct()),
                     (f"pump{name}_charge_fc", pump.charge * 1e15)]
+        if fit.temps is not None:
+            figures += [(f"pump{name}_up_{end}_ua", fit.at(temp).currents(vmid)[0] * 1e6) for end, temp in ends]
     return figures
 
 

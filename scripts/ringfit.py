@@ -122,7 +122,8 @@ def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SET
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, [(0.0, code)]))
     (folder / "vctrl_steps.sp").write_text(vctrl_steps(schedule))
     _, folder = simulate(corner, name, "model_ring2_volts.sp", dict(vctrl=volts[0], tstep=step, tstop=stop), temp)
-    return rising(name, read_staircase(folder / "ring_steps.dat", schedule, windows, corner.vdd, step)[0])
+    frequencies, tau = read_staircase(folder / "ring_steps.dat", schedule, windows, corner.vdd, step)
+    return rising(name, frequencies), tau
 
 
 def rising(name, frequencies):
@@ -170,7 +171,8 @@ def check_temps(corner, temps):
 
 def ring_fit(corner, temps, workers=3):
     """Ring 2's end bands against control voltage at each temperature, its period share against code at vmid and the
-    corner's temperature, and ring 1 over ring 2 at SCALE_CODE."""
+    corner's temperature, and ring 1 over ring 2 at SCALE_CODE. The ring's lag at each temperature is the longer of
+    the two end bands' step time constants, as the longer costs the loops more phase."""
     temps = check_temps(corner, temps)
     vmid = VMID * corner.vdd / 1.8
     cases = [(code, temp) for temp in temps for code in (255, 0)]
@@ -179,13 +181,14 @@ def ring_fit(corner, temps, workers=3):
     jobs += [lambda ring=ring: ring_frequency(corner, ring, SCALE_CODE, vmid, corner.temp) for ring in (1, 2)]
     results = parallel(jobs, workers)
 
-    ends = {case: [float(value) for value in result] for case, result in zip(cases, results)}
+    ends = {case: [float(value) for value in result[0]] for case, result in zip(cases, results)}
+    lags = {case: float(result[1]) for case, result in zip(cases, results)}
     share = [float(value) for value in period_share(CODES, results[len(cases)])]
     ring1, ring2 = results[len(cases) + 1:]
     try:
         return RingFit(temps=temps, volts=list(VOLTS), slow=[ends[(0, temp)] for temp in temps],
                        fast=[ends[(255, temp)] for temp in temps], codes=list(CODES), share=share,
-                       scale=float(ring1 / ring2))
+                       scale=float(ring1 / ring2), lag=[max(lags[(0, temp)], lags[(255, temp)]) for temp in temps])
     except ModelError as error:
         raise BenchError(f"ring fit: {error}") from None
 

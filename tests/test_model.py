@@ -57,6 +57,35 @@ def quiet():
     return parameters(unit=1e-19)
 
 
+TEMPS = [-40.0, TEMP, 125.0]
+# pump currents and filter values at -40, 27 and 125 C over those at 27 C
+PUMP_SCALES = [0.8, 1.0, 1.3]
+FILTER_SCALES = [0.9, 1.0, 1.2]
+LAGS = [9e-9, 12e-9, 14e-9]
+
+
+def tempered_table(lag=None, pump_scales=PUMP_SCALES, filter_scales=FILTER_SCALES, **changes):
+    """The table measured at -40, 27 and 125 C, pumps and filters scaled with temperature, rings the same at each."""
+    values = table(**changes)
+    for ring in values["rings"].values():
+        ring.update(temps=list(TEMPS), slow=ring["slow"] * 3, fast=ring["fast"] * 3)
+        if lag is not None:
+            ring["lag"] = list(lag)
+    for pump in values["pumps"].values():
+        pump.update(temps=list(TEMPS), charge=[pump["charge"] * scale for scale in pump_scales],
+                    **{name: [[value * scale for value in pump[name]] for scale in pump_scales]
+                       for name in ("up", "down", "idle")})
+    for flt in values["filters"].values():
+        flt.update(temps=list(TEMPS), **{name: [flt[name] * scale for scale in filter_scales]
+                                         for name in ("r", "ca", "cb", "node")})
+    return values
+
+
+@pytest.fixture(scope="module")
+def warm():
+    return parameters(tempered_table(LAGS))
+
+
 class Logged(Loop):
     def __init__(self, *arguments, **options):
         super().__init__(*arguments, **options)
@@ -138,9 +167,78 @@ def test_bandwidth_against_closed_loop(b, delay, ratio):
     assert ratio[0] < bandwidth / crossing < ratio[1]
 
 
+@pytest.mark.parametrize("b, lag", [(20.0, 12e-9), (40.0, 9e-9), (20.0, 14e-9)])
+def test_ring_lag_costs_its_phase_at_crossover(b, lag):
+    loop, fc = third_order(b, PERIOD1 / 2)
+    margin, crossing, _ = linear.margins(**loop)
+    lagged, lagged_crossing, _ = linear.margins(**loop, lag=lag)
+    assert lagged_crossing == pytest.approx(crossing, rel=0.02)
+    assert margin - lagged == pytest.approx(math.degrees(math.atan(2 * math.pi * lagged_crossing * lag)), abs=0.05)
+    assert margin - lagged > 2
+
+
+def test_zero_lag_leaves_the_margins_as_they_were():
+    loop, _ = third_order(20.0, PERIOD1 / 2)
+    assert linear.margins(**loop, lag=0.0) == linear.margins(**loop)
+
+
+STEP_FILTERS = [(230e3, 5.2e-12, 0.25e-12), (46e3, 34e-12, 2.26e-12)]
+
+
+def loop1_numerically(f1, n1, kvco, pump, flt, lag, times, steps_per_ns=20):
+    """Loop 1's error after a reference step of 1 s, with its ring behind a lag, by fourth-order Runge-Kutta."""
+    r, ca, cb = flt
+    rate = f1 / n1
+
+    def slope(x):
+        v, za, shift, sensed = x
+        return np.array([(pump * rate * (shift - 1) - (v - za) / r) / cb, (v - za) / (r * ca),
+                         -kvco / f1 * sensed, (v - sensed) / lag])
+
+    x = np.zeros(4)
+    errors, t = [], 0.0
+    for target in times:
+        steps = max(1, int(round((target - t) * 1e9 * steps_per_ns)))
+        h = (target - t) / steps
+        for _ in range(steps):
+            k1 = slope(x)
+            k2 = slope(x + h / 2 * k1)
+            k3 = slope(x + h / 2 * k2)
+            k4 = slope(x + h * k3)
+            x = x + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        t = target
+        errors.append(x[2] - 1)
+    return np.array(errors)
+
+
+def test_step_response_with_a_lag_against_integration():
+    n1, n2, f1, f2 = channel(80)
+    t, error1, _, _, _ = linear.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 0), STEP_FILTERS, duration=3e-6,
+                                              lags=(14e-9, 11e-9))
+    picks = np.arange(0, t.size, 400)
+    expected = loop1_numerically(f1, n1, 33e6, 20e-6, STEP_FILTERS[0], 14e-9, t[picks])
+    assert error1[picks] == pytest.approx(expected, abs=1e-4)
+    _, plain, _, _, _ = linear.step_response(f1, f2, n1, n2, (33e6, 31e6), (20e-6, 0), STEP_FILTERS, duration=3e-6)
+    assert np.max(np.abs(plain - error1)) > 0.01
+
+
+def test_step_response_without_lag_as_before():
+    n1, n2, f1, f2 = channel(80)
+    arguments = (f1, f2, n1, n2, (33e6, 31e6), (20e-6, 5e-6), STEP_FILTERS, 4e-6)
+    plain = linear.step_response(*arguments)
+    zero = linear.step_response(*arguments, lags=(0.0, 0.0))
+    tiny = linear.step_response(*arguments, lags=(1e-13, 1e-13))
+    for a, b, c in zip(plain, zero, tiny):
+        assert np.array_equal(a, b)
+        assert c == pytest.approx(a, abs=1e-4 * np.max(np.abs(a)))
+    with pytest.raises(ModelError):
+        linear.step_response(*arguments, lags=(-1e-9, 0.0))
+
+
 def test_margins_reject_bad_loop():
     loop, _ = third_order(20.0)
-    for name, value in (("icp", 0.0), ("kvco", -1e6), ("r", math.nan), ("delay", -1e-9)):
+    for name, value in (("icp", 0.0), ("kvco", -1e6), ("r", math.nan), ("delay", -1e-9), ("lag", -1e-9),
+                        ("lag", math.inf)):
         with pytest.raises(ModelError):
             linear.margins(**dict(loop, **{name: value}))
 
@@ -180,6 +278,75 @@ def test_filter_closed_form(loop, current):
         assert flt.at(current, t) == pytest.approx((v, za), abs=1e-9)
     assert flt.control(current, times) == pytest.approx([v for v, _ in expected], abs=1e-9)
     assert flt.at(current, 0.0) == pytest.approx((0.9, 0.82), abs=1e-12)
+
+
+def sensed_numerically(fit, v, za, sensed, lag, current, times, steps=4000):
+    """vctrl, za and the ring's sensed voltage by fourth-order Runge-Kutta."""
+    cb = fit.cb + fit.node
+
+    def slope(x):
+        through = (x[0] - x[1]) / fit.r
+        return np.array([(current - through) / cb, through / fit.ca, (x[0] - x[2]) / lag])
+
+    x = np.array([v, za, sensed])
+    results, t = [], 0.0
+    for target in times:
+        h = (target - t) / steps
+        for _ in range(steps):
+            k1 = slope(x)
+            k2 = slope(x + h / 2 * k1)
+            k3 = slope(x + h / 2 * k2)
+            k4 = slope(x + h * k3)
+            x = x + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
+        t = target
+        results.append(x[2])
+    return results
+
+
+def filter_time_constant(fit):
+    cb = fit.cb + fit.node
+    return fit.r * fit.ca * cb / (fit.ca + cb)
+
+
+# lags below, at, just off and above loop 1's filter time constant (about 33 ns), with the sensed voltage starting
+# off vctrl
+@pytest.mark.parametrize("lag_share, current, sensed", [(0.3, 20e-6, 0.9), (1.0, -13e-6, 0.88), (1.0, 20e-6, 0.9),
+                                                        (1 + 1e-9, 20e-6, 0.9), (2.5, 6e-6, 0.95)])
+def test_sensed_voltage_closed_form(lag_share, current, sensed):
+    fit = FilterFit(**table()["filters"]["1"])
+    lag = filter_time_constant(fit) * lag_share
+    times = [2e-9, 40e-9, 150e-9]
+    expected = sensed_numerically(fit, 0.9, 0.82, sensed, lag, current, times)
+    flt = Filter(fit, 0.9, 0.82, lag, sensed)
+    assert flt.lagged(current, times) == pytest.approx(expected, abs=1e-9)
+    assert flt.lagged(current, [0.0]) == pytest.approx([sensed], abs=1e-15)
+    assert abs(expected[1] - flt.control(current, times)[1]) > 1e-3
+
+
+def test_sensed_voltage_advances_and_is_not_kicked():
+    fit = FilterFit(**table()["filters"]["2"])
+    lag = 12e-9
+    flt = Filter(fit, 0.9, 0.82, lag, 0.86)
+    flt.advance(5e-6, 30e-9)
+    flt.kick(-4e-15)
+    flt.advance(-3e-6, 50e-9)
+    reference = Filter(fit, 0.9, 0.82, lag, 0.86)
+    first = reference.lagged(5e-6, [30e-9])[0]
+    v, za = reference.at(5e-6, 30e-9)
+    reference = Filter(fit, v - 4e-15 / (fit.cb + fit.node), za, lag, first)
+    assert flt.sensed == pytest.approx(reference.lagged(-3e-6, [50e-9])[0], abs=1e-12)
+    expected = sensed_numerically(fit, v - 4e-15 / (fit.cb + fit.node), za, first, lag, -3e-6, [50e-9])[0]
+    assert flt.sensed == pytest.approx(expected, abs=1e-9)
+
+
+def test_no_lag_senses_vctrl_itself():
+    fit = FilterFit(**table()["filters"]["1"])
+    flt = Filter(fit, 0.9, 0.82)
+    times = [1e-9, 20e-9, 90e-9]
+    assert flt.lagged(20e-6, times) == flt.control(20e-6, times)
+    flt.advance(20e-6, 20e-9)
+    flt.kick(3e-15)
+    assert flt.sensed == flt.v
 
 
 def test_filter_kick_lands_on_the_control_node():
@@ -242,6 +409,20 @@ def test_dividers_count_ring_cycles(quiet, k, count):
     assert mean_period == pytest.approx(n2 / (rate1 - rate2), abs=1 / (rate2 * (div2.size - 1)))
 
 
+@pytest.mark.parametrize("lag", [0.0, 12e-9])
+def test_ring_runs_at_its_sensed_voltage(lag):
+    """Open loops, ring 1 at its fastest code (straight at 40 MHz/V) with its sensed voltage 0.1 V low: the phase
+    falls short of the steady rate's by 40 MHz/V x 0.1 V x lag (1 - exp(-t / lag))."""
+    values = table(unit=1e-19)
+    values["rings"]["1"]["lag"] = lag
+    p = parameters(values)
+    k, v1, v2, stop = 80, 0.9, 0.8, 150e-9
+    start = Start(v1=v1, v2=v2, phase1=-3.3, difference=0.37, reference=1e-6, sensed1=v1 - 0.1)
+    record = Loop(p, k, (255, 0), start).run(stop + 1e-9, [stop])
+    shortfall = 40e6 * 0.1 * lag * (1 - math.exp(-stop / lag)) if lag else 0.0
+    assert record.samples[0][1] - start.phase1 == pytest.approx((500e6 + 40e6 * v1) * stop - shortfall, abs=1e-6)
+
+
 # locking
 
 def frequency_errors(p, k, offsets, settle=8e-6, stop=20e-6):
@@ -261,6 +442,12 @@ def frequency_errors(p, k, offsets, settle=8e-6, stop=20e-6):
 @pytest.mark.parametrize("k, offsets", [(75, (300, -400)), (84, (-350, 250))])
 def test_offset_start_locks_to_channel(p, k, offsets):
     error1, error2 = frequency_errors(p, k, offsets)
+    assert abs(error1) < 0.5
+    assert abs(error2) < 3
+
+
+def test_offset_start_locks_with_a_lag(warm):
+    error1, error2 = frequency_errors(warm, 80, (300, -400))
     assert abs(error1) < 0.5
     assert abs(error2) < 3
 
@@ -376,20 +563,33 @@ def test_spectrum_rejects_bad_samples():
 
 # lock time
 
+TARGETS = channel(80)[2:]
+
+
 def comparisons(period, misses_until, count=None, miss=0.05, hit=0.005, stop=None):
     count = count if count is not None else int(stop / period)
     times = np.arange(1, count + 1) * period
     return [(t, (miss if t <= misses_until else hit) * period * (-1) ** i) for i, t in enumerate(times)]
 
 
+def ring_phases(stop, ppm=(0.0, 0.0), targets=TARGETS):
+    """Both rings' phases at every ref2 edge, each ppm off its target."""
+    times = np.arange(1, int(stop / PERIOD1) + 1) * PERIOD1
+    return [(t, targets[0] * (1 + ppm[0] * 1e-6) * t, targets[1] * (1 + ppm[1] * 1e-6) * t) for t in times]
+
+
+def lock_record(errors1, errors2, stop, ppm=(0.0, 0.0)):
+    return Record(errors1=errors1, errors2=errors2, phases=ring_phases(stop, ppm))
+
+
 @pytest.mark.parametrize("order", [0, 1])
 def test_lock_time_takes_the_later_loop(order):
     stop = 12e-6
     last = (1.01e-6, 2.02e-6)[::1 - 2 * order]
-    record = Record(errors1=comparisons(PERIOD1, last[0], stop=stop), errors2=comparisons(PERIOD2, last[1], stop=stop))
+    record = lock_record(comparisons(PERIOD1, last[0], stop=stop), comparisons(PERIOD2, last[1], stop=stop), stop)
     expected1 = PERIOD1 * math.floor(last[0] / PERIOD1)
     expected2 = PERIOD2 * math.floor(last[1] / PERIOD2)
-    assert loops.lock_time(record, stop) == pytest.approx(max(expected1, expected2), abs=1e-15)
+    assert loops.lock_time(record, stop, TARGETS) == pytest.approx(max(expected1, expected2), abs=1e-15)
 
 
 def test_lock_time_tolerance_is_a_share_of_each_period():
@@ -397,19 +597,66 @@ def test_lock_time_tolerance_is_a_share_of_each_period():
     stop = 10e-6
     errors1 = [(t * PERIOD1, 1.5e-9 if t == 20 else 0.0) for t in range(1, int(stop / PERIOD1) + 1)]
     errors2 = [(t * PERIOD2, 1.5e-9 if t == 30 else 0.0) for t in range(1, int(stop / PERIOD2) + 1)]
-    assert loops.lock_time(Record(errors1=errors1, errors2=errors2), stop) == pytest.approx(20 * PERIOD1)
+    assert loops.lock_time(lock_record(errors1, errors2, stop), stop, TARGETS) == pytest.approx(20 * PERIOD1)
 
 
 def test_lock_time_none_when_unsettled_or_short():
     last = 2.4e-6
     for stop, locked in ((last + loops.LOCK_HOLD - 0.2e-6, False), (last + loops.LOCK_HOLD + 0.2e-6, True)):
-        record = Record(errors1=comparisons(PERIOD1, last, stop=stop), errors2=comparisons(PERIOD2, 0.5e-6, stop=stop))
+        record = lock_record(comparisons(PERIOD1, last, stop=stop), comparisons(PERIOD2, 0.5e-6, stop=stop), stop)
         expected = PERIOD1 * math.floor(last / PERIOD1) if locked else None
-        assert loops.lock_time(record, stop) == (pytest.approx(expected) if locked else None)
-    short = Record(errors1=comparisons(PERIOD1, 0.1e-6, stop=12e-6), errors2=comparisons(PERIOD2, 0.1e-6, count=9))
-    assert loops.lock_time(short, 12e-6) is None
-    stalled = Record(errors1=comparisons(PERIOD1, 0.1e-6, stop=12e-6), errors2=comparisons(PERIOD2, 0.1e-6, stop=9e-6))
-    assert loops.lock_time(stalled, 12e-6) is None
+        assert loops.lock_time(record, stop, TARGETS) == (pytest.approx(expected) if locked else None)
+    short = lock_record(comparisons(PERIOD1, 0.1e-6, stop=12e-6), comparisons(PERIOD2, 0.1e-6, count=9), 12e-6)
+    assert loops.lock_time(short, 12e-6, TARGETS) is None
+    stalled = lock_record(comparisons(PERIOD1, 0.1e-6, stop=12e-6), comparisons(PERIOD2, 0.1e-6, stop=9e-6), 12e-6)
+    assert loops.lock_time(stalled, 12e-6, TARGETS) is None
+
+
+def drifting(stop, begin=1.9e-6, first=-1.2e-9, last=1.23e-9):
+    """Loop 1's comparisons missing until begin, then drifting from first to last by the end, as a ring off its
+    frequency with the phase still inside the tolerance gives them."""
+    times = np.arange(1, int(stop / PERIOD1) + 1) * PERIOD1
+    return [(t, 0.05 * PERIOD1 if t < begin else first + (last - first) * (t - begin) / (times[-1] - begin))
+            for t in times]
+
+
+@pytest.mark.parametrize("ppm", [(300, 0), (0, 300), (-300, 0), (0, -300), (150, 30), (30, 150)])
+def test_lock_time_none_with_a_ring_off_frequency(ppm):
+    stop = 9.9e-6
+    record = lock_record(drifting(stop), comparisons(PERIOD2, 0.5e-6, stop=stop), stop, ppm)
+    assert loops.lock_time(record, stop, TARGETS) is None
+
+
+@pytest.mark.parametrize("ppm", [(50, 0), (0, 50), (-50, 50), (50, -50)])
+def test_lock_time_with_both_rings_near_their_targets(ppm):
+    stop = 9.9e-6
+    record = lock_record(drifting(stop), comparisons(PERIOD2, 0.5e-6, stop=stop), stop, ppm)
+    assert loops.lock_time(record, stop, TARGETS) == pytest.approx(1.875e-6, abs=1e-12)
+
+
+def test_frequency_errors_from_the_phases_of_the_hold():
+    # 400 ppm fast until 2 us, then -60 and 20 ppm
+    stop, turn = 10e-6, 2e-6
+    phases = []
+    for t in np.arange(1, int(stop / PERIOD1) + 1) * PERIOD1:
+        before, after = min(t, turn), max(t - turn, 0.0)
+        phases.append((t, *(f * (1 + 400e-6) * before + f * (1 + ppm * 1e-6) * after
+                            for f, ppm in zip(TARGETS, (-60, 20)))))
+    record = Record(phases=phases)
+    assert loops.frequency_errors_ppm(record, turn, stop, TARGETS) == pytest.approx([-60, 20], abs=0.01)
+    # from the first edge at 62.5 ns: 1.9375 us at 400 ppm and 8 us at the later rates
+    spans = (2e-6 - PERIOD1, 8e-6)
+    expected = [(400 * spans[0] + ppm * spans[1]) / sum(spans) for ppm in (-60, 20)]
+    assert loops.frequency_errors_ppm(record, 0.0, stop, TARGETS) == pytest.approx(expected, abs=0.01)
+    assert loops.frequency_errors_ppm(record, turn, stop, TARGETS[::-1])[0] > 1e4
+
+
+def test_lock_time_fails_without_ring_phases():
+    stop = 12e-6
+    errors = comparisons(PERIOD1, 1e-6, stop=stop), comparisons(PERIOD2, 1e-6, stop=stop)
+    for phases in ([], ring_phases(6e-6), ring_phases(stop)[40:]):
+        with pytest.raises(ModelError):
+            loops.lock_time(Record(*errors, phases=phases), stop, TARGETS)
 
 
 # linear figures
@@ -421,7 +668,8 @@ def points():
 
 
 @pytest.mark.parametrize("order", [1, -1])
-def test_linear_figures_pick_the_worst(p, monkeypatch, order):
+def test_linear_figures_pick_the_worst(monkeypatch, order):
+    p = parameters(tempered_table(pump_scales=[1.0] * 3, filter_scales=[1.0] * 3))
     monkeypatch.setattr(loops, "lock_points", lambda parameters, temps: points()[::order])
     figures = loops.linear_figures(p, [TEMP])
     for loop, weak, wide in ((1, 75, 84), (2, 76, 83)):
@@ -433,6 +681,25 @@ def test_linear_figures_pick_the_worst(p, monkeypatch, order):
         assert figures[f"kvco{loop}_least_mhz_per_v"] == pytest.approx(10)
         assert figures[f"kvco{loop}_largest_mhz_per_v"] == pytest.approx(60 if loop == 1 else 100)
     assert figures["pm1_temp"] == -40.0 and figures["bw2_temp"] == 125.0
+
+
+@pytest.mark.parametrize("point", points())
+def test_loop_margins_take_filter_and_lag_at_the_points_temperature(warm, point):
+    k, loop, temp, code, v, gain, icp, n = point
+    flt = warm.filter(loop, temp)
+    scale = FILTER_SCALES[TEMPS.index(temp)]
+    assert flt.r == pytest.approx(table()["filters"][str(loop)]["r"] * scale)
+    expected = linear.margins(icp, flt.r, flt.ca, flt.shunt, gain, n, loops.comparison_period(loop) / 2,
+                              LAGS[TEMPS.index(temp)])
+    assert loops.loop_margins(warm, point) == expected
+
+
+def test_lock_points_take_each_temperatures_pump(warm):
+    found = loops.lock_points(warm, [-40.0, 76.0, 125.0])
+    for temp, scale in ((-40.0, 0.8), (76.0, 1.15), (125.0, 1.3)):
+        for loop, unit in ((1, 20e-6), (2, None)):
+            icps = {point[6] / (unit or 2e-6 * point[7]) for point in found if point[1:3] == (loop, temp)}
+            assert icps and all(value == pytest.approx(scale, rel=1e-9) for value in icps)
 
 
 def test_lock_points_fail_where_no_band_reaches_inside_the_window():
@@ -493,6 +760,27 @@ GARBLED = {
     "string for a number": put(["filters", "1", "r"], "172e3"),
     "word in a list": put(["rings", "1", "volts", 2], "fast"),
     "timing not a table": put(["timing"], [0.2e-9, 0.15e-9]),
+    "negative ring lag": put(["rings", "1", "lag"], -1e-9),
+    "ring lag a word": put(["rings", "2", "lag"], "12n"),
+    "ring lag rows short": put(["rings", "1", "lag"], [10e-9, 12e-9]),
+}
+
+TEMPERED_GARBLED = {
+    "pump temps falling": put(["pumps", "1", "temps"], [125.0, 27.0, -40.0]),
+    "pump temps repeated": put(["pumps", "2:3", "temps"], [-40.0, 27.0, 27.0]),
+    "pump row missing": put(["pumps", "2:2", "up"], [[5e-6, 5e-6], [5e-6, 5e-6]]),
+    "pump idle row missing": put(["pumps", "2:4", "idle"], [[0.0, 0.0]]),
+    "pump charge a number": put(["pumps", "1", "charge"], 0.0),
+    "pump charge short": put(["pumps", "1", "charge"], [0.0, 0.0]),
+    "pump rows flat": put(["pumps", "1", "down"], [20e-6, 20e-6]),
+    "pump row short": put(["pumps", "1", "down"], [[20e-6, 20e-6], [20e-6], [20e-6, 20e-6]]),
+    "filter temps falling": put(["filters", "2", "temps"], [27.0, -40.0, 125.0]),
+    "filter value missing": put(["filters", "1", "ca"], [6e-12, 6e-12]),
+    "filter value a number": put(["filters", "2", "r"], 35e3),
+    "filter value zero": put(["filters", "1", "cb"], [0.15e-12, 0.0, 0.15e-12]),
+    "filter node negative": put(["filters", "1", "node"], [0.05e-12, -0.05e-12, 0.05e-12]),
+    "filter temps missing": drop(["filters", "1", "temps"]),
+    "ring lag rows long": put(["rings", "2", "lag"], [10e-9, 11e-9, 12e-9, 13e-9]),
 }
 
 
@@ -504,6 +792,58 @@ def test_garbled_parameters_fail(name, tmp_path):
     path.write_text(json.dumps(values))
     with pytest.raises(ModelError):
         load(path)
+
+
+@pytest.mark.parametrize("name", list(TEMPERED_GARBLED))
+def test_garbled_temperature_tables_fail(name, tmp_path):
+    values = tempered_table(LAGS)
+    TEMPERED_GARBLED[name](values)
+    path = tmp_path / "parameters.json"
+    path.write_text(json.dumps(values))
+    with pytest.raises(ModelError):
+        load(path)
+
+
+def test_tempered_tables_interpolate_straight_between_temperatures(warm):
+    base = table()
+    for temp, share in ((-40.0, 0.8), (-6.5, 0.9), (27.0, 1.0), (76.0, 1.15), (125.0, 1.3)):
+        pump = warm.pump(2, 3, temp)
+        assert pump.currents(0.9)[:2] == pytest.approx((6e-6 * share, 6e-6 * share), rel=1e-12)
+    for temp, share in ((-40.0, 0.9), (76.0, 1.1), (125.0, 1.2)):
+        flt = warm.filter(2, temp)
+        assert (flt.r, flt.ca, flt.shunt) == pytest.approx((35e3 * share, 57.7e-12 * share, 0.86e-12 * share))
+    assert warm.ring(1).lag_at(76.0) == pytest.approx(13e-9)
+    assert warm.ring(2).lag_at(-40.0) == pytest.approx(9e-9)
+    assert warm.pump(1, 2).currents(0.9)[0] == pytest.approx(base["pumps"]["1"]["up"][0])
+    for temp in (-41.0, 126.0):
+        for fetch in (lambda: warm.pump(1, 2, temp), lambda: warm.filter(1, temp), lambda: warm.ring(1).lag_at(temp)):
+            with pytest.raises(ModelError):
+                fetch()
+
+
+def test_fits_over_temperature_give_values_only_at_one(warm):
+    with pytest.raises(ModelError):
+        warm.pumps["1"].currents(0.9)
+    with pytest.raises(ModelError):
+        warm.filters["1"].shunt
+
+
+def test_single_temperature_fits_serve_the_corner_alone(p):
+    assert p.pump(1, 2, TEMP).currents(0.9)[0] == pytest.approx(20e-6)
+    for fetch in (lambda: p.pump(1, 2, 125.0), lambda: p.filter(2, -40.0)):
+        with pytest.raises(ModelError):
+            fetch()
+
+
+def test_tempered_parameters_round_trip(warm, tmp_path):
+    path = tmp_path / "parameters.json"
+    path.write_text(warm.to_json())
+    again = load(path)
+    assert again.to_json() == warm.to_json()
+    for temp in (-40.0, 50.0, 125.0):
+        assert again.pump(2, 4, temp).currents(1.0) == warm.pump(2, 4, temp).currents(1.0)
+        assert again.filter(1, temp) == warm.filter(1, temp)
+        assert again.ring(2).lag_at(temp) == warm.ring(2).lag_at(temp)
 
 
 def test_parameters_round_trip(p, tmp_path):
