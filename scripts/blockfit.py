@@ -168,10 +168,9 @@ def pump_fits(corner, overlap=None, workers=3, temps=None):
             fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up.tolist(), down.tolist(), idle.tolist(),
                                  charges[key])
             continue
-        rows = {name: [tables[key][column].tolist() for tables, _ in measured]
-                for column, name in ((1, "up"), (2, "down"), (3, "idle"))}
-        fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), charge=[charges[key] for _, charges in measured],
-                             temps=runs, **rows)
+        up, down, idle = ([tables[key][column].tolist() for tables, _ in measured] for column in (1, 2, 3))
+        fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up, down, idle,
+                             [charges[key] for _, charges in measured], runs)
     return fits
 
 

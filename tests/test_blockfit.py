@@ -226,6 +226,94 @@ def test_pulse_charge_fails_on_a_missing_file_or_column(tmp_path):
         blockfit.pulse_charge(tmp_path, {})
 
 
+# pump currents over temperature against those at 27 C, and each temperature's pulse charge
+PUMP_TEMPS = {-40.0: (0.8, -0.02e-15), 27.0: (1.0, -0.03e-15), 125.0: (1.3, -0.05e-15)}
+SETTINGS = dict(zip(blockfit.PUMPS, (1, 2, 3, 4)))
+
+
+def fake_pump_runs(tmp_path, widths, shifted=None, missing=None):
+    """Stands in for ngspice: pump sweeps and pulse pairs at each temperature, the four pumps scaled 1 to 4."""
+    def run(corner, name, template, params=None, temp=None):
+        folder = tmp_path / name
+        folder.mkdir()
+        scale, kick = PUMP_TEMPS[temp]
+        if template == "cp.sp":
+            volts = np.round(np.arange(0.4, 1.3 + 1e-9, 0.1), 3) + (0.01 if temp == shifted else 0.0)
+            names = list(blockfit.PUMPS.values())
+            for file, current in (("cp_up.dat", 20e-6 * scale), ("cp_dn.dat", 19e-6 * scale), ("cp_idle.dat", 1e-12)):
+                write_table(folder / file, ["v-sweep"] + names, [volts] + [np.full(volts.size, current * setting)
+                                                                          for setting in SETTINGS.values()])
+        elif temp != missing:
+            widths.append(params["width"])
+            write_pulses(folder, params["width"], kick, up=20e-6 * scale, down=19e-6 * scale)
+        return {}, folder
+    return run
+
+
+def test_pump_fits_over_temperature(tmp_path, monkeypatch):
+    widths = []
+    monkeypatch.setattr(blockfit, "_run", fake_pump_runs(tmp_path, widths))
+    fits = blockfit.pump_fits(None, 380 * PS, temps=[-40, 27, 125])
+    assert widths == [380 * PS] * 3
+    for key, setting in SETTINGS.items():
+        assert fits[key].temps == [-40.0, 27.0, 125.0]
+        for temp, (scale, kick) in PUMP_TEMPS.items():
+            pump = fits[key].at(temp)
+            assert pump.currents(0.9) == pytest.approx((20e-6 * scale * setting, 19e-6 * scale * setting,
+                                                        1e-12 * setting), rel=1e-9)
+            assert pump.charge == pytest.approx(kick * setting, abs=0.003e-15 * setting)
+    assert fits["1"].at(76).currents(0.9)[0] == pytest.approx(20e-6 * 1.15, rel=1e-9)
+
+
+def test_pump_fits_fail_on_sweeps_apart_or_a_missing_pulse_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockfit, "_run", fake_pump_runs(tmp_path / "apart", [], shifted=125.0))
+    (tmp_path / "apart").mkdir()
+    with pytest.raises(BenchError):
+        blockfit.pump_fits(None, 380 * PS, temps=[-40, 27, 125])
+    monkeypatch.setattr(blockfit, "_run", fake_pump_runs(tmp_path / "missing", [], missing=-40.0))
+    (tmp_path / "missing").mkdir()
+    with pytest.raises(BenchError):
+        blockfit.pump_fits(None, 380 * PS, temps=[-40, 27, 125])
+
+
+FILTER_TEMPS = {-40.0: 0.95, 27.0: 1.0, 125.0: 1.1}
+
+
+def fake_filter_runs(tmp_path, garble=None):
+    def run(corner, name, template, params=None, temp=None):
+        folder = tmp_path / name
+        folder.mkdir()
+        scale = FILTER_TEMPS[temp]
+        if template == "model_filter.sp":
+            f = np.geomspace(1e4, 3e7, 10)
+            one, two = admittance(f, 240e3 * scale, 5.2e-12, 0.25e-12), admittance(f, 48e3, 34e-12 * scale, 2.3e-12)
+            write_table(folder / "filter.dat", ["frequency", "y1_re", "y1_im", "y2_re", "y2_im"],
+                        [f, one.real, one.imag, two.real, two.imag])
+        elif temp != garble:
+            t, v, current, ring = node_trace(187e-15 * scale, -26e-9)
+            ring_out = square(t, ring, ring + 0.5 / 383e6)
+            write_table(folder / "node.dat", ["time", "v(vdd)", "v(vctrl)", "i(vc)", "v(ring_out)"],
+                        [t, np.full(t.size, VDD), v, -current, ring_out])
+        return {}, folder
+    return run
+
+
+def test_filter_fits_over_temperature(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockfit, "_run", fake_filter_runs(tmp_path))
+    fits = blockfit.filter_fits(None, temps=[-40, 27, 125])
+    for temp, scale in FILTER_TEMPS.items():
+        one, two = fits["1"].at(temp), fits["2"].at(temp)
+        assert (one.r, one.ca, one.cb) == pytest.approx((240e3 * scale, 5.2e-12, 0.25e-12), rel=1e-6)
+        assert (two.r, two.ca, two.cb) == pytest.approx((48e3, 34e-12 * scale, 2.3e-12), rel=1e-6)
+        assert one.node == pytest.approx(187e-15 * scale, rel=0.01) and two.node == one.node
+
+
+def test_filter_fits_fail_on_a_missing_node_run(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockfit, "_run", fake_filter_runs(tmp_path, garble=125.0))
+    with pytest.raises(BenchError):
+        blockfit.filter_fits(None, temps=[-40, 27, 125])
+
+
 def test_point_currents_map_each_pump_and_fail_on_a_gap():
     figures = {"up_1": 20e-6, "down_1": 21e-6, "up_2_2": 5e-6, "down_2_2": 5.1e-6, "up_2_3": 7.5e-6,
                "down_2_3": 7.6e-6, "up_2_4": 10e-6, "down_2_4": 10.1e-6}

@@ -423,6 +423,22 @@ def test_ring_runs_at_its_sensed_voltage(lag):
     assert record.samples[0][1] - start.phase1 == pytest.approx((500e6 + 40e6 * v1) * stop - shortfall, abs=1e-6)
 
 
+@pytest.mark.parametrize("temp", [-40.0, 76.0, 125.0])
+def test_loop_takes_pumps_filters_and_lags_at_its_temperature(warm, temp):
+    k = 80
+    codes = loops.preset(warm, k, VMID)
+    loop = Loop(warm, k, codes, loops.aligned_start(warm, k, codes, 0.0, 0.0, 40e-9, temp), temp=temp)
+    scale = float(np.interp(temp, TEMPS, FILTER_SCALES))
+    for index, flt in enumerate(loop.filters):
+        base = table()["filters"][str(index + 1)]
+        assert (flt.r, flt.ca, flt.cb) == pytest.approx((base["r"] * scale, base["ca"] * scale,
+                                                         (base["cb"] + base["node"]) * scale))
+        assert flt.lag == pytest.approx(float(np.interp(temp, TEMPS, LAGS)))
+    pump_scale = float(np.interp(temp, TEMPS, PUMP_SCALES))
+    assert loop.pumps[0].currents(0.9)[0] == pytest.approx(20e-6 * pump_scale)
+    assert loop.pumps[1].currents(0.9)[1] == pytest.approx(4e-6 * pump_scale)
+
+
 # locking
 
 def frequency_errors(p, k, offsets, settle=8e-6, stop=20e-6):

@@ -181,3 +181,31 @@ def test_temperatures_must_hold_the_corner_and_both_ends():
     for temps in ([-40, 125], [27, 125], [-40, 27], [125, 27, -40]):
         with pytest.raises(BenchError):
             ringfit.check_temps(Corner(), temps)
+
+
+# the fit's lag
+
+class FitCorner:
+    temp = 27.0
+    vdd = 1.8
+
+
+STEP_TAUS = {(0, -40.0): 8.75e-9, (255, -40.0): 9.75e-9, (0, 27.0): 11.75e-9, (255, 27.0): 10e-9,
+             (0, 125.0): 13.5e-9, (255, 125.0): 14e-9}
+
+
+def test_ring_fit_keeps_the_longer_lag_of_each_temperature(monkeypatch):
+    def volts(corner, code, temp):
+        base = 300e6 if code == 0 else 520e6
+        return np.array([base + 30e6 * v for v in ringfit.VOLTS]), STEP_TAUS[(code, temp)]
+
+    monkeypatch.setattr(ringfit, "volt_staircase", volts)
+    monkeypatch.setattr(ringfit, "code_staircase",
+                        lambda corner, vctrl, temp: np.array([1 / (1 / 330e6 - code / 255 * (1 / 330e6 - 1 / 550e6))
+                                                              for code in ringfit.CODES]))
+    monkeypatch.setattr(ringfit, "ring_frequency", lambda corner, ring, code, vctrl, temp: 440e6 if ring == 1 else 400e6)
+    fit = ringfit.ring_fit(FitCorner(), [-40, 27, 125], workers=1)
+    assert fit.lag == pytest.approx([9.75e-9, 11.75e-9, 14e-9])
+    assert fit.lag_at(76.0) == pytest.approx(12.875e-9)
+    assert fit.scale == pytest.approx(1.1)
+
