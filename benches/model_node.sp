@@ -1,6 +1,6 @@
 capacitance of a control node: the ring's control input, both vcmon inputs, an idle pump's output and wire
-.param code=128 vlow=0.75 vhigh=0.95 start=5n tclk=31.25n
-.param tstop={start + 2*tclk + 1.5n}
+.param code=128 vlow=0.75 vhigh=0.95 start=5n tclk=31.25n half={tclk}
+.param tstop={start + 2*half + 1.5n}
 .include $ROOT/benches/band_code.sp
 
 vdd vdd 0 {vdd}
@@ -42,9 +42,9 @@ rdnb hi_src dnb 1k
 xcp vdd 0 en_cp preset vmid iref1 up upb dn dnb vctrl chargepump
 cw_vctrl vctrl 0 20f
 
-* control node driven up and then down over one clock period each, so that the vcmon kicks and the ring's
+* control node driven up and then down over whole clock periods each, so that the vcmon kicks and the ring's
 * switching cancel between the two halves
-vc vctrl 0 pwl(0 {vlow} {start} {vlow} {start+tclk} {vhigh} {start+2*tclk} {vlow})
+vc vctrl 0 pwl(0 {vlow} {start} {vlow} {start+half} {vhigh} {start+2*half} {vlow})
 
 .options method=trap klu
 .csparam tstop={tstop}

@@ -204,7 +204,6 @@ class Loop:
         self.p = parameters
         self.n1, self.n2, self.f1, self.f2 = channel(k)
         temp = parameters.temp if temp is None else temp
-        self.temp = temp
         self.rings = [Ring(parameters.ring(1), codes[0], temp), Ring(parameters.ring(2), codes[1], temp)]
         self.filters = [Filter(parameters.filter(1, temp), start.v1, start.v1 if start.za1 is None else start.za1,
                                parameters.ring(1).lag_at(temp), start.sensed1),

@@ -25,9 +25,11 @@ PULSE_LEAD = 1e-9
 FILTER_LEAST_POINTS = 6
 FILTER_TOLERANCE = 1e-3
 
-# control node ramp, one vcmon clock period each way
+# control node ramp, two vcmon clock periods each way: at ss and -40 C the ring at its middle code makes only 9
+# periods in one
 NODE_START = 5e-9
 NODE_CLOCK = 31.25e-9
+NODE_HALF = 2 * NODE_CLOCK
 NODE_LEAST_PERIODS = 10
 
 # the signoff mixer bench clocks ring 2 at 448 MHz. The mixer's delay is two ring-2 periods (the two retiming
@@ -162,15 +164,13 @@ def pump_fits(corner, overlap=None, workers=3, temps=None):
         if any(volts.size != tables[key][0].size or np.any(np.abs(volts - tables[key][0]) > 1e-9)
                for tables, _ in measured):
             raise BenchError(f"pump {key}: the sweeps at each temperature do not share their voltages")
-        if temps is None:
-            (tables, charges), = measured
-            _, up, down, idle = tables[key]
-            fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up.tolist(), down.tolist(), idle.tolist(),
-                                 charges[key])
-            continue
         up, down, idle = ([tables[key][column].tolist() for tables, _ in measured] for column in (1, 2, 3))
-        fits[key] = _checked(f"pump {key}", PumpFit, volts.tolist(), up, down, idle,
-                             [charges[key] for _, charges in measured], runs)
+        charge = [charges[key] for _, charges in measured]
+        if temps is None:
+            values = (volts.tolist(), up[0], down[0], idle[0], charge[0])
+        else:
+            values = (volts.tolist(), up, down, idle, charge, runs)
+        fits[key] = _checked(f"pump {key}", PumpFit, *values)
     return fits
 
 
@@ -281,7 +281,7 @@ def node_reading(folder):
     level = float(np.mean(data["v(vdd)"])) / 2
     ring = measure.crossings(data["time"], data["v(ring_out)"], level)
     # i(vc) flows into the source from the node, so it is the current the source drives into the node, negated
-    return node_capacitance(data["time"], data["v(vctrl)"], -data["i(vc)"], ring, NODE_START, NODE_CLOCK)
+    return node_capacitance(data["time"], data["v(vctrl)"], -data["i(vc)"], ring, NODE_START, NODE_HALF)
 
 
 def filter_fits(corner, workers=3, temps=None):
@@ -296,7 +296,7 @@ def filter_fits(corner, workers=3, temps=None):
     for temp in runs:
         jobs += [lambda temp=temp: _run(corner, _named("model_filter", temp), "model_filter.sp", params, temp),
                  lambda temp=temp: _run(corner, _named("model_node", temp), "model_node.sp",
-                                        {"start": NODE_START, "tclk": NODE_CLOCK}, temp)]
+                                        {"start": NODE_START, "tclk": NODE_CLOCK, "half": NODE_HALF}, temp)]
     results = parallel(jobs, min(workers, len(jobs)))
 
     values = {"1": [], "2": []}

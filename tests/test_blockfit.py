@@ -231,12 +231,12 @@ PUMP_TEMPS = {-40.0: (0.8, -0.02e-15), 27.0: (1.0, -0.03e-15), 125.0: (1.3, -0.0
 SETTINGS = dict(zip(blockfit.PUMPS, (1, 2, 3, 4)))
 
 
-def fake_pump_runs(tmp_path, widths, shifted=None, missing=None):
+def fake_pump_runs(tmp_path, widths, shifted="none", missing="none"):
     """Stands in for ngspice: pump sweeps and pulse pairs at each temperature, the four pumps scaled 1 to 4."""
     def run(corner, name, template, params=None, temp=None):
         folder = tmp_path / name
         folder.mkdir()
-        scale, kick = PUMP_TEMPS[temp]
+        scale, kick = PUMP_TEMPS[27.0 if temp is None else temp]
         if template == "cp.sp":
             volts = np.round(np.arange(0.4, 1.3 + 1e-9, 0.1), 3) + (0.01 if temp == shifted else 0.0)
             names = list(blockfit.PUMPS.values())
@@ -265,6 +265,15 @@ def test_pump_fits_over_temperature(tmp_path, monkeypatch):
     assert fits["1"].at(76).currents(0.9)[0] == pytest.approx(20e-6 * 1.15, rel=1e-9)
 
 
+def test_pump_fits_at_the_corners_temperature_alone(tmp_path, monkeypatch):
+    monkeypatch.setattr(blockfit, "_run", fake_pump_runs(tmp_path, []))
+    fits = blockfit.pump_fits(None, 380 * PS)
+    assert sorted(path.name for path in tmp_path.iterdir()) == ["model_cp", "model_pump_pulse"]
+    assert fits["2:4"].temps is None
+    assert fits["2:4"].currents(0.9)[:2] == pytest.approx((80e-6, 76e-6), rel=1e-9)
+    assert fits["2:4"].charge == pytest.approx(-0.12e-15, abs=0.012e-15)
+
+
 def test_pump_fits_fail_on_sweeps_apart_or_a_missing_pulse_run(tmp_path, monkeypatch):
     monkeypatch.setattr(blockfit, "_run", fake_pump_runs(tmp_path / "apart", [], shifted=125.0))
     (tmp_path / "apart").mkdir()
@@ -290,7 +299,7 @@ def fake_filter_runs(tmp_path, garble=None):
             write_table(folder / "filter.dat", ["frequency", "y1_re", "y1_im", "y2_re", "y2_im"],
                         [f, one.real, one.imag, two.real, two.imag])
         elif temp != garble:
-            t, v, current, ring = node_trace(187e-15 * scale, -26e-9)
+            t, v, current, ring = node_trace(187e-15 * scale, -26e-9, half=blockfit.NODE_HALF)
             ring_out = square(t, ring, ring + 0.5 / 383e6)
             write_table(folder / "node.dat", ["time", "v(vdd)", "v(vctrl)", "i(vc)", "v(ring_out)"],
                         [t, np.full(t.size, VDD), v, -current, ring_out])
