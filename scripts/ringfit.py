@@ -27,6 +27,10 @@ EDGE = 100e-12
 TAUS = np.arange(8e-9, 14.01e-9, 0.25e-9)
 START_TAU = 10e-9
 
+# The ring's control lag is the time constant that fits the staircase best over a wider range than TAUS, which is
+# bounded for the frequencies' sake: at 125 C and code 255 the best fit lies at 14.75 to 16 ns.
+LAGS = np.arange(4e-9, 30.01e-9, 0.25e-9)
+
 # The frequency read at a fixed time step falls as the square of the step, about 0.2 % at 50 ps and code 0 against
 # 20 ps, so the steps stay close to the single runs' 20 ps.
 STEP = {0: 25e-12, 255: 20e-12}
@@ -77,11 +81,12 @@ def window_periods(t, traces, level, windows):
     return samples
 
 
-def settled(t, traces, level, schedule, windows, taus=TAUS):
+def settled(t, traces, level, schedule, windows, taus=TAUS, lags=LAGS):
     """Each window's frequency once settled, and the time constant of the steps. Every step of the schedule after the
-    first level is taken to add its own exponential tail, all with one time constant, which is chosen from taus by
-    least squares over the windows; the tails of earlier steps still run in later windows. The first level's tail from
-    the operating point is fitted with START_TAU."""
+    first level is taken to add its own exponential tail, all with one time constant, which is chosen by least squares
+    over the windows, from taus for the frequencies and from lags for the time constant returned; the tails of
+    earlier steps still run in later windows. The first level's tail from the operating point is fitted with
+    START_TAU."""
     samples = window_periods(t, traces, level, windows)
     middles = np.concatenate([middle for middle, _ in samples])
     values = np.concatenate([frequencies for _, frequencies in samples])
@@ -99,7 +104,7 @@ def settled(t, traces, level, schedule, windows, taus=TAUS):
         return (1 + coefficients[:len(windows)]) * scale, error
 
     tau = min(taus, key=lambda tau: fit(tau)[1])
-    return fit(tau)[0], tau
+    return fit(tau)[0], min(lags, key=lambda lag: fit(lag)[1])
 
 
 def read_staircase(path, schedule, windows, vdd, step):

@@ -96,6 +96,13 @@ def test_reader_extrapolates_levels_still_settling(tmp_path, tau):
     assert np.all(np.abs(plain[1:] - LEVELS[1:]) > 0.1 * steps)
 
 
+def test_reader_gives_a_lag_beyond_the_frequency_fits_range(tmp_path):
+    schedule, windows = staircase_file(tmp_path / "ring_steps.dat", LEVELS, ringfit.VOLT_SETTLE, tau=17e-9)
+    _, fitted = ringfit.read_staircase(tmp_path / "ring_steps.dat", schedule, windows, 1.8, 20e-12)
+    assert max(ringfit.TAUS) < 15e-9
+    assert fitted == pytest.approx(17e-9, abs=0.5e-9)
+
+
 def read(path):
     data = ringfit.measure.read_wrdata(path, STAGES)
     return data["time"], [data[name] for name in STAGES]
