@@ -25,11 +25,12 @@ PULSE_LEAD = 1e-9
 FILTER_LEAST_POINTS = 6
 FILTER_TOLERANCE = 1e-3
 
-# control node ramp, two vcmon clock periods each way: at ss and -40 C the ring at its middle code makes only 9
-# periods in one
+# control node ramp, four vcmon clock periods each way. A charge that the two halves leave uncancelled reads as about
+# 16 fF over the number of periods (186, 178, 176 and 174 fF for one to four at tt), and at ss and -40 C the ring at
+# its middle code makes only 9 periods in one.
 NODE_START = 5e-9
 NODE_CLOCK = 31.25e-9
-NODE_HALF = 2 * NODE_CLOCK
+NODE_HALF = 4 * NODE_CLOCK
 NODE_LEAST_PERIODS = 10
 
 # the signoff mixer bench clocks ring 2 at 448 MHz. The mixer's delay is two ring-2 periods (the two retiming
