@@ -1,3 +1,4 @@
+import re
 import sys
 from pathlib import Path
 
@@ -6,7 +7,7 @@ import pytest
 
 sys.path.insert(0, str(Path(__file__).resolve().parents[1] / "scripts"))
 import modelbench  # noqa: E402
-from model.parameters import PumpFit  # noqa: E402
+from model.parameters import FilterFit, Parameters, PumpFit, RingFit, Timing  # noqa: E402
 
 
 def mismatch(pump):
@@ -20,3 +21,41 @@ def test_spur_mismatch_raised_in_the_pumps_own_sign_and_kept_where_larger():
     raised = modelbench.mismatched(pump, 0.03)
     assert mismatch(raised) == pytest.approx([0.03, -0.03, 1e-6 / 19.5e-6], rel=1e-9)
     assert raised.up == pump.up and raised.volts == volts
+
+
+def tempered_parameters():
+    temps = [-40.0, 27.0, 125.0]
+    volts = [0.4, 0.55, 0.7, 0.85, 1.0, 1.15, 1.3]
+    ring = RingFit(temps=temps, volts=volts, slow=[[280e6 + 25e6 * v for v in volts]] * 3,
+                   fast=[[500e6 + 40e6 * v for v in volts]] * 3, codes=[0, 255], share=[1.0, 0.0],
+                   lag=[9e-9, 12e-9, 15e-9])
+    pumps = {key: PumpFit(volts=[0.4, 1.3], up=[[unit * scale] * 2 for scale in (0.9, 1.0, 1.2)],
+                          down=[[unit] * 2 for _ in temps], idle=[[0.0, 0.0]] * 3, charge=[-1e-17, -2e-17, -4e-17],
+                          temps=temps)
+             for key, unit in (("1", 20e-6), ("2:2", 5e-6), ("2:3", 7.5e-6), ("2:4", 10e-6))}
+    filters = {str(loop): FilterFit(r=[r] * 3, ca=[ca] * 3, cb=[cb] * 3, node=[0.16e-12, 0.17e-12, 0.19e-12],
+                                    temps=temps)
+               for loop, (r, ca, cb) in ((1, (165e3, 7.1e-12, 57e-15)), (2, (34e3, 48.5e-12, 0.81e-12)))}
+    timing = Timing(overlap=380e-12, mixer_delay=210e-12)
+    return Parameters(corner="tt", vdd=1.8, temp=27.0, rings={"1": ring, "2": ring}, pumps=pumps, filters=filters,
+                      timing=timing)
+
+
+def test_parameter_figures_at_the_corner_and_both_ends():
+    figures = dict(modelbench.parameter_figures(tempered_parameters(), 0.85))
+    assert all(re.fullmatch(r"[a-z][a-z0-9_]*", name) for name in figures)
+    assert figures["node_ff"] == pytest.approx(170)
+    assert (figures["lag_cold_ns"], figures["lag_ns"], figures["lag_hot_ns"]) == pytest.approx((9, 12, 15))
+    assert (figures["pump1_up_cold_ua"], figures["pump1_up_ua"], figures["pump1_up_hot_ua"]) == pytest.approx(
+        (18, 20, 24))
+    assert figures["pump2_4_mismatch_pct"] == pytest.approx(0)
+    assert figures["pump2_3_charge_fc"] == pytest.approx(-0.02)
+
+
+def test_spur_mismatch_over_temperature_in_each_row():
+    pump = tempered_parameters().pumps["1"]
+    raised = modelbench.mismatched(pump, 0.03)
+    for temp in (-40.0, 27.0, 125.0):
+        up, down, _ = raised.at(temp).currents(0.85)
+        assert abs(up - down) / ((up + down) / 2) >= 0.03 - 1e-12
+    assert raised.at(125.0).currents(0.85)[0] == pytest.approx(24e-6)
