@@ -27,6 +27,10 @@ EDGE = 100e-12
 TAUS = np.arange(8e-9, 14.01e-9, 0.25e-9)
 START_TAU = 10e-9
 
+# The ring's control lag is the time constant that fits the staircase best over a wider range than TAUS, which is
+# bounded for the frequencies' sake: at 125 C and code 255 the best fit lies at 14.75 to 16 ns.
+LAGS = np.arange(4e-9, 30.01e-9, 0.25e-9)
+
 # The frequency read at a fixed time step falls as the square of the step, about 0.2 % at 50 ps and code 0 against
 # 20 ps, so the steps stay close to the single runs' 20 ps.
 STEP = {0: 25e-12, 255: 20e-12}
@@ -77,11 +81,12 @@ def window_periods(t, traces, level, windows):
     return samples
 
 
-def settled(t, traces, level, schedule, windows, taus=TAUS):
+def settled(t, traces, level, schedule, windows, taus=TAUS, lags=LAGS):
     """Each window's frequency once settled, and the time constant of the steps. Every step of the schedule after the
-    first level is taken to add its own exponential tail, all with one time constant, which is chosen from taus by
-    least squares over the windows; the tails of earlier steps still run in later windows. The first level's tail from
-    the operating point is fitted with START_TAU."""
+    first level is taken to add its own exponential tail, all with one time constant, which is chosen by least squares
+    over the windows, from taus for the frequencies and from lags for the time constant returned; the tails of
+    earlier steps still run in later windows. The first level's tail from the operating point is fitted with
+    START_TAU."""
     samples = window_periods(t, traces, level, windows)
     middles = np.concatenate([middle for middle, _ in samples])
     values = np.concatenate([frequencies for _, frequencies in samples])
@@ -99,7 +104,7 @@ def settled(t, traces, level, schedule, windows, taus=TAUS):
         return (1 + coefficients[:len(windows)]) * scale, error
 
     tau = min(taus, key=lambda tau: fit(tau)[1])
-    return fit(tau)[0], tau
+    return fit(tau)[0], min(lags, key=lambda lag: fit(lag)[1])
 
 
 def read_staircase(path, schedule, windows, vdd, step):
@@ -122,7 +127,8 @@ def volt_staircase(corner, code, temp, volts=VOLTS, start=START, settle=VOLT_SET
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, [(0.0, code)]))
     (folder / "vctrl_steps.sp").write_text(vctrl_steps(schedule))
     _, folder = simulate(corner, name, "model_ring2_volts.sp", dict(vctrl=volts[0], tstep=step, tstop=stop), temp)
-    return rising(name, read_staircase(folder / "ring_steps.dat", schedule, windows, corner.vdd, step)[0])
+    frequencies, tau = read_staircase(folder / "ring_steps.dat", schedule, windows, corner.vdd, step)
+    return rising(name, frequencies), tau
 
 
 def rising(name, frequencies):
@@ -170,7 +176,8 @@ def check_temps(corner, temps):
 
 def ring_fit(corner, temps, workers=3):
     """Ring 2's end bands against control voltage at each temperature, its period share against code at vmid and the
-    corner's temperature, and ring 1 over ring 2 at SCALE_CODE."""
+    corner's temperature, and ring 1 over ring 2 at SCALE_CODE. The ring's lag at each temperature is the longer of
+    the two end bands' step time constants, as the longer costs the loops more phase."""
     temps = check_temps(corner, temps)
     vmid = VMID * corner.vdd / 1.8
     cases = [(code, temp) for temp in temps for code in (255, 0)]
@@ -179,13 +186,14 @@ def ring_fit(corner, temps, workers=3):
     jobs += [lambda ring=ring: ring_frequency(corner, ring, SCALE_CODE, vmid, corner.temp) for ring in (1, 2)]
     results = parallel(jobs, workers)
 
-    ends = {case: [float(value) for value in result] for case, result in zip(cases, results)}
+    ends = {case: [float(value) for value in result[0]] for case, result in zip(cases, results)}
+    lags = {case: float(result[1]) for case, result in zip(cases, results)}
     share = [float(value) for value in period_share(CODES, results[len(cases)])]
     ring1, ring2 = results[len(cases) + 1:]
     try:
         return RingFit(temps=temps, volts=list(VOLTS), slow=[ends[(0, temp)] for temp in temps],
                        fast=[ends[(255, temp)] for temp in temps], codes=list(CODES), share=share,
-                       scale=float(ring1 / ring2))
+                       scale=float(ring1 / ring2), lag=[max(lags[(0, temp)], lags[(255, temp)]) for temp in temps])
     except ModelError as error:
         raise BenchError(f"ring fit: {error}") from None
 
