@@ -1,5 +1,4 @@
 import argparse
-import re
 import time
 from dataclasses import dataclass, replace
 
@@ -7,22 +6,26 @@ import numpy as np
 
 import measure
 from rings import ring_run, secant_code
-from spicerun import CORE, REFERENCE_HZ, VMID, BenchError, channel, children_cpu, parallel, report, simulate
+from spicerun import REFERENCE_HZ, VMID, BenchError, channel, children_cpu, parallel, report, simulate
 
 from model import loops
-from model.parameters import ModelError, Parameters, PumpFit, RingFit, Timing
+from model.parameters import ModelError
 
 PERIOD = 1 / REFERENCE_HZ
 EDGE = 300e-12
 
-XHIGH_PO_OHM = 2000.0
-
 # share of the peak deviation within which period means place the peak's time
 PEAK_SHARE = 0.8
+SMALLEST_DEVIATION = 1e-6
 
 # the model's trial step, and where its reference starts
 TRIAL_STEP = 1e-9
 MODEL_REFERENCE = 40e-9
+
+# reference periods from the first edge to the last comparison the run must hold: loop 1 makes 17 comparisons after
+# the step and loop 2 makes 11, one or two above the 15 and 10 the correction check asks for
+RUN_PERIODS = 33
+LEAST_COMPARISONS = {1: 15, 2: 10}
 
 # ring 2's own bench, short runs fitted for the settled frequency
 BENCH_SETTLE = "5n"
@@ -215,37 +218,54 @@ def step_size(peak, quarter):
     return step
 
 
+@dataclass(frozen=True)
+class Compared:
+    errors: np.ndarray
+    steps: np.ndarray
+    slipped: int
+
+
 def comparisons(t, charge, divider, reference, period, after):
-    """Phase error and filter charge step of each comparison whose reference edge comes after `after` and whose
-    error lies within a quarter period. A comparison a quarter period or more apart may be a slipped cycle, whose
-    phase the nearest edge misreads. The charge step runs from 1 ns before the comparison's first edge to a quarter
-    period after its last, or to the next comparison's start if that comes first."""
-    divider = np.asarray(divider, dtype=float)
-    reference = np.asarray(reference, dtype=float)
+    """Every comparison whose reference edge comes at or after `after`. The dividers start in lock on the first
+    reference edge, so the k-th divider edge is compared with the k-th reference edge, as the detector pairs them;
+    a slipped cycle then reads as an error of a period or more instead of a small one against the nearest edge.
+    A comparison whose error reaches a quarter period counts as slipped, and so does an edge left without its
+    partner for a quarter period before the run ends. The charge step runs from 1 ns before the comparison's first
+    edge to a quarter period after its last, or to the next comparison's start if that comes first, and is NaN
+    where the run ends before it does."""
+    t, charge = measure._trace(t, charge)
+    divider = measure._vector(divider, "divider edges", 0)
+    reference = measure._vector(reference, "reference edges", 0)
     if reference.size == 0:
         raise measure.MeasureError("no reference edges")
-    nearest = [reference[np.argmin(np.abs(reference - edge))] for edge in divider]
-    starts = [min(edge, ref) - 1e-9 for edge, ref in zip(divider, nearest)]
+    for name, edges in (("divider", divider), ("reference", reference)):
+        measure._increasing(edges, f"{name} edges")
+    period = measure._scalar(period, "period")
+    paired = min(divider.size, reference.size)
+    starts = np.minimum(divider[:paired], reference[:paired]) - 1e-9
     errors, steps = [], []
-    for k, (edge, ref) in enumerate(zip(divider, nearest)):
+    slipped = 0
+    for k in range(paired):
+        edge, ref = divider[k], reference[k]
+        if ref < after:
+            continue
         error = edge - ref
-        if ref < after or abs(error) >= period / 4:
-            continue
+        slipped += abs(error) >= period / 4
         end = max(edge, ref) + period / 4
-        if k + 1 < len(divider):
+        if k + 1 < paired:
             end = min(end, starts[k + 1])
-        if end > t[-1]:
-            continue
         errors.append(error)
-        steps.append(float(np.interp(end, t, charge) - np.interp(starts[k], t, charge)))
-    return np.array(errors), np.array(steps)
+        steps.append(np.nan if end > t[-1] else float(np.interp(end, t, charge) - np.interp(starts[k], t, charge)))
+    unpaired = np.concatenate([divider[paired:], reference[paired:]])
+    slipped += int(np.sum((unpaired >= after) & (unpaired + period / 4 <= t[-1])))
+    return Compared(np.array(errors), np.array(steps), int(slipped))
 
 
-def peak_deviation(t, v, reference, after):
-    """The largest departure, after `after`, of v's mean over each reference period from its mean over the period
-    before `after` (or from the start, if that is shorter), signed, and its time after `after`, the vertex of a
-    parabola through the period means around it."""
-    reference = np.asarray(reference, dtype=float)
+def period_deviations(t, v, reference, after):
+    """v's mean over each reference period from `after`, less its mean over the period before `after` (or from the
+    start, if that is shorter), with each period's centre in time after `after`."""
+    t, v = measure._trace(t, v)
+    reference = measure._vector(reference, "reference edges", 0)
     later = reference[reference >= after]
     if later.size < 3:
         raise measure.MeasureError("fewer than two reference periods after the step")
@@ -260,9 +280,14 @@ def peak_deviation(t, v, reference, after):
         return float(np.sum((values[1:] + values[:-1]) * np.diff(points)) / 2 / (b - a))
 
     base = mean(max(t[0], after - period), after)
-    deviations = [mean(a, b) - base for a, b in zip(later[:-1], later[1:])]
-    centres = (later[:-1] + later[1:]) / 2 - after
-    deviations = np.array(deviations)
+    deviations = np.array([mean(a, b) - base for a, b in zip(later[:-1], later[1:])])
+    return (later[:-1] + later[1:]) / 2 - after, deviations
+
+
+def peak_deviation(t, v, reference, after):
+    """The largest of v's period deviations after `after`, signed, and its time after `after`, the vertex of a
+    parabola through the period means around it."""
+    centres, deviations = period_deviations(t, v, reference, after)
     j = int(np.argmax(np.abs(deviations)))
     # a broad peak is placed by a parabola through the run of period means within PEAK_SHARE of it, or through the
     # peak's two neighbours where fewer lie that close
@@ -282,23 +307,33 @@ def peak_deviation(t, v, reference, after):
     return float(deviations[j]), float(when)
 
 
-def count_errors(clock, divider, n):
-    """Divider periods that hold other than n clock edges."""
-    if len(divider) < 2:
-        raise measure.MeasureError(f"{len(divider)} divider edges, a count needs 2")
-    return int(np.sum(measure.counts_per_period(clock, divider) != n))
-
-
-def filter_values(loop):
-    """R, CA and CB of a loop filter from its instance in the core: the resistor at the nominal xhigh_po sheet
-    resistance, the MIM capacitors at 2 fF/um2 (stacked pair for CA)."""
-    match = re.search(rf"^xlf{loop} .*loopfilter(.*)$", CORE.read_text(), re.M)
-    if not match:
-        raise BenchError(f"no loop filter {loop} in {CORE}")
-    values = dict(re.findall(r"(\w+)=([0-9.]+)", match.group(1)))
-    side = lambda name: float(values[name]) + 0.15
-    units = float(values.get("ca_units", 1))
-    return (XHIGH_PO_OHM * float(values["r_l"]), 2 * 2e-15 * side("ca_w") ** 2 * units, 2e-15 * side("cb_w") ** 2)
+def count_errors(clock, divider, n, release, end):
+    """Divider periods after the release that hold other than n clock edges, and those missing between the release
+    and end: a first edge more than n clock edges after the release, or n clock edges past the last one, the last of
+    them half a clock period or more before the end. Clock edges missing before the end are counted at the clock's
+    median period, so that a clock that stops can't hide a divider that stops with it."""
+    clock = measure._vector(clock, "clock edges", 2)
+    divider = measure._vector(divider, "divider edges", 0)
+    measure._increasing(clock, "clock edges")
+    measure._increasing(divider, "divider edges")
+    clock = clock[clock > release]
+    divider = divider[divider > release]
+    if clock.size < 2:
+        raise measure.MeasureError(f"{clock.size} clock edges after the release, a count needs 2")
+    if end < clock[-1]:
+        raise measure.MeasureError(f"the run ends at {end * 1e9:.1f} ns, before its last clock edge")
+    period = float(np.median(np.diff(clock)))
+    # a divider answers well within half a clock period of the edge that completes its count
+    last = end - period / 2
+    counted = int(np.searchsorted(clock, last, side="right")) + max(int(np.floor((last - clock[-1]) / period)), 0)
+    if divider.size == 0:
+        return counted // n
+    wrong = 0
+    if divider.size >= 2:
+        wrong = int(np.sum(measure.counts_per_period(clock, divider) != n))
+    before = int(np.searchsorted(clock, divider[0]))
+    after = counted - int(np.searchsorted(clock, divider[-1], side="right"))
+    return wrong + max(before - 1, 0) // n + max(after, 0) // n
 
 
 def bench_frequency(corner, code, vctrl):
@@ -410,10 +445,11 @@ def run(corner, arguments):
     report("start2_sample_margin_ps", margin * 1e12)
 
     # the edge model sizes the step from a trial step, and must keep PFD2 inside a quarter period
-    parameters = model_parameters(corner, bands, (f1, f2), vmid)
-    trial = model_step(parameters, options.channel, 0.0, planned2, TRIAL_STEP)
+    codes = start.codes
+    parameters = model_parameters(corner)
+    trial = model_step(parameters, options.channel, codes, 0.0, planned2, TRIAL_STEP)
     step = step_size(trial["pfd2_peak"] / TRIAL_STEP, 3 * PERIOD / 4)
-    predicted = model_step(parameters, options.channel, 0.0, planned2, step)
+    predicted = model_step(parameters, options.channel, codes, 0.0, planned2, step)
     report("step_ns", step * 1e9)
     report("pfd2_peak_model_ns", predicted["pfd2_peak"] * 1e9)
     if predicted["pfd2_peak"] >= 3 * PERIOD / 4:
@@ -421,12 +457,11 @@ def run(corner, arguments):
                          f"{step * 1e9:.2f} ns step, a quarter period or more")
     report("start_cpu_s", time.process_time() + children_cpu())
 
-    # both loops compare first on the first reference edge; every later edge is stepped, and the run ends a
-    # quarter period after the charge of loop 2's tenth comparison from then on
+    # both loops compare first on the first reference edge, and every later edge is stepped
     step_time = delay + 0.75 * PERIOD
-    tstop = delay + 30 * PERIOD + step + 1.5 * PERIOD + 1e-9
+    tstop = delay + run_span(step)
     data, edges = core_run(corner, "core", plan, start, tstop, pumps=True, step_time=step_time, step=step)
-    figures = transistor_figures(corner, data, edges, plan, step_time)
+    figures = transistor_figures(corner, data, edges, plan, step_time, release, parameters.filters)
     for name, value in figures:
         report(name, value)
 
@@ -436,106 +471,127 @@ def run(corner, arguments):
                          f"and {start2 * 1e9:.2f} ns")
 
     # the model from the transistor run's own start through the same step
-    model = model_step(parameters, options.channel, start1, start2, step)
-    for name, value in agreement(dict(figures), model):
+    model = model_step(parameters, options.channel, codes, start1, start2, step)
+    results = {}
+    for loop, reference in ((1, "ref2"), (2, "ref3")):
+        references = edges[reference]
+        # the model has one reference delay for both detectors, so each loop's trace is placed on its own first
+        # reference edge
+        shift = references[0] - model["first"]
+        results[loop] = response_agreement((data["time"], data[f"v(xcore.vctrl{loop})"]),
+                                           (model["time"] + shift, model[f"vctrl{loop}"]), references, step_time)
+    for name, value in agreement(results):
         report(name, value)
 
 
-def linear_ring(target, gain, lock, temp):
-    """A ring that runs at target at the lock voltage and gains gain Hz/V, for every band code."""
-    volts = list(np.linspace(0.4, 1.3, 7))
-    curve = [target + gain * (v - lock) for v in volts]
-    return RingFit(temps=[temp], volts=volts, slow=[curve], fast=[curve], codes=[0, 255], share=[1.0, 0.0])
+def run_span(step):
+    """From the first reference edge to the run's end: RUN_PERIODS, the step, and the last comparison's charge."""
+    return RUN_PERIODS * PERIOD + step + 1.5 * PERIOD + 1e-9
 
 
-def model_parameters(corner, bands, targets, vmid):
-    """The edge model at this corner from what the loop bench measures: each ring's gain at its band from ring 2's
-    own bench, and the pump currents, the filters, the control node and the detectors' overlap at the corner."""
-    import blockfit
+def model_parameters(corner):
+    """The edge model's parameters at this corner, measured as the model bench measures them, in this bench's own
+    run folders."""
+    import modelbench
 
-    currents, filters, overlap = parallel([lambda: blockfit.pump_currents(corner, vmid),
-                                           lambda: blockfit.filter_fits(corner),
-                                           lambda: blockfit.measured_overlap(corner)], 2)
-    # the comparison is made in times after the step, which no fixed delay of a divider or the mixer moves
-    timing = Timing(overlap=overlap, mixer_delay=0.0)
-    rings = {str(ring): linear_ring(target, gain, lock, corner.temp)
-             for ring, ((_, gain, lock), target) in enumerate(zip(bands, targets), 1)}
-    pumps = {key: PumpFit(volts=[0.4, 1.3], up=[up, up], down=[down, down], idle=[0.0, 0.0])
-             for key, (up, down) in currents.items()}
     try:
-        return Parameters(corner=corner.name, vdd=corner.vdd, temp=corner.temp, rings=rings, pumps=pumps,
-                          filters=filters, timing=timing)
+        return modelbench.measure_parameters(corner, sorted({-40.0, float(corner.temp), 125.0}))
     except ModelError as error:
         raise BenchError(f"model parameters: {error}") from None
 
 
-def model_step(parameters, k, error1, error2, step):
-    """The edge model started in lock with first comparisons error1 and error2 and run through a reference step as
-    the transistor run is: PFD2's largest error after the step, and each control voltage's peak deviation and its
-    time, measured as transistor_figures measures them."""
+def model_step(parameters, k, codes, error1, error2, step):
+    """The edge model at the transistor run's band codes, started in lock with first comparisons error1 and error2
+    and run through a reference step as the transistor run is: PFD2's largest error after the step, the time of the
+    first reference edge, and both control voltages."""
     first = MODEL_REFERENCE + parameters.timing.ref_delay
     step_time = first + 0.75 * PERIOD
-    stop = first + 30 * PERIOD + step + 1.5 * PERIOD + 1e-9
+    stop = first + run_span(step)
     try:
-        start = loops.aligned_start(parameters, k, (0, 0), error1, error2, MODEL_REFERENCE)
-        record = loops.step_run(parameters, k, (0, 0), start, step_time, step, stop)
+        start = loops.aligned_start(parameters, k, codes, error1, error2, MODEL_REFERENCE)
+        record = loops.step_run(parameters, k, codes, start, step_time, step, stop)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     errors2 = np.asarray(record.errors2, dtype=float).reshape(-1, 2)
     after = errors2[errors2[:, 0] >= step_time, 1]
-    if after.size < 10:
+    if after.size < LEAST_COMPARISONS[2]:
         raise BenchError(f"the model made {after.size} comparisons of loop 2 after the step")
     samples = np.asarray(record.samples, dtype=float)
-    result = {"pfd2_peak": float(np.max(np.abs(after)))}
-    for loop, period in ((1, 2 * PERIOD), (2, 3 * PERIOD)):
-        references = loops.reference_edges(first, period, stop, step_time, step)
-        deviation, when = peak_deviation(samples[:, 0], samples[:, 2 + loop], references, step_time)
-        result[f"vctrl{loop}_peak"], result[f"vctrl{loop}_time"] = deviation, when
-    return result
+    return {"pfd2_peak": float(np.max(np.abs(after))), "first": first, "time": samples[:, 0],
+            "vctrl1": samples[:, 3], "vctrl2": samples[:, 4]}
 
 
-def agreement(transistor, model):
-    """Model figures beside the transistor run's, and the worst relative error of each loop's peak and its time."""
+def response_agreement(transistor, model, reference, after):
+    """Each response's peak deviation and its time after `after`, and the model's error in the peak and the rms
+    difference of the two responses' period means, both in percent of the transistor run's peak. Both traces are
+    in the transistor run's time, and both are averaged over its reference periods."""
+    t, v = measure._trace(*transistor)
+    model_t, model_v = measure._trace(*model)
+    reference = measure._vector(reference, "reference edges", 3)
+    later = reference[reference >= after]
+    for name, times in (("transistor run", t), ("model", model_t)):
+        if later.size and later[-1] > times[-1]:
+            raise measure.MeasureError(f"the {name}'s response ends at {times[-1] * 1e9:.1f} ns, before the "
+                                       f"reference edge at {later[-1] * 1e9:.1f} ns")
+    peak, when = peak_deviation(t, v, reference, after)
+    model_peak, model_when = peak_deviation(model_t, model_v, reference, after)
+    if abs(peak) < SMALLEST_DEVIATION:
+        raise measure.MeasureError(f"the transistor run's deviation, {peak * 1e6:.3g} uV, is too small to compare "
+                                   "with")
+    _, deviations = period_deviations(t, v, reference, after)
+    _, model_deviations = period_deviations(model_t, model_v, reference, after)
+    rms = float(np.sqrt(np.mean((model_deviations - deviations) ** 2)))
+    return dict(peak=peak, when=when, model_peak=model_peak, model_when=model_when,
+                peak_error_pct=abs(model_peak - peak) / abs(peak) * 100, rms_error_pct=rms / abs(peak) * 100)
+
+
+def agreement(results):
+    """Both loops' responses side by side, and the worst of their peak and rms errors."""
     figures, errors = [], []
     for loop in (1, 2):
-        peak, when = model[f"vctrl{loop}_peak"], model[f"vctrl{loop}_time"]
-        figures += [(f"model_vctrl{loop}_peak_mv", peak * 1e3), (f"model_vctrl{loop}_peak_ns", when * 1e9)]
-        for measured, modelled in ((transistor[f"vctrl{loop}_peak_mv"] * 1e-3, peak),
-                                   (transistor[f"vctrl{loop}_peak_ns"] * 1e-9, when)):
-            if measured == 0:
-                raise BenchError(f"loop {loop}: the transistor run shows no deviation to compare with")
-            errors.append(abs(modelled - measured) / abs(measured) * 100)
+        result = results[loop]
+        figures += [(f"model_vctrl{loop}_peak_mv", result["model_peak"] * 1e3),
+                    (f"model_vctrl{loop}_peak_ns", result["model_when"] * 1e9),
+                    (f"vctrl{loop}_peak_error_pct", result["peak_error_pct"]),
+                    (f"vctrl{loop}_rms_error_pct", result["rms_error_pct"])]
+        errors += [result["peak_error_pct"], result["rms_error_pct"]]
+    if not all(np.isfinite(errors)):
+        raise measure.MeasureError("an agreement error is not finite")
     figures.append(("model_error_pct", max(errors)))
     return figures
 
 
-def transistor_figures(corner, data, edges, plan, step_time):
+def transistor_figures(corner, data, edges, plan, step_time, release, filters):
     t = data["time"]
     figures = []
     start1 = edges["div1"][0] - edges["ref2"][0]
     start2 = edges["div2"][0] - edges["ref3"][0]
     figures += [("start1_error_ps", start1 * 1e12), ("start2_error_ns", start2 * 1e9)]
 
-    wrong = count_errors(edges["ring1_out"], edges["div1"], plan["n1"])
-    wrong += count_errors(edges["mix"], edges["div2"], plan["n2"])
+    wrong = count_errors(edges["ring1_out"], edges["div1"], plan["n1"], release, t[-1])
+    wrong += count_errors(edges["mix"], edges["div2"], plan["n2"], release, t[-1])
     figures.append(("count_errors", wrong))
 
-    failures = 0
+    failures = slipped = 0
     for loop, reference, gain_sign, period in ((1, "ref2", +1, 2 * PERIOD), (2, "ref3", -1, 3 * PERIOD)):
-        ca, cb = filter_values(loop)[1:]
-        charge = ca * data[f"v(xcore.xlf{loop}.za)"] + cb * data[f"v(xcore.vctrl{loop})"]
-        errors, steps = comparisons(t, charge, edges[f"div{loop}"], edges[reference], period, step_time)
-        figures.append((f"comparisons{loop}", len(errors)))
-        if len(errors):
-            figures.append((f"pfd{loop}_peak_ns", float(np.max(np.abs(errors))) * 1e9))
-        if len(errors) < 3 or np.ptp(errors) < 0.5e-9:
+        flt = filters[str(loop)]
+        charge = flt.ca * data[f"v(xcore.xlf{loop}.za)"] + flt.shunt * data[f"v(xcore.vctrl{loop})"]
+        compared = comparisons(t, charge, edges[f"div{loop}"], edges[reference], period, step_time)
+        made = np.isfinite(compared.steps)
+        slipped += compared.slipped
+        figures.append((f"comparisons{loop}", int(np.sum(made))))
+        if compared.errors.size:
+            figures.append((f"pfd{loop}_peak_ns", float(np.max(np.abs(compared.errors))) * 1e9))
+        inside = made & (np.abs(compared.errors) < period / 4)
+        errors, steps = compared.errors[inside], compared.steps[inside]
+        if np.sum(made) < LEAST_COMPARISONS[loop] or errors.size < 3 or np.ptp(errors) < 0.5e-9:
             failures += 1
             continue
         slope, offset = measure.pump_fit(errors, steps, 0.5e-9)
         figures.append((f"pump{loop}_gain_ua", gain_sign * slope * 1e6))
         figures.append((f"static_phase{loop}_ns", -offset / slope * 1e9))
         failures += gain_sign * slope <= 0
-    figures.append(("correction_errors", failures))
+    figures += [("correction_errors", failures), ("slipped_comparisons", slipped)]
 
     for loop, reference in ((1, "ref2"), (2, "ref3")):
         deviation, when = peak_deviation(t, data[f"v(xcore.vctrl{loop})"], edges[reference], step_time)
