@@ -495,9 +495,11 @@ def model_parameters(corner):
     import modelbench
 
     try:
-        return modelbench.measure_parameters(corner, sorted({-40.0, float(corner.temp), 125.0}))
+        parameters = modelbench.measure_parameters(corner, sorted({-40.0, float(corner.temp), 125.0}))
     except ModelError as error:
         raise BenchError(f"model parameters: {error}") from None
+    (corner.folder / "parameters.json").write_text(parameters.to_json())
+    return parameters
 
 
 def model_step(parameters, k, codes, error1, error2, step):
