@@ -22,8 +22,9 @@ SMALLEST_DEVIATION = 1e-6
 TRIAL_STEP = 1e-9
 MODEL_REFERENCE = 40e-9
 
-# reference periods from the first edge to the last comparison the run must hold: loop 1 makes 17 comparisons after
-# the step and loop 2 makes 11, one or two above the 15 and 10 the correction check asks for
+# reference periods from the first edge to the last comparison the run must hold: loop 2 makes 11 comparisons after
+# the step and loop 1 makes 16, or 17 where ref2 lags the crystal by under 1 ns, above the 15 and 10 that the
+# correction check asks for
 RUN_PERIODS = 33
 LEAST_COMPARISONS = {1: 15, 2: 10}
 
@@ -485,7 +486,8 @@ def run(corner, arguments):
 
 
 def run_span(step):
-    """From the first reference edge to the run's end: RUN_PERIODS, the step, and the last comparison's charge."""
+    """From the crystal's first edge to the run's end: RUN_PERIODS, the step, and the last comparison's charge. The
+    model runs as long from its first reference edge, so its trace covers the transistor run's periods."""
     return RUN_PERIODS * PERIOD + step + 1.5 * PERIOD + 1e-9
 
 
