@@ -511,3 +511,60 @@ ring-2 period (2.2 ns at PFD2), the last of them at 3.45 us, and each such step 
 60 ppm of output frequency. The gain spread leaves loop 2 about 0.45 MHz at its least gain where the first cut had
 0.68 MHz, which broke the bandwidth row at the largest gain. The settling run now lasts 6 us, so the window starts
 after the last step. The recovery run at ss_hot read 3.5 ppm.
+
+Slipped comparisons dropped
+---------------------------
+
+The ``loop`` bench paired each divider edge with the nearest reference edge and dropped errors of a quarter period
+or more, so a slipped PFD2 cycle vanished from its figures and the printed PFD2 peak could never reach its limit
+(loop bench tests on made-up edges). Both loops start in lock, so the k-th divider edge is now paired with the k-th
+reference edge, a slip reads as an error of a period or more, and every comparison after the step at or past a
+quarter period counts in ``slipped_comparisons``.
+
+Pump gain read at half its current
+----------------------------------
+
+The transistor run's filter charge was CA v(za) + CB vctrl, which leaves out the control node's own capacitance.
+That node holds most of a pulse's charge for R (CB + node), about 41 ns in loop 1, so the 20 uA pump was fitted
+at 9.35 uA (``loop`` bench, tt). The charge now adds the node as the model measures it at the corner, and the fit
+reads 18.9 uA.
+
+Stopped divider not counted
+---------------------------
+
+The transistor run's count covered only the periods between divider edges found, so a divider that stopped after
+four periods of a thousand clock edges read no error (loop bench tests). Divider and clock edges due between the
+release and the end of the run are now counted, and a missing one is an error.
+
+Control node read 7 % high
+--------------------------
+
+The control-node deck ramped the node up and down over one vcmon clock period each way. At ss and -40 C ring 2
+made only 9 periods in one half-ramp, against the 10 that the reading needs, and the ``model`` bench failed at
+ss_hot. Longer ramps showed that a charge which the two halves leave uncancelled adds about 16 fF divided by the
+number of clock periods (186, 178, 176 and 174 fF for one to four periods at tt). The ramp now runs four clock
+periods each way.
+
+Ring lag clipped at 14 ns
+-------------------------
+
+The ring fit's staircase took its settling time constant from a range of 8 to 14 ns, which keeps the frequency
+readings steady. At 125 C the best fit lies at 14.75 ns (tt, ff_cold) and 16 ns (ss_hot), so the lag that the
+model now carries would have been cut at the hot end (``model`` bench). The lag is the best time constant over 4
+to 30 ns, and the frequencies keep the narrower range.
+
+Mixer post passed a NaN
+-----------------------
+
+A fit point of the mixer bench that read ``nan`` or ``inf`` went through the regeneration fit and printed
+``log10_mtbf_years = nan`` with exit 0 (tests of ``scripts/timing_post.py``). A fit point that is not finite now
+fails the post.
+
+Icp R 5 % off at the supply corners
+-----------------------------------
+
+The ``bias`` bench reads Icp R 4.9 % low at ss_hot and 5.1 % high at ff_cold against its design value, where the
+review's row on the loop gain spread had claimed 5 % of tt's figure. Each pump reference is a quarter of vdd across
+xhigh_po, so Icp R follows the supply, and the 1.71 and 1.89 V corners alone take it 5 % off before any mirror or
+offset error. The project row holds it to the plan's 10 %. A reference that does not follow vdd would remove the
+term.
