@@ -462,7 +462,9 @@ def run(corner, arguments):
     step_time = delay + 0.75 * PERIOD
     tstop = delay + run_span(step)
     data, edges = core_run(corner, "core", plan, start, tstop, pumps=True, step_time=step_time, step=step)
-    figures = transistor_figures(corner, data, edges, plan, step_time, release, parameters.filters)
+    # the filters and the control node at the corner's own temperature
+    filters = {str(loop): parameters.filter(loop) for loop in (1, 2)}
+    figures = transistor_figures(corner, data, edges, plan, step_time, release, filters)
     for name, value in figures:
         report(name, value)
 
