@@ -11,6 +11,7 @@ xpfd2 vdd 0 div2 ref3 up2 upb2 dn2 dnb2 pfd
 xcp2 vdd 0 en_cp2 preset2 vmid2 iref2 up2 upb2 dn2 dnb2 vctrl2 chargepump
 xlf2 vctrl2 0 loopfilter r_l=16 ca_w=110 cb_w=20
 xvcmon2 vdd 0 clk vctrl2 vmid2 hi2 lo2 vcmon
+xcontrol2 vdd 0 en_ring vctrl2 vbn vbp settle_ring_control
 
 * wire loads as in the core
 cw_div2 div2 0 8f

@@ -5,6 +5,10 @@ xcp1 vdd 0 en_cp1 preset1 vmid1 iref1 up1 upb1 dn1 dnb1 vctrl1 chargepump
 xlf1 vctrl1 0 loopfilter r_l=78 ca_w=42 cb_w=5
 xvcmon1 vdd 0 clk vctrl1 vmid1 hi1 lo1 vcmon
 
+* ring 1's control input on transistors beside its behavioural model, as the control node's load
+ren_ring en_src en_ring 1k
+xcontrol1 vdd 0 en_ring vctrl1 vbn vbp settle_ring_control
+
 * wire loads as in the core
 cw_vbn vbn 0 30f
 cw_vbp vbp 0 30f

@@ -1,14 +1,22 @@
 import argparse
+from collections import namedtuple
 
 import numpy as np
 
+import blockfit
 import measure
 from measure import MeasureError
 from rings import FIT_VOLTS, RING_SETTLE, band_search, curve_jobs, ring_frequency
 from spicerun import REFERENCE_HZ, VMID, BenchError, channel, parallel, report, simulate
 
 HARMONICS = 7
-DIVIDER_EDGE = 70e-12
+
+# divn1's mb node as fitted: where it falls in ring 1's phase (from the nearest whole cycle), how many cycles it
+# stays low, and its fall and rise times
+DividerFit = namedtuple("DividerFit", "start width fall rise")
+DIVIDER_SPREAD = 0.05
+DIVIDER_BLEND = 4
+DIVIDER_PERIODS = 3.5
 
 # start of both runs
 RELEASE = 10e-9
@@ -72,6 +80,72 @@ def edge_times(t, v, vdd):
     return tuple(times)
 
 
+def edge_span(t, v, at, levels, edge):
+    """Time from the last crossing of the first level before at to the first crossing of the second level after."""
+    before = measure.crossings(t, v, levels[0], edge)
+    after = measure.crossings(t, v, levels[1], edge)
+    before, after = before[before <= at], after[after >= at]
+    if before.size == 0 or after.size == 0:
+        raise MeasureError(f"the {edge} edge at {at:g} s does not cross {levels[0]:g} and {levels[1]:g}")
+    return float(after[0] - before[-1])
+
+
+def pulse_timing(t, clock, out, vdd):
+    """Delay from the last clock rise before each complete high pulse of out to its rise, and the pulse's 20 to 80 %
+    rise time, 80 to 20 % fall time and width at mid-supply, each the median over the pulses."""
+    t, out = measure._trace(t, out)
+    level = vdd / 2
+    clock = measure.crossings(t, clock, level, "rise")
+    rises = measure.crossings(t, out, level, "rise")
+    falls = measure.crossings(t, out, level, "fall")
+    figures = []
+    for rise in rises:
+        fall = falls[falls > rise]
+        earlier = clock[clock < rise]
+        if fall.size == 0:
+            continue
+        if earlier.size == 0:
+            raise MeasureError(f"output rise at {rise:g} s has no clock rise before it")
+        figures.append((rise - earlier[-1], edge_span(t, out, rise, (0.2 * vdd, 0.8 * vdd), "rise"),
+                        edge_span(t, out, fall[0], (0.8 * vdd, 0.2 * vdd), "fall"), fall[0] - rise))
+    if not figures:
+        raise MeasureError("no complete output pulse")
+    return tuple(float(value) for value in np.median(np.array(figures), axis=0))
+
+
+def divider_fit(t, phase, mb, vdd):
+    """Where divn1's mb falls through mid-supply in ring 1's phase, the same in every divider period to within
+    DIVIDER_SPREAD cycles, how long it stays low in cycles, and its 80 to 20 % fall and 20 to 80 % rise times.
+    A pulse is where mb goes below 20 % of the supply, because the dynamic node dips to about mid-supply on every
+    clock edge."""
+    t, mb = measure._trace(t, mb)
+    phase = measure._vector(phase, "phase", t.size)
+    low, level = 0.2 * vdd, vdd / 2
+    falls = measure.crossings(t, mb, level, "fall")
+    rises = measure.crossings(t, mb, level, "rise")
+    bottoms = measure.crossings(t, mb, low, "rise")
+    pulses = []
+    for down in measure.crossings(t, mb, low, "fall"):
+        up = bottoms[bottoms > down]
+        before = falls[falls < down]
+        if up.size and before.size and np.any(rises > up[0]):
+            pulses.append((before[-1], rises[rises > up[0]][0]))
+    if len(pulses) < 2:
+        raise MeasureError(f"{len(pulses)} complete low pulses of mb, needs 2")
+    starts = np.array([np.interp(fall, t, phase) for fall, _ in pulses])
+    offsets = starts - starts[0]
+    offsets -= np.round(offsets)
+    if np.ptp(offsets) > DIVIDER_SPREAD:
+        raise MeasureError(f"mb falls at phases spread over {np.ptp(offsets):.3f} cycles")
+    start = starts[0] + np.mean(offsets)
+    start -= np.round(start)
+    widths = [np.interp(rise, t, phase) - np.interp(fall, t, phase) for fall, rise in pulses]
+    fall_times = [edge_span(t, mb, fall, (0.8 * vdd, low), "fall") for fall, _ in pulses]
+    rise_times = [edge_span(t, mb, rise, (low, 0.8 * vdd), "rise") for _, rise in pulses]
+    return DividerFit(float(start), float(np.mean(widths)), float(np.median(fall_times)),
+                      float(np.median(rise_times)))
+
+
 def integrated_frequency(t, phase, start, stop):
     """Mean frequency from start to stop of a node that integrates frequency in cycles."""
     t = np.asarray(t, dtype=float)
@@ -101,26 +175,32 @@ def phase_source(ring, volts, frequencies, start):
             f".ic v(phase{ring})={start:.9f}"]
 
 
-def divider_source(n1, vdd):
-    """divn1's node mb, low for one ring-1 cycle from each multiple of N1 in ring 1's phase, as the divider's output
-    is high for one cycle of its clock. The window is where a cosine of the divided phase exceeds its value at the
-    window's ends, sharpened to edges of about DIVIDER_EDGE at the nominal ring frequency. Before half a count ahead
-    of phase 0 the window is shut, as divn1 held in reset gives no edge, so that the first pulse is the one at 0. The
-    window there is near -2 and deep in the tanh's low rail, so shutting it moves mb by nothing."""
-    slope = 2 * np.pi * np.sin(np.pi / n1) * REFERENCE_HZ / 2
-    gain = 2 * np.arctanh(0.6) / (slope * DIVIDER_EDGE)
-    window = (f"cos(2 * pi * (v(phase1) - 0.5) / {n1}) - {np.cos(np.pi / n1):.12f}"
-              f" - 3 * u({-n1 / 2:g} - v(phase1))")
-    return f"bdiv1 div1_mb 0 v = {vdd / 2:g} * (1 - tanh({gain:.6g} * ({window})))"
+def divider_source(n1, vdd, fit, frequency):
+    """divn1's node mb, low for fit.width cycles of ring 1's phase from fit.start past each multiple of N1, as the
+    transistor divider's mb is. The window is where a cosine of the divided phase about the window's centre exceeds
+    its value at the window's ends. Its gain gives mb's fall time at the leading end and its rise time at the
+    trailing end, at the ring frequency of the fit, and blends from one to the other through the sine of the same
+    angle, so it stays between the two everywhere. Before half a count ahead of phase 0 the window is shut, as divn1
+    held in reset gives no edge, so that the first pulse is the one at 0. The window there is near -2 and deep in
+    the tanh's low rail, so shutting it moves mb by nothing."""
+    half = np.pi * fit.width / n1
+    slope = 2 * np.pi / n1 * np.sin(half) * frequency
+    fall, rise = (2 * np.arctanh(0.6) / (slope * edge) for edge in (fit.fall, fit.rise))
+    angle = f"2 * pi * (v(phase1) - {fit.start + fit.width / 2:.9f}) / {n1}"
+    blend = f"tanh({DIVIDER_BLEND / np.sin(half):.6g} * sin({angle}))"
+    gain = f"({(fall + rise) / 2:.6g} {(rise - fall) / 2:+.6g} * {blend})"
+    window = f"cos({angle}) - {np.cos(half):.12f} - 3 * u({-n1 / 2:g} - v(phase1))"
+    return f"bdiv1 div1_mb 0 v = {vdd / 2:g} * (1 - tanh({gain} * ({window})))"
 
 
-def behavioural_models(rings, n1, vdd):
+def behavioural_models(rings, divider=None):
     """rings maps each ring to its fit (volts, frequencies), the harmonics of its node n0 and its start phase."""
     lines = ["* generated by scripts/settle.py"]
     for ring, (volts, frequencies, harmonics, start) in sorted(rings.items()):
         lines += phase_source(ring, volts, frequencies, start)
         lines.append(f"bnode{ring} ring{ring}_n0 0 v = " + harmonic_expression(harmonics, f"phase{ring}"))
-    lines.append(divider_source(n1, vdd))
+    if divider is not None:
+        lines.append(divider)
     return "\n".join(lines) + "\n"
 
 
@@ -151,12 +231,52 @@ def node_run(corner, ring, code, vctrl):
     return harmonics, edge_times(t, data["v(ring_out)"][keep], corner.vdd)
 
 
-def start_run(corner, rings, n1, n2, vctrl, reference):
-    """The start of the settling run with both rings held at vctrl, in 20 ps steps. Returns the taps' edges with their
-    loads, and how far the first div1 and div2 edges land from the first ref2 and ref3 edges plus the chosen errors."""
-    name = "start"
+def write_models(corner, name, rings, divider=None):
     (corner.folder / name).mkdir(parents=True, exist_ok=True)
-    (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
+    (corner.folder / name / "models.sp").write_text(behavioural_models(rings, divider))
+
+
+def divider_run(corner, ring1, n1, vctrl, f1):
+    """divn1 on transistors, clocked by the behavioural ring 1 at vctrl and loaded as in the core. Returns the fit of
+    its mb node, the ring's frequency and div1's pulse timing."""
+    name = "divn1_fit"
+    write_models(corner, name, {1: ring1})
+    _, folder = simulate(corner, name, "settle_divn1.sp", dict(n1=n1, vctrl1=vctrl, trelease=RELEASE,
+                                                                tstop=RELEASE + DIVIDER_PERIODS * n1 / f1))
+    data = measure.read_wrdata(folder / "divn1.dat", ["v(phase1)", "v(ring1_out)", "v(xdivn1.xin.x1.mb)", "v(div1)"])
+    keep = data["time"] > RELEASE
+    t = data["time"][keep]
+    fit = divider_fit(t, data["v(phase1)"][keep], data["v(xdivn1.xin.x1.mb)"][keep], corner.vdd)
+    frequency = integrated_frequency(t, data["v(phase1)"][keep], t[0], t[-1])
+    return fit, frequency, pulse_timing(t, data["v(ring1_out)"][keep], data["v(div1)"][keep], corner.vdd)
+
+
+def node_core(corner):
+    """The whole core's control node as the model's node deck measures it, with the ring on transistors."""
+    _, folder = simulate(corner, "node_core", "model_node.sp", dict(start=blockfit.NODE_START,
+                                                                    tclk=blockfit.NODE_CLOCK))
+    return blockfit.node_reading(folder)
+
+
+def node_settle(corner, ring1):
+    """The settling run's control node: the ring's control input on transistors beside the behavioural ring 1, vcmon,
+    an idle pump and wire, read as the model's node deck is."""
+    name = "node_settle"
+    write_models(corner, name, {1: ring1})
+    _, folder = simulate(corner, name, "settle_node.sp", dict(start=blockfit.NODE_START, tclk=blockfit.NODE_CLOCK))
+    data = measure.read_wrdata(folder / "node.dat", ["v(vctrl1)", "i(vc)", "v(ring1_out)"])
+    t = data["time"]
+    ring = measure.crossings(t, data["v(ring1_out)"], corner.vdd / 2)
+    return blockfit.node_capacitance(t, data["v(vctrl1)"], -data["i(vc)"], ring, blockfit.NODE_START,
+                                     blockfit.NODE_CLOCK)
+
+
+def start_run(corner, rings, divider, n2, vctrl, reference):
+    """The start of the settling run with both rings held at vctrl, in 20 ps steps. Returns the taps' edges with their
+    loads, div1's first pulse timing, and how far the first div1 and div2 edges land from the first ref2 and ref3
+    edges plus the chosen errors."""
+    name = "start"
+    write_models(corner, name, rings, divider)
     _, folder = simulate(corner, name, "settle_start.sp", dict(n2=n2, vctrl1=vctrl, vctrl2=vctrl, trelease=RELEASE,
                                                                 txo=reference, tstop=reference + 20e-9))
     data = measure.read_wrdata(folder / "start.dat", ["v(ring1_out)", "v(ring2_out)", "v(ref2)", "v(ref3)",
@@ -171,7 +291,9 @@ def start_run(corner, rings, n1, n2, vctrl, reference):
         if rises.size == 0:
             raise BenchError(f"start run: no {name} edge after the release")
         first[name] = rises[0]
-    return edges, first["div1"] - first["ref2"] - START_ERROR1, first["div2"] - first["ref3"] - START_ERROR2
+    after = t > RELEASE
+    timing = pulse_timing(t[after], data["v(ring1_out)"][after], data["v(div1)"][after], corner.vdd)
+    return edges, timing, first["div1"] - first["ref2"] - START_ERROR1, first["div2"] - first["ref3"] - START_ERROR2
 
 
 def shifted_starts(starts, f1, f2, late1, late2):
@@ -183,11 +305,10 @@ def shifted_starts(starts, f1, f2, late1, late2):
     return phase1, starts[1] + f1 * late1 - (f1 - f2) * late2
 
 
-def settling_run(corner, rings, n1, n2, f2, tstop, reference):
+def settling_run(corner, rings, divider, n2, f2, tstop, reference):
     vmid = VMID * corner.vdd / 1.8
     name = "settle"
-    (corner.folder / name).mkdir(parents=True, exist_ok=True)
-    (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
+    write_models(corner, name, rings, divider)
     _, folder = simulate(corner, name, "settle.sp", dict(n2=n2, vstart1=vmid, vstart2=vmid, tstop=tstop,
                                                           trelease=RELEASE, txo=reference))
     names = ["v(vctrl1)", "v(vctrl2)", "v(ref2)", "v(div1)", "v(ref3)", "v(div2)", "v(mix)", "v(phase1)",
@@ -232,10 +353,9 @@ def settling_figures(data, n2, f2, vdd):
     return figures
 
 
-def recovery_run(corner, rings, n1, f1, vstart, tstop, reference):
+def recovery_run(corner, rings, divider, f1, vstart, tstop, reference):
     name = "recovery"
-    (corner.folder / name).mkdir(parents=True, exist_ok=True)
-    (corner.folder / name / "models.sp").write_text(behavioural_models(rings, n1, corner.vdd))
+    write_models(corner, name, rings, divider)
     _, folder = simulate(corner, name, "settle_recovery.sp", dict(vstart1=vstart, tstop=tstop, trelease=RELEASE,
                                                                    txo=reference))
     data = measure.read_wrdata(folder / "recovery.dat", ["v(vctrl1)", "v(ref2)", "v(div1)", "v(phase1)"])
@@ -280,16 +400,30 @@ def run(corner, arguments):
     # the band search has measured each preset band at vmid already
     jobs = curve_jobs(corner, code1, code2, known)
     jobs += [lambda: node_run(corner, 1, code1, vmid), lambda: node_run(corner, 2, code2, vmid),
-             lambda: ring_frequency(corner, 1, code1, vstart)]
+             lambda: ring_frequency(corner, 1, code1, vstart), lambda: node_core(corner)]
     results = parallel(jobs, FIT_WORKERS)
     count = len(FIT_VOLTS)
     curves = [np.array(results[:count]), np.array(results[count:2 * count])]
-    *nodes, f1_high = results[2 * count:]
-
-    # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
+    *nodes, f1_high, core_node = results[2 * count:]
     reference, *planned = start_plan(f1_start, f2_start)
     rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], planned[ring - 1]) for ring in (1, 2)}
-    model_edges, late1, late2 = start_run(corner, rings, n1, n2, vmid, reference)
+
+    # divn1 and the control node beside the behavioural ring 1
+    (fit, f_fit, bench_pulse), settle_node = parallel([lambda: divider_run(corner, rings[1], n1, vmid, f1_start),
+                                                       lambda: node_settle(corner, rings[1])], 2)
+    divider = divider_source(n1, corner.vdd, fit, f_fit)
+    report("divn1_fit_start_cycles", fit.start)
+    report("divn1_fit_width_cycles", fit.width)
+    report("divn1_fit_mb_fall_ps", fit.fall * 1e12)
+    report("divn1_fit_mb_rise_ps", fit.rise * 1e12)
+    report("node_core_pf", core_node * 1e12)
+    report("node_settle_pf", settle_node * 1e12)
+
+    # the start run measures how far the first divider edges land from plan, and the runs start that much earlier
+    model_edges, model_pulse, late1, late2 = start_run(corner, rings, divider, n2, vmid, reference)
+    for index, figure in enumerate(("delay_ps", "rise_ps", "fall_ps", "width_ps")):
+        report(f"divn1_bench_{figure}", bench_pulse[index] * 1e12)
+        report(f"divn1_model_{figure}", model_pulse[index] * 1e12)
     starts = shifted_starts(planned, f1_start, f2_start, late1, late2)
     rings = {ring: (FIT_VOLTS, curves[ring - 1], nodes[ring - 1][0], starts[ring - 1]) for ring in (1, 2)}
     report("start_late1_ns", late1 * 1e9)
@@ -303,8 +437,8 @@ def run(corner, arguments):
             report(f"ring{ring}_model_{edge}_ps", model_edges[ring - 1][index] * 1e12)
 
     recovery = {1: (list(FIT_VOLTS) + [vstart], np.append(curves[0], f1_high), nodes[0][0], starts[0])}
-    for figures in parallel([lambda: settling_run(corner, rings, n1, n2, f2, options.tstop, reference),
-                             lambda: recovery_run(corner, recovery, n1, f1, vstart, options.recovery_tstop,
-                                                          reference)], 2):
+    for figures in parallel([lambda: settling_run(corner, rings, divider, n2, f2, options.tstop, reference),
+                             lambda: recovery_run(corner, recovery, divider, f1, vstart, options.recovery_tstop,
+                                                  reference)], 2):
         for name, value in figures:
             report(name, value)

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import measure  # noqa: E402
 import rings  # noqa: E402
 import settle  # noqa: E402
 from measure import MeasureError  # noqa: E402
@@ -140,12 +141,16 @@ def square(t, period, delay, vdd=1.8, edge=100e-12):
     return vdd * np.interp(phase, [0, edge / period, 0.5, 0.5 + edge / period, 1], [0, 1, 1, 0, 0])
 
 
-def settled(error2=0.0, late1=0.1e-9, late2=2e-9, extra=None):
+def settled(error2=0.0, late1=0.1e-9, late2=2e-9, extra=None, dropped=None):
     t = np.arange(0, 2.6e-6, 20e-12)
     f1, f2 = 448e6, 426.6666667e6 * (1 + error2)
     mix = square(t, 1 / (f1 - f2), 3e-9)
     if extra is not None:
         mix = np.where((t > extra) & (t < extra + 2e-9), 1.8 - mix, mix)
+    if dropped is not None:
+        # the mixer stays low through the whole high half of the cycle that rises first after dropped
+        rise = 3e-9 + np.ceil((dropped - 3e-9) * (f1 - f2)) / (f1 - f2)
+        mix = np.where((t > rise - 1e-9) & (t < rise + 0.5 / (f1 - f2) + 1e-9), 0, mix)
     return {"time": t, "v(ref2)": square(t, 62.5e-9, 14e-9), "v(div1)": square(t, 62.5e-9, 14e-9 + late1),
             "v(ref3)": square(t, 93.75e-9, 45e-9), "v(div2)": square(t, 2 / (f1 - f2), 45e-9 + late2 + 3e-9),
             "v(mix)": mix, "v(phase1)": f1 * (t - 3e-9) - 0.5, "v(phase2)": f2 * t,
@@ -190,6 +195,18 @@ def test_settling_figures_count_an_extra_mixer_cycle():
     figures = dict(settle.settling_figures(settled(extra=1.2e-6), 2, 426.6666667e6, 1.8))
     assert figures["mixer_cycle_errors"] == 1
     assert figures["divn2_count_errors"] == 1
+
+
+@pytest.mark.parametrize("dropped", [0.4e-6, 1.2e-6, 2.3e-6])
+def test_settling_figures_count_a_dropped_mixer_cycle(dropped):
+    figures = dict(settle.settling_figures(settled(dropped=dropped), 2, 426.6666667e6, 1.8))
+    assert figures["mixer_cycle_errors"] == 1
+    assert figures["divn2_count_errors"] == 1
+
+
+def test_settling_figures_count_a_dropped_and_an_extra_mixer_cycle():
+    figures = dict(settle.settling_figures(settled(extra=0.7e-6, dropped=1.9e-6), 2, 426.6666667e6, 1.8))
+    assert figures["mixer_cycle_errors"] == 2
 
 
 def test_settling_figures_refuse_a_short_or_garbled_run():
@@ -254,9 +271,13 @@ def test_shifted_starts_refuse_a_start_far_from_plan():
 
 # behavioural models
 
+NOMINAL = settle.DividerFit(0.0, 1.0, 70e-12, 70e-12)
+
+
 def test_models_count_cycles_and_divide_by_n1():
     volts = [0.4, 0.85, 1.3]
-    text = settle.behavioural_models({1: (volts, [430e6, 448e6, 466e6], np.array([0.9, -0.8j]), -14.0)}, 28, 1.8)
+    divider = settle.divider_source(28, 1.8, NOMINAL, 448e6)
+    text = settle.behavioural_models({1: (volts, [430e6, 448e6, 466e6], np.array([0.9, -0.8j]), -14.0)}, divider)
     source = next(line for line in text.splitlines() if line.startswith("bphase1"))
     points = [float(cell) for cell in re.search(r"pwl\(v\(vctrl1\), (.*)\)$", source).group(1).split(",")]
     assert points[0::2] == volts
@@ -264,10 +285,12 @@ def test_models_count_cycles_and_divide_by_n1():
     assert "cphase1 phase1 0 1n" in text and ".ic v(phase1)=-14.0" in text
     node = next(line for line in text.splitlines() if line.startswith("bnode1")).split("v = ")[1]
     assert evaluate(node, "phase1", 0.25) == pytest.approx(1.7)
+    assert divider in text.splitlines()
+    assert not any(line.startswith("bdiv1") for line in settle.behavioural_models({}).splitlines())
 
 
-def divider(phase, n1=28, vdd=1.8):
-    expression = settle.divider_source(n1, vdd).split("v = ")[1].replace("tanh(", "np.tanh(")
+def divider(phase, n1=28, vdd=1.8, fit=NOMINAL, frequency=448e6):
+    expression = settle.divider_source(n1, vdd, fit, frequency).split("v = ")[1].replace("tanh(", "np.tanh(")
     return evaluate(expression, "phase1", phase)
 
 
@@ -286,12 +309,133 @@ def test_divider_gives_no_pulse_before_half_a_count_ahead_of_phase_0():
     assert divider(-14.001) == pytest.approx(divider(-13.999), abs=1e-9)
 
 
-def test_divider_edges_take_about_70_ps():
+@pytest.mark.parametrize("start, width", [(-0.3, 1.4), (0.35, 0.6)])
+def test_divider_window_takes_its_fitted_place_and_width(start, width):
+    fit = settle.DividerFit(start, width, 50e-12, 50e-12)
+    grid = np.linspace(-2, 60, 62001)
+    mb = divider(grid, fit=fit)
+    falls = measure.crossings(grid, mb, 0.9, "fall")
+    rises = measure.crossings(grid, mb, 0.9, "rise")
+    assert falls == pytest.approx(start + np.array([0, 28, 56]), abs=1e-3)
+    assert rises == pytest.approx(start + width + np.array([0, 28, 56]), abs=1e-3)
+
+
+def edge_time(t, v, edge, vdd=1.8):
+    levels = (0.2 * vdd, 0.8 * vdd) if edge == "rise" else (0.8 * vdd, 0.2 * vdd)
+    return measure.crossings(t, v, levels[1], edge)[0] - measure.crossings(t, v, levels[0], edge)[0]
+
+
+@pytest.mark.parametrize("fall, rise", [(40e-12, 90e-12), (90e-12, 40e-12)])
+def test_divider_edges_take_their_fitted_times(fall, rise):
     f1 = 448e6
-    t = np.linspace(-0.2e-9, 0.2e-9, 4001)
-    mb = divider(f1 * t)
-    fall = np.interp(0.2 * 1.8, mb[::-1], t[::-1]) - np.interp(0.8 * 1.8, mb[::-1], t[::-1])
-    assert fall == pytest.approx(70e-12, rel=0.1)
+    t = np.linspace(-1e-9, 3.5e-9, 45001)
+    mb = divider(f1 * t, fit=settle.DividerFit(0.0, 1.0, fall, rise), frequency=f1)
+    assert edge_time(t, mb, "fall") == pytest.approx(fall, rel=0.02)
+    assert edge_time(t, mb, "rise") == pytest.approx(rise, rel=0.02)
+    # the edge times scale with the ring's period
+    mb = divider(f1 / 2 * t, fit=settle.DividerFit(0.0, 1.0, fall, rise), frequency=f1)
+    assert edge_time(t, mb, "fall") == pytest.approx(2 * fall, rel=0.02)
+
+
+# divn1's fit and pulse timing
+
+def ramps(t, edges, vdd=1.8):
+    """A trace from high, through straight 0 to 100 % edges given as (time at mid-supply, 20 to 80 % time, sign)."""
+    times, levels = [t[0]], [vdd if edges[0][2] < 0 else 0]
+    for at, span, sign in edges:
+        full = span / 0.6
+        times += [at - full / 2, at + full / 2]
+        levels += [0, vdd][::sign] if sign > 0 else [vdd, 0]
+    times.append(t[-1])
+    levels.append(levels[-1])
+    return np.interp(t, times, levels)
+
+
+def fitted_mb(t, f1, start, width, fall, rise, n1=28, first=3):
+    edges = []
+    for k in range(first, first + 3):
+        edges += [((k * n1 + start) / f1, fall, -1), ((k * n1 + start + width) / f1, rise, 1)]
+    return ramps(t, edges)
+
+
+def glitches(t, f1, start, vdd=1.8):
+    """Dips to just under mid-supply for 60 ps at every ring cycle, as the transistor divider's mb has."""
+    phase = (f1 * t - start) % 1
+    return np.where(phase < 60e-12 * f1, 0.5 * vdd - 0.05, vdd)
+
+
+@pytest.mark.parametrize("fall, rise", [(35e-12, 80e-12), (80e-12, 35e-12)])
+def test_divider_fit_of_a_known_mb(fall, rise):
+    f1 = 448e6
+    t = uneven_times(420e-9, 60000, seed=3)
+    phase = f1 * t + 0.4
+    # the bench's phase leads the divider's time base by 0.4 cycles, and mb dips at each cycle
+    mb = np.minimum(fitted_mb(t, f1, 0.23, 1.05, fall, rise), glitches(t, f1, 0.6))
+    fit = settle.divider_fit(t, phase, mb, 1.8)
+    assert fit.start == pytest.approx(0.63 - 1, abs=2e-3)
+    assert fit.width == pytest.approx(1.05, abs=2e-3)
+    assert fit.fall == pytest.approx(fall, rel=0.03)
+    assert fit.rise == pytest.approx(rise, rel=0.03)
+
+
+def test_divider_fit_rebuilds_the_behavioural_divider():
+    f1 = 440e6
+    fit = settle.DividerFit(-0.2, 0.9, 45e-12, 75e-12)
+    t = np.linspace(0, 200e-9, 200001)
+    phase = f1 * t
+    again = settle.divider_fit(t, phase, divider(phase, fit=fit, frequency=f1), 1.8)
+    assert again.start == pytest.approx(fit.start, abs=1e-3)
+    assert again.width == pytest.approx(fit.width, abs=1e-3)
+    assert again.fall == pytest.approx(fit.fall, rel=0.02)
+    assert again.rise == pytest.approx(fit.rise, rel=0.02)
+
+
+def test_divider_fit_refuses_one_pulse_a_wandering_start_or_garbled_input():
+    f1 = 448e6
+    t = uneven_times(420e-9, 60000, seed=4)
+    phase = f1 * t
+    one = ramps(t, [(3 * 28 / f1, 40e-12, -1), ((3 * 28 + 1) / f1, 40e-12, 1)])
+    with pytest.raises(MeasureError):
+        settle.divider_fit(t, phase, one, 1.8)
+    edges = []
+    for k, shift in zip((3, 4, 5), (0, 0.2, 0)):
+        edges += [((k * 28 + shift) / f1, 40e-12, -1), ((k * 28 + shift + 1) / f1, 40e-12, 1)]
+    with pytest.raises(MeasureError):
+        settle.divider_fit(t, phase, ramps(t, edges), 1.8)
+    garbled = fitted_mb(t, f1, 0, 1, 40e-12, 40e-12)
+    garbled[500] = np.nan
+    with pytest.raises(MeasureError):
+        settle.divider_fit(t, phase, garbled, 1.8)
+    with pytest.raises(MeasureError):
+        settle.divider_fit(t, phase[:-1], fitted_mb(t, f1, 0, 1, 40e-12, 40e-12), 1.8)
+
+
+@pytest.mark.parametrize("rise, fall", [(50e-12, 110e-12), (110e-12, 50e-12)])
+def test_pulse_timing_of_known_pulses(rise, fall):
+    f1 = 448e6
+    t = uneven_times(200e-9, 40000, seed=5)
+    clock = square(t, 1 / f1, 0.3e-9)
+    rises = [0.3e-9 + k / f1 + 180e-12 for k in (30, 58, 86)]
+    out = ramps(t, [edge for at in rises for edge in ((at, rise, 1), (at + 2.1e-9, fall, -1))])
+    delay, rise_time, fall_time, width = settle.pulse_timing(t, clock, out, 1.8)
+    assert delay == pytest.approx(180e-12, abs=2e-12)
+    assert rise_time == pytest.approx(rise, rel=0.03)
+    assert fall_time == pytest.approx(fall, rel=0.03)
+    assert width == pytest.approx(2.1e-9, abs=2e-12)
+
+
+def test_pulse_timing_refuses_no_pulse_or_no_clock_before_it():
+    t = np.linspace(0, 50e-9, 5001)
+    clock = square(t, 1 / 448e6, 0.3e-9)
+    with pytest.raises(MeasureError):
+        settle.pulse_timing(t, clock, np.zeros(t.size), 1.8)
+    out = ramps(t, [(0.2e-9, 50e-12, 1), (2e-9, 50e-12, -1)])
+    with pytest.raises(MeasureError):
+        settle.pulse_timing(t, clock, out, 1.8)
+    # a pulse that has not ended is left out
+    out = ramps(t, [(49.9e-9, 50e-12, 1)])
+    with pytest.raises(MeasureError):
+        settle.pulse_timing(t, clock, out, 1.8)
 
 
 # transistor stages copied from the cells
@@ -317,6 +461,37 @@ def device(path, subckt, name):
 def test_stages_match_their_cells(stage, name, subckt, cell):
     path = "spice/ring.sp" if subckt == "ring" else "spice/divn1.sp"
     assert device("benches/settle_stages.sp", stage, name) == device(path, subckt, cell)
+
+
+def subcircuit(path, name):
+    lines, inside = [], False
+    for line in (ROOT / path).read_text().splitlines():
+        cells = line.split()
+        if cells[:2] == [".subckt", name]:
+            inside = True
+        elif cells[:1] == [".ends"]:
+            inside = False
+        elif inside and cells and cells[0][0] in "xc":
+            lines.append(line.split(";")[0].split())
+    return lines
+
+
+def test_ring_control_copy_matches_the_ring():
+    copy = subcircuit("benches/settle_stages.sp", "settle_ring_control")
+    ring = subcircuit("spice/ring.sp", "ring")
+    for cells in copy:
+        if cells[0] in ("xmh", "xmf"):
+            cell = next(line for line in ring if line[0] == cells[0] + "0")
+            assert cells[2:-1] == cell[2:-1] and cells[-1] == "m=165" and cell[-1] == "m=33"
+        else:
+            assert cells in ring, cells[0]
+    # every device of the ring's bias and control path is there, xmv with its gate on vctrl
+    names = [cells[0] for cells in copy]
+    assert sorted(names) == sorted(["xmpen", "xmnen", "xrfp", "xcfp", "xrfn", "xcfn", "xmfi", "xmf1", "xmf2", "xrfix",
+                                    "xmfs", "xmfyo", "xmqi", "xmqa", "xmqb", "xrq", "xmqs", "xmv", "xrv", "xmvs",
+                                    "xmpd", "xmpc", "xmnd", "xmpoff", "xmnoff", "xcvp", "xcvn", "xmh", "xmf"]
+                                   + [name for name in names if name.startswith("cw_")])
+    assert next(cells for cells in copy if cells[0] == "xmv")[1:3] == ["vp", "vctrl"]
 
 
 # the rings' fits
