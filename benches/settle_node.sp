@@ -1,4 +1,4 @@
-diorc control node of the settling run: the ring's control input beside the behavioural ring, vcmon, an idle pump and wire
+diorc control node of the settling run: ring 1's control input beside its behavioural model, vcmon, idle pump, wire
 .param vlow=0.75 vhigh=0.95 start=5n tclk=31.25n
 .param tstop={start + 2*tclk + 1.5n}
 .include $ROOT/benches/settle_stages.sp

@@ -340,12 +340,12 @@ def test_divider_edges_take_their_fitted_times(fall, rise):
 # divn1's fit and pulse timing
 
 def ramps(t, edges, vdd=1.8):
-    """A trace from high, through straight 0 to 100 % edges given as (time at mid-supply, 20 to 80 % time, sign)."""
+    """A trace through straight edges given as (time at mid-supply, 20 to 80 % time, +1 rising or -1 falling)."""
     times, levels = [t[0]], [vdd if edges[0][2] < 0 else 0]
     for at, span, sign in edges:
         full = span / 0.6
         times += [at - full / 2, at + full / 2]
-        levels += [0, vdd][::sign] if sign > 0 else [vdd, 0]
+        levels += [0, vdd] if sign > 0 else [vdd, 0]
     times.append(t[-1])
     levels.append(levels[-1])
     return np.interp(t, times, levels)
