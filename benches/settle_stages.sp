@@ -81,7 +81,7 @@ xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 * the five stages' headers and footers as one device each, saturated as in the ring, for their gate load on
 * vp and vn. Their drains go to the far rail in place of the stages.
 xmh vss vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=165
-xmf vdd vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=165
+xms vdd vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=165
 
 * wire loads
 cw_enb enb vss 3f

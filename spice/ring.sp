@@ -43,23 +43,23 @@ xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vn against footer kicks
 xmh0 h0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmp0 n0 n4 h0 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn0 n0 n4 s0 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xmf0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmh1 h1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmp1 n1 n0 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn1 n1 n0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xmf1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmh2 h2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xmf2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmh3 h3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmp3 n3 n2 h3 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xmf3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmh4 h4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmp4 n4 n3 h4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn4 n4 n3 s4 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xmf4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmr0 n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
 xmr1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state low
 xmr2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high

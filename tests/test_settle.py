@@ -480,7 +480,7 @@ def test_ring_control_copy_matches_the_ring():
     copy = subcircuit("benches/settle_stages.sp", "settle_ring_control")
     ring = subcircuit("spice/ring.sp", "ring")
     for cells in copy:
-        if cells[0] in ("xmh", "xmf"):
+        if cells[0] in ("xmh", "xms"):
             cell = next(line for line in ring if line[0] == cells[0] + "0")
             assert cells[2:-1] == cell[2:-1] and cells[-1] == "m=165" and cell[-1] == "m=33"
         else:
@@ -489,7 +489,7 @@ def test_ring_control_copy_matches_the_ring():
     names = [cells[0] for cells in copy]
     assert sorted(names) == sorted(["xmpen", "xmnen", "xrfp", "xcfp", "xrfn", "xcfn", "xmfi", "xmf1", "xmf2", "xrfix",
                                     "xmfs", "xmfyo", "xmqi", "xmqa", "xmqb", "xrq", "xmqs", "xmv", "xrv", "xmvs",
-                                    "xmpd", "xmpc", "xmnd", "xmpoff", "xmnoff", "xcvp", "xcvn", "xmh", "xmf"]
+                                    "xmpd", "xmpc", "xmnd", "xmpoff", "xmnoff", "xcvp", "xcvn", "xmh", "xms"]
                                    + [name for name in names if name.startswith("cw_")])
     assert next(cells for cells in copy if cells[0] == "xmv")[1:3] == ["vp", "vctrl"]
 
