@@ -1,6 +1,6 @@
 diorc control node of the settling run: ring 1's control input beside its behavioural model, vcmon, idle pump, wire
-.param vlow=0.75 vhigh=0.95 start=5n tclk=31.25n
-.param tstop={start + 2*tclk + 1.5n}
+.param vlow=0.75 vhigh=0.95 start=5n tclk=31.25n half={tclk}
+.param tstop={start + 2*half + 1.5n}
 .include $ROOT/benches/settle_stages.sp
 vdd vdd 0 {vdd}
 
@@ -42,7 +42,7 @@ xcp vdd 0 en_cp preset vmid iref1 up upb dn dnb vctrl1 chargepump
 cw_vctrl1 vctrl1 0 20f
 
 * control node driven up and then down over one clock period each, as in the model's node deck
-vc vctrl1 0 pwl(0 {vlow} {start} {vlow} {start+tclk} {vhigh} {start+2*tclk} {vlow})
+vc vctrl1 0 pwl(0 {vlow} {start} {vlow} {start+half} {vhigh} {start+2*half} {vlow})
 
 .options method=trap klu
 .tran 5p {tstop} 0 40p

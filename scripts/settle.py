@@ -251,10 +251,14 @@ def divider_run(corner, ring1, n1, vctrl, f1):
     return fit, frequency, pulse_timing(t, data["v(ring1_out)"][keep], data["v(div1)"][keep], corner.vdd)
 
 
+def node_ramp():
+    """The control-node ramp of the model's node deck, so that both readings share its length."""
+    return dict(start=blockfit.NODE_START, tclk=blockfit.NODE_CLOCK, half=blockfit.NODE_HALF)
+
+
 def node_core(corner):
     """The whole core's control node as the model's node deck measures it, with the ring on transistors."""
-    _, folder = simulate(corner, "node_core", "model_node.sp", dict(start=blockfit.NODE_START,
-                                                                    tclk=blockfit.NODE_CLOCK))
+    _, folder = simulate(corner, "node_core", "model_node.sp", node_ramp())
     return blockfit.node_reading(folder)
 
 
@@ -263,12 +267,12 @@ def node_settle(corner, ring1):
     an idle pump and wire, read as the model's node deck is."""
     name = "node_settle"
     write_models(corner, name, {1: ring1})
-    _, folder = simulate(corner, name, "settle_node.sp", dict(start=blockfit.NODE_START, tclk=blockfit.NODE_CLOCK))
+    _, folder = simulate(corner, name, "settle_node.sp", node_ramp())
     data = measure.read_wrdata(folder / "node.dat", ["v(vctrl1)", "i(vc)", "v(ring1_out)"])
     t = data["time"]
     ring = measure.crossings(t, data["v(ring1_out)"], corner.vdd / 2)
     return blockfit.node_capacitance(t, data["v(vctrl1)"], -data["i(vc)"], ring, blockfit.NODE_START,
-                                     blockfit.NODE_CLOCK)
+                                     blockfit.NODE_HALF)
 
 
 def start_run(corner, rings, divider, n2, vctrl, reference):

@@ -7,6 +7,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT / "scripts"))
+import blockfit  # noqa: E402
 import measure  # noqa: E402
 import rings  # noqa: E402
 import settle  # noqa: E402
@@ -534,3 +535,12 @@ def test_band_search_finds_the_nearest_code(monkeypatch):
             assert calls[:2] == [0, 255] and len(calls) <= 2 + 3 * rounds
         with pytest.raises(BenchError):
             rings.band_search(corner, 1, frequency(None, 1, 255, 0.85) * 1.01, 0.85, 3)
+
+
+def test_both_node_decks_ramp_as_the_model_reads_them():
+    ramp = settle.node_ramp()
+    assert ramp["half"] == blockfit.NODE_HALF and ramp["start"] == blockfit.NODE_START
+    for deck in ("benches/model_node.sp", "benches/settle_node.sp"):
+        text = (ROOT / deck).read_text()
+        assert "{start+half} {vhigh} {start+2*half} {vlow}" in text, deck
+        assert "tstop={start + 2*half + 1.5n}" in text, deck
