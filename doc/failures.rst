@@ -568,3 +568,11 @@ review's row on the loop gain spread had claimed 5 % of tt's figure. Each pump r
 xhigh_po, so Icp R follows the supply, and the 1.71 and 1.89 V corners alone take it 5 % off before any mirror or
 offset error. The project row holds it to the plan's 10 %. A reference that does not follow vdd would remove the
 term.
+
+Control-node ramp out of step between two decks
+-----------------------------------------------
+
+After the model's control-node deck moved to a ramp of four clock periods each way, the ``settle`` bench still
+asked that deck for one period while reading it over four, so the reading found the ramp past the end of the trace
+and the bench failed at every corner (clean-clone ``.ci/run``, ``settle`` bench: "the ring made 0 periods in half
+the ramp"). Both node decks now take their ramp from the model's own constants, and a test holds them to it.
