@@ -499,7 +499,9 @@ def model_parameters(corner):
     import modelbench
 
     try:
-        parameters = modelbench.measure_parameters(corner, sorted({-40.0, float(corner.temp), 125.0}))
+        # the comparison runs at the corner's own temperature only, and each temperature's parameters come from runs
+        # of their own, so the model bench's values there are measured again and the other two are left out
+        parameters = modelbench.measure_parameters(corner, [float(corner.temp)], span=False)
     except ModelError as error:
         raise BenchError(f"model parameters: {error}") from None
     (corner.folder / "parameters.json").write_text(parameters.to_json())

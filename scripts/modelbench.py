@@ -25,13 +25,15 @@ STEP_SPAN = 2e-6
 SPUR_MISMATCH = 0.03
 
 
-def measure_parameters(corner, temps):
+def measure_parameters(corner, temps, span=True):
+    """The model's parameters at the corner, measured at each of temps, which hold the corner's own temperature and,
+    with span, -40 and 125 C."""
     import blockfit
     import ringfit
 
     # the pumps' pulse pair runs as long as the detector's overlap, so that comes first, once
     overlap = blockfit.measured_overlap(corner)
-    ring, pumps, filters, timing = parallel([lambda: ringfit.ring_fit(corner, temps, workers=3),
+    ring, pumps, filters, timing = parallel([lambda: ringfit.ring_fit(corner, temps, workers=3, span=span),
                                              lambda: blockfit.pump_fits(corner, overlap, temps=temps),
                                              lambda: blockfit.filter_fits(corner, temps=temps),
                                              lambda: blockfit.timing(corner, overlap=overlap)], 4)

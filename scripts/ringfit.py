@@ -164,21 +164,22 @@ def period_share(codes, frequencies):
     return list((1 / frequencies - fast) / (slow - fast))
 
 
-def check_temps(corner, temps):
+def check_temps(corner, temps, span=True):
+    """The temperatures as floats. They must hold the corner's own and, with span, both ends of the range."""
     temps = [float(temp) for temp in temps]
     if any(later <= earlier for earlier, later in zip(temps, temps[1:])):
         raise BenchError(f"ring temperatures {temps} do not rise")
-    missing = [temp for temp in (-40.0, corner.temp, 125.0) if temp not in temps]
+    missing = [temp for temp in ((-40.0, corner.temp, 125.0) if span else (corner.temp,)) if temp not in temps]
     if missing:
         raise BenchError(f"ring temperatures {temps} lack {', '.join(f'{temp:g}' for temp in missing)} C")
     return temps
 
 
-def ring_fit(corner, temps, workers=3):
+def ring_fit(corner, temps, workers=3, span=True):
     """Ring 2's end bands against control voltage at each temperature, its period share against code at vmid and the
     corner's temperature, and ring 1 over ring 2 at SCALE_CODE. The ring's lag at each temperature is the longer of
     the two end bands' step time constants, as the longer costs the loops more phase."""
-    temps = check_temps(corner, temps)
+    temps = check_temps(corner, temps, span)
     vmid = VMID * corner.vdd / 1.8
     cases = [(code, temp) for temp in temps for code in (255, 0)]
     jobs = [lambda case=case: volt_staircase(corner, *case) for case in cases]

@@ -190,6 +190,14 @@ def test_temperatures_must_hold_the_corner_and_both_ends():
             ringfit.check_temps(Corner(), temps)
 
 
+def test_temperatures_without_the_span_need_the_corner_alone():
+    assert ringfit.check_temps(Corner(), [27], span=False) == [27.0]
+    assert ringfit.check_temps(Corner(), [-40, 27], span=False) == [-40.0, 27.0]
+    for temps in ([-40], [125], [-40, 125], [27, -40]):
+        with pytest.raises(BenchError):
+            ringfit.check_temps(Corner(), temps, span=False)
+
+
 # the fit's lag
 
 class FitCorner:
