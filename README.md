@@ -200,15 +200,17 @@ Each lever was measured on this machine with ngspice run as signoff runs it, in 
 
 ## Running it
 
-The project needs ngspice 45, Python 3 with NumPy, and `signoff`, the sign-off command installed on the design
-machines (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means that
-everything that failed is on the pending list, `signoff/pending`.
+The project needs ngspice 45, Python 3 with the venv module, and `signoff`, the sign-off command installed on the
+design machines (`signoff help`). Only a run whose last line reads SIGNOFF PASS is signed off. SIGNOFF OPEN means
+that everything that failed is on the pending list, `signoff/pending`.
 
 On a fresh machine:
 
+    make test     # the tests of the measurements and the model
     make lock     # both lock runs at the typical corner: settle, then loop
     make model    # the model bench at the typical corner
     make check    # the tests, then signoff run on every configuration in signoff/
 
-`.ci/run` installs the Python packages into `build/venv`, runs `make check`, prints the CPU time of each bench and
-corner, and prints `signoff/pending`.
+Every target first builds `build/venv` from `requirements.txt` (NumPy, pytest, Matplotlib) and puts it first on the
+path of the benches. `.ci/run` builds the same venv, times the reference run, runs `make check`, prints the CPU
+time of each bench and corner in seconds and in reference runs, and prints `signoff/pending`.
