@@ -147,8 +147,8 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - high
      - Each bench has a CPU budget a corner (blocks 15 minutes, settle 20, loop 25, each deck 3), printed against its
        measured CPU by ``.ci/run``. The whole run must stay within 45 minutes on 8 cores.
-     - The CPU table of ``.ci/run``. The run still takes 55 minutes and the settle bench is over its budget
-       (``cpu``).
+     - The CPU table of ``.ci/run``, in reference runs (row 38). The clean-clone run of 9358d7c took 70 minutes, and
+       the settle bench is over its budget (``cpu``).
    * - 18
      - The lock row passed on its behavioural half alone while the transistor run failed its correction check at
        every corner.
@@ -168,7 +168,8 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
        count, which lowers loop 1's phase margin by about 2.5 degrees at its largest gain.
      - medium
      - The model takes the control node's capacitance, measured with the ring running and both comparators clocked
-       (186 to 194 fF over the corners, three times loop 1's first CB), and loop 1's CB is sized beside it.
+       (175 to 177 fF over the corners with a ramp of four clock periods each way, three times loop 1's
+       CB), and loop 1's CB is sized beside it.
      - ``phase_margin1``, ``phase_margin2`` (``model`` bench).
    * - 21
      - With the first-cut filters and the largest ring gain, loop 1 reaches 1.76 MHz (limit 1.6) and loop 2 1.14 MHz
