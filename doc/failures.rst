@@ -583,5 +583,5 @@ Reference run and the ngspice build
 The budgets in reference runs were set from the reference run's 16.0 s with the ngspice build of the design
 sessions, where the settle bench at tt took 924 s alone and 1499 s under load. The clean-clone ``.ci/run`` with the
 stock ngspice 45 ran the reference in 20.3 s but the settle bench in 3424 s, so the settle bench reads 169 reference
-runs against 75. The ring transient of the reference slows less between the two builds than the settling deck with
-its behavioural sources and KLU. The budgets stand, and the settle bench's miss is held in ``cpu``.
+runs against 75. The ring transient of the reference slows less between the two builds than the settling deck,
+for a cause not looked into yet. The budgets stand, and the settle bench's miss is held in ``cpu``.
