@@ -245,15 +245,8 @@ def test_margins_reject_bad_loop():
 
 # loop filter
 
-def integrated(fit, v, za, current, times, steps=20000):
-    """Both filter nodes by fourth-order Runge-Kutta."""
-    cb = fit.cb + fit.node
-
-    def slope(x):
-        through = (x[0] - x[1]) / fit.r
-        return np.array([(current - through) / cb, through / fit.ca])
-
-    x = np.array([v, za])
+def runge_kutta(slope, x, times, steps):
+    """The state x at each of times, by fourth-order Runge-Kutta in steps steps between times."""
     results, t = [], 0.0
     for target in times:
         h = (target - t) / steps
@@ -266,6 +259,17 @@ def integrated(fit, v, za, current, times, steps=20000):
         t = target
         results.append(x.copy())
     return results
+
+
+def integrated(fit, v, za, current, times, steps=20000):
+    """Both filter nodes by fourth-order Runge-Kutta."""
+    cb = fit.cb + fit.node
+
+    def slope(x):
+        through = (x[0] - x[1]) / fit.r
+        return np.array([(current - through) / cb, through / fit.ca])
+
+    return runge_kutta(slope, np.array([v, za]), times, steps)
 
 
 @pytest.mark.parametrize("loop, current", [(1, 20e-6), (1, -13e-6), (2, 6e-6)])
@@ -288,19 +292,7 @@ def sensed_numerically(fit, v, za, sensed, lag, current, times, steps=4000):
         through = (x[0] - x[1]) / fit.r
         return np.array([(current - through) / cb, through / fit.ca, (x[0] - x[2]) / lag])
 
-    x = np.array([v, za, sensed])
-    results, t = [], 0.0
-    for target in times:
-        h = (target - t) / steps
-        for _ in range(steps):
-            k1 = slope(x)
-            k2 = slope(x + h / 2 * k1)
-            k3 = slope(x + h / 2 * k2)
-            k4 = slope(x + h * k3)
-            x = x + h / 6 * (k1 + 2 * k2 + 2 * k3 + k4)
-        t = target
-        results.append(x[2])
-    return results
+    return [x[2] for x in runge_kutta(slope, np.array([v, za, sensed]), times, steps)]
 
 
 def filter_time_constant(fit):
