@@ -36,65 +36,32 @@ xmn8 vss out vss vss sky130_fd_pr__nfet_01v8 w=0.64 l=0.15 ad=0.1856 as=0.1856 p
 .ends settle_divn1_output
 
 .subckt settle_ring_control vdd vss en vctrl vbn vbp
-* the ring's bias and control input copied from the cell, so that the control node carries xmv's gate at its real
-* bias beside the behavioural ring
+* the ring's enable and vctrl path copied from the cell, so that the control node carries xmv's gate at its real
+* bias beside the behavioural ring. The filtered shares do not reach vctrl and are left out.
 
 * enable
 xmpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* bias taps, filtered
-xrfp vbp vbpf vss sky130_fd_pr__res_high_po w=0.5 l=60
-xcfp vbpf vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xrfn vbn vbnf vss sky130_fd_pr__res_high_po w=0.5 l=60
-xcfn vbnf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-
-* fixed share
-xmfi fy vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmf1 fy fx vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmf2 vp fy fx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrfix fx fxs vss sky130_fd_pr__res_high_po w=0.5 l=41.7
-xmfs fxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmfyo fy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* share rising with temperature
-xmqi qa vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58
-xmqa qa qa vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmqb vp qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16
-xrq qx qxs vss sky130_fd_pr__res_high_po w=1 l=10.7
-xmqs qxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* vctrl share
+* vctrl share and its mirrors
 xmv vp vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xrv vx vxs vss sky130_fd_pr__res_high_po w=0.35 l=213
+xrv vx vxs vss sky130_fd_pr__res_high_po w=1 l=39
 xmvs vxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
-
-* mirrors
-xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
-xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2
-xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2
+xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58
+xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58
 xmpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
-xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10
-xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10
 
-* the five stages' headers and footers as one device each, saturated as in the ring, for their gate load on
+* the five stages' vctrl headers and footers as one device each, saturated as in the ring, for their gate load on
 * vp and vn. Their drains go to the far rail in place of the stages.
-xmh vss vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=165
-xms vdd vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=165
+xmhv vss vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=5
+xmsv vdd vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=5
 
 * wire loads
 cw_enb enb vss 3f
-cw_vbpf vbpf vss 2f
-cw_vbnf vbnf vss 2f
-cw_fy fy vss 2f
-cw_fx fx vss 1.5f
-cw_fxs fxs vss 0.5f
-cw_qa qa vss 1.5f
-cw_qx qx vss 1f
-cw_qxs qxs vss 0.5f
 cw_vx vx vss 1.5f
 cw_vxs vxs vss 0.5f
-cw_vp vp vss 4f
-cw_vn vn vss 6f
+cw_vp vp vss 3f
+cw_vn vn vss 3f
 .ends settle_ring_control

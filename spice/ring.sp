@@ -13,7 +13,7 @@ xcfn vbnf vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; filter cap, keeps ring kick
 * fixed share, an lvt vgs across high_po
 xmfi fy vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one bias unit into the vgs device
 xmf1 fy fx vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; lvt leaves the follower 0.3 V of drain room at ss; its vgs falls about 5 % from -40 to 125 C
-xmf2 vp fy fx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; flipped follower, lvt and wide so it needs little gate room
+xmf2 vq fy fx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; flipped follower, lvt and wide so it needs little gate room
 xrfix fx fxs vss sky130_fd_pr__res_high_po w=0.5 l=41.7 ; about 28 kohm, 22 uA at tt; same type as the vctrl resistor, so kvco over f is a resistor ratio
 xmfs fxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the share when disabled, under 2 mV drop
 xmfyo fy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; holds the follower off when disabled
@@ -21,45 +21,63 @@ xmfyo fy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * share rising with temperature, a weak-inversion vgs difference across high_po
 xmqi qa vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one bias unit into the diode
 xmqa qa qa vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak-inversion diode, 0.5 uA a square
-xmqb vp qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 ; sixteen diodes wide, about 85 mV of vgs difference at 22 uA
+xmqb vq qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 ; sixteen diodes wide, about 85 mV of vgs difference at 22 uA
 xrq qx qxs vss sky130_fd_pr__res_high_po w=1 l=10.7 ; about 3.9 kohm, same type as the other shares
 xmqs qxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the share when disabled
 
-* vctrl share
-xmv vp vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt stays on at 0.55 V when cold; long and wide for flicker
-xrv vx vxs vss sky130_fd_pr__res_high_po w=0.35 l=213 ; about 210 kohm sets the gain, about 8 % of the ring current over 0.4 to 1.3 V
-xmvs vxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the vctrl share when disabled
+* both shares reach the headers and footers through a filter below 20 kHz, because their noise and the bias core's
+* is common to all five stages and would otherwise set the ring's phase noise at 1 MHz
+xmqd vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; diode of the filtered headers
+xrpf vq vpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=190 ; 1.4 Mohm, with xcpf a 14 kHz pole; settles in about 12 us a time constant after enable
+xcpf vpf vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF, to vdd so the headers' gates follow supply steps
+xmqc vm vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; copy into the nmos diode
+xmnm vm vm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 ; diode of the filtered footers
+xrnf vm vnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=190 ; 1.4 Mohm, with xcnf a 14 kHz pole
+xcnf vnf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF to vss
+xmpfoff vpf en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; filtered headers off when disabled
+xmnfoff vnf enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; filtered footers off when disabled
 
-* mirrors to the headers and footers
-xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; diode, two header fingers; lvt keeps vp near 1 V for the v-to-i drain at ss
-xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; copy into the nmos diode
-xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 ; diode, two footer fingers
-xmpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; headers off when disabled
-xmnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; footers off when disabled
-xcvp vp vdd sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vp against header kicks
-xcvn vn vss sky130_fd_pr__cap_mim_m3_1 w=10 l=10 ; holds vn against footer kicks
+* vctrl share on its own unfiltered mirrors, so the tuning path gains no slow pole
+xmv vp vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt stays on at 0.55 V when cold; long and wide for flicker
+xrv vx vxs vss sky130_fd_pr__res_high_po w=1 l=39 ; 13 kohm sets the gain; 25 uA at vmid into 1:1 mirrors keeps this path's noise small against the filtered 700 uA
+xmvs vxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the vctrl share when disabled
+xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode of the vctrl headers, one header's size; its gate pole stays near 100 MHz
+xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy into the nmos diode
+xmnd vn vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; diode of the vctrl footers, one footer's size
+xmpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; vctrl headers off when disabled
+xmnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; vctrl footers off when disabled
 
 * ring stages, starved on both sides
-xmh0 h0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh0 h0 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmhv0 h0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp0 n0 n4 h0 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn0 n0 n4 s0 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
-xmh1 h1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms0 s0 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmsv0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
+xmh1 h1 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmhv1 h1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp1 n1 n0 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn1 n1 n0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
-xmh2 h2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms1 s1 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmsv1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
+xmh2 h2 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmhv2 h2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
-xmh3 h3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms2 s2 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmsv2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
+xmh3 h3 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmhv3 h3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp3 n3 n2 h3 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
-xmh4 h4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms3 s3 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmsv3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
+xmh4 h4 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmhv4 h4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp4 n4 n3 h4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn4 n4 n3 s4 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 33 fingers, 16.5 times the diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms4 s4 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmsv4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
 xmr0 n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
 xmr1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state low
 xmr2 n2 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
@@ -179,8 +197,12 @@ cw_qx qx vss 1f
 cw_qxs qxs vss 0.5f
 cw_vx vx vss 1.5f
 cw_vxs vxs vss 0.5f
-cw_vp vp vss 4f
-cw_vn vn vss 6f
+cw_vq vq vss 3f
+cw_vpf vpf vss 4f
+cw_vm vm vss 2f
+cw_vnf vnf vss 6f
+cw_vp vp vss 3f
+cw_vn vn vss 3f
 cw_h0 h0 vss 1.5f
 cw_s0 s0 vss 1.5f
 cw_h1 h1 vss 1.5f

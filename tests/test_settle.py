@@ -481,18 +481,19 @@ def test_ring_control_copy_matches_the_ring():
     copy = subcircuit("benches/settle_stages.sp", "settle_ring_control")
     ring = subcircuit("spice/ring.sp", "ring")
     for cells in copy:
-        if cells[0] in ("xmh", "xms"):
+        if cells[0] in ("xmhv", "xmsv"):
             cell = next(line for line in ring if line[0] == cells[0] + "0")
-            assert cells[2:-1] == cell[2:-1] and cells[-1] == "m=165" and cell[-1] == "m=33"
+            assert cells[2:] == cell[2:] + ["m=5"], cells[0]
         else:
             assert cells in ring, cells[0]
-    # every device of the ring's bias and control path is there, xmv with its gate on vctrl
+    # every device of the ring's enable and vctrl path is there, xmv with its gate on vctrl
     names = [cells[0] for cells in copy]
-    assert sorted(names) == sorted(["xmpen", "xmnen", "xrfp", "xcfp", "xrfn", "xcfn", "xmfi", "xmf1", "xmf2", "xrfix",
-                                    "xmfs", "xmfyo", "xmqi", "xmqa", "xmqb", "xrq", "xmqs", "xmv", "xrv", "xmvs",
-                                    "xmpd", "xmpc", "xmnd", "xmpoff", "xmnoff", "xcvp", "xcvn", "xmh", "xms"]
-                                   + [name for name in names if name.startswith("cw_")])
+    assert sorted(names) == sorted(["xmpen", "xmnen", "xmv", "xrv", "xmvs", "xmpd", "xmpc", "xmnd", "xmpoff", "xmnoff",
+                                    "xmhv", "xmsv"] + [name for name in names if name.startswith("cw_")])
     assert next(cells for cells in copy if cells[0] == "xmv")[1:3] == ["vp", "vctrl"]
+    # and nothing else of the ring drives vp or vn
+    drivers = {cells[0] for cells in ring if cells[0][:2] == "xm" and cells[1] in ("vp", "vn")}
+    assert drivers <= set(names) | {f"xmhv{stage}" for stage in range(5)} | {f"xmsv{stage}" for stage in range(5)}
 
 
 # the rings' fits
