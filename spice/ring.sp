@@ -39,7 +39,7 @@ xmnfoff vnf enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.243
 
 * vctrl share on its own unfiltered mirrors, so the tuning path gains no slow pole
 xmv vp vctrl vx vss sky130_fd_pr__nfet_01v8_lvt w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; lvt stays on at 0.55 V when cold; long and wide for flicker
-xrv vx vxs vss sky130_fd_pr__res_high_po w=1 l=39 ; 13 kohm sets the gain; 25 uA at vmid into 1:1 mirrors keeps this path's noise small against the filtered 700 uA
+xrv vx vxs vss sky130_fd_pr__res_high_po w=1 l=34 ; 11.4 kohm sets the gain of the old 210 kohm at 16.5:1; 28 uA at vmid into 1:1 mirrors keeps this path's noise small against the filtered 700 uA
 xmvs vxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the vctrl share when disabled
 xmpd vp vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; diode of the vctrl headers, one header's size; its gate pole stays near 100 MHz
 xmpc vn vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; copy into the nmos diode
