@@ -12,7 +12,7 @@ rn21 n21a n21 1k
 vn20 n20a 0 0
 rn20 n20a n20 1k
 
-xb vdd 0 en n21 n20 vbn vbp vbnc vbpc iref1 iref2 bias
+xb vdd 0 en n21 n20 vbn vbp iref1 iref2 bias
 
 * both pumps on their references, up held on, output at vmid
 vcpe cpen 0 {vdd}
@@ -44,7 +44,7 @@ vr100 r100 0 0.1
 * compliance copy, iref pins forced, iref2 at four units
 vcn21 cn21a 0 {vdd}
 rcn21 cn21a cn21 1k
-xc vddp 0 en cn21 0 cvbn cvbp cvbnc cvbpc ci1 ci2 bias
+xc vddp 0 en cn21 0 cvbn cvbp ci1 ci2 bias
 vci1 ci1 0 0.6
 vci2 ci2 0 0.6
 
@@ -66,11 +66,9 @@ let icpr_v = i(vim1) * 0.1 / abs(i(vr100))
 let power_mw = -i(vdd) * v(vdd) * 1e3
 let vbn_v = v(vbn)
 let vbp_v = v(vbp)
-let vbnc_v = v(vbnc)
-let vbpc_v = v(vbpc)
 let vref_v = v(xb.vref)
 let vrref_v = v(xb.rref)
-print core_ua iref1_ua iref2_n2_ua vpin1_v vpin2_n2_v r100_kohm icpr_v power_mw vbn_v vbp_v vbnc_v vbpc_v vref_v vrref_v
+print core_ua iref1_ua iref2_n2_ua vpin1_v vpin2_n2_v r100_kohm icpr_v power_mw vbn_v vbp_v vref_v vrref_v
 let low1 = vpin1_v - 0.1
 set low1v = $&low1
 let vd = v(vdd)

@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vbe bias_en_src 0 {vdd}
 rbe bias_en_src bias_en 1k
-xbias vdd 0 bias_en 0 0 vbn vbp vbnc vbpc iref1 iref2 bias
+xbias vdd 0 bias_en 0 0 vbn vbp iref1 iref2 bias
 vi1 iref1 0 1
 vi2 iref2 0 1
 

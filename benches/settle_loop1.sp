@@ -1,5 +1,5 @@
 * bias and the primary loop of the settling and recovery runs
-xbias vdd 0 en_bias n21 n20 vbn vbp vbnc vbpc iref1 iref2 bias
+xbias vdd 0 en_bias n21 n20 vbn vbp iref1 iref2 bias
 xpfd1 vdd 0 ref2 div1 up1 upb1 dn1 dnb1 pfd
 xcp1 vdd 0 en_cp1 preset1 vmid1 iref1 up1 upb1 dn1 dnb1 vctrl1 chargepump
 xlf1 vctrl1 0 loopfilter r_l=78 ca_w=42 cb_w=5
@@ -12,8 +12,6 @@ xcontrol1 vdd 0 en_ring vctrl1 vbn vbp settle_ring_control
 * wire loads as in the core
 cw_vbn vbn 0 30f
 cw_vbp vbp 0 30f
-cw_vbnc vbnc 0 10f
-cw_vbpc vbpc 0 10f
 cw_iref1 iref1 0 15f
 cw_iref2 iref2 0 15f
 cw_up1 up1 0 4f

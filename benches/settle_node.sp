@@ -7,7 +7,7 @@ vdd vdd 0 {vdd}
 * bias block, iref2 held as loop 2's pump is not here
 vbe bias_en_src 0 {vdd}
 rbe bias_en_src bias_en 1k
-xbias vdd 0 bias_en 0 0 vbn vbp vbnc vbpc iref1 iref2 bias
+xbias vdd 0 bias_en 0 0 vbn vbp iref1 iref2 bias
 vi2 iref2 0 1
 
 * behavioural ring 1, written by the bench into models.sp, with the ring's control input on transistors

@@ -1,12 +1,10 @@
-.subckt bias vdd vss en n21 n20 vbn vbp vbnc vbpc iref1 iref2
+.subckt bias vdd vss en n21 n20 vbn vbp iref1 iref2
 
 * enable
 xmpen enb en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; logic inverter
 xmnen enb en vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; logic inverter
 xmpoff vbp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the pmos mirrors off
 xmnoff vbn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; holds the nmos mirrors off
-xmpcoff vbpc en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the cascode line
-xmncoff vbnc enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; parks the cascode line
 
 * constant-gm core
 xmn1 vbn vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; unit nmos, 10 uA in w=2 l=2
@@ -20,14 +18,6 @@ xmpsu su enb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=8 ad=0.1218 as=0.1218 pd=1
 xmnsu su vbn vss vss sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; releases start-up once the core runs
 xmnsd su enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; no start-up while disabled
 xmnst vbp su vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; kicks the pmos mirrors on
-
-* cascode gates
-* vbnc serves nfet l=2 mirrors at vbn's density (5 uA/um) under an nfet l=2 cascode of the same density,
-* vbpc serves pfet l=2 mirrors at vbp's density (1.67 uA/um) under a pfet l=2 cascode of the same density
-xmpc1 vbnc vbp vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one unit
-xmnc1 vbnc vbnc vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; a tenth of unit w/l leaves about 2 vov across the mirror
-xmnc2 vbpc vbn vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one unit
-xmpc2 vbpc vbpc vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; a sixth of unit w/l
 
 * pump reference voltage, a quarter of vdd
 xrdiv1 vdd rdiv1 vss sky130_fd_pr__res_xhigh_po w=0.5 l=55 ; about 250 kohm a segment, 1.8 uA in all

@@ -5,7 +5,7 @@
 + out tog1 tog2 hi1 lo1 hi2 lo2
 
 * shared
-xbias vdd vss en_bias n21 n20 vbn vbp vbnc vbpc iref1 iref2 bias
+xbias vdd vss en_bias n21 n20 vbn vbp iref1 iref2 bias
 xrefdiv vdd vss rst_div ref_in ref2 ref3 refdiv
 
 * primary loop
@@ -33,8 +33,6 @@ xoutbuf vdd vss ring2_out out outbuf
 * wire loads
 cw_vbn vbn vss 30f
 cw_vbp vbp vss 30f
-cw_vbnc vbnc vss 10f
-cw_vbpc vbpc vss 10f
 cw_iref1 iref1 vss 15f
 cw_iref2 iref2 vss 15f
 cw_ref2 ref2 vss 10f
