@@ -35,6 +35,12 @@ COUNT_MARKS = 3
 
 STAGES = [f"v(xring.n{stage})" for stage in range(5)]
 
+# the outbuf runs take 10 ps steps, because at 20 ps the 10 to 90 % edges, interpolated between time points, read
+# about 6 ps long
+OUTBUF_SIGNALS = ["v(ring_out)", "v(out)", "i(voutbuf)"]
+OUTBUF_HZ = 448e6
+OUTBUF_STEP = 10e-12
+
 
 def band_sweep_sources(vdd, schedule):
     """The band code through the logic's source impedance with 100 ps edges. schedule lists (time, code) with the first
@@ -153,11 +159,14 @@ def sweep_frequencies(folder, vdd):
     return np.array([code for code, _, _ in windows]), frequencies
 
 
-def band_run(corner, ring, name, schedule, step, stop, vctrl, temp=None):
+def band_run(corner, ring, name, schedule, step, stop, vctrl, temp=None, outbuf=False):
     folder = corner.folder / name
     folder.mkdir(parents=True, exist_ok=True)
     (folder / "band_sweep.sp").write_text(band_sweep_sources(corner.vdd, schedule))
-    _, folder = simulate(corner, name, f"ring{ring}_sweep.sp", dict(vctrl=vctrl, tstep=step, tstop=stop), temp)
+    params = dict(vctrl=vctrl, tstep=step, tstop=stop)
+    if outbuf:
+        params["buffer"] = 1
+    _, folder = simulate(corner, name, f"ring{ring}_sweep.sp", params, temp)
     return folder
 
 
@@ -172,13 +181,46 @@ def rough_ends(corner, ring, vctrl):
     return tuple(periods)
 
 
-def vmid_frequency(corner, ring, code, vmid, temp):
-    folder = band_run(corner, ring, f"ring{ring}_{code}_v{vmid:.3f}_t{temp:g}", [(0.0, code)], VMID_STEP, VMID_STOP,
-                      vmid, temp)
+def vmid_frequency(corner, ring, code, vmid, temp, outbuf=False):
+    """Frequency of an end band at vmid, and with outbuf set (ring 2 only) the output buffer's figures from the same
+    run."""
+    folder = band_run(corner, ring, f"ring{ring}_{code}_v{vmid:.3f}_t{temp:g}", [(0.0, code)],
+                      OUTBUF_STEP if outbuf else VMID_STEP, VMID_STOP, vmid, temp, outbuf)
     data = measure.read_wrdata(folder / "ring_sweep.dat", ["v(ring_out)"])
     t = data["time"]
-    return measure.window_frequencies(t, data["v(ring_out)"], corner.vdd / 2, [RING_SETTLE],
-                                      (t[-1] - RING_SETTLE) * (1 - 1e-9), 0)[0]
+    frequency = measure.window_frequencies(t, data["v(ring_out)"], corner.vdd / 2, [RING_SETTLE],
+                                           (t[-1] - RING_SETTLE) * (1 - 1e-9), 0)[0]
+    if not outbuf:
+        return frequency
+    return frequency, outbuf_figures(folder / "outbuf.dat", corner.vdd)
+
+
+def outbuf_figures(path, vdd):
+    """Rise and fall in s, duty cycle in % and power in mW of the output buffer at out, and the duty cycle of the
+    ring's tap that drives it, from RING_SETTLE on. The power is the energy of one output period at the run's own
+    frequency times OUTBUF_HZ, the top channel, which the budget is held at."""
+    data = measure.read_wrdata(path, OUTBUF_SIGNALS)
+    keep = data["time"] >= RING_SETTLE
+    if np.count_nonzero(keep) < 2:
+        raise measure.MeasureError(f"{path} ends before {RING_SETTLE:g} s")
+    t = data["time"][keep]
+    rise, fall, duty = measure.clock_edges(t, data["v(out)"][keep], vdd)
+    _, _, tap_duty = measure.clock_edges(t, data["v(ring_out)"][keep], vdd)
+    edges = measure.crossings(t, data["v(out)"][keep], vdd / 2)
+    energy = measure.supply_power_mw(t, data["i(voutbuf)"][keep], vdd, edges[0], edges[-1]) / \
+        measure.mean_frequency(edges)
+    return dict(rise=rise, fall=fall, duty=duty, tap_duty=tap_duty, power=energy * OUTBUF_HZ)
+
+
+def outbuf_worst(cases):
+    """The slowest rise and fall, the duty cycles farthest from 50 % with their signs, and the largest power over a
+    list of outbuf_figures results."""
+    if not cases:
+        raise measure.MeasureError("no outbuf run to take a worst from")
+    worst = {name: max(case[name] for case in cases) for name in ("rise", "fall", "power")}
+    for name in ("duty", "tap_duty"):
+        worst[name] = max((case[name] for case in cases), key=lambda duty: abs(duty - 50))
+    return worst
 
 
 def sweep_part(corner, ring, vctrl, first, ends):
@@ -221,11 +263,15 @@ def run(corner, arguments):
     vmids = [(ring, code, temp) for ring in (1, 2) for code in (0, 255) for temp in temps]
     jobs = [lambda part=part: sweep_part(corner, *part, ends[part[:2]]) for part in parts]
     jobs += [lambda n1=n1: count(corner, n1, ends[(1, 1.3)][1]) for n1 in (27, 30)]
-    jobs += [lambda case=case: vmid_frequency(corner, case[0], case[1], vmid, case[2]) for case in vmids]
+    # ring 2's end bands at the corner's own temperature also carry the output buffer
+    outbufs = [ring == 2 and temp == corner.temp for ring, _, temp in vmids]
+    jobs += [lambda case=case, outbuf=outbuf: vmid_frequency(corner, *case[:2], vmid, case[2], outbuf)
+             for case, outbuf in zip(vmids, outbufs)]
     results = parallel(jobs, WORKERS)
     swept = results[:len(parts)]
     counts = results[len(parts):len(parts) + 2]
-    ends_vmid = results[len(parts) + 2:]
+    ends_vmid = [result[0] if outbuf else result for result, outbuf in zip(results[len(parts) + 2:], outbufs)]
+    buffer = outbuf_worst([result[1] for result, outbuf in zip(results[len(parts) + 2:], outbufs) if outbuf])
 
     for ring in (1, 2):
         f_low, f_high = (np.concatenate([result for part, result in zip(parts, swept) if part[:2] == (ring, vctrl)])
@@ -243,6 +289,12 @@ def run(corner, arguments):
         fastest = [f for (r, code, _), f in zip(vmids, ends_vmid) if r == ring and code == 255]
         report(f"ring{ring}_vmid_low_mhz", max(slowest) / 1e6)
         report(f"ring{ring}_vmid_high_mhz", min(fastest) / 1e6)
+
+    report("outbuf_rise_ps", buffer["rise"] * 1e12)
+    report("outbuf_fall_ps", buffer["fall"] * 1e12)
+    report("outbuf_duty_pct", buffer["duty"])
+    report("outbuf_power_mw", buffer["power"])
+    report("ring2_tap_duty_pct", buffer["tap_duty"])
 
     report("divn1_fastest_mhz", counts[0][1] / 1e6)
     report("divn1_count_error", sum(errors for errors, _ in counts))

@@ -318,3 +318,43 @@ def idle_worst(sweep, current, low, high):
     inside = np.flatnonzero((sweep >= low - 1e-6) & (sweep <= high + 1e-6))
     worst = inside[np.argmax(np.abs(current[inside]))]
     return float(current[worst]), float(sweep[worst])
+
+
+def clock_edges(t, v, vdd, least=2):
+    """Mean 10 to 90 % rise and fall times of a clock and its duty cycle at vdd/2 in percent, over every edge and
+    whole period in the trace. An edge is bounded by the mid-level crossings on either side of it, and one that does
+    not swing from 10 to 90 % of vdd between them fails."""
+    t, v = _trace(t, v)
+    vdd = _scalar(vdd, "vdd")
+    if vdd <= 0:
+        raise MeasureError(f"vdd must be positive, got {vdd:g}")
+
+    rises = crossings(t, v, vdd / 2, "rise")
+    falls = crossings(t, v, vdd / 2, "fall")
+    if rises.size < least + 1 or falls.size < least:
+        raise MeasureError(f"the trace holds {rises.size} rising and {falls.size} falling edges, "
+                           f"needs {least + 1} and {least}")
+
+    # each edge between the mid crossings that bound it, so a runt cannot borrow the next edge's swing
+    bounds = np.concatenate(([t[0]], np.sort(np.concatenate((rises, falls))), [t[-1]]))
+    times = {}
+    for edge, mids, start_level, stop_level in (("rise", rises, 0.1, 0.9), ("fall", falls, 0.9, 0.1)):
+        starts = crossings(t, v, start_level * vdd, edge)
+        stops = crossings(t, v, stop_level * vdd, edge)
+        widths = []
+        for mid in mids:
+            index = np.searchsorted(bounds, mid)
+            before, after = bounds[index - 1], bounds[index + 1]
+            first = starts[(starts > before) & (starts <= mid)]
+            last = stops[(stops >= mid) & (stops < after)]
+            if first.size and last.size:
+                widths.append(last[0] - first[-1])
+            elif before != t[0] and after != t[-1]:
+                raise MeasureError(f"the {edge} at {mid:g} s does not swing from 10 to 90 % of {vdd:g} V")
+        if not widths:
+            raise MeasureError(f"the trace holds no whole {edge}")
+        times[edge] = float(np.mean(widths))
+
+    periods = np.diff(rises)
+    highs = np.array([falls[falls > rise][0] - rise for rise in rises[:-1]])
+    return times["rise"], times["fall"], float(100 * highs.sum() / periods.sum())

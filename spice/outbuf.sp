@@ -1,11 +1,17 @@
 .subckt outbuf vdd vss in out
 
-* two stages, fan-out about six each
-xmp1 mid in vdd vdd sky130_fd_pr__pfet_01v8 w=1.6 l=0.15 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; about 3 fF input on ring 2's tap
-xmn1 mid in vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; half the pmos width for equal edges
-xmp2 out mid vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; under 60 ps edges into 100 fF
-xmn2 out mid vss vss sky130_fd_pr__nfet_01v8 w=5 l=0.15 ad=1.45 as=1.45 pd=10.58 ps=10.58 ; under 60 ps edges into 100 fF
+* four stages tapered by about 2.8
+xmp1 stage1 in vdd vdd sky130_fd_pr__pfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; under 3 fF on ring 2's tap, which also clocks the mixer
+xmn1 stage1 in vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78 ; ratio 2, the smallest input
+xmp2 stage2 stage1 vdd vdd sky130_fd_pr__pfet_01v8 w=3.6 l=0.15 ad=1.044 as=1.044 pd=7.78 ps=7.78 ; three times stage 1
+xmn2 stage2 stage1 vss vss sky130_fd_pr__nfet_01v8 w=1.2 l=0.15 ad=0.348 as=0.348 pd=2.98 ps=2.98 ; ratio 3 from here on, the kit's pfet has about a third of the nfet's drive
+xmp3 stage3 stage2 vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=0.15 nf=2 ad=1.4 as=2.9 pd=0.56 ps=21.16 ; 2.8 times stage 2
+xmn3 stage3 stage2 vss vss sky130_fd_pr__nfet_01v8 w=3.3 l=0.15 nf=2 ad=0.462 as=0.957 pd=0.56 ps=7.76 ; 2.8 times stage 2
+xmp4 out stage3 vdd vdd sky130_fd_pr__pfet_01v8 w=30 l=0.15 nf=4 ad=4.2 as=6.45 pd=1.12 ps=31.72 ; about 55 ps into 100 fF at tt, fingered to halve the drain junction
+xmn4 out stage3 vss vss sky130_fd_pr__nfet_01v8 w=8.8 l=0.15 nf=2 ad=1.232 as=2.552 pd=0.56 ps=18.76 ; ratio 3.4 sets the fall equal to the rise at the output
 
 * wire loads
-cw_mid mid vss 1f
+cw_stage1 stage1 vss 1f
+cw_stage2 stage2 vss 1.5f
+cw_stage3 stage3 vss 2.5f
 .ends outbuf

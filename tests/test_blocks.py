@@ -197,3 +197,75 @@ def test_sweep_frequencies_fail_missing_or_garbled_windows(tmp_path, text):
         (tmp_path / "windows.txt").write_text(text)
     with pytest.raises(spicerun.BenchError):
         blocks.sweep_frequencies(tmp_path, 1.8)
+
+
+def write_outbuf(path, out=(55e-12, 50e-12, 48.5), tap=(170e-12, 110e-12, 49.0), current=1e-4, vdd=1.8):
+    """An outbuf run at 500 MHz: out and the tap as trapezoids of the given rise, fall and duty cycle, and a supply
+    current whose mean over whole periods is current."""
+    from test_measure import trapezoid
+    t, v_out = trapezoid(*out, vdd=vdd, period=2e-9, periods=25)
+    _, v_tap = trapezoid(*tap, vdd=vdd, period=2e-9, periods=25)
+    i_supply = -current * (1 + 0.5 * np.sin(2 * np.pi * 500e6 * t))
+    rows = "\n".join(f"{a:.12e} {b:.12e} {c:.12e} {d:.12e}" for a, b, c, d in zip(t, v_tap, v_out, i_supply))
+    path.write_text(f"time {' '.join(blocks.OUTBUF_SIGNALS)}\n{rows}\n")
+    return path
+
+
+def test_outbuf_figures_known_answer(tmp_path):
+    figures = blocks.outbuf_figures(write_outbuf(tmp_path / "outbuf.dat", vdd=1.71), 1.71)
+    assert figures["rise"] == pytest.approx(55e-12, abs=1e-12)
+    assert figures["fall"] == pytest.approx(50e-12, abs=1e-12)
+    assert figures["duty"] == pytest.approx(48.5, abs=0.1)
+    assert figures["tap_duty"] == pytest.approx(49.0, abs=0.1)
+    # 0.1 mA at 1.71 V and 500 MHz, scaled to 448 MHz
+    assert figures["power"] == pytest.approx(0.171 * 448 / 500, rel=1e-3)
+
+
+def test_outbuf_figures_swapped_edges(tmp_path):
+    figures = blocks.outbuf_figures(write_outbuf(tmp_path / "outbuf.dat", out=(50e-12, 55e-12, 51.5)), 1.8)
+    assert figures["rise"] == pytest.approx(50e-12, abs=1e-12)
+    assert figures["fall"] == pytest.approx(55e-12, abs=1e-12)
+    assert figures["duty"] == pytest.approx(51.5, abs=0.1)
+
+
+def test_outbuf_figures_fail_missing_garbled_or_flat(tmp_path):
+    path = tmp_path / "outbuf.dat"
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_figures(path, 1.8)
+    write_outbuf(path)
+    text = path.read_text().splitlines()
+    path.write_text("\n".join(text[:200] + [text[200].replace("e", "x", 1)] + text[201:]) + "\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_figures(path, 1.8)
+    path.write_text("\n".join(line.rsplit(" ", 1)[0] for line in text) + "\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_figures(path, 1.8)
+    rows = [line.split() for line in text[1:]]
+    path.write_text(text[0] + "\n" + "\n".join(f"{row[0]} {row[1]} 0.0 {row[3]}" for row in rows) + "\n")
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_figures(path, 1.8)
+
+
+def test_outbuf_figures_fail_a_supply_that_delivers_nothing(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_figures(write_outbuf(tmp_path / "outbuf.dat", current=-1e-4), 1.8)
+
+
+FAST = dict(rise=50e-12, fall=60e-12, duty=48.0, tap_duty=52.0, power=0.30)
+SLOW = dict(rise=55e-12, fall=52e-12, duty=51.0, tap_duty=49.5, power=0.31)
+
+
+@pytest.mark.parametrize("cases", [[FAST, SLOW], [SLOW, FAST]])
+def test_outbuf_worst_in_either_order(cases):
+    assert blocks.outbuf_worst(cases) == dict(rise=55e-12, fall=60e-12, duty=48.0, tap_duty=52.0, power=0.31)
+
+
+@pytest.mark.parametrize("duties", [(53.0, 48.5), (48.5, 53.0)])
+def test_outbuf_worst_duty_keeps_its_sign(duties):
+    cases = [dict(FAST, duty=duty) for duty in duties]
+    assert blocks.outbuf_worst(cases)["duty"] == 53.0
+
+
+def test_outbuf_worst_needs_a_run():
+    with pytest.raises(measure.MeasureError):
+        blocks.outbuf_worst([])

@@ -430,3 +430,65 @@ def test_idle_worst_keeps_sign_and_place():
 def test_idle_worst_rejects(sweep, current, low, high):
     with pytest.raises(MeasureError):
         measure.idle_worst(sweep, current, low, high)
+
+
+# clock_edges
+
+def trapezoid(rise, fall, duty, vdd=1.8, period=1 / 448e6, periods=12, step=2e-12, low=0.0):
+    """A clock of full-swing ramps whose 10 to 90 % times are rise and fall and whose duty cycle at vdd/2 is duty %."""
+    ramp_up, ramp_down = rise / 0.8, fall / 0.8
+    high = duty / 100 * period - ramp_up / 2 - ramp_down / 2
+    corners_t, corners_v = [0.0], [low]
+    for index in range(periods):
+        start = 0.3e-9 + index * period
+        corners_t += [start, start + ramp_up, start + ramp_up + high, start + ramp_up + high + ramp_down]
+        corners_v += [low, vdd, vdd, low]
+    t = np.arange(0, corners_t[-1] + 0.5e-9, step)
+    return t, np.interp(t, corners_t, corners_v)
+
+
+def test_clock_edges_known_answer():
+    rise, fall, duty = measure.clock_edges(*trapezoid(48e-12, 66e-12, 46.5, vdd=1.71), 1.71)
+    assert rise == pytest.approx(48e-12, abs=1e-12)
+    assert fall == pytest.approx(66e-12, abs=1e-12)
+    assert duty == pytest.approx(46.5, abs=0.1)
+
+
+def test_clock_edges_swapped_edges_swap_the_figures():
+    rise, fall, duty = measure.clock_edges(*trapezoid(66e-12, 48e-12, 53.5), 1.8)
+    assert rise == pytest.approx(66e-12, abs=1e-12)
+    assert fall == pytest.approx(48e-12, abs=1e-12)
+    assert duty == pytest.approx(53.5, abs=0.1)
+
+
+def test_clock_edges_follow_vdd():
+    # the same trace read against twice its swing no longer reaches 90 %
+    t, v = trapezoid(60e-12, 60e-12, 50)
+    with pytest.raises(MeasureError):
+        measure.clock_edges(t, v, 3.6)
+
+
+def test_clock_edges_fail_a_runt():
+    t, v = trapezoid(60e-12, 60e-12, 50)
+    middle = (t > 11.3e-9) & (t < 13e-9)
+    v[middle] = np.minimum(v[middle], 1.5)
+    with pytest.raises(MeasureError, match="does not swing"):
+        measure.clock_edges(t, v, 1.8)
+
+
+@pytest.mark.parametrize("level", [0.0, 0.9, 1.8])
+def test_clock_edges_fail_without_edges(level):
+    t = np.linspace(0, 10e-9, 1001)
+    with pytest.raises(MeasureError):
+        measure.clock_edges(t, np.full_like(t, level), 1.8)
+
+
+def test_clock_edges_fail_a_garbled_trace():
+    t, v = trapezoid(60e-12, 60e-12, 50)
+    v[100] = NAN
+    with pytest.raises(MeasureError):
+        measure.clock_edges(t, v, 1.8)
+    with pytest.raises(MeasureError):
+        measure.clock_edges(t[::-1], v, 1.8)
+    with pytest.raises(MeasureError):
+        measure.clock_edges(t, v[:-1], 1.8)
