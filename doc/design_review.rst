@@ -280,8 +280,9 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - The output buffer's edges are two to three times slower than its comment says, and the bias block's
        cascode-gate generator drives nothing.
      - medium
-     - To be fixed in the ring redesign (a tapered buffer with equal edges).
-     - Pending (``outbuf``).
+     - Four tapered stages with a p/n ratio of 3 give equal edges into 100 fF, and the generator is removed.
+     - The ``outbuf`` figures of the ``blocks`` bench (rise, fall, duty cycle and power at ``out``, driven by ring 2
+       with its real loads).
    * - 36
      - At ss, 1.71 V and -40 C the pump's bootstrap buffer trails its output by up to 132 mV at 1.4 V, and the bias
        reference follower has 54 mV of drain room.

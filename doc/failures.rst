@@ -585,3 +585,18 @@ sessions, where the settle bench at tt took 924 s alone and 1499 s under load. T
 stock ngspice 45 ran the reference in 20.3 s but the settle bench in 3424 s, so the settle bench reads 169 reference
 runs against 75. The ring transient of the reference slows less between the two builds than the settling deck,
 for a cause not looked into yet. The budgets stand, and the settle bench's miss is held in ``cpu``.
+
+Output buffer's duty cycle from its input stage
+-----------------------------------------------
+
+The first tapered buffer (input stage 1.2/0.6 um, then a p/n ratio of 3) had equal edges into 100 fF but widened the
+high time of ring 2's tap (``blocks`` bench at tt, worst of ring 2's end bands at vmid: 52.5 % at ``out`` from a
+tap at 51.1 %). Its input threshold sat below mid-supply, where the tap's slow rise (about 170 ps) reached it early. The
+input stage now has the same ratio of 3 at the same gate width (1.35/0.45 um), and the same bench reads 51.0 %.
+
+Bench parameter named after a cell
+----------------------------------
+
+The first ``blocks`` run with the buffer's waveforms stopped in every ring-2 sweep ("Undefined parameter [outbuf]"),
+because the deck's switch parameter had the name of the ``outbuf`` subcircuit. A deck with the parameter renamed runs,
+and the switch is now called ``buffer``.
