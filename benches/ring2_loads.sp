@@ -19,6 +19,7 @@ xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1
 .ic v(xring.n0)=0
 
 xmixer vdd 0 0 ring_out mix mixer
+* outbuf on its own source, so its supply current can be read
 voutbuf vdd_outbuf 0 {vdd}
 xoutbuf vdd_outbuf 0 ring_out out outbuf
 cload out 0 100f

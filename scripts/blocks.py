@@ -36,7 +36,7 @@ COUNT_MARKS = 3
 STAGES = [f"v(xring.n{stage})" for stage in range(5)]
 
 # the outbuf runs take 10 ps steps, because at 20 ps the 10 to 90 % edges, interpolated between time points, read
-# about 6 ps long
+# about 6 ps long. The finer step also reads ring 2's fastest band up to 0.14 % faster than a 20 ps run does.
 OUTBUF_SIGNALS = ["v(ring_out)", "v(out)", "i(voutbuf)"]
 OUTBUF_HZ = 448e6
 OUTBUF_STEP = 10e-12
