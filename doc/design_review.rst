@@ -280,7 +280,7 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - The output buffer's edges are two to three times slower than its comment says, and the bias block's
        cascode-gate generator drives nothing.
      - medium
-     - Four tapered stages with a p/n ratio of 3 give equal edges into 100 fF, and the generator is removed.
+     - Four tapered stages with p/n ratios of 3 to 3.4 give equal edges into 100 fF, and the generator is removed.
      - The ``outbuf`` figures of the ``blocks`` bench (rise, fall, duty cycle and power at ``out``, driven by ring 2
        with its real loads).
    * - 36
