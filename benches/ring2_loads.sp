@@ -4,7 +4,7 @@
 vdd vdd 0 {vdd}
 vbe bias_en_src 0 {vdd}
 rbe bias_en_src bias_en 1k
-xbias vdd 0 bias_en 0 0 vbn vbp vbnc vbpc iref1 iref2 bias
+xbias vdd 0 bias_en 0 0 vbn vbp iref1 iref2 bias
 vi1 iref1 0 1
 vi2 iref2 0 1
 
@@ -19,6 +19,8 @@ xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1
 .ic v(xring.n0)=0
 
 xmixer vdd 0 0 ring_out mix mixer
-xoutbuf vdd 0 ring_out out outbuf
+* outbuf on its own source, so its supply current can be read
+voutbuf vdd_outbuf 0 {vdd}
+xoutbuf vdd_outbuf 0 ring_out out outbuf
 cload out 0 100f
 cw_ring_out ring_out 0 15f
