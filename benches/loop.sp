@@ -89,6 +89,9 @@ cload out 0 100f
 * each filter charged to its ring's start voltage, and each ring started from the same held node
 .ic v(xcore.vctrl1)={vstart1} v(xcore.xlf1.za)={vstart1} v(xcore.vctrl2)={vstart2} v(xcore.xlf2.za)={vstart2}
 .ic v(xcore.xring1.n0)=0 v(xcore.xring2.n0)=0
+.include $ROOT/benches/ring_hold.sp
+xhold1 xcore.xring1.vq xcore.xring1.vpf xcore.xring1.vm xcore.xring1.vnf ring_hold
+xhold2 xcore.xring2.vq xcore.xring2.vpf xcore.xring2.vm xcore.xring2.vnf ring_hold
 .options method=trap klu
 .tran {tstep} {tstop} 0 {tstep}
 

@@ -17,6 +17,8 @@ ren ring_en_src ring_en 1k
 xring vdd 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
 + tap4 tap3 tap2 tap1 ring_out ring
 .ic v(xring.n0)=0
+.include $ROOT/benches/ring_hold.sp
+xhold xring.vq xring.vpf xring.vm xring.vnf ring_hold
 xmnl ring_load ring_out 0 0 sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
 xmpl ring_load ring_out vdd vdd sky130_fd_pr__pfet_01v8 w=1.68 l=0.15 ad=0.4872 as=0.4872 pd=3.94 ps=3.94
 cw_ring_out ring_out 0 15f
