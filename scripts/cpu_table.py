@@ -17,7 +17,7 @@ REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
 # host, the mixer bench took 1.6 to 1.8 reference runs, which also puts its 27 s at about 16 s a reference run. Each
 # budget is its seconds divided by 16.0, rounded down.
 BUDGETS = {"blocks": 56.2, "model": 37.5, "settle": 75.0, "loop": 93.7, "logic": 11.2, "flow": 37.5,
-           "cp": 11.2, "mixer": 11.2, "pfd_slip": 11.2, "bias": 11.2}
+           "cp": 11.2, "mixer": 11.2, "pfd_slip": 11.2, "bias": 11.2, "noise": 18.7}
 
 
 class ReferenceError(ValueError):

@@ -27,15 +27,15 @@ def secant_code(seen, target):
     return int(round(code_a + (1 / target - 1 / f_a) / slope))
 
 
-def band_search(corner, ring, target, vctrl, workers=1):
+def band_search(corner, ring, target, vctrl, workers=1, frequency=None):
     """The code whose frequency at vctrl lies nearest the target. The bank adds capacitance as the code falls, so 1/f
     is close to linear in the code: the first guess interpolates 1/f between the end bands, and each later guess
     extends the line through the two codes nearest the target, kept inside the bracket. Each guess is run with the
     codes on either side of it, side by side on up to workers, so that the bracket mostly closes by the second
-    guess."""
+    guess. frequency(code, vctrl), if given, replaces the ring bench's run."""
     def run_codes(codes):
-        seen.update(zip(codes, parallel([lambda code=code: ring_frequency(corner, ring, code, vctrl)
-                                         for code in codes], workers)))
+        measure_code = frequency or (lambda code, volts: ring_frequency(corner, ring, code, volts))
+        seen.update(zip(codes, parallel([lambda code=code: measure_code(code, vctrl) for code in codes], workers)))
 
     seen = {}
     run_codes([0, 255])

@@ -47,6 +47,14 @@ def test_over_budget_does_not_fail_the_table(tmp_path, capsys):
     assert "| diorc | mixer | tt | 400 | elapsed | 20.0 | 11.2 | over |" in output
 
 
+def test_noise_budget(tmp_path):
+    # 18.7 reference runs of 16 s is 299.2 s
+    bench_run(tmp_path, "noise", "tt", "command.log", "ring1_l1m_dbc = -85\nbench_cpu_s = 299\n")
+    bench_run(tmp_path, "noise", "ff_cold", "command.log", "bench_cpu_s = 300\n")
+    table = {row[2]: row[-2:] for row in cpu_table.rows(tmp_path, 16.0)}
+    assert table == {"tt": ("18.7", "within"), "ff_cold": ("18.7", "over")}
+
+
 def test_the_last_figure_counts(tmp_path):
     bench_run(tmp_path, "settle", "tt", "command.log", "bench_cpu_s = 2000\nbench_cpu_s = 100\n")
     assert cpu_table.rows(tmp_path, 20.0)[0][3] == "100"

@@ -1,0 +1,19 @@
+ring impulse sensitivity, charge kicks into one stage's nodes after a lead-in from the operating point
+.param code=255 vctrl=0.85 tstop=100n tmax=10p n1=30
+.include loads.sp
+.include kicks.sp
+.include $ROOT/benches/band_code.sp
+
+.options method=trap
+.csparam tmax={tmax}
+.csparam tstop={tstop}
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+set numdgt=12
+save v(xring.n0) v(xring.n2) $NODES
+tran $&tmax $&tstop 0 $&tmax
+wrdata kicks.dat v(xring.n0) v(xring.n2) $NODES
+.endc
+.end
