@@ -43,12 +43,14 @@ POINT_STEP = 20e-12
 VCTRL_TOLERANCE = 2e-4
 VCTRL_ROUNDS = 5
 PUSH_VOLTS = 0.05
+STEADY_CYCLES = 3
 
 # kick plan
 STEPS_PER_CYCLE = 200
 LEAD_IN = 50e-9
 GAP_CYCLES = 4
 SETTLE_CYCLES = 1.5
+DRIFT_KNOTS = 25e-9
 KICK_PHASES = 12
 REPEAT_PHASES = 3
 SWITCH_PHASES = 5
@@ -184,39 +186,46 @@ def edge_times(t, v, level, edge="rise"):
     return np.array(refined)
 
 
-def kick_jumps(series, kicks, period, settle=SETTLE_CYCLES):
-    """Jump of the crossing times at each kick (s, positive when the crossings come later), from a straight line of
-    common slope through the settled crossings before and after it, with an offset for each series. Every window must
-    hold at least two crossings of each series, one period apart."""
+def kick_jumps(series, kicks, period, settle=SETTLE_CYCLES, knot_spacing=DRIFT_KNOTS):
+    """Jump of the crossing times at each kick (s, positive when the crossings come later). One least-squares fit
+    takes every settled crossing of the run: an offset for each series, the period, a step at each kick, and the
+    ring's slow drift as a cubic spline in time with knots knot_spacing apart. Every window between kicks must hold at least two crossings of each
+    series, and no crossing may be missing."""
     kicks = np.asarray(kicks, dtype=float)
     if kicks.size < 1 or np.any(np.diff(kicks) <= settle * period):
         raise measure.MeasureError("kicks must rise, each more than the settling time after the last")
     spacing = np.min(np.diff(kicks)) if kicks.size > 1 else (settle + 2) * period
-    jumps = []
-    for index, kick in enumerate(kicks):
-        start = kicks[index - 1] + settle * period if index else kick - max(spacing - settle * period, 3 * period)
-        stop = kicks[index + 1] if index + 1 < kicks.size else kick + spacing
-        rows, times = [], []
-        for number, crossings in enumerate(series):
-            crossings = np.asarray(crossings, dtype=float)
-            before = crossings[(crossings >= start) & (crossings < kick)]
-            after = crossings[(crossings >= kick + settle * period) & (crossings < stop)]
-            for part, name in ((before, "before"), (after, "after")):
-                if part.size < 2:
-                    raise measure.MeasureError(f"kick at {kick:.4g} s: {part.size} crossings of series {number} "
+    first = kicks[0] - max(spacing - settle * period, 3 * period)
+    last = kicks[-1] + spacing
+    rows, times = [], []
+    knots = np.arange(1, int((last - first) / knot_spacing)) * knot_spacing / (last - first)
+    for number, crossings in enumerate(series):
+        crossings = np.asarray(crossings, dtype=float)
+        crossings = crossings[(crossings >= first) & (crossings < last)]
+        for index, kick in enumerate(kicks):
+            stop = kicks[index + 1] if index + 1 < kicks.size else last
+            start = kicks[index - 1] + settle * period if index else first
+            for low, high, name in ((start, kick, "before"), (kick + settle * period, stop, "after")):
+                count = np.count_nonzero((crossings >= low) & (crossings < high))
+                if count < 2:
+                    raise measure.MeasureError(f"kick at {kick:.4g} s: {count} crossings of series {number} "
                                                f"{name} it, needs 2")
-                if np.any(np.abs(np.diff(part) / period - 1) > 0.2):
-                    raise measure.MeasureError(f"kick at {kick:.4g} s: series {number} misses a crossing {name} it")
-            cycles = np.round((np.concatenate([before, after]) - before[0]) / period)
-            for cycle, time, late in zip(cycles, np.concatenate([before, after]),
-                                         [0] * before.size + [1] * after.size):
-                row = [0.0] * len(series) + [cycle, late]
-                row[number] = 1.0
-                rows.append(row)
-                times.append(time - before[0])
-        solution = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0]
-        jumps.append(solution[-1])
-    return np.array(jumps)
+        steps = np.diff(crossings) / period
+        if np.any(np.abs(steps - 1) > 0.2):
+            raise measure.MeasureError(f"series {number} misses a crossing near "
+                                       f"{crossings[np.argmax(np.abs(steps - 1))]:.4g} s")
+        cycles = np.arange(crossings.size)
+        settling = np.zeros(crossings.size, dtype=bool)
+        for kick in kicks:
+            settling |= (crossings >= kick) & (crossings < kick + settle * period)
+        for cycle, time in zip(cycles[~settling], crossings[~settling]):
+            x = (time - first) / (last - first)
+            row = [0.0] * len(series) + [cycle, x ** 2, x ** 3] + [max(x - knot, 0) ** 3 for knot in knots]
+            row[number] = 1.0
+            rows.append(row + [float(time > kick) for kick in kicks])
+            times.append(time - first)
+    solution = np.linalg.lstsq(np.array(rows), np.array(times), rcond=None)[0]
+    return solution[-kicks.size:]
 
 
 def cycle_phases(times, rises, period):
@@ -244,26 +253,26 @@ def kick_plan(period, charge, switch_node=None):
     ring falls on every node alike."""
     kicks = []
     for index in range(KICK_PHASES):
-        for number, node in enumerate(KICK_NODES):
-            kicks.append((node, (index + number / len(KICK_NODES)) / KICK_PHASES, KICK_SMALL * charge, "small"))
-    for index in range(REPEAT_PHASES):
-        for number, node in enumerate(KICK_NODES):
-            phase = (index * KICK_PHASES // REPEAT_PHASES + number / len(KICK_NODES)) / KICK_PHASES
-            kicks.append((node, phase, KICK_LARGE * charge, "large"))
+        phases = [(node, (index + number / len(KICK_NODES)) / KICK_PHASES) for number, node in enumerate(KICK_NODES)]
+        kicks += [(node, phase, KICK_SMALL * charge, "small") for node, phase in phases]
+        # the repeats follow their small kicks at once, so that the ring's drift cannot part their phases
+        if index % (KICK_PHASES // REPEAT_PHASES) == 0:
+            kicks += [(node, phase, KICK_LARGE * charge, "large") for node, phase in phases]
     if switch_node:
         kicks += [(switch_node, (index + 0.5) / SWITCH_PHASES, KICK_SMALL * charge, "small")
                   for index in range(SWITCH_PHASES)]
-    # a kick whose phase is below the last one's waits a cycle more, so kicks stay at least GAP_CYCLES apart
+    # a kick whose phase lies well below the last one's waits a cycle more, so kicks stay about GAP_CYCLES apart
     times, cycles, last = [], 0.0, 0.0
     for _, phase, _, _ in kicks:
-        cycles += GAP_CYCLES + (1 if times and phase < last else 0)
+        cycles += GAP_CYCLES + (1 if times and phase < last - 0.25 else 0)
         times.append(LEAD_IN + (cycles - GAP_CYCLES + phase) * period)
         last = phase
     return kicks, times
 
 
 def kick_sources(kicks, times):
-    """One PWL current source a node, each kick a 15 ps trapezoid of the kick's charge."""
+    """One PWL current source a node, each kick a 15 ps trapezoid of the kick's charge. ngspice joins a top-level
+    source to a node inside the ring by its flattened name (xring.n0), so the ring's netlist needs no probe port."""
     points = {}
     for (node, _, charge, _), centre in zip(kicks, times):
         peak = charge / (2 * KICK_RAMP)
@@ -278,11 +287,11 @@ def kick_sources(kicks, times):
     return "\n".join(lines) + "\n"
 
 
-def linearity_pct(small, large, ratio=KICK_LARGE / KICK_SMALL):
-    """Worst departure of the large kicks' phase shift from the small ones' scaled by the charge ratio, against the
-    largest scaled small shift of the node."""
+def linearity_pct(small, large, reference, ratio=KICK_LARGE / KICK_SMALL):
+    """Worst departure of the large kicks' phase shift from their small partners' scaled by the charge ratio, against
+    the largest of the node's small shifts (reference) scaled alike."""
     small, large = np.asarray(small, dtype=float), np.asarray(large, dtype=float)
-    scale = np.max(np.abs(small)) * ratio
+    scale = np.max(np.abs(reference)) * ratio
     if scale == 0:
         raise measure.MeasureError("no kick moved the phase")
     return float(np.max(np.abs(large - ratio * small)) / scale * 100)
@@ -388,24 +397,30 @@ class Ring:
         self.devices, self.behind = stage_devices(body)
         self.target = TARGETS[ring]
 
-    def point(self, name, code, vctrl, vdd=None, gate=None):
-        params = dict(code=code, vctrl=f"{vctrl:.6f}", settle=POINT_SETTLE, cycles=POINT_CYCLES, tstep=POINT_STEP,
+    def point(self, name, code, vctrl, vdd=None, gate=None, settle=POINT_SETTLE, cycles=POINT_CYCLES):
+        """Frequency, mean gate voltages and mean supply current after the settling time."""
+        params = dict(code=code, vctrl=f"{vctrl:.6f}", settle=settle, cycles=cycles, tstep=POINT_STEP,
                       inject=GATE_INJECT if gate else 0)
         if vdd is not None:
             params["vdd"] = f"{vdd:.4f}"
         gate_line = f"iinject 0 xring.{gate} dc {{inject}}\n" if gate else "* no injection\n"
         _, folder = run_deck(self.corner, f"ring{self.ring}_{name}", "ring_point.sp", params,
                         {"loads.sp": loads(self.ring), "gate.sp": gate_line},
-                        {"$GATES": " ".join(f"v(xring.{node})" for node in self.gates)})
-        names = ["v(xring.n0)"] + [f"v(xring.{node})" for node in self.gates]
+                             {"$GATES": " ".join([f"v(xring.{node})" for node in self.gates] + ["i(vring)"])})
+        names = ["v(xring.n0)", "i(vring)"] + [f"v(xring.{node})" for node in self.gates]
         data = measure.read_wrdata(folder / "point.dat", names)
         t = data["time"]
-        window = t >= POINT_SETTLE
+        window = t >= settle
         level = (vdd or self.corner.vdd) / 2
-        frequency = measure.window_frequencies(t, data["v(xring.n0)"], level, [POINT_SETTLE],
-                                               (t[-1] - POINT_SETTLE) * (1 - 1e-9), 0)[0]
+        frequency = measure.window_frequencies(t, data["v(xring.n0)"], level, [settle],
+                                               (t[-1] - settle) * (1 - 1e-9), 0)[0]
         volts = {node: float(np.mean(data[f"v(xring.{node})"][window])) for node in self.gates}
-        return frequency, volts
+        return frequency, volts, -float(np.mean(data["i(vring)"][window]))
+
+    def steady(self, name, vctrl, **options):
+        """A point run with a settling time as long as the kick run's lead-in, because the short runs of the search
+        read up to half a percent fast while the ring's start-up tail dies away."""
+        return self.point(name, self.code, vctrl, settle=LEAD_IN, cycles=STEADY_CYCLES, **options)
 
     def lock(self):
         self.code, f_mid = band_search(self.corner, self.ring, self.target, VMID, workers=WORKERS,
@@ -413,7 +428,7 @@ class Ring:
         seen = [(VMID, f_mid)]
         vctrl = VMID + 0.05 if f_mid < self.target else VMID - 0.05
         for round_ in range(VCTRL_ROUNDS):
-            frequency, volts = self.point(f"vctrl{round_}", self.code, vctrl)
+            frequency = self.point(f"vctrl{round_}", self.code, vctrl)[0]
             seen.append((vctrl, frequency))
             if abs(frequency / self.target - 1) < VCTRL_TOLERANCE:
                 break
@@ -427,8 +442,20 @@ class Ring:
         else:
             raise BenchError(f"ring {self.ring}: vctrl did not reach {self.target / 1e6:.1f} MHz in {VCTRL_ROUNDS} "
                              "rounds")
+
+        # one more secant step on the settled ring, along the slope of the last two short runs
+        (v_a, f_a), (v_b, f_b) = seen[-2:]
+        frequency, volts, current = self.steady("steady0", vctrl)
+        if abs(frequency / self.target - 1) >= VCTRL_TOLERANCE:
+            vctrl += (self.target - frequency) * (v_b - v_a) / (f_b - f_a)
+            if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
+                raise BenchError(f"ring {self.ring}: the settled ring needs {vctrl:.3f} V")
+            frequency, volts, current = self.steady("steady1", vctrl)
+        if current <= 0:
+            raise BenchError(f"ring {self.ring} draws no current")
         self.vctrl, self.frequency, self.gate_volts = vctrl, frequency, volts
         self.period = 1 / frequency
+        self.charge = current / STAGES * self.period
 
     def switch_node(self):
         """The c node of the largest band unit on stage 0 that the lock code switches in, if any."""
@@ -439,29 +466,7 @@ class Ring:
                 switched.append((int(bit.group(1)), node))
         return max(switched)[1] if switched else None
 
-    def steady(self):
-        """Period at the end of a lead-in as long as the kick run's, where the short lock-point runs still read a
-        little fast, and the charge swing of one stage (the ring's mean supply current over five stages, times the
-        period)."""
-        _, folder = run_deck(self.corner, f"ring{self.ring}_steady", "ring_point.sp",
-                             dict(code=self.code, vctrl=f"{self.vctrl:.6f}", settle=LEAD_IN, cycles=2,
-                                  tstep=POINT_STEP, inject=0),
-                             {"loads.sp": loads(self.ring), "gate.sp": "* no injection\n"},
-                             {"$GATES": "i(vring)"})
-        data = measure.read_wrdata(folder / "point.dat", ["v(xring.n0)", "i(vring)"])
-        t = data["time"]
-        rises = measure.crossings(t, data["v(xring.n0)"], self.corner.vdd / 2, "rise")
-        rises = rises[rises >= LEAD_IN - 4 * self.period]
-        if rises.size < 4:
-            raise measure.MeasureError(f"ring {self.ring}: {rises.size} rising crossings after the lead-in")
-        period = float(np.mean(np.diff(rises)))
-        current = -float(np.mean(data["i(vring)"][t >= LEAD_IN - 4 * self.period]))
-        if current <= 0:
-            raise BenchError(f"ring {self.ring} draws no current")
-        return period, current / STAGES * period
-
     def kicks(self):
-        self.period, self.charge = self.steady()
         self.switch = self.switch_node()
         plan, times = kick_plan(self.period, self.charge, self.switch)
         stop = times[-1] + (GAP_CYCLES + 1.5) * self.period
@@ -475,18 +480,15 @@ class Ring:
                              tmax=f"{self.period / STEPS_PER_CYCLE:.4g}"),
                         {"loads.sp": loads(self.ring), "kicks.sp": kick_sources(plan, times)},
                         {"$NODES": " ".join(names)})
+        self.read_kicks(folder, plan, times, names)
+
+    def read_kicks(self, folder, plan, times, names):
         data = measure.read_wrdata(folder / "kicks.dat", ["v(xring.n0)", "v(xring.n2)"] + names)
         t = data["time"]
         level = self.corner.vdd / 2
         rises = edge_times(t, data["v(xring.n0)"], level, "rise")
         series = [edge_times(t, data["v(xring.n2)"], level, edge) for edge in ("rise", "fall")]
 
-        # the lock point's short runs read a little fast, so the kicks are read against the lead-in's own period
-        lead = rises[(rises > LEAD_IN / 2) & (rises < times[0])]
-        if lead.size < 4:
-            raise measure.MeasureError(f"ring {self.ring}: {lead.size} rising crossings in the lead-in")
-        self.period = float(np.mean(np.diff(lead[-4:])))
-        self.frequency = 1 / self.period
         jumps = kick_jumps(series, times, self.period)
         phases = cycle_phases(times, rises, self.period)
         shift = -2 * np.pi * jumps / self.period
@@ -497,8 +499,8 @@ class Ring:
             large = [i for i, kick in enumerate(plan) if kick[0] == node and kick[3] == "large"]
             self.isf[node] = (phases[small], shift[small] / np.array([plan[i][2] for i in small]))
             if large:
-                pairs = [min(small, key=lambda i: abs(plan[i][1] - plan[j][1])) for j in large]
-                linearity.append(linearity_pct(shift[pairs], shift[large]))
+                pairs = [[i for i in small if plan[i][1] == plan[j][1]][0] for j in large]
+                linearity.append(linearity_pct(shift[pairs], shift[large], shift[small]))
         self.linearity = max(linearity)
 
         # bias points: one steady cycle before the first kick
@@ -509,11 +511,11 @@ class Ring:
         for node, top in self.sampled.items():
             self.bias[node] = (np.zeros(SAMPLE_PHASES) if top == "0"
                                else np.interp(sample_times, t, data[saved(top)]))
-        with open(folder / "isf.txt", "w") as handle:
-            handle.write("node phase rad_per_fc\n")
-            for node, (phase, value) in self.isf.items():
-                for p, g in sorted(zip(phase, value)):
-                    handle.write(f"{node} {p:.4f} {g * 1e-15:.6g}\n")
+        with open(folder / "kicks.txt", "w") as handle:
+            handle.write("node size charge_fc time_ns phase shift_mrad rad_per_fc\n")
+            for (node, _, charge, size), time, phase, value in zip(plan, times, phases, shift):
+                handle.write(f"{node} {size} {charge * 1e15:.4f} {time * 1e9:.4f} {phase:.4f} {value * 1e3:.4f} "
+                             f"{value / charge * 1e-15:.6g}\n")
 
     def sensitivity(self, node):
         """Impulse sensitivity (rad/C) of a node at the sample phases; a supply has none, and a switch behind an
@@ -557,13 +559,12 @@ class Ring:
                            for device in self.devices])
 
     def gate_jobs(self):
-        return [lambda node=node: self.point(f"inject_{node}", self.code, self.vctrl, gate=node)
-                for node in self.gates]
+        return [lambda node=node: self.steady(f"inject_{node}", self.vctrl, gate=node) for node in self.gates]
 
     def gate_gains(self, results):
         """Frequency against each gate node's voltage, from a dc current into the node."""
         self.gains = {}
-        for node, (frequency, volts) in zip(self.gates, results):
+        for node, (frequency, volts, _) in zip(self.gates, results):
             shift = volts[node] - self.gate_volts[node]
             if abs(shift) < 1e-4:
                 raise BenchError(f"ring {self.ring}: {GATE_INJECT * 1e6:g} uA moved {node} by {shift * 1e3:.3f} mV")
@@ -578,7 +579,7 @@ class Ring:
         self.bias_l = bias_phase_noise(self.bias_frequency, density)
 
     def push_jobs(self):
-        return [lambda vdd=vdd: self.point(f"vdd{vdd:.3f}", self.code, self.vctrl, vdd=vdd)[0]
+        return [lambda vdd=vdd: self.steady(f"vdd{vdd:.3f}", self.vctrl, vdd=vdd)[0]
                 for vdd in (self.corner.vdd + PUSH_VOLTS, self.corner.vdd - PUSH_VOLTS)]
 
     def pushing(self, results):

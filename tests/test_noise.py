@@ -30,7 +30,7 @@ def test_kick_jumps_both_signs():
 
 
 def test_kick_jumps_in_a_drifting_ring():
-    # a period that moves by 1 ppm a cycle stays out of the jumps to a few fs
+    # a period that moves by 1 ppm a cycle stays out of the jumps to a few fs, and so does a slow exponential tail
     kicks = [10e-9 + i * 4 * PERIOD + 0.9e-9 for i in range(4)]
     jumps = [0.3e-12, -0.3e-12, 0.3e-12, -0.3e-12]
     base = crossing_list(kicks, jumps)
@@ -38,6 +38,8 @@ def test_kick_jumps_in_a_drifting_ring():
     drifting = base + 1e-6 * PERIOD * cycles ** 2 / 2
     found = noise.kick_jumps([drifting], kicks, PERIOD)
     assert found == pytest.approx(jumps, abs=0.01e-12)
+    tail = base + 3e-12 * np.exp(-base / 30e-9)
+    assert noise.kick_jumps([tail], kicks, PERIOD) == pytest.approx(jumps, abs=0.01e-12)
 
 
 def test_kick_without_crossings_fails():
@@ -71,7 +73,7 @@ def test_kick_plan_spacing_and_sources():
     kicks, times = noise.kick_plan(PERIOD, 300e-15, "c7_0")
     assert len(kicks) == 3 * (noise.KICK_PHASES + noise.REPEAT_PHASES) + noise.SWITCH_PHASES
     gaps = np.diff(times)
-    assert np.all(gaps >= noise.GAP_CYCLES * PERIOD * (1 - 1e-9))
+    assert np.all(gaps >= (noise.GAP_CYCLES - 0.25) * PERIOD)
     phases = noise.cycle_phases(times, noise.LEAD_IN + PERIOD * np.arange(400), PERIOD)
     assert phases == pytest.approx([kick[1] for kick in kicks], abs=1e-9)
     assert {kick[3] for kick in kicks} == {"small", "large"}
@@ -87,10 +89,13 @@ def test_kick_plan_spacing_and_sources():
 
 def test_linearity():
     small = np.array([0.1, -0.2, 0.4])
-    assert noise.linearity_pct(small, 2 * small) == pytest.approx(0)
-    assert noise.linearity_pct(small, 2 * small + [0, 0, 0.08]) == pytest.approx(10)
+    node = np.array([0.1, -0.2, 0.4, -0.8, 0.05])
+    assert noise.linearity_pct(small, 2 * small, node) == pytest.approx(0)
+    # departures are read against the node's largest shift, not the largest of the pairs
+    assert noise.linearity_pct(small, 2 * small + [0, 0.16, 0], node) == pytest.approx(10)
+    assert noise.linearity_pct(small, 2 * small - [0, 0.16, 0], node) == pytest.approx(10)
     with pytest.raises(measure.MeasureError):
-        noise.linearity_pct([0, 0], [0, 0])
+        noise.linearity_pct([0, 0], [0, 0], [0, 0])
 
 
 def test_white_and_flicker_split():
