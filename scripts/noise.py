@@ -29,7 +29,7 @@ RING_INSTANCE = ["vdd_ring", "0", "ring_en", "vctrl", "vbn", "vbp", "band7", "ba
 # Gate nodes of the shared bias path that the ring may have. A redesign that filters the fixed and temperature
 # shares adds vpf and vnf beside the unfiltered vctrl path's vp and vn; every one found in the netlist is measured.
 GATE_NODES = ("vp", "vpf", "vn", "vnf")
-GATE_INJECT = 4e-6
+GATE_INJECT = 1e-6
 
 # stage 0 stands for all five
 OUTPUT_NODE = "n0"
@@ -38,8 +38,10 @@ VCTRL_RANGE = (0.4, 1.3)
 
 # lock point
 POINT_SETTLE = 15e-9
-POINT_CYCLES = 8
+POINT_CYCLES = 4
 POINT_STEP = 20e-12
+# about 50 steps a cycle, enough to pick a band and start the control search
+SEARCH_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-4
 VCTRL_ROUNDS = 5
 PUSH_VOLTS = 0.05
@@ -356,6 +358,20 @@ def dbc(value):
     return 10 * math.log10(value)
 
 
+def gate_gains(gates, reference, injected):
+    """Frequency against each gate node's voltage with the others held (Hz/V). A current into one gate also moves
+    the others (vn follows vp through its copy device), so the partial gains solve one linear system: each injected
+    run's frequency shift is the sum of every gate's shift times its gain."""
+    frequency, volts = reference
+    shifts = np.array([[run_volts[node] - volts[node] for node in gates] for _, run_volts in injected])
+    moves = np.array([run_frequency - frequency for run_frequency, _ in injected])
+    if shifts.shape != (len(gates), len(gates)):
+        raise measure.MeasureError(f"{len(injected)} injected runs for {len(gates)} gate nodes")
+    if np.any(np.abs(np.diag(shifts)) < 1e-4) or abs(np.linalg.det(shifts)) < 1e-6 ** len(gates):
+        raise measure.MeasureError("an injected current did not move its own gate node on its own")
+    return dict(zip(gates, np.linalg.solve(shifts, moves)))
+
+
 def worst_ring(figures, name="l1m_dbc"):
     """The ring with the highest (worst) phase noise figure, and the figure."""
     values = {ring: figures[f"ring{ring}_{name}"] for ring in RINGS}
@@ -397,9 +413,10 @@ class Ring:
         self.devices, self.behind = stage_devices(body)
         self.target = TARGETS[ring]
 
-    def point(self, name, code, vctrl, vdd=None, gate=None, settle=POINT_SETTLE, cycles=POINT_CYCLES):
+    def point(self, name, code, vctrl, vdd=None, gate=None, settle=POINT_SETTLE, cycles=POINT_CYCLES,
+              step=POINT_STEP):
         """Frequency, mean gate voltages and mean supply current after the settling time."""
-        params = dict(code=code, vctrl=f"{vctrl:.6f}", settle=settle, cycles=cycles, tstep=POINT_STEP,
+        params = dict(code=code, vctrl=f"{vctrl:.6f}", settle=settle, cycles=cycles, tstep=step,
                       inject=GATE_INJECT if gate else 0)
         if vdd is not None:
             params["vdd"] = f"{vdd:.4f}"
@@ -424,11 +441,12 @@ class Ring:
 
     def lock(self):
         self.code, f_mid = band_search(self.corner, self.ring, self.target, VMID, workers=WORKERS,
-                                       frequency=lambda code, vctrl: self.point(f"band{code}", code, vctrl)[0])
+                                       frequency=lambda code, vctrl: self.point(f"band{code}", code, vctrl,
+                                                                                        step=SEARCH_STEP)[0])
         seen = [(VMID, f_mid)]
         vctrl = VMID + 0.05 if f_mid < self.target else VMID - 0.05
         for round_ in range(VCTRL_ROUNDS):
-            frequency = self.point(f"vctrl{round_}", self.code, vctrl)[0]
+            frequency = self.point(f"vctrl{round_}", self.code, vctrl, step=SEARCH_STEP)[0]
             seen.append((vctrl, frequency))
             if abs(frequency / self.target - 1) < VCTRL_TOLERANCE:
                 break
@@ -559,16 +577,14 @@ class Ring:
                            for device in self.devices])
 
     def gate_jobs(self):
-        return [lambda node=node: self.steady(f"inject_{node}", self.vctrl, gate=node) for node in self.gates]
+        """Short runs at the lock point, one plain and one with a current into each gate node. Their start-up is
+        alike, so the differences need no long settling."""
+        return [lambda: self.point("reference", self.code, self.vctrl)] + [
+            lambda node=node: self.point(f"inject_{node}", self.code, self.vctrl, gate=node) for node in self.gates]
 
     def gate_gains(self, results):
-        """Frequency against each gate node's voltage, from a dc current into the node."""
-        self.gains = {}
-        for node, (frequency, volts, _) in zip(self.gates, results):
-            shift = volts[node] - self.gate_volts[node]
-            if abs(shift) < 1e-4:
-                raise BenchError(f"ring {self.ring}: {GATE_INJECT * 1e6:g} uA moved {node} by {shift * 1e3:.3f} mV")
-            self.gains[node] = (frequency - self.frequency) / shift
+        reference, injected = results[0], results[1:]
+        self.gains = gate_gains(self.gates, reference[:2], [run[:2] for run in injected])
 
     def bias_noise(self):
         terms = " + ".join(f"({gain:.6g})*v(xring.{node})" for node, gain in self.gains.items())
@@ -579,7 +595,7 @@ class Ring:
         self.bias_l = bias_phase_noise(self.bias_frequency, density)
 
     def push_jobs(self):
-        return [lambda vdd=vdd: self.steady(f"vdd{vdd:.3f}", self.vctrl, vdd=vdd)[0]
+        return [lambda vdd=vdd: self.point(f"vdd{vdd:.3f}", self.code, self.vctrl, vdd=vdd)[0]
                 for vdd in (self.corner.vdd + PUSH_VOLTS, self.corner.vdd - PUSH_VOLTS)]
 
     def pushing(self, results):
@@ -651,8 +667,8 @@ def run(corner, arguments):
     results = parallel(jobs, WORKERS)[len(rings):]
     for ring in rings:
         ring.pushing(results[:2])
-        ring.gate_gains(results[2:2 + len(ring.gates)])
-        results = results[2 + len(ring.gates):]
+        ring.gate_gains(results[2:3 + len(ring.gates)])
+        results = results[3 + len(ring.gates):]
     parallel([ring.device_noise for ring in rings] + [ring.bias_noise for ring in rings], WORKERS)
 
     figures = {}

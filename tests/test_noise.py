@@ -167,6 +167,28 @@ def test_worst_ring_in_both_orders(one, two, worst):
     assert noise.worst_ring({"ring1_l1m_dbc": one, "ring2_l1m_dbc": two}) == (worst, max(one, two))
 
 
+def test_gate_gains_with_coupled_gates():
+    # a current into vp drags vn down through its copy device; the partial gains must come out as set
+    gains = {"vp": -1.6e9, "vn": 2.5e9}
+    runs = {"vp": {"vp": 3e-3, "vn": -2e-3}, "vn": {"vp": -1e-5, "vn": 1.9e-3}}
+    reference = (480e6, {"vp": 1.13, "vn": 0.80})
+    injected = [(480e6 + sum(gains[node] * runs[gate][node] for node in gains),
+                 {node: reference[1][node] + runs[gate][node] for node in gains}) for gate in ("vp", "vn")]
+    found = noise.gate_gains(["vp", "vn"], reference, injected)
+    assert found["vp"] == pytest.approx(gains["vp"]) and found["vn"] == pytest.approx(gains["vn"])
+    # read one gate at a time, vp's gain would be off by more than a factor of 2
+    assert (injected[0][0] - 480e6) / 3e-3 / gains["vp"] > 2
+
+
+def test_gate_that_does_not_move_fails():
+    reference = (480e6, {"vp": 1.13, "vn": 0.80})
+    injected = [(470e6, {"vp": 1.13, "vn": 0.79}), (490e6, {"vp": 1.13, "vn": 0.81})]
+    with pytest.raises(measure.MeasureError):
+        noise.gate_gains(["vp", "vn"], reference, injected)
+    with pytest.raises(measure.MeasureError):
+        noise.gate_gains(["vp", "vn"], reference, injected[:1])
+
+
 def test_offsets_outside_the_sweep_fail():
     frequency = np.logspace(4, 7, 31)
     with pytest.raises(measure.MeasureError):
