@@ -40,7 +40,7 @@ VCTRL_RANGE = (0.4, 1.3)
 POINT_SETTLE = 15e-9
 POINT_CYCLES = 4
 POINT_STEP = 20e-12
-# about 50 steps a cycle, enough to pick a band and start the control search
+# about 50 steps a cycle, enough to pick a band, start the control search and take differences at one point
 SEARCH_STEP = 40e-12
 VCTRL_TOLERANCE = 2e-4
 VCTRL_ROUNDS = 5
@@ -49,13 +49,13 @@ STEADY_CYCLES = 3
 
 # kick plan
 STEPS_PER_CYCLE = 200
-LEAD_IN = 50e-9
+LEAD_IN = 40e-9
 GAP_CYCLES = 4
 SETTLE_CYCLES = 1.5
 DRIFT_KNOTS = 25e-9
-KICK_PHASES = 12
-REPEAT_PHASES = 3
-SWITCH_PHASES = 5
+KICK_PHASES = 11
+REPEAT_PHASES = 2
+SWITCH_PHASES = 4
 KICK_SMALL = 0.005
 KICK_LARGE = 0.01
 KICK_RAMP = 5e-12
@@ -258,7 +258,7 @@ def kick_plan(period, charge, switch_node=None):
         phases = [(node, (index + number / len(KICK_NODES)) / KICK_PHASES) for number, node in enumerate(KICK_NODES)]
         kicks += [(node, phase, KICK_SMALL * charge, "small") for node, phase in phases]
         # the repeats follow their small kicks at once, so that the ring's drift cannot part their phases
-        if index % (KICK_PHASES // REPEAT_PHASES) == 0:
+        if index in range(0, REPEAT_PHASES * (KICK_PHASES // REPEAT_PHASES), KICK_PHASES // REPEAT_PHASES):
             kicks += [(node, phase, KICK_LARGE * charge, "large") for node, phase in phases]
     if switch_node:
         kicks += [(switch_node, (index + 0.5) / SWITCH_PHASES, KICK_SMALL * charge, "small")
@@ -461,19 +461,19 @@ class Ring:
             raise BenchError(f"ring {self.ring}: vctrl did not reach {self.target / 1e6:.1f} MHz in {VCTRL_ROUNDS} "
                              "rounds")
 
-        # one more secant step on the settled ring, along the slope of the last two short runs
+        # One more secant step on the settled ring, along the slope of the last two short runs. It is not run again:
+        # the kick run's lead-in gives the frequency that is reported.
         (v_a, f_a), (v_b, f_b) = seen[-2:]
-        frequency, volts, current = self.steady("steady0", vctrl)
+        frequency, _, current = self.steady("steady", vctrl)
         if abs(frequency / self.target - 1) >= VCTRL_TOLERANCE:
             vctrl += (self.target - frequency) * (v_b - v_a) / (f_b - f_a)
             if not VCTRL_RANGE[0] <= vctrl <= VCTRL_RANGE[1]:
                 raise BenchError(f"ring {self.ring}: the settled ring needs {vctrl:.3f} V")
-            frequency, volts, current = self.steady("steady1", vctrl)
         if current <= 0:
             raise BenchError(f"ring {self.ring} draws no current")
-        self.vctrl, self.frequency, self.gate_volts = vctrl, frequency, volts
-        self.period = 1 / frequency
-        self.charge = current / STAGES * self.period
+        self.vctrl = vctrl
+        self.period = 1 / self.target
+        self.charge = current / STAGES / frequency
 
     def switch_node(self):
         """The c node of the largest band unit on stage 0 that the lock code switches in, if any."""
@@ -507,6 +507,11 @@ class Ring:
         rises = edge_times(t, data["v(xring.n0)"], level, "rise")
         series = [edge_times(t, data["v(xring.n2)"], level, edge) for edge in ("rise", "fall")]
 
+        lead = rises[(rises > LEAD_IN / 2) & (rises < times[0])]
+        if lead.size < 4:
+            raise measure.MeasureError(f"ring {self.ring}: {lead.size} rising crossings in the lead-in")
+        self.frequency = 1 / float(np.mean(np.diff(lead[-4:])))
+        self.period = 1 / self.frequency
         jumps = kick_jumps(series, times, self.period)
         phases = cycle_phases(times, rises, self.period)
         shift = -2 * np.pi * jumps / self.period
@@ -579,8 +584,9 @@ class Ring:
     def gate_jobs(self):
         """Short runs at the lock point, one plain and one with a current into each gate node. Their start-up is
         alike, so the differences need no long settling."""
-        return [lambda: self.point("reference", self.code, self.vctrl)] + [
-            lambda node=node: self.point(f"inject_{node}", self.code, self.vctrl, gate=node) for node in self.gates]
+        return [lambda: self.point("reference", self.code, self.vctrl, step=SEARCH_STEP)] + [
+            lambda node=node: self.point(f"inject_{node}", self.code, self.vctrl, gate=node, step=SEARCH_STEP)
+            for node in self.gates]
 
     def gate_gains(self, results):
         reference, injected = results[0], results[1:]
@@ -595,7 +601,7 @@ class Ring:
         self.bias_l = bias_phase_noise(self.bias_frequency, density)
 
     def push_jobs(self):
-        return [lambda vdd=vdd: self.point(f"vdd{vdd:.3f}", self.code, self.vctrl, vdd=vdd)[0]
+        return [lambda vdd=vdd: self.point(f"vdd{vdd:.3f}", self.code, self.vctrl, vdd=vdd, step=SEARCH_STEP)[0]
                 for vdd in (self.corner.vdd + PUSH_VOLTS, self.corner.vdd - PUSH_VOLTS)]
 
     def pushing(self, results):
