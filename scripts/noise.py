@@ -2,7 +2,6 @@ import argparse
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 

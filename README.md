@@ -186,6 +186,78 @@ up by about 960 ppm and ring 2 by about 740 ppm over the 1.2 us after the operat
 follow that drift by lowering their control voltages, and the model, which starts from settled rings, does not.
 Its source is not found yet (the bias loop's dominant-pole capacitor is one candidate).
 
+### Ring phase noise
+
+ngspice has no periodic noise analysis, so the `noise` bench estimates each ring's phase noise on the schematic from
+impulse sensitivities and .noise. Each ring runs with its real loads at the top of its range (ring 1 at 480 MHz, ring
+2 at 448 MHz), where the bank adds the least capacitance and a given noise charge moves the phase furthest. Its band
+comes from the band search at vmid, and its control voltage from a secant search corrected once on a ring settled for
+40 ns.
+
+One transient a ring, from the operating point at 200 steps a cycle, kicks stage 0's output node (n0), header source
+(h0) and footer source (s0) with 15 ps charge pulses of 0.5 % of the stage's charge swing at 11 phases each. Two of
+those phases are kicked again at 1 %, which gives the linearity figure, and the node behind the largest band unit that
+the code switches in is kicked at 4 phases. Each phase shift is the step in the crossing times of n2 at the kick,
+fitted together with the ring's slow drift. The same transient gives every terminal voltage of the stage's devices at
+24 phases of one cycle, and .noise of a copy of each device held at those voltages gives its drain current noise,
+split into white and 1/f parts. A device's sensitivity is that of its drain node less that of its source node. The
+five stages are identical, so stage 0 is counted five times. Gate noise and the tap inverters' own noise are left out,
+and a switch behind a unit that is switched out takes the output node's sensitivity, an upper bound for a device that
+carries no current.
+
+The bias path (bias core, the ring's mirror diodes and its current shares) is common to all five stages and moves the
+frequency directly. It is measured apart, as .noise at the operating point of the sum of the gate nodes' voltages
+(vp and vn, and vpf and vnf once they exist), each weighted by the ring's frequency gain to that node with the other
+gates held. A current of 1 uA into each gate node in turn gives those gains. vn follows vp through its copy device, so
+the gains are solved from all the injected runs together. Each corner's run folder holds `ringN_noise_curve.txt`,
+L(f) by source, for the plot.
+
+The figures below are from `signoff sim signoff/diorc.toml noise` at each corner, run alone on this kind of machine
+(schematic). The frequency is read 32 to 40 ns after the start, where the ring still runs up to 0.3 % fast. The
+reference run took 11.6 s of CPU beside them, which puts the bench at 16.0 to 17.8 reference runs.
+
+| Figure | Ring | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Band code | 1 | 218 | 249 | 171 |
+| Band code | 2 | 192 | 230 | 130 |
+| Control voltage (V) | 1 | 0.925 | 0.975 | 0.875 |
+| Control voltage (V) | 2 | 0.915 | 0.997 | 0.886 |
+| Frequency after the lead-in (MHz) | 1 | 480.7 | 481.3 | 480.6 |
+| Frequency after the lead-in (MHz) | 2 | 448.5 | 448.8 | 448.5 |
+| L(10 kHz), total (dBc/Hz) | 1 | -27.2 | -29.0 | -25.8 |
+| L(10 kHz), total (dBc/Hz) | 2 | -27.7 | -29.4 | -26.5 |
+| L(100 kHz), total (dBc/Hz) | 1 | -55.3 | -57.0 | -54.1 |
+| L(100 kHz), total (dBc/Hz) | 2 | -55.8 | -57.3 | -54.8 |
+| L(1 MHz), total (dBc/Hz) | 1 | -82.0 | -83.1 | -81.4 |
+| L(1 MHz), total (dBc/Hz) | 2 | -82.5 | -83.4 | -81.9 |
+| L(1 MHz), stages (dBc/Hz) | 1 | -100.7 | -102.1 | -101.5 |
+| L(1 MHz), stages (dBc/Hz) | 2 | -102.2 | -102.4 | -100.6 |
+| L(1 MHz), bias path (dBc/Hz) | 1 | -82.1 | -83.2 | -81.4 |
+| L(1 MHz), bias path (dBc/Hz) | 2 | -82.5 | -83.4 | -82.0 |
+| L(10 MHz), total (dBc/Hz) | 1 | -109.1 | -110.2 | -108.5 |
+| L(10 MHz), total (dBc/Hz) | 2 | -109.6 | -110.5 | -108.9 |
+| Stages' flicker corner (kHz) | 1 | 281 | 151 | 329 |
+| Stages' flicker corner (kHz) | 2 | 188 | 171 | 390 |
+| Footers' share of the stages at 1 MHz (%) | 1 | 84 | 80 | 82 |
+| Footers' share of the stages at 1 MHz (%) | 2 | 71 | 77 | 79 |
+| Headers' share (%) | 1 | 8 | 11 | 6 |
+| Headers' share (%) | 2 | 8 | 11 | 4 |
+| Band switches' share (%) | 1 | 2.9 | 0.0 | 7.4 |
+| Band switches' share (%) | 2 | 14.4 | 4.2 | 13.5 |
+| Kick linearity, worst departure (%) | 1 | 14.9 | 16.0 | 8.3 |
+| Kick linearity, worst departure (%) | 2 | 11.5 | 14.5 | 9.0 |
+| Gain to vp, vn held (MHz/V) | 1 | -1663 | -1136 | -1707 |
+| Gain to vp, vn held (MHz/V) | 2 | -1637 | -1178 | -1942 |
+| Gain to vn, vp held (MHz/V) | 1 | 2460 | 1962 | 3199 |
+| Gain to vn, vp held (MHz/V) | 2 | 2290 | 1854 | 2821 |
+| Supply pushing (MHz/V) | 1 | -203 | -97 | -268 |
+| Supply pushing (MHz/V) | 2 | -186 | -91 | -235 |
+| Bench CPU (s) | both | 196 | 186 | 207 |
+
+The specification's -99 dBc/Hz at 1 MHz (rows ring1_noise and ring2_noise) is missed at every corner by 15.6 to 17.6 dB,
+and the bias path alone accounts for it. The stages alone meet it by 1.6 to 3.4 dB, and most of their noise is the
+footers' flicker.
+
 ### CPU
 
 `.ci/run` first makes the reference run, a short transient of a frozen copy of ring 2 and its bias at tt on one
@@ -206,6 +278,7 @@ with the stock ngspice 45, and the figures are in reference runs:
 | mixer | 11.2 | 3.9 (80 s) | 3.9 (78 s) | 4.3 (87 s) |
 | pfd_slip | 11.2 | 10.3 (210 s) | 9.3 (188 s) | 7.1 (144 s) |
 | bias | 11.2 | 4.0 (81 s) | 4.9 (99 s) | 7.3 (147 s) |
+| noise | 18.7 | not in that run | | |
 | model, rerun by the pump2_units fault | 37.5 | 41.5 (841 s) | 32.0 (648 s) | 33.6 (680 s) |
 
 The whole `.ci/run` took 70 minutes and 404 minutes of CPU on 8 cores, with nothing else on the machine. Its longest
