@@ -20,6 +20,16 @@ SWEEP_SPAN = 1.11
 SWEEP_MARGIN = 1.03
 SWEEP_LEAST_PERIODS = 1
 
+# step sweep: windows of 1.4 periods, and the codes at a quarter, half and three quarters of each part measured again
+# after the part, each reached from the code below as in the sweep. The step is a ratio of capacitances and the same at
+# 0.4 and 1.3 V to within 0.01 %, so only the 1.3 V sweep carries the longer windows and the repeats; the 0.4 V sweep
+# keeps one-period windows for the overlap. A repeat's code below is reached by a switch of up to 96 units, and the
+# ring settles from that for tens of ns, so the repeats' spread bounds the step's resolution from above.
+STEP_VCTRL = 1.3
+STEP_SPAN = 1.4
+STEP_LEAST_PERIODS = 3
+STEP_REPEATS = 3
+
 # rough end-band runs that size the sweep windows: code 0 from the start, then code 255
 ROUGH_SWITCH = 25e-9
 ROUGH_SETTLE = 3.5e-9
@@ -66,35 +76,46 @@ def band_period(ends, code):
     return slowest + (fastest - slowest) * code / 255
 
 
-def switch_settle(code, period):
+def switch_settle(code, period, previous=None):
     """Time from a code's switch to its first usable period. The largest bit that changes sets it: its inverter drives
     2^b switch gates, about 1 ns of edge at bit 7, and after a switch of bit 5 or above the ring needs about half a
-    period more to even out its stages."""
-    if code == 0:
+    period more to even out its stages. The code before is code - 1 unless given."""
+    previous = code - 1 if previous is None else previous
+    if code == previous or previous < 0:
         return 0.0
-    units = (code ^ (code - 1)) + 1 >> 1
+    units = 1 << (code ^ previous).bit_length() - 1
     return 0.2e-9 + 8e-12 * units + 0.5 * period * min(units / 32, 1)
 
 
-def sweep_plan(ends, first, codes=SWEEP_CODES):
+def sweep_plan(ends, first, codes=SWEEP_CODES, span=SWEEP_SPAN, repeats=0):
     """Band schedule, measuring windows and maximum time step of the part that measures codes first to
-    first + codes - 1. A part after the first holds the code below during its start, so its first code is reached by a
-    switch as in one long sweep. Each window runs from the code's settle for SWEEP_SPAN of its estimated period."""
+    first + codes - 1, then measures again the code at each of repeats equal divisions of the part, each after the
+    code below it. A part after the
+    first holds the code below during its start, so its first code is reached by a switch as in one long sweep. Each
+    window runs from the code's settle for span of its estimated period."""
     if not 0 <= first < first + codes <= 256:
         raise BenchError(f"codes {first} to {first + codes - 1} do not fit the bank")
+    if not 0 <= repeats < codes:
+        raise BenchError(f"{repeats} repeated codes do not fit a part of {codes}")
     hold = max(first - 1, 0)
     schedule = [(0.0, hold)]
     windows = []
     time = SWEEP_START
-    for code in range(first, first + codes):
+    previous = hold
+    visits = list(range(first, first + codes))
+    for index in range(1, repeats + 1):
+        code = first + codes * index // (repeats + 1)
+        visits += [code - 1, code]
+    for code in visits:
         period = band_period(ends, code) * SWEEP_MARGIN
         settle = 0.0
-        if code != hold:
+        if code != previous:
             schedule.append((time, code))
-            settle = switch_settle(code, period)
-        stop = time + settle + SWEEP_SPAN * period
+            settle = switch_settle(code, period, previous)
+        stop = time + settle + span * period
         windows.append((code, time + settle, stop))
         time = stop
+        previous = code
     step = math.floor(band_period(ends, first + codes - 1) / SWEEP_STEPS * 1e12) * 1e-12
     return schedule, windows, step, time + 1e-9
 
@@ -140,17 +161,57 @@ def read_windows(folder):
     return windows, step
 
 
-def sweep_frequencies(folder, vdd):
-    """Band codes and frequencies of one sweep part, from its folder."""
+def sweep_frequencies(folder, vdd, least=SWEEP_LEAST_PERIODS):
+    """Band codes and frequencies of one sweep part, from its folder, in the order measured."""
     windows, step = read_windows(folder)
     data = measure.read_wrdata(folder / "ring_sweep.dat", STAGES)
     periods, _ = stage_periods(data["time"], [data[name] for name in STAGES], vdd / 2,
-                               [(start, stop) for _, start, stop in windows])
+                               [(start, stop) for _, start, stop in windows], least)
     frequencies = 1 / periods
     if 1 / (frequencies.max() * step) < SWEEP_LEAST_STEPS:
         raise BenchError(f"{folder.name}: {frequencies.max() / 1e6:.1f} MHz has only "
                          f"{1 / (frequencies.max() * step):.0f} time steps a cycle")
     return np.array([code for code, _, _ in windows]), frequencies
+
+
+def split_repeats(codes, frequencies):
+    """The sweep (codes rising by one from the first) and the codes measured again after it, each with its two
+    frequencies. A repeat follows its code below, whose own second reading comes after a large switch and is dropped.
+    Fails when the sweep skips a code or a repeat was never swept or does not follow its code below."""
+    codes = np.asarray(codes)
+    frequencies = measure._vector(frequencies, "frequencies", minimum=2)
+    if codes.size != frequencies.size:
+        raise measure.MeasureError(f"{codes.size} codes but {frequencies.size} frequencies")
+    breaks = np.flatnonzero(np.diff(codes) != 1)
+    length = int(breaks[0]) + 1 if breaks.size else codes.size
+    swept, later = codes[:length], codes[length:]
+    if length < 2 or later.size % 2:
+        raise measure.MeasureError(f"{length} swept codes and {later.size} repeated readings")
+    leads, again = later[0::2], later[1::2]
+    if np.any(again - leads != 1) or np.any(leads < swept[0]) or np.any(again > swept[-1]):
+        raise measure.MeasureError(f"repeats {list(later)} do not pair with swept codes {swept[0]} to {swept[-1]}")
+    pairs = [(int(code), frequencies[code - swept[0]], frequency)
+             for code, frequency in zip(again, frequencies[length + 1::2])]
+    return swept, frequencies[:length], pairs
+
+
+def repeat_spread_pct(pairs):
+    """Largest change between the two measurements of a code, in % of the first."""
+    if not pairs:
+        raise measure.MeasureError("no code was measured twice")
+    return float(max(abs(second / first - 1) for _, first, second in pairs) * 100)
+
+
+def largest_step(codes, frequencies):
+    """The largest rise from one code to the next, in % of the lower, and the code where it ends."""
+    frequencies = measure._vector(frequencies, "frequencies", minimum=2)
+    if np.any(frequencies <= 0):
+        raise measure.MeasureError("a frequency is not positive")
+    if len(codes) != frequencies.size or np.any(np.diff(codes) != 1):
+        raise measure.MeasureError("steps need one frequency for each of a run of consecutive codes")
+    steps = np.diff(frequencies) / frequencies[:-1] * 100
+    index = int(np.argmax(steps))
+    return float(steps[index]), int(codes[index + 1])
 
 
 def band_run(corner, ring, name, schedule, step, stop, vctrl, temp=None):
@@ -182,11 +243,14 @@ def vmid_frequency(corner, ring, code, vmid, temp):
 
 
 def sweep_part(corner, ring, vctrl, first, ends):
-    schedule, windows, step, stop = sweep_plan(ends, first)
+    """Codes and frequencies of one part, the step sweep's repeated codes last."""
+    fine = vctrl == STEP_VCTRL
+    schedule, windows, step, stop = sweep_plan(ends, first, span=STEP_SPAN if fine else SWEEP_SPAN,
+                                               repeats=STEP_REPEATS if fine else 0)
     name = sweep_name(ring, vctrl, first)
     folder = band_run(corner, ring, name, schedule, step, stop, vctrl)
     write_windows(folder, windows, step)
-    return sweep_frequencies(folder, corner.vdd)[1]
+    return sweep_frequencies(folder, corner.vdd, STEP_LEAST_PERIODS if fine else SWEEP_LEAST_PERIODS)
 
 
 def count(corner, n1, period):
@@ -227,16 +291,31 @@ def run(corner, arguments):
     counts = results[len(parts):len(parts) + 2]
     ends_vmid = results[len(parts) + 2:]
 
+    # the 0.4 V parts hold no repeated codes
+    reversed_codes = 0
     for ring in (1, 2):
-        f_low, f_high = (np.concatenate([result for part, result in zip(parts, swept) if part[:2] == (ring, vctrl)])
-                         for vctrl in (0.4, 1.3))
+        sweep, pairs = {}, []
+        for vctrl in (0.4, 1.3):
+            pieces = [split_repeats(*result) for part, result in zip(parts, swept) if part[:2] == (ring, vctrl)]
+            if not np.array_equal(np.concatenate([codes for codes, _, _ in pieces]), np.arange(256)):
+                raise BenchError(f"ring {ring} at {vctrl} V: the sweep does not hold every code once")
+            sweep[vctrl] = np.concatenate([frequencies for _, frequencies, _ in pieces])
+            pairs += [pair for _, _, found in pieces for pair in found]
+        f_low, f_high = sweep[0.4], sweep[1.3]
         overlap, band = measure.band_overlap_pct(f_low, f_high)
         report(f"ring{ring}_low_mhz", f_low[0] / 1e6)
         report(f"ring{ring}_high_mhz", f_high[-1] / 1e6)
         report(f"ring{ring}_overlap_pct", overlap)
         report(f"ring{ring}_overlap_band", band)
-        report(f"ring{ring}_lsb_max_pct", 100 * max(np.max(np.diff(f) / f[:-1]) for f in (f_low, f_high)))
-        report(f"ring{ring}_reversals", measure.reversals(f_low) + measure.reversals(f_high))
+        largest, code = largest_step(np.arange(256), sweep[STEP_VCTRL])
+        report(f"ring{ring}_lsb_max_pct", largest)
+        report(f"ring{ring}_lsb_code", code)
+        report(f"ring{ring}_lsb_vctrl", STEP_VCTRL)
+        report(f"ring{ring}_step_resolution_pct", repeat_spread_pct(pairs))
+        report(f"ring{ring}_reversals", measure.reversals(sweep[STEP_VCTRL]))
+        report(f"ring{ring}_low_reversals", measure.reversals(f_low))
+        reversed_codes += measure.reversals(sweep[STEP_VCTRL])
+    report("band_reversals", reversed_codes)
 
     for ring in (1, 2):
         slowest = [f for (r, code, _), f in zip(vmids, ends_vmid) if r == ring and code == 0]

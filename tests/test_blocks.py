@@ -197,3 +197,91 @@ def test_sweep_frequencies_fail_missing_or_garbled_windows(tmp_path, text):
         (tmp_path / "windows.txt").write_text(text)
     with pytest.raises(spicerun.BenchError):
         blocks.sweep_frequencies(tmp_path, 1.8)
+
+
+def test_switch_settle_from_a_given_code():
+    period = 2.5e-9
+    assert blocks.switch_settle(160, period, 255) == blocks.switch_settle(64, period)
+    assert blocks.switch_settle(160, period, 159) == blocks.switch_settle(32, period)
+    assert blocks.switch_settle(7, period, 7) == 0
+
+
+def test_sweep_plan_repeats_each_code_after_the_code_below():
+    schedule, windows, _, _ = blocks.sweep_plan(ENDS, 128, span=blocks.STEP_SPAN, repeats=3)
+    codes = [code for code, _, _ in windows]
+    assert codes == list(range(128, 256)) + [159, 160, 191, 192, 223, 224]
+    text = blocks.band_sweep_sources(1.8, schedule)
+    for code, start, end in windows[-6:]:
+        assert sweep_code(text, start) == sweep_code(text, end - 1e-12) == code
+        assert end - start == pytest.approx(blocks.STEP_SPAN * blocks.SWEEP_MARGIN * blocks.band_period(ENDS, code))
+
+
+def test_sweep_plan_rejects_too_many_repeats():
+    with pytest.raises(spicerun.BenchError):
+        blocks.sweep_plan(ENDS, 0, codes=4, repeats=4)
+
+
+def stepped_part(folder, steps, repeat=None):
+    """A part of codes 10 to 10 + len(steps) whose frequency rises by each step in turn (fractions), measured as the
+    step sweep measures it, and code 12 measured again at repeat times its first frequency."""
+    frequencies = 400e6 * np.cumprod([1.0] + [1 + step for step in steps])
+    codes = list(range(10, 10 + len(frequencies)))
+    if repeat is not None:
+        codes += [11, 12]
+        frequencies = np.append(frequencies, [frequencies[1], frequencies[2] * repeat])
+    segments, windows, stop = [], [], 0.0
+    for code, frequency in zip(codes, frequencies):
+        segments.append((stop + 12e-9, frequency))
+        windows.append((code, stop + 1e-9, stop + 1e-9 + 1.4 / frequency * 1.03))
+        stop += 12e-9
+    write_part(folder, segments, windows, 20e-12)
+    return blocks.sweep_frequencies(folder, 1.8, least=3)
+
+
+def test_a_step_of_0_1_pct_reads_0_1_pct(tmp_path):
+    codes, frequencies = stepped_part(tmp_path, [0.0005, 0.001, 0.0004])
+    swept, f, pairs = blocks.split_repeats(codes, frequencies)
+    largest, code = blocks.largest_step(swept, f)
+    assert largest == pytest.approx(0.1, abs=0.02)
+    assert code == 12
+    assert measure.reversals(f) == 0 and pairs == []
+
+
+def test_the_largest_step_is_found_in_either_order(tmp_path):
+    assert blocks.largest_step([5, 6, 7], [100.0, 100.3, 100.4]) == pytest.approx((0.3, 6))
+    assert blocks.largest_step([5, 6, 7], [100.0, 100.1, 100.4])[1] == 7
+
+
+def test_a_swapped_step_is_a_reversal(tmp_path):
+    codes, frequencies = stepped_part(tmp_path, [0.0005, -0.001, 0.0004])
+    _, f, _ = blocks.split_repeats(codes, frequencies)
+    assert measure.reversals(f) == 1
+    assert blocks.largest_step(range(10, 14), f)[0] == pytest.approx(0.05, abs=0.02)
+
+
+def test_repeats_give_the_resolution(tmp_path):
+    codes, frequencies = stepped_part(tmp_path, [0.001, 0.001, 0.001], repeat=1.0003)
+    swept, f, pairs = blocks.split_repeats(codes, frequencies)
+    assert list(swept) == [10, 11, 12, 13] and [code for code, _, _ in pairs] == [12]
+    assert blocks.repeat_spread_pct(pairs) == pytest.approx(0.03, abs=0.01)
+    assert blocks.repeat_spread_pct([(3, 100.0, 100.05), (4, 100.0, 99.9)]) == pytest.approx(0.1)
+    assert blocks.repeat_spread_pct([(3, 100.0, 99.9), (4, 100.0, 100.05)]) == pytest.approx(0.1)
+
+
+@pytest.mark.parametrize("codes", [[10, 11, 12, 11], [10, 11, 12, 11, 13], [10, 11, 12, 13, 11, 11], [10, 12, 13],
+                                   [10, 11, 12, 8, 9]])
+def test_split_repeats_rejects_a_garbled_order(codes):
+    with pytest.raises(measure.MeasureError):
+        blocks.split_repeats(codes, np.linspace(400e6, 401e6, len(codes)) if codes != [10, 12, 13] else
+                             [1.0, 2.0])
+
+
+def test_step_figures_reject_missing_or_garbled_input():
+    with pytest.raises(measure.MeasureError):
+        blocks.repeat_spread_pct([])
+    with pytest.raises(measure.MeasureError):
+        blocks.largest_step([1, 2], [100.0, np.nan])
+    with pytest.raises(measure.MeasureError):
+        blocks.largest_step([1, 3], [100.0, 101.0])
+    with pytest.raises(measure.MeasureError):
+        blocks.largest_step([1, 2], [100.0, -1.0])
