@@ -585,3 +585,36 @@ sessions, where the settle bench at tt took 924 s alone and 1499 s under load. T
 stock ngspice 45 ran the reference in 20.3 s but the settle bench in 3424 s, so the settle bench reads 169 reference
 runs against 75. The ring transient of the reference slows less between the two builds than the settling deck,
 for a cause not looked into yet. The budgets stand, and the settle bench's miss is held in ``cpu``.
+
+One-period windows in the band step
+-----------------------------------
+
+Against a reference part (ring 1, 1.3 V, codes 224 to 255, 15 ps steps, eight periods a code after 3 ns, schematic),
+the ``blocks`` sweep with windows of 1.11 periods read the steps of codes 226 to 255 at tt with an error of 0.049 %
+rms and up to 0.136 %, and its largest step (0.414 % at tt) sat on codes whose true step is 0.28 to 0.31 %. Single
+periods scatter by about 0.03 % with the beat between the 30 ps time step and the period. Windows of two periods
+halved the error (0.023 % rms, 0.073 % at most) but took the part from 26.5 to 47.2 s of CPU, about a quarter more of
+the bench. Windows of 1.5 periods gave 0.021 % rms and 0.048 % at most for 31.4 s with the repeats. The 1.3 V sweep
+now reads each code over 1.4 periods to stay within the bench's CPU, and the 0.4 V sweep keeps one-period windows
+for the overlap.
+
+Repeated codes after a large switch
+-----------------------------------
+
+The first repeats of the step sweep went from code 255 straight to the code and read code 160 0.38 % slower than the
+sweep had (tt, ring 1, 1.3 V). Reached from the code below, after a switch of 96 units from 255 to 159, it still read
+0.28 % slower, code 192 (64 units) 0.06 % and code 224 (32 units) 0.01 %. The ring settles for tens of ns after a
+large change of its bank, much longer than the sweep's settle of up to half a period. The repeats are kept as they
+are, so ``ringN_step_resolution_pct`` bounds the step's resolution from above and also shows that settling.
+
+Band step at the top of the bank at ss_hot
+------------------------------------------
+
+The reference part above at ss_hot reads 0.402 % from code 254 to 255, 0.400 % from 253 to 254 and 0.399 % from 250
+to 251, so the bank misses 0.4 % at its top by itself and not through its carries, which move a step by less than
+0.02 %. The largest step of a bank that is linear in capacitance is (R - 1)/255, where R is the ratio of its slowest
+to its fastest code, and R is 2.0 at ss_hot against 1.76 at tt. A smaller unit would lower R at every corner, but
+ring 2's slowest band at vmid has 0.4 % of margin at ff_cold (398.5 MHz against 400), and a fixed capacitance would
+slow the fastest band at ss_hot (488.5 MHz against 480). A thermometer-coded upper part keeps the law and so the
+top step. The top needs a smaller step than the bottom, a law that is not linear in the code, which has not been
+designed yet.
