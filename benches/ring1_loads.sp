@@ -19,8 +19,6 @@ vring vdd_ring 0 {vdd}
 xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
 + tap4 tap3 tap2 tap1 ring_out ring
 .ic v(xring.n0)=0
-.include ring_hold.sp
-xhold xring.vq xring.vpf xring.vm xring.vnf ring_hold
 cw_ring_out ring_out 0 15f
 
 * divn1 is held in reset through the operating point, because its TSPC dynamic nodes leave no unique DC

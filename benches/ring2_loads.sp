@@ -17,8 +17,6 @@ vring vdd_ring 0 {vdd}
 xring vdd_ring 0 ring_en vctrl vbn vbp band7 band6 band5 band4 band3 band2 band1 band0
 + tap4 tap3 tap2 tap1 ring_out ring
 .ic v(xring.n0)=0
-.include ring_hold.sp
-xhold xring.vq xring.vpf xring.vm xring.vnf ring_hold
 
 xmixer vdd 0 0 ring_out mix mixer
 * outbuf on its own source, so its supply current can be read

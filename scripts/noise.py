@@ -28,7 +28,9 @@ RING_INSTANCE = ["vdd_ring", "0", "ring_en", "vctrl", "vbn", "vbp", "band7", "ba
 # Gate nodes of the shared bias path that the ring may have. A redesign that filters the fixed and temperature
 # shares adds vpf and vnf beside the unfiltered vctrl path's vp and vn; every one found in the netlist is measured.
 GATE_NODES = ("vp", "vpf", "vn", "vnf")
-GATE_INJECT = 1e-6
+# the transient benches hold the filtered gates at their diodes through 200 ohm, so they take a larger current for a
+# shift of a few millivolts
+GATE_INJECT = {"vp": 1e-6, "vn": 1e-6, "vpf": 20e-6, "vnf": 20e-6}
 
 # stage 0 stands for all five
 OUTPUT_NODE = "n0"
@@ -416,7 +418,7 @@ class Ring:
               step=POINT_STEP):
         """Frequency, mean gate voltages and mean supply current after the settling time."""
         params = dict(code=code, vctrl=f"{vctrl:.6f}", settle=settle, cycles=cycles, tstep=step,
-                      inject=GATE_INJECT if gate else 0)
+                      inject=GATE_INJECT[gate] if gate else 0)
         if vdd is not None:
             params["vdd"] = f"{vdd:.4f}"
         gate_line = f"iinject 0 xring.{gate} dc {{inject}}\n" if gate else "* no injection\n"
