@@ -633,3 +633,43 @@ ring 2's slowest band at vmid has 0.4 % of margin at ff_cold (398.5 MHz against 
 slow the fastest band at ss_hot (488.5 MHz against 480). A thermometer-coded upper part keeps the law and so the
 top step. The top needs a smaller step than the bottom, a law that is not linear in the code, which has not been
 designed yet.
+
+Shared bias path of the rings
+-----------------------------
+
+In the first cut every header and footer mirrored one diode that carried the fixed, temperature and control shares
+together, so the noise of the bias core, the shares and the mirror diodes reached all five stages at once. The
+``noise`` bench (schematic, at 38a335d) put this path at -82.1 dBc/Hz at 1 MHz for ring 1 and -82.5 for ring 2 at
+tt, against -101 for the stages' own devices. Three designs were run with a design deck (ring 2 with its real loads
+at code 200 and 0.85 V, tt, .noise of the header and footer gates weighted by the ring's gain to each, as the bench's
+bias step does):
+
+- The fixed and temperature shares through a 1.4 Mohm and 8.3 pF filter (14 kHz) to their own headers and footers,
+  and the control share on a 4.1:1 mirror from a 2 um diode, gave -107.9 dBc/Hz. The control path's small nmos
+  diode gave 72 % of it, mostly flicker.
+- The control share on 1:1 mirrors at 25 uA (13 kohm) gave -113.8 dBc/Hz at tt, -113.9 at ss_hot and -112.0 at
+  ff_cold, but its gain fell from 34 to 30 MHz/V. With 11.4 kohm the gain is 33.5 MHz/V at vmid and the path
+  -112.4 dBc/Hz. This is the design kept.
+- The control path's diodes and mirrors four times larger gave -114.4 dBc/Hz, 0.6 dB for four times the gate area
+  on the control path's nodes, and were not kept.
+
+After the filter, the bias core gives 4 % and the temperature share's diode 1 % of the path's noise at 1 MHz, so
+larger core devices and a larger voltage across the temperature share were not tried. The ``noise`` bench at tt now
+reads -111.9 dBc/Hz for ring 1's bias path and -101.2 dBc/Hz in all (-102.7 for ring 2), the footers' flicker
+being 86 % of the stages' share.
+
+Filtered bias gates in transient runs
+-------------------------------------
+
+With the filter in place the first ring runs read 1 to 2.5 % fast. The stages' start from the operating point moves
+the headers' and footers' drains and kicks the filtered gates by -2.5 mV (vpf) and +3.7 mV (vnf) through the gate
+capacitance, and with a time constant of about 17 us (the filter with the headers' gates) nothing settles within a
+bench. Runs with the filter resistors cut a hundredfold, which leaves the settled state alone, read 455.9 MHz at tt
+(ring 2, code 200, 0.85 V) where the 70 ns run read 467.2 MHz. Holding the gates at their diodes through an ideal
+switch until 12 ns left an offset of up to 0.9 mV, set by the ripple's phase at the release, and a 200 ohm hold
+released at 12 ns still let the simulator's charge error walk the gates by 0.1 to 0.9 mV a microsecond, depending
+on the time step and reltol (0.15 % of frequency a microsecond at the loop bench's 45 ps). In the loop bench at tt
+that left vctrl1 17 mV low after 500 ns and put model_error_pct at 28.1 %. A run at 10 ps and reltol=1e-5 shows the
+free filter adding only 1.2 % to a 0.1 V control step, so every transient bench now holds the gates at their diodes
+through 200 ohm for the whole run (``benches/ring_hold.sp``), and the loop bench at tt reads 11.1 %. The noise
+bench's .noise of the bias path runs without the hold.

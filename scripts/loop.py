@@ -30,7 +30,7 @@ LEAST_COMPARISONS = {1: 15, 2: 10}
 
 # ring 2's own bench, short runs fitted for the settled frequency
 BENCH_SETTLE = "5n"
-BENCH_CYCLES = 8
+BENCH_CYCLES = 9
 BENCH_FIT_FROM = 10e-9
 KVCO_STEP = 0.15
 
