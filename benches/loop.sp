@@ -89,6 +89,10 @@ cload out 0 100f
 * each filter charged to its ring's start voltage, and each ring started from the same held node
 .ic v(xcore.vctrl1)={vstart1} v(xcore.xlf1.za)={vstart1} v(xcore.vctrl2)={vstart2} v(xcore.xlf2.za)={vstart2}
 .ic v(xcore.xring1.n0)=0 v(xcore.xring2.n0)=0
+* n1 and n3 start high, so the band units behind them start charged as they sit in oscillation; from 0 V their
+* floating plates would dip below ground and take microseconds to recover through the off switches
+.ic v(xcore.xring1.c1_1)={0.8*vdd} v(xcore.xring1.c2_1)={0.8*vdd} v(xcore.xring1.c2_3)={0.8*vdd} v(xcore.xring1.c3_1)={0.8*vdd} v(xcore.xring1.c3_3)={0.8*vdd} v(xcore.xring1.c4_1)={0.8*vdd} v(xcore.xring1.c4_3)={0.8*vdd} v(xcore.xring1.c5_1)={0.8*vdd} v(xcore.xring1.c5_3)={0.8*vdd} v(xcore.xring1.c6_1)={0.8*vdd} v(xcore.xring1.c6_3)={0.8*vdd} v(xcore.xring1.c7_1)={0.8*vdd} v(xcore.xring1.c7_3)={0.8*vdd}
+.ic v(xcore.xring2.c1_1)={0.8*vdd} v(xcore.xring2.c2_1)={0.8*vdd} v(xcore.xring2.c2_3)={0.8*vdd} v(xcore.xring2.c3_1)={0.8*vdd} v(xcore.xring2.c3_3)={0.8*vdd} v(xcore.xring2.c4_1)={0.8*vdd} v(xcore.xring2.c4_3)={0.8*vdd} v(xcore.xring2.c5_1)={0.8*vdd} v(xcore.xring2.c5_3)={0.8*vdd} v(xcore.xring2.c6_1)={0.8*vdd} v(xcore.xring2.c6_3)={0.8*vdd} v(xcore.xring2.c7_1)={0.8*vdd} v(xcore.xring2.c7_3)={0.8*vdd}
 .include $ROOT/benches/ring_hold.sp
 xhold1 xcore.xring1.vq xcore.xring1.vpf xcore.xring1.vm xcore.xring1.vnf ring_hold
 xhold2 xcore.xring2.vq xcore.xring2.vpf xcore.xring2.vm xcore.xring2.vnf ring_hold

@@ -4,7 +4,8 @@ Design review
 Each row is a failing case found against the plan, with its severity, the fix (or the reason there is none) and the
 test or run that covers it. Rows 1 to 10 came from the first review of the plan, row 11 from a second reading of it,
 rows 12 to 14 were found while the first-cut circuits were built, rows 15 to 26 came from a review of the first
-closed loop on first-cut transistors, and rows 27 to 39 from a review of the lock and the model. A row whose check is not built yet names the pending item that holds it open.
+closed loop on first-cut transistors, rows 27 to 39 from a review of the lock and the model, and rows 40 and 41 were
+found while the rings were redesigned. A row whose check is not built yet names the pending item that holds it open.
 
 .. list-table::
    :header-rows: 1
@@ -89,11 +90,11 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - Drift steps of 0.8 % would come within a factor of two of a cycle slip at PFD2.
      - high
      - The band LSB is 0.3 to 0.4 % of frequency.
-     - ``ring1_lsb_max_pct``, ``ring2_lsb_max_pct`` and the reversal counts of the ``blocks`` bench. With
-       one-period windows from every stage node the first cut reads 0.414 % (ring 1) and 0.362 % (ring 2) at tt,
-       0.485 and 0.465 % at ss_hot and 0.303 and 0.331 % at ff_cold, with one ring-1 code reading slower than the
-       code below at ff_cold, so the bank does not meet 0.4 % at its carries yet (``lsb``). The temperature-ramp row
-       is pending until the model exists.
+     - The ``ring1_band_step``, ``ring2_band_step`` and ``band_reversals`` rows of the ``blocks`` bench (every step
+       of every code at 1.3 V, read over 1.4 periods). The redesigned ring reads 0.382 % (ring 1) and 0.364 %
+       (ring 2) at tt, 0.418 and 0.415 % at ss_hot and 0.332 and 0.298 % at ff_cold, with no code slower than the one
+       below. ss_hot misses 0.4 % at the top of the bank, where a bank linear in capacitance has its largest step
+       (``lsb``).
    * - 11
      - A TSPC retiming flop cannot resolve the metastable samples at which loop 2 rests: it has no regenerative pair,
        and about 10.7 million samples a second fall near the data edge.
@@ -188,7 +189,8 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - high
      - Every adjacent step must be at most 0.4 % at every corner, and the model takes each ring's frequency on every
        code its cases cross.
-     - Pending with the rings' bank (``lsb``) and the model.
+     - The band-step rows of the ``blocks`` bench (row 10), missed at ss_hot (``lsb``). The model's rings on every
+       code its cases cross are pending (``model``).
    * - 23
      - PFD2 sees ring 1's time errors f1/(f1 - f2) times larger (about 21 at k = 80), so a transistor run started
        2 % off on loop 1, or a 5 ns reference step, would slip loop 2 on a sound circuit.
@@ -274,15 +276,22 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - The rings' shared bias path gives about -85 dBc/Hz at 1 MHz, against -99, because its noise is common to all
        five stages.
      - high
-     - To be fixed in the ring redesign (filtered fixed and temperature shares, larger bias and mirror devices).
-     - Pending (``noise``, ``jitter``).
+     - The fixed and temperature shares reach their own headers and footers through a 14 kHz filter (1.4 Mohm of
+       xhigh_po and 8.3 pF of MIM on each side), and the control share has its own unfiltered 1:1 mirrors at 28 uA,
+       so the tuning path gains no slow pole. After the filter the bias core gives 4 % and the temperature share 1 %
+       of the path's noise at 1 MHz, so neither was enlarged.
+     - The ``ring1_noise`` and ``ring2_noise`` rows of the ``noise`` bench (L at 1 MHz with flicker, schematic):
+       -101.2 and -102.7 dBc/Hz at tt, -101.5 and -102.5 at ss_hot, -100.4 and -100.6 at ff_cold, with the bias
+       path at -111.9 dBc/Hz for ring 1 at tt (-82.1 before). The stages' footers give most of the rest. Jitter
+       stays pending until the model reads the rings' noise (``jitter``).
    * - 35
      - The output buffer's edges are two to three times slower than its comment says, and the bias block's
        cascode-gate generator drives nothing.
      - medium
      - Four tapered stages with p/n ratios of 3 to 3.4 give equal edges into 100 fF, and the generator is removed.
      - The ``outbuf`` figures of the ``blocks`` bench (rise, fall, duty cycle and power at ``out``, driven by ring 2
-       with its real loads).
+       with its real loads): 55.9 and 55.1 ps with 50.9 % duty at tt, 69.2 and 72.5 ps with 51.6 % at ss_hot, 46.3
+       and 40.9 ps with 49.9 % at ff_cold.
    * - 36
      - At ss, 1.71 V and -40 C the pump's bootstrap buffer trails its output by up to 132 mV at 1.4 V, and the bias
        reference follower has 54 mV of drain room.
@@ -308,3 +317,19 @@ closed loop on first-cut transistors, and rows 27 to 39 from a review of the loc
      - medium
      - To be fixed with the ramp: plain floats between events and whole reference periods in closed form.
      - Pending (``temperature_ramp``, ``model``).
+   * - 40
+     - The rings' filtered gates settle with a time constant of about 17 us. After enable the ring comes within
+       0.3 % of its frequency in 108 us and within 0.1 % in 122 us (the bias section with the stages' gates as
+       loads, tt), so a band search started earlier reads the wrong band.
+     - medium
+     - The sequencer waits 4096 reference cycles (128 us) after enabling the rings before the band search.
+     - Pending (``logic``).
+   * - 41
+     - In transient benches the filtered gates are kicked by a few millivolts when the stages start from the
+       operating point and walked by the simulator's charge error, so a free ring reads 1 to 2.5 % fast and drifts
+       by up to 0.7 % a microsecond, and the loop bench at tt read model_error_pct 28.1 %.
+     - medium
+     - Every transient bench holds the filtered gates at their diodes through 200 ohm (``benches/ring_hold.sp``).
+       An accurate run (10 ps, reltol=1e-5) shows the free filter adding 1.2 % to a 0.1 V control step. The bias
+       path's .noise runs with the filter in place.
+     - ``model_agreement`` (11.1 % at tt with the hold) and the ``noise`` bench's bias path.
