@@ -673,3 +673,27 @@ that left vctrl1 17 mV low after 500 ns and put model_error_pct at 28.1 %. A run
 free filter adding only 1.2 % to a 0.1 V control step, so every transient bench now holds the gates at their diodes
 through 200 ohm for the whole run (``benches/ring_hold.sp``), and the loop bench at tt reads 11.1 %. The noise
 bench's .noise of the bias path runs without the hold.
+
+Band units behind nodes that start high
+---------------------------------------
+
+With the filtered gates held, ring 2 at ss_hot and code 250 still ran 0.18 % faster after 1 us than at its start
+(477.5 against 476.7 MHz), at tt and code 174 0.05 %, and at code 0 not at all. The operating point holds n0 low, so
+n1 and n3 sit high, and the floating plates of the switched-out units behind them sit near 0 V. In oscillation
+their mean falls by about 0.8 of the node's, so they dip to -0.6 V and climb back through the off switches over
+microseconds, while the plates behind n0, n2 and n4 settle at once with their lowest point at 0 V. The ring decks
+now start those plates at 0.8 of the supply, and the same runs stay within 0.005 % over 1 us. Started this way the
+ring reads 0.23 % faster at tt and 0.4 % faster at ss_hot in its first 50 ns than before, which was the short runs'
+error. The first cut's loop bench drift (960 ppm over 1.2 us at ss_hot) came from the same plates. Ring 2 with its
+loads, the hold and these plates reads 395.56 MHz (ff_cold, code 0, 125 C) and 489.43 MHz (ss_hot, code 255, 125 C)
+from 15 ns to 1 us within 0.003 %, so the vmid rows' window now reads the settled ring.
+
+Band step with a smaller unit and a fixed capacitance
+-----------------------------------------------------
+
+With the redesigned bias the ``blocks`` bench reads the top step at 0.418 % (ring 1) and 0.415 % (ring 2) at ss_hot,
+ring 1's fastest band at vmid 487.0 MHz there and ring 2's slowest 395.1 MHz at ff_cold. A unit 5.3 % smaller
+(1.051 um square) with 2.3 fF of fixed MIM on each node read 0.393 and 0.403 % at ss_hot, 478.7 MHz for ring 1's
+fastest band (at least 480) and 401.4 MHz for ring 2's slowest band at ff_cold (at most 400), so it misses three rows
+to meet one. With a linear bank the top step, the fast end at ss_hot and the slow end at ff_cold leave no room
+together, and the design was not kept.
