@@ -207,9 +207,10 @@ carries no current.
 
 The bias path (bias core, the ring's mirror diodes and its current shares) is common to all five stages and moves the
 frequency directly. It is measured apart, as .noise at the operating point of the sum of the gate nodes' voltages
-(vp and vn, and vpf and vnf once they exist), each weighted by the ring's frequency gain to that node with the other
-gates held. A current of 1 uA into each gate node in turn gives those gains. vn follows vp through its copy device, so
-the gains are solved from all the injected runs together. Each corner's run folder holds `ringN_noise_curve.txt`,
+(the control path's vp and vn and the filtered vpf and vnf), each weighted by the ring's frequency gain to that node
+with the other gates held. A current into each gate node in turn gives those gains (1 uA into vp and vn, 20 uA into
+vpf and vnf, which the transient decks hold at their diodes through 200 ohm). vn follows vp through its copy device,
+so the gains are solved from all the injected runs together. The .noise runs keep the 14 kHz filter in place. Each corner's run folder holds `ringN_noise_curve.txt`,
 L(f) by source, for the plot.
 
 The figures below are from `signoff sim signoff/diorc.toml noise` at each corner, run alone on this kind of machine
