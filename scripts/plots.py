@@ -52,11 +52,45 @@ def lock(spec, corner, out, run):
     figure.savefig(out, dpi=90, metadata=dict(STAMP, Source=run))
 
 
+def read_curve(path):
+    """Offsets and L(f) columns by source from a noise bench's curve table."""
+    try:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line and not line.startswith("#")]
+        names = lines[0]
+        values = np.array([[float(cell) for cell in line] for line in lines[1:]])
+    except (OSError, IndexError, ValueError) as error:
+        raise measure.MeasureError(f"{path} is missing or garbled: {error}") from None
+    if values.ndim != 2 or values.shape[1] != len(names) or names[0] != "offset_hz" or len(values) < 2:
+        raise measure.MeasureError(f"{path} is not a table of L(f) by source")
+    return values[:, 0], {name: values[:, index] for index, name in enumerate(names) if index}
+
+
+def noise(spec, corner, out, run):
+    figure, panels = plt.subplots(1, 2, figsize=(7.5, 3.4), sharey=True)
+    for ring, axes in zip((1, 2), panels):
+        offsets, columns = read_curve(spec / "noise" / corner / f"ring{ring}_noise_curve.txt")
+        for name, colour, width in (("total", "k", 2), ("stages", "tab:blue", 1), ("bias", "tab:red", 1),
+                                    ("stages_footer", "tab:cyan", 0.8), ("stages_header", "tab:orange", 0.8)):
+            axes.semilogx(offsets, columns[name], color=colour, lw=width, label=name.replace("stages_", ""))
+        axes.plot([1e6], [-99], "v", color="k", label="-99 dBc/Hz at 1 MHz")
+        axes.set_title(f"ring {ring}", fontsize=9)
+        axes.set_xlabel("offset (Hz)")
+        axes.grid(alpha=0.3, which="both")
+    panels[0].set_ylabel("L(f) (dBc/Hz)")
+    panels[0].set_ylim(-160, -20)
+    panels[1].legend(fontsize=6)
+    figure.suptitle(f"Ring phase noise by source, impulse sensitivity and .noise on the schematic, {corner}", fontsize=9)
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=90, metadata=dict(STAMP, Source=run))
+
+
 def main():
     parser = argparse.ArgumentParser()
     default = str(ROOT / "build" / "signoff" / "diorc" / "spec")
     parser.add_argument("--blocks", default=default, help="spec folder of the run whose blocks bench is plotted")
     parser.add_argument("--settle", default=default, help="spec folder of the run whose settle bench is plotted")
+    parser.add_argument("--noise", default=default, help="spec folder of the run whose noise bench is plotted")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--run", required=True, help="the run that made the data, printed on each plot")
@@ -66,6 +100,7 @@ def main():
     try:
         tuning(Path(options.blocks), options.corner, options.vdd, out / f"tuning_{options.corner}.png", options.run)
         lock(Path(options.settle), options.corner, out / f"lock_{options.corner}.png", options.run)
+        noise(Path(options.noise), options.corner, out / f"noise_{options.corner}.png", options.run)
     except (measure.MeasureError, blocks.BenchError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1
