@@ -91,9 +91,9 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - high
      - The band LSB is 0.3 to 0.4 % of frequency.
      - The ``ring1_band_step``, ``ring2_band_step`` and ``band_reversals`` rows of the ``blocks`` bench (every step
-       of every code at 1.3 V, read over 1.4 periods). The redesigned ring reads 0.382 % (ring 1) and 0.364 %
-       (ring 2) at tt, 0.418 and 0.415 % at ss_hot and 0.332 and 0.298 % at ff_cold, with no code slower than the one
-       below. ss_hot misses 0.4 % at the top of the bank, where a bank linear in capacitance has its largest step
+       of every code at 1.3 V, read over 1.4 periods). The redesigned ring reads 0.341 % (ring 1) and 0.331 %
+       (ring 2) at tt, 0.424 and 0.426 % at ss_hot and 0.329 and 0.298 % at ff_cold, with no code slower than the one
+       below (CI run of 735eda5). ss_hot misses 0.4 % at the top of the bank, where a bank linear in capacitance has its largest step
        (``lsb``).
    * - 11
      - A TSPC retiming flop cannot resolve the metastable samples at which loop 2 rests: it has no regenerative pair,
@@ -281,17 +281,17 @@ found while the rings were redesigned. A row whose check is not built yet names 
        so the tuning path gains no slow pole. After the filter the bias core gives 4 % and the temperature share 1 %
        of the path's noise at 1 MHz, so neither was enlarged.
      - The ``ring1_noise`` and ``ring2_noise`` rows of the ``noise`` bench (L at 1 MHz with flicker, schematic):
-       -101.2 and -102.7 dBc/Hz at tt, -101.5 and -102.5 at ss_hot, -100.4 and -100.6 at ff_cold, with the bias
-       path at -111.9 dBc/Hz for ring 1 at tt (-82.1 before). The stages' footers give most of the rest. Jitter
-       stays pending until the model reads the rings' noise (``jitter``).
+       -101.7 and -102.8 dBc/Hz at tt, -102.4 and -102.8 at ss_hot, -101.0 and -100.3 at ff_cold, with the bias
+       path at -106.2 to -116.8 dBc/Hz (-81.4 to -83.4 before), CI run of 735eda5. The stages' footers give most of
+       the rest. Jitter stays pending until the model reads the rings' noise (``jitter``).
    * - 35
      - The output buffer's edges are two to three times slower than its comment says, and the bias block's
        cascode-gate generator drives nothing.
      - medium
      - Four tapered stages with p/n ratios of 3 to 3.4 give equal edges into 100 fF, and the generator is removed.
      - The ``outbuf`` figures of the ``blocks`` bench (rise, fall, duty cycle and power at ``out``, driven by ring 2
-       with its real loads): 55.9 and 55.1 ps with 50.9 % duty at tt, 69.2 and 72.5 ps with 51.6 % at ss_hot, 46.3
-       and 40.9 ps with 49.9 % at ff_cold.
+       with its real loads): 55.9 and 55.0 ps with 50.8 % duty at tt, 69.2 and 72.5 ps with 51.5 % at ss_hot, 46.4
+       and 40.9 ps with 49.9 % at ff_cold (CI run of 735eda5).
    * - 36
      - At ss, 1.71 V and -40 C the pump's bootstrap buffer trails its output by up to 132 mV at 1.4 V, and the bias
        reference follower has 54 mV of drain room.
@@ -332,4 +332,5 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - Every transient bench holds the filtered gates at their diodes through 200 ohm (``benches/ring_hold.sp``).
        An accurate run (10 ps, reltol=1e-5) shows the free filter adding 1.2 % to a 0.1 V control step. The bias
        path's .noise runs with the filter in place.
-     - ``model_agreement`` (11.1 % at tt with the hold) and the ``noise`` bench's bias path.
+     - ``model_agreement`` (15.4, 9.6 and 8.4 % at tt, ss_hot and ff_cold in the CI run of 735eda5, with the band
+       units behind n1 and n3 also started charged) and the ``noise`` bench's bias path.

@@ -654,9 +654,9 @@ bias step does):
   on the control path's nodes, and were not kept.
 
 After the filter, the bias core gives 4 % and the temperature share's diode 1 % of the path's noise at 1 MHz, so
-larger core devices and a larger voltage across the temperature share were not tried. The ``noise`` bench at tt now
-reads -111.9 dBc/Hz for ring 1's bias path and -101.2 dBc/Hz in all (-102.7 for ring 2), the footers' flicker
-being 86 % of the stages' share.
+larger core devices and a larger voltage across the temperature share were not tried. In the CI run of 735eda5 the
+``noise`` bench reads ring 1's bias path at -114.4 dBc/Hz at tt and both rings at -100.3 to -102.8 dBc/Hz in all over
+the corners, the footers' flicker being 68 to 85 % of the stages' share.
 
 Filtered bias gates in transient runs
 -------------------------------------
@@ -697,3 +697,12 @@ ring 1's fastest band at vmid 487.0 MHz there and ring 2's slowest 395.1 MHz at 
 fastest band (at least 480) and 401.4 MHz for ring 2's slowest band at ff_cold (at most 400), so it misses three rows
 to meet one. With a linear bank the top step, the fast end at ss_hot and the slow end at ff_cold leave no room
 together, and the design was not kept.
+
+Control gain spread of the redesigned ring
+------------------------------------------
+
+The ``model`` bench of the run of 735eda5 reads the rings' gain at their lock points from 18.2 to 44.1 MHz/V (ring
+1) and 16.4 to 41.0 MHz/V (ring 2), a spread within a corner of 1.71 to 2.02, against 1.47 to 1.63 for the first cut.
+The least gains sit at ss_hot. The control share now has its own 1:1 mirrors and no longer rides on the fixed shares'
+current, which is taken to be the cause; no run has separated it yet. Every margin and bandwidth row is still met
+(55.4 degrees and 1.40 MHz at worst for loop 1), and the spread stays open as ``kvco_spread``.

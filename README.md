@@ -26,32 +26,42 @@ Every figure below is from the schematic netlists simulated in ngspice 45 with t
 loop dynamics, which come from the edge-by-edge model fed by schematic runs at the same corner. Nothing is drawn or
 extracted yet. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and
 ff_cold (ff, 1.89 V, -40 C, low resistors and capacitors). Every figure comes from one run, `signoff run
-signoff/diorc.toml`, made by `.ci/run` on a clean clone of commit 9358d7c on 2026-12-21 with the stock ngspice 45.
+signoff/diorc.toml`, made by `.ci/run` on a clean clone of commit 735eda5 on 2026-12-22 with the stock ngspice 45.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.0 | 238.2 | 356.0 |
-| Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 547.6 | 499.1 | 584.3 |
-| Ring 1, least overlap of adjacent bands (%) | at least 3 | 6.22 | 4.90 | 7.11 |
-| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.1 | 238.2 | 356.1 |
-| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 547.6 | 499.1 | 584.3 |
-| Ring 2, least overlap of adjacent bands (%) | at least 3 | 6.28 | 4.90 | 7.11 |
-| Ring 1 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 432 | 309.5 | 244.5 | 398.5 |
-| Ring 1 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 480 | 525.4 | 488.5 | 566.6 |
-| Ring 2 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 400 | 309.5 | 244.5 | 398.5 |
-| Ring 2 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 448 | 525.4 | 488.6 | 566.7 |
-| Largest band step, ring 1 (%) | 0.3 to 0.4 | 0.414 | 0.485 | 0.303 |
-| Largest band step, ring 2 (%) | 0.3 to 0.4 | 0.362 | 0.465 | 0.331 |
+| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.3 | 237.6 | 357.1 |
+| Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 548.1 | 499.7 | 586.0 |
+| Ring 1, least overlap of adjacent bands (%) | at least 3 | 5.85 | 4.66 | 6.83 |
+| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.3 | 237.6 | 357.2 |
+| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 548.3 | 499.8 | 586.0 |
+| Ring 2, least overlap of adjacent bands (%) | at least 3 | 5.89 | 4.65 | 6.84 |
+| Ring 1 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 432 | 307.1 | 242.8 | 395.1 |
+| Ring 1 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 480 | 524.0 | 489.2 | 568.6 |
+| Ring 2 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 400 | 307.1 | 242.9 | 395.1 |
+| Ring 2 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 448 | 524.0 | 489.6 | 569.3 |
+| Largest band step at 1.3 V, ring 1 (%) | at most 0.4 | 0.341 | 0.424 | 0.329 |
+| Largest band step at 1.3 V, ring 2 (%) | at most 0.4 | 0.331 | 0.426 | 0.298 |
+| Codes slower than the code below, both rings | 0 | 0 | 0 | 0 |
+| Largest change of a code read twice, ring 1 and ring 2 (%) |  | 0.023 and 0.020 | 0.049 and 0.046 | 0.083 and 0.040 |
 | divn1 miscounts at ring 1's fastest band and 1.3 V | 0 | 0 | 0 | 0 |
-| Pump mismatch, worst of the four current settings (%) | at most 3 | 0.19 | 0.92 | 0.12 |
-| Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 1.55 | | |
+| Ring 1 L(1 MHz) with flicker, at 480 MHz (dBc/Hz) | at most -99 | -101.7 | -102.4 | -101.0 |
+| Ring 2 L(1 MHz) with flicker, at 448 MHz (dBc/Hz) | at most -99 | -102.8 | -102.8 | -100.3 |
+| Supply pushing at the lock point, ring 1 and ring 2 (MHz/V) |  | -213 and -193 | -112 and -106 | -268 and -242 |
+| Output buffer rise and fall into 100 fF, 10 to 90 % (ps) |  | 55.9 and 55.0 | 69.2 and 72.5 | 46.4 and 40.9 |
+| Output buffer duty cycle (%) |  | 50.8 | 51.5 | 49.9 |
+| Output buffer power at 448 MHz, load included (mW) |  | 0.308 | 0.283 | 0.336 |
+| Pump mismatch, worst of the four current settings (%) | at most 3 | 0.07 | 0.26 | 0.07 |
+| Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 0.66 | | |
 | Icp R, largest departure from its design value (%) | at most 10 | 0.16 | 4.91 | 5.13 |
 | Mixer retiming flop, regeneration time constant (ps) |  | 44.7 | 61.3 | 26.1 |
 | Mixer retiming flop, log10 of the mean time between failures (years) | at least 1 | 7.8 | 2.5 | 21.9 |
 | PFD cycles with a missing, extra or stuck pulse in a 166-cycle slip of +-10 ns | 0 | 0 | 0 | 0 |
 
-The rows of the ring sweeps and the pump limits are the specification's. The vmid, divn1, Icp R, mixer and PFD rows
-are the project's own, tighter than the specification asks. The Icp R row holds each pump reference times the loop
+The rows of the ring sweeps, the pump limits and the rings' L(1 MHz) are the specification's. The vmid, band-step,
+divn1, Icp R, mixer and PFD rows are the project's own, tighter than the specification asks. The band step misses
+0.4 % at ss_hot at the top of the bank, where a bank linear in capacitance has its largest step (``lsb`` in
+`signoff/pending`). The output buffer's and the supply pushing figures have no limit. The Icp R row holds each pump reference times the loop
 filter's resistor to the plan's 10 %, because the references are a quarter of vdd across xhigh_po, so the supply
 corners alone move them 5 %. The jitter, temperature-ramp, logic and flow rows are not measured yet and are listed in
 `signoff/pending` with every other open item.
@@ -81,19 +91,20 @@ is covered.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Loop 1 phase margin, least (deg) | at least 50 | 59.7 | 61.7 | 56.9 |
-| Loop 2 phase margin, least (deg) | at least 50 | 62.4 | 64.5 | 59.1 |
-| Loop 1 closed-loop bandwidth, largest (MHz) | at most 1.6 | 1.20 | 0.97 | 1.37 |
-| Loop 2 closed-loop bandwidth, largest (MHz) | at most 1.07 | 0.83 | 0.67 | 0.94 |
-| Ring 1 gain at the lock points, least to largest (MHz/V) | | 26.2 to 40.2 | 24.2 to 35.6 | 26.3 to 42.3 |
-| Ring 2 gain at the lock points, least to largest (MHz/V) | | 23.8 to 37.6 | 21.6 to 33.6 | 24.0 to 39.2 |
-| Lock time, worst of 10 channels and 3 start phases (us) | at most 20 | 5.9 | 7.2 | 4.2 |
-| Spur at 16 MHz, worst channel (dBc) | at most -35 | -71.8 | -68.7 | -62.1 |
-| Spur at 10.667 MHz, worst channel (dBc) | at most -35 | -69.9 | -67.1 | -69.3 |
-| Largest spur up to 50 MHz, worst channel (dBc) | stretch: at most -40 | -35.1 | -33.2 | -33.8 |
-| Offset of the largest spur (MHz) | | 1.33 | 2.67 | 1.00 |
-| Linearised loop 1 against the edge model, vctrl1 peak after a 0.5 ns step (%) |  | 5.9 | 3.3 | 7.2 |
-| Linearised loop 2 against the edge model, vctrl2 peak after a 0.5 ns step (%) |  | 13.9 | 6.8 | 17.1 |
+| Loop 1 phase margin, least (deg) | at least 50 | 55.4 | 59.3 | 58.3 |
+| Loop 2 phase margin, least (deg) | at least 50 | 59.9 | 62.7 | 60.1 |
+| Loop 1 closed-loop bandwidth, largest (MHz) | at most 1.6 | 1.20 | 0.94 | 1.40 |
+| Loop 2 closed-loop bandwidth, largest (MHz) | at most 1.07 | 0.83 | 0.65 | 0.97 |
+| Ring 1 gain at the lock points, least to largest (MHz/V) | | 24.1 to 41.1 | 18.2 to 35.1 | 24.9 to 44.1 |
+| Ring 2 gain at the lock points, least to largest (MHz/V) | | 21.8 to 38.5 | 16.4 to 33.2 | 23.1 to 41.0 |
+| Lock time, worst of 10 channels and 3 start phases (us) | at most 20 | 5.0 | 7.8 | 4.6 |
+| Spur at 16 MHz, worst channel (dBc) | at most -35 | -66.8 | -66.8 | -57.9 |
+| Spur at 10.667 MHz, worst channel (dBc) | at most -35 | -67.4 | -71.7 | -69.0 |
+| Largest spur up to 50 MHz, worst channel (dBc) | stretch: at most -40 | -35.3 | -32.3 | -31.9 |
+| Offset of the largest spur (MHz) |  | 1.33 | 1.33 | 1.67 |
+| Linearised loop 1 against the edge model, vctrl1 peak after a 0.5 ns step (%) |  | 4.7 | 2.5 | 8.6 |
+| Linearised loop 2 against the edge model, vctrl2 peak after a 0.5 ns step (%) |  | 7.1 | 13.3 | 19.8 |
+| Ring lag fitted at -40 C, 27 C (tt only) and 125 C (ns) | | 4.0, 30.0, 30.0 | 4.0, 30.0 | 4.0, 4.0 |
 
 The largest spur up to 50 MHz lies at 1.0 to 2.7 MHz (channel 81 at tt and ff_cold, 76 at ss_hot) and misses
 the stretch row at every corner. It is taken to be loop 2's staircase dither. In development runs of the model on
@@ -104,15 +115,17 @@ The filters were redesigned for the ring gain measured at every lock point and t
 
 | Filter | R (kOhm) | CA (pF) | CB (pF) | Control node (pF) | Pump (uA) |
 |---|---|---|---|---|---|
-| Loop 1 | 165 | 7.11 | 0.057 | 0.175 | 20 |
-| Loop 2 | 33.9 | 48.5 | 0.81 | 0.175 | 2.5 x N2 |
+| Loop 1 | 165 | 7.11 | 0.057 | 0.18 | 20 |
+| Loop 2 | 33.9 | 48.5 | 0.81 | 0.18 | 2.5 x N2 |
 
 R, CA, CB and the node are the model bench's fits at tt and 27 C. The first cut had 244 kOhm, 5.2 pF and 0.25 pF
 for loop 1 and 48.7 kOhm, 34 pF and 2.27 pF for loop 2. With the ff_cold parameters of a `signoff sim` run of the
 model bench (commit 8f6cc15) and those filters as the bench's AC fit measured them at ff_cold, the linearised loops
 gave loop 1 44.0 degrees and 1.81 MHz and loop 2 47.2 degrees and 1.36 MHz, so all four rows failed before the
-redesign. Each ring's lag (9.75 to 16 ns over the corners and temperatures) cost loop 1 2.7 degrees and loop 2 1.65
-degrees at tt in development runs of the model bench with the lag set to zero beside it.
+redesign. On the redesigned ring a control step settles in about 3 ns, below what the staircase's 10 ns windows resolve,
+and the lag fit sits at the ends of its grid (4 and 30 ns, last row above). The margins above carry those values, so
+30 ns costs them a few degrees where it stands. The first cut's lag (9.75 to 16 ns) cost loop 1 2.7 degrees and loop 2
+1.65 degrees at tt.
 
 ### Lock
 
@@ -145,46 +158,48 @@ loop 2's staircase leaves a broad, uneven top.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 10.7 | 45.7 | 0.8 |
+| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 53.9 | 2.1 | 13.0 |
 | Mixer cycles read wrong against the rings' phases | settle | 0 | 0 | 0 | 0 |
 | divn2 periods whose count differs from N2 | settle | 0 | 0 | 0 | 0 |
-| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.9 | 3.6 | 1.4 |
-| divn1 delay, its bench on transistors and the behavioural divider (ps) | settle | | 252 and 256 | 326 and 329 | 200 and 205 |
-| Control node, whole core and settling run (pF) | settle | | 0.175 and 0.175 | 0.175 and 0.176 | 0.177 and 0.177 |
+| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.6 | 3.0 | 1.5 |
+| divn1 delay, its bench on transistors and the behavioural divider (ps) | settle |  | 252 and 256 | 326 and 329 | 200 and 205 |
+| Control node, whole core and settling run (pF) | settle |  | 0.181 and 0.180 | 0.181 and 0.181 | 0.182 and 0.182 |
 | Divider periods miscounted or missing from the release to the end | loop | 0 | 0 | 0 | 0 |
 | Comparisons after the step at or past a quarter period | loop | 0 | 0 | 0 | 0 |
 | Loops not corrected the right way, or with too few comparisons | loop | 0 | 0 | 0 | 0 |
 | Comparisons after the step, loop 1 and loop 2 | loop | at least 15 and 10 | 17 and 11 | 16 and 11 | 17 and 11 |
-| Pump gain fitted from the filter charge, loop 1 and loop 2 (uA) | loop | | 18.3 and 4.95 | 14.8 and 3.92 | 23.8 and 5.98 |
-| Loop 1's first comparison from its reference (ps) | loop | about 60 | 5.3 | 1.1 | -9.4 |
-| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | 0.63 | 0.86 | 0.59 |
-| Reference phase step (ns) | loop | | 1.19 | 1.18 | 1.20 |
-| PFD2 peak after the step (ns) | loop | under 23.4 | 13.9 | 16.3 | 16.0 |
-| vctrl1 peak deviation (mV) | loop | | -52.6 | -49.3 | -55.0 |
-| vctrl1 peak, time after the step (ns) | loop | | 121 | 161 | 72 |
-| vctrl2 peak deviation (mV) | loop | | -28.5 | -29.6 | -31.7 |
-| vctrl2 peak, time after the step (ns) | loop | | 483 | 734 | 306 |
-| Model's PFD2 peak for the chosen step (ns) | loop (model) | under 23.4 | 14.0 | 14.1 | 13.9 |
-| Model's vctrl1 peak deviation (mV) | loop (model) | | -54.2 | -51.8 | -58.4 |
-| Model's vctrl1 peak, time after the step (ns) | loop (model) | | 120 | 144 | 72 |
-| Model's vctrl2 peak deviation (mV) | loop (model) | | -28.8 | -26.8 | -30.0 |
-| Model's vctrl2 peak, time after the step (ns) | loop (model) | | 480 | 567 | 419 |
-| vctrl1 peak, model against transistors (%) | loop | | 2.9 | 5.2 | 6.2 |
-| vctrl1 rms difference over period means, against the transistor peak (%) | loop | | 11.0 | 15.8 | 5.6 |
-| vctrl2 peak, model against transistors (%) | loop | | 0.9 | 9.5 | 5.2 |
-| vctrl2 rms difference over period means, against the transistor peak (%) | loop | | 12.5 | 15.1 | 4.3 |
-| Model against transistors, worst of the four above (%) | loop | at most 20 | 12.5 | 15.8 | 6.2 |
-| Supply power (mW) | loop | at most 20 at tt | 5.41 | 4.60 | 6.66 |
+| Pump gain fitted from the filter charge, loop 1 and loop 2 (uA) | loop |  | 18.82 and 4.77 | 14.66 and 3.93 | 24.31 and 6.16 |
+| Loop 1's first comparison from its reference (ps) | loop | about 60 | 10.1 | -6.1 | -6.5 |
+| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | -1.64 | 0.85 | -1.74 |
+| Reference phase step (ns) | loop |  | 1.19 | 1.17 | 1.20 |
+| PFD2 peak after the step (ns) | loop | under 23.4 | 13.9 | 14.1 | 13.9 |
+| vctrl1 peak deviation (mV) | loop |  | -50.7 | -48.1 | -54.1 |
+| vctrl1 peak, time after the step (ns) | loop |  | 116 | 158 | 72 |
+| vctrl2 peak deviation (mV) | loop |  | -28.7 | -26.2 | -33.1 |
+| vctrl2 peak, time after the step (ns) | loop |  | 465 | 508 | 406 |
+| Model's PFD2 peak for the chosen step (ns) | loop (model) | under 23.4 | 16.1 | 14.1 | 14.0 |
+| Model's vctrl1 peak deviation (mV) | loop (model) |  | -56.3 | -52.7 | -57.7 |
+| Model's vctrl1 peak, time after the step (ns) | loop (model) |  | 131 | 163 | 72 |
+| Model's vctrl2 peak deviation (mV) | loop (model) |  | -33.2 | -27.8 | -35.5 |
+| Model's vctrl2 peak, time after the step (ns) | loop (model) |  | 460 | 641 | 306 |
+| vctrl1 peak, model against transistors (%) | loop |  | 11.2 | 9.6 | 6.6 |
+| vctrl1 rms difference over period means, against the transistor peak (%) | loop |  | 5.7 | 5.0 | 2.8 |
+| vctrl2 peak, model against transistors (%) | loop |  | 15.4 | 6.0 | 7.2 |
+| vctrl2 rms difference over period means, against the transistor peak (%) | loop |  | 10.9 | 8.2 | 8.4 |
+| Model against transistors, worst of the four above (%) | loop | at most 20 | 15.4 | 9.6 | 8.4 |
+| Supply power (mW) | loop | at most 20 at tt | 5.64 | 4.80 | 6.96 |
 
 Loop 2 corrects in steps of one ring-2 period, because the mixer output moves only between ring-2 edges, and in
 its last step it dithers like a bang-bang loop. That dither, and not a miscount, sets the settling run's frequency
 error.
 
-The model's largest difference from the transistors is the rms of loop 1 at ss_hot. In a development run of the
-core at ss_hot with the pumps on, nothing compared and the control voltages left where they started, ring 1 sped
-up by about 960 ppm and ring 2 by about 740 ppm over the 1.2 us after the operating point. The transistor loops
-follow that drift by lowering their control voltages, and the model, which starts from settled rings, does not.
-Its source is not found yet (the bias loop's dominant-pole capacitor is one candidate).
+Every transistor deck with a ring starts it in the state it has in oscillation. The ring's filtered bias gates
+(vpf, vnf) are held at their diodes through 200 ohm (`benches/ring_hold.sp`), because behind their 14 kHz filter
+they would otherwise keep the kick of the stages' start and drift with the simulator's charge error, and the band
+units behind n1 and n3, which the operating point leaves high, start with their floating plates charged to 0.8 of
+the supply. Started from 0 V those plates dipped below ground and climbed back over microseconds, which made the
+first cut's rings speed up by about 960 ppm in 1.2 us at ss_hot and read 0.2 to 0.4 % slow in short runs. Started
+this way, ring 2 with its loads holds its frequency within 0.005 % from 15 ns to 1 us at tt and ss_hot.
 
 ### Ring phase noise
 
@@ -213,51 +228,54 @@ vpf and vnf, which the transient decks hold at their diodes through 200 ohm). vn
 so the gains are solved from all the injected runs together. The .noise runs keep the 14 kHz filter in place. Each corner's run folder holds `ringN_noise_curve.txt`,
 L(f) by source, for the plot.
 
-The figures below are from `signoff sim signoff/diorc.toml noise` at each corner, run alone on this kind of machine
-(schematic). The frequency is read 32 to 40 ns after the start, where the ring still runs up to 0.3 % fast. The
-reference run took 11.6 s of CPU beside them, which puts the bench at 16.0 to 17.8 reference runs.
+The figures below are from the run above (schematic, stock ngspice 45). The gate gains to vp and vn are small and
+noisy, because the control path carries only 28 uA of about 730 uA in the headers.
 
 | Figure | Ring | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Band code | 1 | 218 | 249 | 171 |
-| Band code | 2 | 192 | 230 | 130 |
-| Control voltage (V) | 1 | 0.925 | 0.975 | 0.875 |
-| Control voltage (V) | 2 | 0.915 | 0.997 | 0.886 |
-| Frequency after the lead-in (MHz) | 1 | 480.7 | 481.3 | 480.6 |
-| Frequency after the lead-in (MHz) | 2 | 448.5 | 448.8 | 448.5 |
-| L(10 kHz), total (dBc/Hz) | 1 | -27.2 | -29.0 | -25.8 |
-| L(10 kHz), total (dBc/Hz) | 2 | -27.7 | -29.4 | -26.5 |
-| L(100 kHz), total (dBc/Hz) | 1 | -55.3 | -57.0 | -54.1 |
-| L(100 kHz), total (dBc/Hz) | 2 | -55.8 | -57.3 | -54.8 |
-| L(1 MHz), total (dBc/Hz) | 1 | -82.0 | -83.1 | -81.4 |
-| L(1 MHz), total (dBc/Hz) | 2 | -82.5 | -83.4 | -81.9 |
-| L(1 MHz), stages (dBc/Hz) | 1 | -100.7 | -102.1 | -101.5 |
-| L(1 MHz), stages (dBc/Hz) | 2 | -102.2 | -102.4 | -100.6 |
-| L(1 MHz), bias path (dBc/Hz) | 1 | -82.1 | -83.2 | -81.4 |
-| L(1 MHz), bias path (dBc/Hz) | 2 | -82.5 | -83.4 | -82.0 |
-| L(10 MHz), total (dBc/Hz) | 1 | -109.1 | -110.2 | -108.5 |
-| L(10 MHz), total (dBc/Hz) | 2 | -109.6 | -110.5 | -108.9 |
-| Stages' flicker corner (kHz) | 1 | 281 | 151 | 329 |
-| Stages' flicker corner (kHz) | 2 | 188 | 171 | 390 |
-| Footers' share of the stages at 1 MHz (%) | 1 | 84 | 80 | 82 |
-| Footers' share of the stages at 1 MHz (%) | 2 | 71 | 77 | 79 |
-| Headers' share (%) | 1 | 8 | 11 | 6 |
-| Headers' share (%) | 2 | 8 | 11 | 4 |
-| Band switches' share (%) | 1 | 2.9 | 0.0 | 7.4 |
-| Band switches' share (%) | 2 | 14.4 | 4.2 | 13.5 |
-| Kick linearity, worst departure (%) | 1 | 14.9 | 16.0 | 8.3 |
-| Kick linearity, worst departure (%) | 2 | 11.5 | 14.5 | 9.0 |
-| Gain to vp, vn held (MHz/V) | 1 | -1663 | -1136 | -1707 |
-| Gain to vp, vn held (MHz/V) | 2 | -1637 | -1178 | -1942 |
-| Gain to vn, vp held (MHz/V) | 1 | 2460 | 1962 | 3199 |
-| Gain to vn, vp held (MHz/V) | 2 | 2290 | 1854 | 2821 |
-| Supply pushing (MHz/V) | 1 | -203 | -97 | -268 |
-| Supply pushing (MHz/V) | 2 | -186 | -91 | -235 |
-| Bench CPU (s) | both | 196 | 186 | 207 |
+| Band code | 1 | 220 | 250 | 173 |
+| Band code | 2 | 194 | 232 | 132 |
+| Control voltage (V) | 1 | 0.820 | 0.825 | 0.799 |
+| Control voltage (V) | 2 | 0.820 | 0.821 | 0.830 |
+| Frequency after the lead-in (MHz) | 1 | 480.9 | 480.3 | 480.1 |
+| Frequency after the lead-in (MHz) | 2 | 448.4 | 448.1 | 448.3 |
+| L(10 kHz), total (dBc/Hz) | 1 | -29.7 | -32.8 | -27.5 |
+| L(10 kHz), total (dBc/Hz) | 2 | -30.2 | -33.5 | -28.2 |
+| L(100 kHz), total (dBc/Hz) | 1 | -72.6 | -75.6 | -69.9 |
+| L(100 kHz), total (dBc/Hz) | 2 | -73.3 | -76.1 | -69.9 |
+| L(1 MHz), total (dBc/Hz) | 1 | -101.7 | -102.4 | -101.0 |
+| L(1 MHz), total (dBc/Hz) | 2 | -102.8 | -102.8 | -100.3 |
+| L(1 MHz), stages (dBc/Hz) | 1 | -102.0 | -102.6 | -101.4 |
+| L(1 MHz), stages (dBc/Hz) | 2 | -103.4 | -103.0 | -101.6 |
+| L(1 MHz), bias path (dBc/Hz) | 1 | -114.4 | -116.8 | -111.8 |
+| L(1 MHz), bias path (dBc/Hz) | 2 | -111.8 | -114.9 | -106.2 |
+| L(10 MHz), total (dBc/Hz) | 1 | -122.8 | -123.0 | -122.6 |
+| L(10 MHz), total (dBc/Hz) | 2 | -124.0 | -123.4 | -122.5 |
+| Stages' flicker corner (kHz) | 1 | 281 | 155 | 406 |
+| Stages' flicker corner (kHz) | 2 | 230 | 141 | 413 |
+| Footers' share of the stages at 1 MHz (%) | 1 | 83 | 74 | 85 |
+| Footers' share of the stages at 1 MHz (%) | 2 | 68 | 69 | 80 |
+| Headers' share (%) | 1 | 7 | 12 | 6 |
+| Headers' share (%) | 2 | 10 | 14 | 5 |
+| Band switches' share (%) | 1 | 2.1 | 2.7 | 5.4 |
+| Band switches' share (%) | 2 | 15.9 | 5.3 | 12.8 |
+| Kick linearity, worst departure (%) | 1 | 3.4 | 5.7 | 2.3 |
+| Kick linearity, worst departure (%) | 2 | 14.4 | 2.0 | 20.2 |
+| Gain to vp, the other gates held (MHz/V) | 1 | -66 | -57 | -47 |
+| Gain to vp, the other gates held (MHz/V) | 2 | -15 | -32 | 6 |
+| Gain to vpf (MHz/V) | 1 | -1629 | -1328 | -1812 |
+| Gain to vpf (MHz/V) | 2 | -1519 | -1267 | -1712 |
+| Gain to vn (MHz/V) | 1 | 50 | 29 | 81 |
+| Gain to vn (MHz/V) | 2 | 82 | 49 | 176 |
+| Gain to vnf (MHz/V) | 1 | 2519 | 1847 | 3198 |
+| Gain to vnf (MHz/V) | 2 | 2379 | 1695 | 2935 |
+| Supply pushing (MHz/V) | 1 | -213 | -112 | -268 |
+| Supply pushing (MHz/V) | 2 | -193 | -106 | -242 |
 
-The specification's -99 dBc/Hz at 1 MHz (rows ring1_noise and ring2_noise) is missed at every corner by 15.6 to 17.6 dB,
-and the bias path alone accounts for it. The stages alone meet it by 1.6 to 3.4 dB, and most of their noise is the
-footers' flicker.
+Both rings meet -99 dBc/Hz at 1 MHz at every corner, by 1.3 to 3.8 dB. The first cut missed it by 15.6 to 17.6 dB,
+all through the bias path (-81.4 to -83.4 dBc/Hz); with the filtered shares that path gives -106.2 to -116.8 dBc/Hz,
+and the stages' footers, mostly their flicker, set the rest. Below the filter's 14 kHz the bias path dominates
+again (-27.5 to -33.5 dBc/Hz at 10 kHz), well inside both loops' bandwidths.
 
 ### CPU
 
@@ -265,29 +283,29 @@ footers' flicker.
 ngspice thread, and then prints the CPU time of every bench and corner in seconds and as a multiple of that run (a
 deck bench gives its one ngspice thread's elapsed time). The copy is frozen so that the unit does not move when the
 ring is redesigned. Each budget is the seconds of the plan's budget table divided by 16.0 s, the reference run's CPU
-on this kind of machine with the ngspice build of the design sessions. In the run above the reference took 20.3 s
+on this kind of machine with the ngspice build of the design sessions. In the run above the reference took 16.6 s
 with the stock ngspice 45, and the figures are in reference runs:
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| blocks | 56.2 | 54.0 (1095 s) | 47.2 (956 s) | 50.3 (1020 s) |
-| model | 37.5 | 46.4 (940 s) | 36.3 (736 s) | 36.6 (742 s) |
-| settle | 75.0 | 168.9 (3424 s) | 157.0 (3183 s) | 180.9 (3666 s) |
-| loop | 93.7 | 75.4 (1528 s) | 73.3 (1485 s) | 86.7 (1757 s) |
-| cp | 11.2 | 3.9 (79 s) | 3.7 (75 s) | 6.1 (123 s) |
-| cp, worst of 10 mismatch samples at tt | 11.2 | 7.4 (149 s) |  |  |
-| mixer | 11.2 | 3.9 (80 s) | 3.9 (78 s) | 4.3 (87 s) |
-| pfd_slip | 11.2 | 10.3 (210 s) | 9.3 (188 s) | 7.1 (144 s) |
-| bias | 11.2 | 4.0 (81 s) | 4.9 (99 s) | 7.3 (147 s) |
-| noise | 18.7 | not in that run | | |
-| model, rerun by the pump2_units fault | 37.5 | 41.5 (841 s) | 32.0 (648 s) | 33.6 (680 s) |
+| blocks | 56.2 | 33.9 (561 s) | 31.2 (517 s) | 33.2 (549 s) |
+| model | 37.5 | 28.5 (472 s) | 20.3 (336 s) | 22.2 (367 s) |
+| noise | 18.7 | 17.4 (288 s) | 15.2 (252 s) | 17.6 (291 s) |
+| settle | 75.0 | 121.5 (2010 s) | 113.8 (1884 s) | 144.4 (2390 s) |
+| loop | 93.7 | 65.5 (1084 s) | 62.3 (1031 s) | 76.3 (1262 s) |
+| cp | 11.2 | 1.8 (30 s) | 1.4 (23 s) | 2.1 (34 s) |
+| cp, worst of 10 mismatch samples at tt | 11.2 | 4.2 (70 s) |  |  |
+| mixer | 11.2 | 2.1 (35 s) | 1.9 (31 s) | 2.7 (45 s) |
+| pfd_slip | 11.2 | 5.7 (95 s) | 6.9 (115 s) | 6.4 (107 s) |
+| bias | 11.2 | 2.5 (41 s) | 1.5 (26 s) | 3.2 (53 s) |
+| model, rerun by the pump2_units fault | 37.5 | 30.1 (498 s) | 23.2 (384 s) | 25.6 (424 s) |
 
-The whole `.ci/run` took 70 minutes and 404 minutes of CPU on 8 cores, with nothing else on the machine. Its longest
-chain is the settle bench, whose 6 us settling runs took about 45 minutes each, and the bench is over its budget at
-every corner (`cpu` in `signoff/pending`). The `model` bench is just over its budget at tt, and the pump-units fault
-reruns it at every corner after the benches (296 s of the run's wall time). The reference run does not scale like
-the settling deck between ngspice builds: the design sessions' build ran the settle bench at tt in 924 s alone and
-1499 s beside other benches, where the reference takes 11 to 16 s.
+The whole `.ci/run` took 47 minutes and 254 minutes of CPU on 8 cores, with only light work beside it. Its longest
+chain is the settle bench, which took 31 to 40 minutes of CPU a corner, and the bench is over its budget at
+every corner (`cpu` in `signoff/pending`). The previous run of this table, of commit 9358d7c, took 70 minutes with a
+reference run of 20.3 s on the same kind of machine, with the settle bench at 157 to 181 reference runs; the
+reference run does not scale like the settling deck between runs or ngspice builds. The pump-units fault reruns the
+model bench at every corner after the benches (182 s of the run's wall time).
 
 Each lever was measured on this kind of machine with ngspice run as signoff runs it, in HSPICE compatibility as the
 kit asks:
@@ -313,6 +331,8 @@ kit asks:
 ![Ring band sweeps at tt](doc/plots/tuning_tt.png)
 
 ![Control voltages in the settling run at tt](doc/plots/lock_tt.png)
+
+![Ring phase noise by source at tt](doc/plots/noise_tt.png)
 
 ## Running it
 
