@@ -706,3 +706,17 @@ The ``model`` bench of the run of 735eda5 reads the rings' gain at their lock po
 The least gains sit at ss_hot. The control share now has its own 1:1 mirrors and no longer rides on the fixed shares'
 current, which is taken to be the cause; no run has separated it yet. Every margin and bandwidth row is still met
 (55.4 degrees and 1.40 MHz at worst for loop 1), and the spread stays open as ``kvco_spread``.
+
+Ring 2's short runs in the loop bench
+-------------------------------------
+
+The first ``loop`` run at ss_hot on the redesigned ring stopped after 6 s: ring 2's own run at code 96, 38.6 ns long,
+gave eight rising edges after 10 ns where the settled-frequency fit needs nine, because the ring at that code runs
+about 2 % slower than the first cut. The runs now hold nine cycles (``BENCH_CYCLES``).
+
+Reservoir capacitors on the stages' supply nodes
+------------------------------------------------
+
+To keep the headers' drains still, and so the filtered gates quiet, a design deck put about 1 pF of MIM from each
+stage's header and footer source node to its rail. Ring 2 then ran at 1.15 to 1.88 GHz over its codes with twice
+the supply current, out of its range entirely, and the idea was dropped for the bench fixture above.
