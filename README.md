@@ -299,6 +299,7 @@ with the stock ngspice 45, and the figures are in reference runs:
 | pfd_slip | 11.2 | 5.7 (95 s) | 6.9 (115 s) | 6.4 (107 s) |
 | bias | 11.2 | 2.5 (41 s) | 1.5 (26 s) | 3.2 (53 s) |
 | model, rerun by the pump2_units fault | 37.5 | 30.1 (498 s) | 23.2 (384 s) | 25.6 (424 s) |
+| pfd_slip, rerun by the pfd_unlatched fault | 11.2 | 2.9 (53 s) | 2.7 (50 s) | 2.8 (51 s) |
 
 The whole `.ci/run` took 47 minutes and 254 minutes of CPU on 8 cores, with only light work beside it. Its longest
 chain is the settle bench, which took 31 to 40 minutes of CPU a corner, and the bench is over its budget at
@@ -306,6 +307,10 @@ every corner (`cpu` in `signoff/pending`). The previous run of this table, of co
 reference run of 20.3 s on the same kind of machine, with the settle bench at 157 to 181 reference runs; the
 reference run does not scale like the settling deck between runs or ngspice builds. The pump-units fault reruns the
 model bench at every corner after the benches (182 s of the run's wall time).
+The detector-output fault came after that run, so its row is from `signoff sim` runs of a patched copy, two at a
+time, timed against a reference run of 18.3 s made alone on the same machine. Unpatched, the bench took 44 s (tt),
+47 s (ss_hot) and 52 s (ff_cold) in the same session. The patched detector (schematic) fails 32 of the 166 cycles at
+each corner, every one with the divider leading by 2.27 ns or more, where UP stays high for 31.3 to 31.5 ns.
 
 Each lever was measured on this kind of machine with ngspice run as signoff runs it, in HSPICE compatibility as the
 kit asks:
