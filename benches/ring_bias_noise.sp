@@ -3,6 +3,7 @@ frequency noise of a ring's shared bias path: its gate nodes at the operating po
 .include loads.sp
 .include $ROOT/benches/band_code.sp
 $WEIGHTS
+$TWINS
 
 * input source for the analysis syntax only, connected to nothing that the output sees
 vnoise_in noise_in 0 dc 0 ac 1
@@ -13,6 +14,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 set numdgt=12
+$ALTERS
 noise v(fnoise) vnoise_in dec 10 10k 10meg
 setplot noise1
 wrdata bias_noise.dat onoise_spectrum

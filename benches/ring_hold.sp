@@ -1,4 +1,4 @@
-* The ring's filtered bias gates (vpf, vnf) sit behind a 14 kHz filter, so in any transient bench they cannot move
+* The ring's filtered bias gates (vpf, vnf) sit behind a 3.4 kHz filter, so in any transient bench they cannot move
 * except by the simulator's charge error, which walks them by 0.1 to 0.9 mV a microsecond (0.15 to 0.7 % of
 * frequency) and the stages' start from the operating point, which kicks them by a few millivolts (about 2 %). A
 * bench therefore ties each gate to its diode through 200 ohm, the value the filter settles to. 200 ohm is far above

@@ -318,11 +318,12 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - To be fixed with the ramp: plain floats between events and whole reference periods in closed form.
      - Pending (``temperature_ramp``, ``model``).
    * - 40
-     - The rings' filtered gates settle with a time constant of about 17 us. After enable the ring comes within
-       0.3 % of its frequency in 108 us and within 0.1 % in 122 us (the bias section with the stages' gates as
-       loads, tt), so a band search started earlier reads the wrong band.
+     - The rings' filtered gates settle with a time constant of about 52 us since the filter was moved to 3.4 kHz
+       for the jitter (17 us at 14 kHz). After enable the ring comes within 1 % of its frequency in 331 us, 0.1 %
+       in 452 us and 0.01 % in 572 us (the bias section with the stages' gates as loads, tt, design run), so a band
+       search started earlier reads the wrong band.
      - medium
-     - The sequencer waits 4096 reference cycles (128 us) after enabling the rings before the band search.
+     - The sequencer waits 32768 reference cycles (1.02 ms) after enabling the rings before the band search.
      - Pending (``logic``).
    * - 41
      - In transient benches the filtered gates are kicked by a few millivolts when the stages start from the

@@ -198,9 +198,11 @@ class Loop:
     that phase passes a whole cycle, retimed by RETIMING_RISES more ring-2 rises. divn2 rises on every N2-th mixer
     rise. PFD1 compares ref2 (UP) with divn1 (DN); PFD2 has its inputs swapped, divn2 (UP) with ref3 (DN). Each pump
     gives its measured up, down or idle current at the control voltage, and the charge of a pulse pair on reset.
-    Rings, pumps and filters are taken at temp, and each ring runs at the frequency of its lagged control voltage."""
+    Rings, pumps and filters are taken at temp, and each ring runs at the frequency of its lagged control voltage.
+    With noise (model.noise.Noise), each ring's phase gains its excess phase, and the reference and every detector
+    input edge their time errors; phase holds the noiseless part."""
 
-    def __init__(self, parameters, k, codes, start, temp=None, step_time=math.inf, step=0.0):
+    def __init__(self, parameters, k, codes, start, temp=None, step_time=math.inf, step=0.0, noise=None):
         self.p = parameters
         self.n1, self.n2, self.f1, self.f2 = channel(k)
         temp = parameters.temp if temp is None else temp
@@ -223,12 +225,22 @@ class Loop:
         self.retiming = []
         self.pending = []
         self.count2 = start.count2
+        self.noise = noise
+        self.div1_edges = self.div2_edges = 0
         self.record = Record()
 
     def reference_edge(self, loop):
         period = (2 if loop == 1 else 3) / REFERENCE_HZ
-        t = self.reference + self.ref_index[loop - 1] * period
+        index = self.ref_index[loop - 1]
+        t = self.reference + index * period
+        if self.noise:
+            t += self.noise.reference(t) + self.noise.edge("ref2" if loop == 1 else "ref3", index)
         return t + self.step if t >= self.step_time else t
+
+    def observed(self, ring, dt=0.0):
+        """Ring's phase at now + dt with its excess phase, from the noiseless phase at now."""
+        phase = self.phase[ring]
+        return phase + self.noise.phase(ring + 1, self.t + dt) if self.noise else phase
 
     # phase over a segment
 
@@ -292,8 +304,22 @@ class Loop:
             dt = max(dt, 0.0)
 
             # phase thresholds within the segment
-            gain1 = lambda x: self.phase[0] + self._gain(0, x, currents[0])
-            gain2 = lambda x: self.phase[1] + self._gain(1, x, currents[1])
+            # the root searches of the segment share their phase evaluations, and the advance reuses the one found
+            cache = ({}, {})
+
+            def gained(ring, x):
+                values = cache[ring]
+                if x not in values:
+                    values[x] = self._gain(ring, x, currents[ring])
+                return values[x]
+
+            if self.noise:
+                noise, t0 = self.noise, self.t
+                gain1 = lambda x: self.phase[0] + gained(0, x) + noise.phase(1, t0 + x)
+                gain2 = lambda x: self.phase[1] + gained(1, x) + noise.phase(2, t0 + x)
+            else:
+                gain1 = lambda x: self.phase[0] + gained(0, x)
+                gain2 = lambda x: self.phase[1] + gained(1, x)
             thresholds = [(self.next_div1, gain1, "div1"),
                           (self.next_half, lambda x: gain1(x) - gain2(x) + self.offset, "mixer")]
             if self.retiming:
@@ -302,21 +328,21 @@ class Loop:
                 hit = self._when(value, target, dt)
                 if hit is not None and hit < dt:
                     dt, name = hit, tag
-            self._advance(dt, currents)
+            self._advance(dt, currents, (gained(0, dt), gained(1, dt)))
             if name == "stop":
                 return self.record
             if name == "sample":
-                self.record.samples.append((self.t, self.phase[0], self.phase[1], self.filters[0].v,
+                self.record.samples.append((self.t, self.observed(0), self.observed(1), self.filters[0].v,
                                             self.filters[1].v))
                 next_sample += 1
             else:
                 self._event(name)
-            if self.phase[0] - self.phase[1] < self.next_half - 1.0:
+            if self.observed(0) - self.observed(1) < self.next_half - 1.0:
                 raise ModelError(f"ring 2 overtook ring 1 at {self.t * 1e6:.3f} us")
 
-    def _advance(self, dt, currents):
+    def _advance(self, dt, currents, gains):
         for ring in (0, 1):
-            self.phase[ring] += self._gain(ring, dt, currents[ring])
+            self.phase[ring] += gains[ring]
         for flt, current in zip(self.filters, currents):
             flt.advance(current, dt)
         self.t += dt
@@ -324,7 +350,7 @@ class Loop:
     def _event(self, name):
         t = self.t
         if name == "ref2":
-            self.record.phases.append((t, self.phase[0], self.phase[1]))
+            self.record.phases.append((t, self.observed(0), self.observed(1)))
             self.detectors[0].edge(t, "up")
             self.ref_index[0] += 1
         elif name == "ref3":
@@ -332,11 +358,13 @@ class Loop:
             self.ref_index[1] += 1
         elif name == "div1":
             self.next_div1 += self.n1
-            self.pending.append((t + self.timing.div1_delay, "div1_out"))
+            jitter = self.noise.edge("div1", self.div1_edges) if self.noise else 0.0
+            self.div1_edges += 1
+            self.pending.append((t + self.timing.div1_delay + jitter, "div1_out"))
         elif name == "mixer":
             # a whole cycle passed: the next ring-2 rise samples ring 1 high, retimed RETIMING_RISES rises later
             if round(2 * self.next_half) % 2 == 0:
-                self.retiming.append(math.floor(self.phase[1]) + 1 + RETIMING_RISES)
+                self.retiming.append(math.floor(self.observed(1)) + 1 + RETIMING_RISES)
             self.next_half += 0.5
         elif name == "retimed":
             self.retiming.pop(0)
@@ -353,6 +381,8 @@ class Loop:
             elif name == "mix":
                 self.count2 += 1
                 if self.count2 % self.n2 == 0:
-                    self.pending.append((t + self.timing.div2_delay, "div2_out"))
+                    jitter = self.noise.edge("div2", self.div2_edges) if self.noise else 0.0
+                    self.div2_edges += 1
+                    self.pending.append((t + self.timing.div2_delay + jitter, "div2_out"))
             else:
                 self.detectors[1].edge(t, "up")

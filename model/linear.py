@@ -119,3 +119,51 @@ def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9
     t = np.arange(steps + 1) * dt
     shift1, shift2 = trace[:, 2], trace[:, 5]
     return t, shift1 - 1, mixer[0] * shift1 + mixer[1] * shift2 - 1, trace[:, 0], trace[:, 3]
+
+
+NOISE_INPUTS = ("ring1", "ring2", "reference", "detector1", "detector2")
+
+
+def noise_transfer(frequency, f1, f2, n1, n2, kvco, pumps, filters, lags=(0.0, 0.0)):
+    """Transfer from each noise input to ring 2's output time error (s) at each frequency, both loops linearised as
+    in step_response: each ring's frequency noise (per Hz), the reference's time error (per s), and a time error
+    added at each detector (per s). A ring's control noise enters as frequency noise through the ring's gain and
+    lag. The detectors' sampling and the mixer's staircase are left out."""
+    difference = f1 - f2
+    rates = (f1 / n1, difference / n2)
+    (r1, ca1, cb1), (r2, ca2, cb2) = filters
+    for lag in lags:
+        if not np.isfinite(lag) or lag < 0:
+            raise ModelError(f"ring lag {lag!r} is not a non-negative number")
+    mixer = np.array([f1, -f2]) / difference
+
+    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, sensed1, sensed2
+    a = np.zeros((8, 8))
+    b = np.zeros((8, len(NOISE_INPUTS)))
+    a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
+    a[0, 2] += pumps[0] * rates[0] / cb1
+    a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
+    a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
+    a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
+    a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
+    for vctrl, shift, sensed, gain, frequency_hz, lag in ((0, 2, 6, kvco[0], f1, lags[0]),
+                                                         (3, 5, 7, kvco[1], f2, lags[1])):
+        if lag == 0:
+            a[shift, vctrl] = -gain / frequency_hz
+            a[sensed, sensed] = -1.0
+        else:
+            a[sensed, [vctrl, sensed]] = [1 / lag, -1 / lag]
+            a[shift, sensed] = -gain / frequency_hz
+    b[2, 0] = -1 / f1
+    b[5, 1] = -1 / f2
+    b[0, 2] = -pumps[0] * rates[0] / cb1
+    b[3, 2] = pumps[1] * rates[1] / cb2
+    b[0, 3] = pumps[0] * rates[0] / cb1
+    b[3, 4] = pumps[1] * rates[1] / cb2
+
+    frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
+    result = np.empty((frequency.size, len(NOISE_INPUTS)), dtype=complex)
+    identity = np.eye(8)
+    for index, f in enumerate(frequency):
+        result[index] = np.linalg.solve(2j * np.pi * f * identity - a, b)[5]
+    return {name: result[:, column] for column, name in enumerate(NOISE_INPUTS)}

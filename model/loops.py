@@ -2,7 +2,7 @@ import math
 
 import numpy as np
 
-from model import linear
+from model import linear, noise
 from model.edge import REFERENCE_HZ, RETIMING_RISES, Loop, Start, channel
 from model.parameters import ModelError
 
@@ -230,3 +230,34 @@ def step_run(p, k, codes, start, step_time, step, stop, sample_step=SPUR_STEP):
     """The loops from start through a reference phase step at step_time, with both control voltages sampled."""
     loop = Loop(p, k, codes, start, step_time=step_time, step=step)
     return loop.run(stop, np.arange(0.0, stop, sample_step))
+
+
+# output jitter
+
+JITTER_SETTLE = 10e-6
+JITTER_SAMPLE = 1 / 32e6
+
+
+def output_time_density(samples, f2, segment):
+    """One-sided density (s^2/Hz) of the output's time error from (t, phase1, phase2, ...) samples taken evenly:
+    ring 2's phase less its straight trend, over its frequency."""
+    samples = np.asarray(samples, dtype=float)
+    if samples.ndim != 2 or samples.shape[0] < 16:
+        raise ModelError("too few output samples for a noise density")
+    step = np.diff(samples[:, 0])
+    if np.ptp(step) > 1e-6 * np.mean(step):
+        raise ModelError("output samples are not evenly spaced")
+    return noise.one_sided_psd(-samples[:, 2] / f2, float(np.mean(step)), int(round(segment / np.mean(step))))
+
+
+def jitter_run(p, k, vmid, record, segment, sources=None, seed=None, settle=JITTER_SETTLE):
+    """Density of the output's time error of channel k in lock at its preset bands, sampled for record after
+    settle, with the seeded noise of sources, or none."""
+    n1, n2, f1, f2 = channel(k)
+    codes = preset(p, k, vmid)
+    stop = settle + record
+    run_noise = None if sources is None else noise.Noise(sources, stop + 2 * JITTER_SAMPLE, seed)
+    loop = Loop(p, k, codes, aligned_start(p, k, codes, 0.0, 0.0, REFERENCE_START), noise=run_noise)
+    times = settle + np.arange(int(round(record / JITTER_SAMPLE))) * JITTER_SAMPLE
+    samples = loop.run(times[-1] + JITTER_SAMPLE / 2, times).samples
+    return output_time_density(samples, f2, segment)

@@ -175,6 +175,39 @@ def pump_fits(corner, overlap=None, workers=3, temps=None):
     return fits
 
 
+# noise into the control nodes
+
+NOISE_SPAN = (1e4, 1e7)
+NOISE_FILES = {"1": "noise_a.dat", "2:2": "noise_b.dat", "2:3": "noise_c.dat", "2:4": "noise_d.dat",
+               "filter1": "noise_f1.dat", "filter2": "noise_f2.dat"}
+
+
+def noise_tables(folder):
+    """Noise current density (A^2/Hz) against frequency of each pump with both switches on and of each loop filter
+    with its node held."""
+    tables = {}
+    for key, filename in NOISE_FILES.items():
+        data = measure.read_wrdata(folder / filename, ["onoise_spectrum"])
+        frequency, density = data["frequency"], data["onoise_spectrum"]
+        if frequency[0] > NOISE_SPAN[0] * 1.001 or frequency[-1] < NOISE_SPAN[1] * 0.999:
+            raise measure.MeasureError(f"{filename} does not cover {NOISE_SPAN[0]:g} to {NOISE_SPAN[1]:g} Hz")
+        if np.any(density <= 0):
+            raise measure.MeasureError(f"{filename} holds a density at or below zero")
+        tables[key] = (frequency, density ** 2)
+    return tables
+
+
+def loop_noise(corner, resistors, v=VMID):
+    """Noise current of each pump and each filter into its control node held at v, at the corner's temperature.
+    resistors: each filter's fitted R there, which sizes its noise."""
+    params = {"vout": v}
+    for loop in (1, 2):
+        params.update({name.replace("_", f"{loop}_", 1): value for name, value in filter_instance(loop).items()})
+        params[f"r{loop}_ohm"] = resistors[loop - 1]
+    _, folder = _run(corner, "model_loop_noise", "model_loop_noise.sp", params)
+    return _checked("loop noise", noise_tables, folder)
+
+
 def pump_currents(corner, v):
     """Up and down currents of each pump at one output voltage, from one operating point each."""
     if not PUMP_RANGE[0] <= v <= PUMP_RANGE[1]:

@@ -147,6 +147,22 @@ def parameter_figures(p, vmid):
     return figures
 
 
+def jitter_figures(corner, p, vmid):
+    """Output jitter from the edge model with each ring's noise measured at the top of its range (the noise
+    bench's measurement, without its supply pushing) and each pump's and filter's noise into its control node."""
+    import blockfit
+    import jitter
+    import noise
+
+    resistors = [p.filter(loop).r for loop in (1, 2)]
+    measured, controls = parallel([lambda: noise.measure_rings(corner, pushing=False),
+                                   lambda: blockfit.loop_noise(corner, resistors, vmid)], 2)
+    rings = {ring.ring: noise.frequency_noise(ring) for ring in measured}
+    print("jitter: an estimate. ngspice devices are silent in transient, so each source is drawn as a seeded "
+          "sequence from simulated impulse sensitivities and .noise", file=sys.stderr)
+    return jitter.figures(p, vmid, rings, controls, corner.folder)
+
+
 def run(corner, arguments):
     parser = argparse.ArgumentParser(prog="bench.py model")
     parser.parse_args(arguments)
@@ -161,6 +177,7 @@ def run(corner, arguments):
             report(name, value)
         figures, unlocked = edge_figures(p, vmid)
         figures += step_check(p, vmid)
+        figures += jitter_figures(corner, p, vmid)
     except ModelError as error:
         raise BenchError(f"model: {error}") from None
     for name, value in figures:

@@ -85,12 +85,43 @@ def noise(spec, corner, out, run):
     figure.savefig(out, dpi=90, metadata=dict(STAMP, Source=run))
 
 
+def phase_noise(spec, corner, out, run):
+    """Output L(f) by source at the model bench's worst channel: each source through the linearised loops, their
+    sum, and the edge model's with every source drawn as seeded noise."""
+    path = spec / "model" / corner / "phase_noise_curve.txt"
+    offsets, columns = read_curve(path)
+    where = Path(path).read_text().splitlines()[0].split(";")[0].split(" at ")[-1]
+    figure, axes = plt.subplots(figsize=(6.4, 3.8))
+    styles = {"ring1": ("tab:blue", 1), "ring2": ("tab:red", 1), "bias": ("tab:orange", 1),
+              "pumps": ("tab:green", 1), "reference": ("tab:purple", 1), "edges": ("tab:brown", 1),
+              "sum": ("0.3", 1.5), "edge_model": ("k", 2)}
+    labels = {"ring1": "ring 1 stages", "ring2": "ring 2 stages", "bias": "ring bias paths",
+              "pumps": "pumps and filters", "reference": "reference", "edges": "dividers and detectors",
+              "sum": "sum of the sources (linear)", "edge_model": "edge model, every source"}
+    for name, (colour, width) in styles.items():
+        if name not in columns:
+            raise measure.MeasureError(f"{path} has no {name} column")
+        axes.semilogx(offsets, columns[name], color=colour, lw=width, label=labels[name])
+    axes.axvspan(1e4, 8e6, color="0.95")
+    axes.set_ylim(-160, -60)
+    axes.set_xlabel("offset (Hz)")
+    axes.set_ylabel("L(f) (dBc/Hz)")
+    axes.set_title(f"Output phase noise by source at {where}, {corner}\n"
+                   "estimate from impulse sensitivity and .noise, schematic", fontsize=8)
+    axes.legend(fontsize=6, ncol=2, loc="lower left")
+    axes.grid(alpha=0.3, which="both")
+    figure.text(0.99, 0.01, run, ha="right", va="bottom", fontsize=6, color="0.4")
+    figure.tight_layout(rect=(0, 0.03, 1, 1))
+    figure.savefig(out, dpi=90, metadata=dict(STAMP, Source=run))
+
+
 def main():
     parser = argparse.ArgumentParser()
     default = str(ROOT / "build" / "signoff" / "diorc" / "spec")
     parser.add_argument("--blocks", default=default, help="spec folder of the run whose blocks bench is plotted")
     parser.add_argument("--settle", default=default, help="spec folder of the run whose settle bench is plotted")
     parser.add_argument("--noise", default=default, help="spec folder of the run whose noise bench is plotted")
+    parser.add_argument("--model", default=default, help="spec folder of the run whose model bench is plotted")
     parser.add_argument("--corner", default="tt")
     parser.add_argument("--vdd", type=float, default=1.8)
     parser.add_argument("--run", required=True, help="the run that made the data, printed on each plot")
@@ -101,6 +132,7 @@ def main():
         tuning(Path(options.blocks), options.corner, options.vdd, out / f"tuning_{options.corner}.png", options.run)
         lock(Path(options.settle), options.corner, out / f"lock_{options.corner}.png", options.run)
         noise(Path(options.noise), options.corner, out / f"noise_{options.corner}.png", options.run)
+        phase_noise(Path(options.model), options.corner, out / f"phase_noise_{options.corner}.png", options.run)
     except (measure.MeasureError, blocks.BenchError) as error:
         print(f"plots: {error}", file=sys.stderr)
         return 1

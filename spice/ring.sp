@@ -28,12 +28,16 @@ xmqs qxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 p
 * both shares reach the headers and footers through a filter below 20 kHz, because their noise and the bias core's
 * is common to all five stages and would otherwise set the ring's phase noise at 1 MHz
 xmqd vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; diode of the filtered headers
-xrpf vq vpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=190 ; 1.4 Mohm, with xcpf a 14 kHz pole; settles in about 12 us a time constant after enable
+* the filter's pole lies at 3.4 kHz, so its resistor's noise and the diode's have fallen by 10 kHz, where the loops stop
+* suppressing them; the filter settles in about 50 us a time constant after enable
+xrpf vq vpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=380 ; 2.8 Mohm, with xcpf and xcpf2 a 3.4 kHz pole
 xcpf vpf vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF, to vdd so the headers' gates follow supply steps
+xcpf2 vpf vdd sky130_fd_pr__cap_mim_m3_2 w=32 l=32 m=4 ; 8.3 pF stacked over xcpf, no extra area
 xmqc vm vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; copy into the nmos diode
 xmnm vm vm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 ; diode of the filtered footers
-xrnf vm vnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=190 ; 1.4 Mohm, with xcnf a 14 kHz pole
+xrnf vm vnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=380 ; 2.8 Mohm, with xcnf and xcnf2 a 3.4 kHz pole
 xcnf vnf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF to vss
+xcnf2 vnf vss sky130_fd_pr__cap_mim_m3_2 w=32 l=32 m=4 ; 8.3 pF stacked over xcnf
 xmpfoff vpf en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; filtered headers off when disabled
 xmnfoff vnf enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; filtered footers off when disabled
 

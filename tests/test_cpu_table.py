@@ -93,11 +93,11 @@ def test_sim_runs_and_empty_builds(tmp_path):
 
 
 def test_fault_reruns_are_listed(tmp_path):
-    bench_run(tmp_path, "model", "tt", "command.log", "bench_cpu_s = 500\n")
+    bench_run(tmp_path, "model", "tt", "command.log", "bench_cpu_s = 900\n")
     rerun = tmp_path / "diorc" / "faults" / "pump2_units" / "run" / "spec" / "model" / "ss_hot"
     rerun.mkdir(parents=True)
-    (rerun / "command.log").write_text("bw2_mhz = 3.7\nbench_cpu_s = 760\n")
+    (rerun / "command.log").write_text("bw2_mhz = 3.7\nbench_cpu_s = 1140\n")
     table = cpu_table.rows(tmp_path, 20.0)
     assert [row[:3] for row in table] == [("diorc", "model", "tt"), ("diorc fault pump2_units", "model", "ss_hot")]
-    assert table[0][5:] == ("25.0", "37.5", "within")
-    assert table[1][3:] == ("760", "CPU", "38.0", "37.5", "over")
+    assert table[0][5:] == ("45.0", "56.2", "within")
+    assert table[1][3:] == ("1140", "CPU", "57.0", "56.2", "over")

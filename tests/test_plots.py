@@ -31,3 +31,19 @@ def test_garbled_curve_table_fails(tmp_path, text):
 def test_missing_curve_table_fails(tmp_path):
     with pytest.raises(measure.MeasureError):
         plots.read_curve(tmp_path / "none.txt")
+
+
+def test_phase_noise_plot_needs_every_source(tmp_path):
+    folder = tmp_path / "model" / "tt"
+    folder.mkdir(parents=True)
+    names = ["ring1", "ring2", "bias", "pumps", "reference", "edges", "sum", "edge_model"]
+    rows = "".join(f"{f:g} " + " ".join(str(-100 - i) for i in range(len(names))) + "\n" for f in (1e4, 1e5, 1e6))
+    (folder / "phase_noise_curve.txt").write_text("# output L(f) at channel 75; estimate\noffset_hz "
+                                                  + " ".join(names) + "\n" + rows)
+    plots.phase_noise(tmp_path, "tt", tmp_path / "out.png", "test run")
+    assert (tmp_path / "out.png").stat().st_size > 1000
+    (folder / "phase_noise_curve.txt").write_text("# output\noffset_hz " + " ".join(names[:-1]) + "\n"
+                                                  + "".join(f"{f:g} " + " ".join("-100" for _ in names[:-1])
+                                                            + "\n" for f in (1e4, 1e6)))
+    with pytest.raises(measure.MeasureError):
+        plots.phase_noise(tmp_path, "tt", tmp_path / "out.png", "test run")

@@ -194,7 +194,7 @@ its last step it dithers like a bang-bang loop. That dither, and not a miscount,
 error.
 
 Every transistor deck with a ring starts it in the state it has in oscillation. The ring's filtered bias gates
-(vpf, vnf) are held at their diodes through 200 ohm (`benches/ring_hold.sp`), because behind their 14 kHz filter
+(vpf, vnf) are held at their diodes through 200 ohm (`benches/ring_hold.sp`), because behind their 3.4 kHz filter
 they would otherwise keep the kick of the stages' start and drift with the simulator's charge error, and the band
 units behind n1 and n3, which the operating point leaves high, start with their floating plates charged to 0.8 of
 the supply. Started from 0 V those plates dipped below ground and climbed back over microseconds, which made the
@@ -225,7 +225,7 @@ frequency directly. It is measured apart, as .noise at the operating point of th
 (the control path's vp and vn and the filtered vpf and vnf), each weighted by the ring's frequency gain to that node
 with the other gates held. A current into each gate node in turn gives those gains (1 uA into vp and vn, 20 uA into
 vpf and vnf, which the transient decks hold at their diodes through 200 ohm). vn follows vp through its copy device,
-so the gains are solved from all the injected runs together. The .noise runs keep the 14 kHz filter in place. Each corner's run folder holds `ringN_noise_curve.txt`,
+so the gains are solved from all the injected runs together. The .noise runs keep the 3.4 kHz filter in place, and every poly resistor of the ring and the bias block gets its thermal noise as the jitter section below describes. Each corner's run folder holds `ringN_noise_curve.txt`,
 L(f) by source, for the plot.
 
 The figures below are from the run above (schematic, stock ngspice 45). The gate gains to vp and vn are small and
@@ -276,6 +276,42 @@ Both rings meet -99 dBc/Hz at 1 MHz at every corner, by 1.3 to 3.8 dB. The first
 all through the bias path (-81.4 to -83.4 dBc/Hz); with the filtered shares that path gives -106.2 to -116.8 dBc/Hz,
 and the stages' footers, mostly their flicker, set the rest. Below the filter's 14 kHz the bias path dominates
 again (-27.5 to -33.5 dBc/Hz at 10 kHz), well inside both loops' bandwidths.
+
+### Jitter
+
+ngspice's devices are silent in transient, so the output jitter is an estimate. The `model` bench measures every
+source at the corner, draws it as a seeded sequence with the measured density, and runs the edge-by-edge model in
+lock on each of the ten channels for 310 us (10 us to settle, then 300 us of ring 2's phase sampled at 32 MHz). The
+rms of ring 2's time error from 10 kHz to 8 MHz, from a Welch estimate over 200 us segments, is `jitter_ps` at the
+worst channel. Channel k draws from seed 1000 + k. The sources are:
+
+- each ring's own noise, measured as in the `noise` bench (stages and bias path) at the top of its range and taken
+  unchanged on every channel;
+- each pump's current noise with both switches on, from .noise at vmid, counted for the detector's overlap in each
+  comparison (white noise by the duty, flicker by its square);
+- each loop filter's resistor noise, from .noise with the control node held;
+- the reference, as the phase noise that the CC3120 data sheet (Texas Instruments, SWAS034, external TCXO
+  requirements) asks of a 40 MHz TCXO, -125, -138.5 and -143 dBc/Hz at 1, 10 and 100 kHz, moved to 32 MHz by
+  20 log10(32/40) and held at its 100 kHz value above;
+- the dividers and detectors, not simulated for noise, as 0.2 ps rms of white jitter on every detector input edge.
+  This is an estimate of about 25 gates between a clean edge and the detector, each near 40 fs from kT/C of a 10 fF
+  node over a 20 V/ns edge.
+
+The pump and filter noise reaches the ring as a control voltage through the filter's impedance, the ring's gain at
+its lock point and its lag. Beside the edge model, each source is also carried through the linearised loops (the
+transfer functions of both loops, without the detectors' sampling and the mixer's staircase), and the mixer's
+staircase dither is the edge model's own jitter in a run with no noise, which is deterministic. These figures are
+printed for the worst channel.
+
+The kit's poly resistors have a voltage-dependent body, which ngspice treats as noiseless in .noise. Every noise
+deck therefore puts a plain resistor of the measured value across each poly resistor, with a noiseless negative one
+beside it that takes its conductance back, so each resistor adds 4kT/R and the circuit is unchanged. In the rings'
+bias path this found the filter resistors' own noise, which set the bias path above the filter's pole, and the
+filter was moved from 14 kHz to 3.4 kHz (doc/failures.rst).
+
+JITTER_TABLE
+
+![Output phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
 ### CPU
 
