@@ -720,3 +720,29 @@ Reservoir capacitors on the stages' supply nodes
 To keep the headers' drains still, and so the filtered gates quiet, a design deck put about 1 pF of MIM from each
 stage's header and footer source node to its rail. Ring 2 then ran at 1.15 to 1.88 GHz over its codes with twice
 the supply current, out of its range entirely, and the idea was dropped for the bench fixture above.
+
+Poly resistors without noise in .noise
+--------------------------------------
+
+The kit's poly resistors (xhigh_po, high_po) are subcircuits whose body is a resistor with a voltage-dependent
+value, and ngspice gives such a resistor no thermal noise. A test deck read 0.32 pA/rtHz for a plain 165 kohm
+resistor and none for the same resistor written with a value that depends on its voltage, and the first deck of the
+loop filters' noise read 9.8 fA/rtHz at 1 MHz for loop 1's 165 kohm, the noise of its two heads alone. The noise
+decks now put a plain resistor of the measured value across each poly resistor with a noiseless negative one beside
+it, so each adds 4kT/R and the circuit keeps its conductance. In the rings' bias path this raised the path at 1 MHz
+from -114.4 to -108.0 dBc/Hz (ring 1, tt), almost all of it from the two 1.4 Mohm filter resistors, whose noise
+above the filter's pole falls only as 4kT/(R w^2 C^2). Ring 1's L(1 MHz) moved from -101.7 to -101.0 dBc/Hz at tt
+and ring 2's to -99.6 dBc/Hz at ff_cold (``noise`` bench, session runs).
+
+Jitter with the 14 kHz bias filter
+----------------------------------
+
+The first `model` run with seeded noise (tt, session run, schematic parameters) read 36.1 ps at channel 75
+against 35, with the rings' bias paths at 25.1 ps through the linearised loops, ahead of ring 2's stages (9.7 ps),
+ring 1's (7.2 ps) and the staircase dither of the noiseless edge model (12.0 ps). The bias path's noise is largest
+from 10 to 150 kHz, below the loops' bandwidths but above the 14 kHz filter's pole, where the filter resistors' own
+noise and the diodes' pass. Each filter now has twice the resistor (2.8 Mohm) and twice the capacitance (a MIM on
+the second layer stacked over the first, no extra area), a pole at 3.4 kHz. The bias path fell by 6.6 dB at
+10 kHz and 4.8 dB at 1 MHz (ring 1, tt), and the same model parameters with the new rings' noise read 24.5 ps at
+channel 75. The filter now settles in about 52 us a time constant, so the sequencer's wait after enable grows to
+1.02 ms (design review row 40).
