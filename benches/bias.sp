@@ -68,7 +68,8 @@ let vbn_v = v(vbn)
 let vbp_v = v(vbp)
 let vref_v = v(xb.vref)
 let vrref_v = v(xb.rref)
-print core_ua iref1_ua iref2_n2_ua vpin1_v vpin2_n2_v r100_kohm icpr_v power_mw vbn_v vbp_v vref_v vrref_v
+let vrefd_v = v(xb.refd)
+print core_ua iref1_ua iref2_n2_ua vpin1_v vpin2_n2_v r100_kohm icpr_v power_mw vbn_v vbp_v vref_v vrref_v vrefd_v
 let low1 = vpin1_v - 0.1
 set low1v = $&low1
 let vd = v(vdd)

@@ -1,4 +1,4 @@
-charge pump up/down mismatch over the output range, and its idle current up to the supply
+charge pump up/down mismatch over the output range, its idle current up to the supply and its buffer's error
 
 vdd vdd 0 {vdd}
 ven en 0 {vdd}
@@ -91,6 +91,14 @@ let cp2_7u5 = i(vmc)
 let cp2_10u = i(vmd)
 let supply = 0*v(out) + $&vsupply
 wrdata cp_idle.dat cp1_20u cp2_5u cp2_7u5 cp2_10u supply
+
+* both off, the bootstrap buffer's dummy node against the output from 0.4 to 1.4 V
+dc vout 0.4 1.4 0.1
+let cp1_20u = v(xcp1.dummy) - v(out)
+let cp2_5u = v(xcp2.dummy) - v(out)
+let cp2_7u5 = v(xcp3.dummy) - v(out)
+let cp2_10u = v(xcp4.dummy) - v(out)
+wrdata cp_buffer.dat cp1_20u cp2_5u cp2_7u5 cp2_10u
 rusage
 .endc
 .end

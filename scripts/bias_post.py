@@ -43,7 +43,7 @@ def figures(folder):
         text = (Path(folder) / "run.log").read_text(errors="replace")
     except OSError as error:
         raise measure.MeasureError(f"cannot read the run log: {error}") from None
-    values = printed(text, [name for _, name, _ in SETTINGS] + ["r100_kohm"])
+    values = printed(text, [name for _, name, _ in SETTINGS] + ["r100_kohm", "vrefd_v", "vrref_v"])
     resistor = values["r100_kohm"]
     if resistor <= 0:
         raise measure.MeasureError(f"reading resistor of {resistor:g} kohm")
@@ -54,6 +54,9 @@ def figures(folder):
         errors.append(error)
         result.append((f"icp_r_{setting}_pct", error))
     result.append(("icp_r_error_pct", max(map(abs, errors))))
+
+    # the reference follower's drain sits on the pmos mirror's diode and its source on the reference resistor
+    result.append(("follower_room_mv", 1e3 * (values["vrefd_v"] - values["vrref_v"])))
     return result
 
 

@@ -6,6 +6,10 @@ import measure
 
 SETTINGS = ["cp1_20u", "cp2_5u", "cp2_7u5", "cp2_10u"]
 
+# the buffer's error is read at both ends of the control window and 0.1 V above it, and over the window
+BUFFER_POINTS = [("0v4", 0.4), ("1v3", 1.3), ("1v4", 1.4)]
+WINDOW = (0.4, 1.3)
+
 
 def main():
     folder = os.environ.get("SIGNOFF_DIR", ".")
@@ -25,6 +29,12 @@ def main():
         if abs(top - supply) > 0.01:
             raise measure.MeasureError(f"idle sweep ends at {top:g} V, not at the supply, {supply:g} V")
         idle_all = [measure.idle_worst(idle["v-sweep"], idle[name], 0.4, top) for name in SETTINGS]
+
+        buffer = measure.read_wrdata(os.path.join(folder, "cp_buffer.dat"), SETTINGS)
+        points = {(name, tag): measure.value_at(buffer["v-sweep"], buffer[name], volts)
+                  for tag, volts in BUFFER_POINTS for name in SETTINGS}
+        window = max((measure.idle_worst(buffer["v-sweep"], buffer[name], *WINDOW) for name in SETTINGS),
+                     key=lambda pair: abs(pair[0]))
     except measure.MeasureError as error:
         print(f"cp_post: {error}", file=sys.stderr)
         return 1
@@ -37,6 +47,14 @@ def main():
     worst = max(idle_all, key=lambda pair: abs(pair[0]))
     print(f"idle_na = {abs(worst[0]) * 1e9:.4f}")
     print(f"idle_at_v = {worst[1]:.2f}")
+    for tag, _ in BUFFER_POINTS:
+        largest = max(abs(points[name, tag]) for name in SETTINGS)
+        print(f"buffer_error_{tag}_mv = {largest * 1e3:.3f}")
+    print(f"buffer_error_window_mv = {abs(window[0]) * 1e3:.3f}")
+    print(f"buffer_error_window_at_v = {window[1]:.2f}")
+    for name in SETTINGS:
+        for tag, _ in BUFFER_POINTS:
+            print(f"buffer_{name}_{tag}_mv = {points[name, tag] * 1e3:.3f}")
     return 0
 
 

@@ -303,7 +303,8 @@ def detector_errors(ref_edges, div_edges, up, dn, longest):
 
 
 def idle_worst(sweep, current, low, high):
-    """The idle current of largest magnitude over low to high, with its sign, and the sweep voltage where it lies."""
+    """The value of largest magnitude over low to high (an idle current, a buffer error), with its sign, and the sweep
+    voltage where it lies."""
     sweep = _vector(sweep, "sweep", minimum=2)
     current = _vector(current, "current", minimum=2)
     if sweep.size != current.size:
@@ -318,6 +319,19 @@ def idle_worst(sweep, current, low, high):
     inside = np.flatnonzero((sweep >= low - 1e-6) & (sweep <= high + 1e-6))
     worst = inside[np.argmax(np.abs(current[inside]))]
     return float(current[worst]), float(sweep[worst])
+
+
+def value_at(sweep, values, point, tolerance=1e-3):
+    """The value where the sweep stands at point, to within tolerance; a sweep that never stops there fails."""
+    sweep = _vector(sweep, "sweep")
+    values = _vector(values, "values")
+    if sweep.size != values.size:
+        raise MeasureError(f"sweep has {sweep.size} points but values has {values.size}")
+    point = _scalar(point, "point")
+    near = np.flatnonzero(np.abs(sweep - point) <= tolerance)
+    if near.size != 1:
+        raise MeasureError(f"the sweep holds {near.size} points within {tolerance:g} of {point:g}, needs 1")
+    return float(values[near[0]])
 
 
 def clock_edges(t, v, vdd, least=2):

@@ -38,9 +38,9 @@ xmnr refd og rref vss sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps
 xrref rref vss vss sky130_fd_pr__res_xhigh_po w=1 l=21 ; about 44.6 kohm, 10 uA at a quarter of vdd; the loop filter resistor type, so Icp R holds over corners
 
 * reference mirror, pmos then a low-voltage cascode nmos
-xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; long for a small vds error, wide so refd stays near 0.8 V for the follower
-xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy into the nmos reference, 10 uA
-xmprc vbr refd vdd vdd sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter copy feeds the cascode gate diode
+xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; low vt leaves the follower 0.37 v of drain room at ss, 1.71 v, -40 c; l=8 keeps the copies within 0.5 %
+xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy into the nmos reference, 10 uA
+xmprc vbr refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter copy feeds the cascode gate diode
 xmnbr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteen times the cascodes' density, so the mirrors keep about 4 kT/q across them
 xmnrc irn vbr irs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; reference cascode, so every mirror sees the same vds
 xmnrd irs irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; four 2.5 uA units, wide for a low saturation voltage

@@ -50,16 +50,16 @@ xmi2p inp presetb vmid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd
 xmnt tn vgn vss vss sky130_fd_pr__nfet_01v8 w=15 l=2.5 ad=4.35 as=4.35 pd=30.58 ps=30.58 ; tail about 1.5 iref from the sink mirror
 xmna na inp tn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide pair, weak inversion in normal use, carries the preset slew current
 xmnb dummy dummy tn vss sky130_fd_pr__nfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; wide pair, weak inversion in normal use, carries the preset slew current
-xmla na na vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; mirror load, sources up to 170 ua in preset
-xmlb dummy na vdd vdd sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; mirror load, sources up to 170 ua in preset
+xmla na na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; mirror load, sources up to 170 ua in preset; low vt keeps the nmos pair saturated to 1.4 v at ss, -40 c
+xmlb dummy na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; mirror load, sources up to 170 ua in preset; l=2 for a small offset from its drain voltage
 
 * buffer, pmos pair for the lower range
 xmpte pt0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; enable switch
 xmpt tp iref pt0 vdd sky130_fd_pr__pfet_01v8 w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; tail about 1.5 iref from the reference diode
-xmpa pa inp tp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair for inputs below the nmos pair's reach, 0.5 v left across the tail at 0.4 v
-xmpb dummy dummy tp vdd sky130_fd_pr__pfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair for inputs below the nmos pair's reach, 0.5 v left across the tail at 0.4 v
-xmma pa pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load, l=2 for follower gain
-xmmb dummy pa vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; mirror load, l=2 for follower gain
+xmpa pa inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair below the nmos pair's reach; low vt leaves the tail saturated at 0.4 v at ss, -40 c
+xmpb dummy dummy tp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair below the nmos pair's reach; l=2, as a low-vt l=1 pair adds about 8 mv of offset; narrow for a light control node
+xmma pa pa vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror load, l=2 for follower gain, wide so the low-vt pair keeps its drain room at ff, 125 c
+xmmb dummy pa vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror load, l=2 for follower gain, wide so the low-vt pair keeps its drain room at ff, 125 c
 
 * preset boost
 xmrp rp presetb vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; preset only

@@ -432,6 +432,30 @@ def test_idle_worst_rejects(sweep, current, low, high):
         measure.idle_worst(sweep, current, low, high)
 
 
+# value at a sweep point
+
+def test_value_at_picks_the_point_despite_rounding():
+    sweep = 0.4 + 0.1 * np.arange(11) + 3e-13
+    values = np.linspace(2.8e-3, -6.5e-3, 11)
+    assert measure.value_at(sweep, values, 0.4) == pytest.approx(2.8e-3)
+    assert measure.value_at(sweep, values, 1.3) == pytest.approx(values[9])
+    assert measure.value_at(sweep, values, 1.4) == pytest.approx(-6.5e-3)
+    assert measure.value_at(sweep[::-1], values[::-1], 1.3) == pytest.approx(values[9])
+
+
+@pytest.mark.parametrize("sweep, values, point", [
+    ([0.4, 0.5, 0.6], [1e-3, 2e-3, 3e-3], 1.4),
+    ([0.4, 0.5, 0.6], [1e-3, 2e-3, 3e-3], 0.45),
+    ([0.4, 0.4005, 0.6], [1e-3, 2e-3, 3e-3], 0.4),
+    ([0.4, 0.5, 0.6], [1e-3, 2e-3], 0.5),
+    ([0.4, 0.5, 0.6], [1e-3, NAN, 3e-3], 0.5),
+    ([], [], 0.5),
+])
+def test_value_at_rejects(sweep, values, point):
+    with pytest.raises(MeasureError):
+        measure.value_at(sweep, values, point)
+
+
 # clock_edges
 
 def trapezoid(rise, fall, duty, vdd=1.8, period=1 / 448e6, periods=12, step=2e-12, low=0.0):

@@ -28,7 +28,7 @@ def write_table(path, scale, columns):
     path.write_text("\n".join(lines) + "\n")
 
 
-def pump_case(folder, up_scale, down_scale, idle=None, supply=1.8):
+def pump_case(folder, up_scale, down_scale, idle=None, supply=1.8, buffer=None, top=1.4):
     sweep = np.linspace(0.4, 1.3, 10)
     currents = {"cp1_20u": 20e-6, "cp2_5u": 5e-6, "cp2_7u5": 7.5e-6, "cp2_10u": 10e-6}
     write_table(folder / "cp_up.dat", ("v-sweep", sweep), {k: np.full(10, v * up_scale) for k, v in currents.items()})
@@ -37,6 +37,10 @@ def pump_case(folder, up_scale, down_scale, idle=None, supply=1.8):
     idle = {k: np.full(idle_sweep.size, 1e-12) for k in currents} if idle is None else idle(idle_sweep)
     idle["supply"] = np.full(idle_sweep.size, supply)
     write_table(folder / "cp_idle.dat", ("v-sweep", idle_sweep), idle)
+    # as ngspice steps it, 0.4 to 1.4 V by 0.1 V with rounding in the last digits
+    buffer_sweep = 0.4 + 0.1 * np.arange(round((top - 0.4) / 0.1) + 1) + 2e-13
+    errors = {k: np.full(buffer_sweep.size, 1e-4) for k in currents} if buffer is None else buffer(buffer_sweep)
+    write_table(folder / "cp_buffer.dat", ("v-sweep", buffer_sweep), errors)
 
 
 def test_cp_post_known_mismatch_both_ways(tmp_path):
@@ -89,6 +93,58 @@ def test_cp_post_missing_idle_file_fails(tmp_path):
     pump_case(tmp_path, 1.0, 1.0)
     (tmp_path / "cp_idle.dat").unlink()
     assert run("cp_post.py", tmp_path).returncode != 0
+
+
+def buffer_errors(low, high, top, middle=0.0):
+    """The first pump's buffer error at 0.4, 1.3 and 1.4 V, and a second pump's at 0.8 V."""
+    def errors(sweep):
+        table = {k: np.full(sweep.size, 1e-4) for k in SETTINGS}
+        table["cp1_20u"][[0, 9, 10]] = [low, high, top]
+        table["cp2_10u"][4] = middle
+        return table
+    return errors
+
+
+def test_cp_post_buffer_errors_known_answer(tmp_path):
+    # the slow and cold case before the mend: pump 1 trails by 47 mV at 1.3 V and 132 mV at 1.4 V
+    pump_case(tmp_path, 1.0, 1.0, buffer=buffer_errors(2.8e-3, -47e-3, -132e-3))
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "buffer_error_0v4_mv") == pytest.approx([2.8])
+    assert figures(result, "buffer_error_1v3_mv") == pytest.approx([47.0])
+    assert figures(result, "buffer_error_1v4_mv") == pytest.approx([132.0])
+    assert figures(result, "buffer_cp1_20u_1v3_mv") == pytest.approx([-47.0])
+    assert figures(result, "buffer_cp2_5u_1v4_mv") == pytest.approx([0.1])
+    assert figures(result, "buffer_error_window_mv") == pytest.approx([47.0])
+    assert figures(result, "buffer_error_window_at_v") == pytest.approx([1.3])
+
+
+def test_cp_post_buffer_worst_either_pump_and_sign(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, buffer=buffer_errors(5e-3, -3e-3, -4e-3, middle=-9e-3))
+    result = run("cp_post.py", tmp_path)
+    assert figures(result, "buffer_error_0v4_mv") == pytest.approx([5.0])
+    assert figures(result, "buffer_error_window_mv") == pytest.approx([9.0])
+    assert figures(result, "buffer_error_window_at_v") == pytest.approx([0.8])
+    pump_case(tmp_path, 1.0, 1.0, buffer=buffer_errors(-9e-3, 3e-3, 4e-3, middle=5e-3))
+    result = run("cp_post.py", tmp_path)
+    assert figures(result, "buffer_error_0v4_mv") == pytest.approx([9.0])
+    assert figures(result, "buffer_error_window_mv") == pytest.approx([9.0])
+    assert figures(result, "buffer_error_window_at_v") == pytest.approx([0.4])
+
+
+def test_cp_post_buffer_sweep_short_of_1v4_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0, top=1.3)
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert "1.4" in result.stderr
+
+
+def test_cp_post_missing_buffer_file_fails(tmp_path):
+    pump_case(tmp_path, 1.0, 1.0)
+    (tmp_path / "cp_buffer.dat").unlink()
+    result = run("cp_post.py", tmp_path)
+    assert result.returncode != 0
+    assert result.stdout == ""
 
 
 def train(t, starts, ends):
@@ -289,9 +345,10 @@ def test_mixer_post_missing_log_fails(tmp_path):
     mixer_fails(tmp_path)
 
 
-def bias_log(folder, iref1=20.0, n2=5.0, n3=7.5, n4=10.0, resistor=100.0, extra=""):
+def bias_log(folder, iref1=20.0, n2=5.0, n3=7.5, n4=10.0, resistor=100.0, refd=1.2034, rref=0.44605, extra=""):
     lines = ["Doing analysis at TEMP = 27.000000", f"iref1_ua = {iref1:.10e}", f"iref2_n2_ua = {n2:.10e}",
              "vpin1_v = 4.8857061954e-01", f"r100_kohm = {resistor:.10e}", f"icpr_v = {iref1 * resistor * 1e-3:.10e}",
+             f"vrref_v = {rref:.10e}", f"vrefd_v = {refd:.10e}",
              "No. of Data Rows : 1", f"iref2_n3_ua = {n3:.10e}", f"iref2_n4_ua = {n4:.10e}", extra,
              "Total elapsed time (seconds) = 74.227"]
     (folder / "run.log").write_text("\n".join(lines) + "\n")
@@ -316,6 +373,26 @@ def test_bias_post_worst_either_sign_and_setting(tmp_path):
     assert figures(run("bias_post.py", tmp_path), "icp_r_error_pct") == pytest.approx([7.0])
     bias_log(tmp_path, iref1=20.0 * 1.07, n4=10.0 * 0.96)
     assert figures(run("bias_post.py", tmp_path), "icp_r_error_pct") == pytest.approx([7.0])
+
+
+def test_bias_post_follower_room(tmp_path):
+    # the slow and cold case before the mend: refd 0.469 V over rref 0.423 V
+    bias_log(tmp_path, refd=0.46901, rref=0.42341)
+    result = run("bias_post.py", tmp_path)
+    assert result.returncode == 0, result.stderr
+    assert figures(result, "follower_room_mv") == pytest.approx([45.6])
+    bias_log(tmp_path, refd=0.42341, rref=0.46901)
+    assert figures(run("bias_post.py", tmp_path), "follower_room_mv") == pytest.approx([-45.6])
+
+
+@pytest.mark.parametrize("name", ["vrefd_v", "vrref_v"])
+def test_bias_post_without_follower_voltage_fails(tmp_path, name):
+    bias_log(tmp_path)
+    path = tmp_path / "run.log"
+    path.write_text(re.sub(rf"(?m)^{name} = .*\n", "", path.read_text()))
+    result = run("bias_post.py", tmp_path)
+    assert result.returncode != 0
+    assert name in result.stderr
 
 
 def test_bias_post_missing_log_fails(tmp_path):
