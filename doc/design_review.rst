@@ -296,8 +296,16 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - At ss, 1.71 V and -40 C the pump's bootstrap buffer trails its output by up to 132 mV at 1.4 V, and the bias
        reference follower has 54 mV of drain room.
      - low
-     - To be checked and mended in the crossings run.
-     - Pending (``crossings``).
+     - The buffer's pmos mirror loads and pmos pair are pfet_01v8_lvt at l = 2 um and the pair's nmos loads four
+       times wider, so at that corner the pmos pair's tail stays saturated at 0.4 V and the nmos pair up to 1.4 V.
+       The follower's pmos diode and its copies are pfet_01v8_lvt at l = 8 um.
+     - The ``cp_buffer_0v4``, ``cp_buffer_1v3`` and ``cp_buffer_1v4`` rows (buffer error at most 10 mV) and
+       ``bias_follower_room`` (at least 250 mV) of the ``cp`` and ``bias`` benches: 5.9, 1.7 and 2.9 mV and 584 mV at
+       tt, 6.9, 2.6 and 6.2 mV and 605 mV at ss_hot, 6.1, 1.8 and 2.0 mV and 610 mV at ff_cold, and
+       ``cp_buffer_cold`` and ``bias_follower_room_cold`` at -40 C, where ss_hot's process and supply read 5.6 mV and
+       385 mV (``signoff sim`` runs of eb0b6e2, schematic). The crossings run (``doc/crossings.rst``) reads the same
+       rows at ss, 1.71 V, -40 C: 5.8, 4.2 and 6.5 mV and 369 mV, where the first cut read 2.8, 50.7 and 136.8 mV and
+       45.6 mV.
    * - 37
      - Nothing tested the mixer's MTBF computation or the loop bench's transistor figures and agreement, so a factor
        of 2 or a swapped sign would pass.

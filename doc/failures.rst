@@ -720,3 +720,52 @@ Reservoir capacitors on the stages' supply nodes
 To keep the headers' drains still, and so the filtered gates quiet, a design deck put about 1 pF of MIM from each
 stage's header and footer source node to its rail. Ring 2 then ran at 1.15 to 1.88 GHz over its codes with twice
 the supply current, out of its range entirely, and the idea was dropped for the bench fixture above.
+
+Pump buffer at the slow and cold crossing
+-----------------------------------------
+
+At ss, 1.71 V and -40 C the bootstrap buffer's dummy node trailed the pump output by 50.7 mV (pump 1 at 20 uA) and
+23.5 mV (pump 2 at 5 uA) at 1.3 V, and by 136.8 and 100.3 mV at 1.4 V (``cp`` bench at that corner, schematic). The
+pmos mirror load of the nmos pair needed 1.2 V of gate drive there at 15 uA, which left the nmos input device 18 mV
+between drain and source at 1.3 V, and the pmos pair's tail had 51 mV across it at 0.4 V, so it carried half its
+current in triode. The mirror loads and the pmos pair are now pfet_01v8_lvt at l = 2 um, and the pmos pair's nmos
+loads four times wider, so at that corner the pmos pair and its tail stay saturated at 0.4 V and the nmos pair and
+its loads up to 1.4 V. The error there is now 5.8, 4.2 and 6.5 mV at 0.4, 1.3 and 1.4 V. A low-Vt pair at l = 1 um
+left up to 12 mV of error at 0.4 V, and a 40 um pair at l = 2 um added 88 fF to the control node at tt, where the
+10 um pair adds 11 fF.
+
+Bias reference follower at the slow and cold crossing
+-----------------------------------------------------
+
+The follower that forces the pump reference across its xhigh_po resistor had 45.6 mV between drain and source at ss,
+1.71 V and -40 C (``bias`` bench), under its saturation voltage of about 0.16 V, because the pmos diode above it
+needed 1.24 V of gate drive at 10 uA. The diode and its two copies are now pfet_01v8_lvt at l = 8 um, which leaves
+369 mV there and more at every other corner and crossing. A standard pmos four times wider left 118 mV. At l = 2 um
+the low-Vt copies moved Icp R by 4 % at tt through their drain voltage, and at l = 8 um they move it by 0.4 %.
+
+Rings against their passives
+----------------------------
+
+In the crossings run the rings missed both ends of their range where the transistors and the passives cross. At ff
+transistors with high resistors and capacitors (1.8 V, 27 C) ring 1's fastest band read 411.7 MHz at 1.3 V and 392.0
+MHz at vmid, and ring 2's 411.8 and 392.1 MHz. At ss with low passives, in a design run with the band edges 1 ps later,
+ring 2's slowest band read 426.5 MHz at 0.4 V and 442.6 MHz at vmid. The stages' current is set by voltages across
+high_po and the bands are MIM, so the frequency follows 1/RC, which the sign-off corners offset with the transistors
+(slow transistors with high passives, fast with low). No fix is designed yet (``crossings_rings_passives``).
+
+Mixer regeneration when slow and cold
+-------------------------------------
+
+The mixer's first retiming flop regenerates with 85.6 ps at ss, 1.71 V and -40 C and with 71.3 ps at ss with low
+passives at 1.8 V (61.3 ps at ss_hot), so the log10 of its mean time between failures reads -3.15 and 0.84 years
+against the row's 1. The slow transistors' higher thresholds when cold are taken to lower the latch's gain, and no
+run has separated it. It is not mended yet (``crossings_mixer_mtbf``).
+
+Band sweep stopped at ss with low passives
+------------------------------------------
+
+In the crossings run the ``blocks`` bench stopped at ss, 1.8 V and 27 C with low passives: ring 1's 0.4 V sweep of
+codes 0 to 127 failed with a time step of 4e-23 s at 363 ns, where band bit 0's ramp ends, so no ring, outbuf or divn1
+figure was read there. The band edges are staggered against each other, not against the ring's own edges. With
+every band edge 1 ps later the same run finished (design run, not recorded). The bench is unchanged
+(``crossings_blocks_ss_rc_low``).

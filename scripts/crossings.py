@@ -7,6 +7,7 @@ import math
 import re
 import subprocess
 import sys
+import textwrap
 import tomllib
 from pathlib import Path
 
@@ -62,9 +63,9 @@ def rows(root):
 
 
 def applies(row, bench):
-    """A row judges a crossing when it reads this bench and holds at every corner. Rows held at named corners only and
-    mismatch rows, which run at the typical corner, do not."""
-    return row["figure"].split(".")[0] == bench and "corners" not in row and "samples" not in row
+    """A row judges a crossing when it reads this bench and holds at every corner as it stands. Rows held at named
+    corners only, at set conditions (at) or over mismatch samples, which run at the typical corner, do not."""
+    return row["figure"].split(".")[0] == bench and not {"corners", "at", "samples"} & set(row)
 
 
 def run_folder(root, corner, bench):
@@ -155,8 +156,8 @@ def judged(root):
                     worst, verdict = None, "not run"
                 else:
                     worst, verdict = judge(row, values, garbled)
-                    if record["exit"] != 0 and verdict == "met":
-                        verdict = f"met, but the run failed (exit {record['exit']})"
+                    if record["exit"] != 0:
+                        verdict += f"{', but' if verdict == 'met' else ','} the run failed (exit {record['exit']})"
                 failed = verdict != "met" and not row.get("stretch", False)
                 table.append(dict(corner=corner["name"], bench=bench, row=row, worst=worst, verdict=verdict,
                                   failed=failed))
@@ -189,9 +190,10 @@ def report(root):
              "transistors against fast and slow passives. The deck benches cover the pump, the bias, the mixer and the "
              "detector, and the blocks bench covers the rings, the output buffer and divn1. Every row of the locked "
              "limits and of the project's configuration that reads one of these benches at every corner is read "
-             "against the run's figures. Rows held at the typical corner or over mismatch samples are not. A figure "
-             "that a run did not print, or printed as no number, fails its row. Every figure is from the schematic "
-             "netlists unless the run's netlist column says otherwise.", ""]
+             "against the run's figures. Rows held at named corners, at set conditions or over mismatch samples are "
+             "not. A figure that a run did not print, or printed as no number, fails its row. Every figure is from "
+             "the schematic netlists unless the run's netlist column says otherwise."]
+    lines = lines[:-1] + textwrap.wrap(lines[-1], 118) + [""]
 
     lines += ["Corners", "-------", ""]
     lines += list_table(["Corner", "Transistors", "Supply (V)", "Temperature (C)", "Resistors and capacitors"],

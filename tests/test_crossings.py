@@ -82,18 +82,21 @@ def test_stretch_rows_gate_nothing(tmp_path):
     assert found["ss_cold", "pfd_window"]["failed"]
 
 
-def test_rows_at_named_corners_or_over_samples_are_not_read(tmp_path):
+def test_rows_at_named_corners_or_conditions_or_over_samples_are_not_read(tmp_path):
     names = {name for _, name in verdicts(project(tmp_path))}
     assert "cp_mismatch_mc" not in names
     assert "power" not in names
+    assert "bias_follower_room_cold" not in names
 
 
 def test_failed_run_fails_its_rows(tmp_path):
     runs = dict(RUNS)
     runs["ff_rc_high", "cp"] = 1
+    runs["ff_rc_high", "mixer"] = 2
     found = verdicts(project(tmp_path, runs))
     assert found["ff_rc_high", "cp_mismatch"]["verdict"] == "met, but the run failed (exit 1)"
     assert found["ff_rc_high", "cp_mismatch"]["failed"]
+    assert found["ff_rc_high", "mixer_mtbf"]["verdict"] == "no figure, the run failed (exit 2)"
 
 
 def test_report_lists_every_failure(tmp_path):

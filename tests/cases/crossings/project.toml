@@ -33,3 +33,9 @@ name = "pfd_stretch"
 figure = "pfd_slip.pfd_failures"
 max = -1
 stretch = true
+
+[[spec]]
+name = "bias_follower_room_cold"
+figure = "bias.follower_room_mv"
+min = 250
+at = {temp = [-40]}

@@ -328,6 +328,84 @@ kit asks:
 | The loop bench's model parameters measured at the corner's own temperature alone, the only one its comparison runs at | loop | 425 to 185 s of the bench's start at tt (session build), every figure the same | yes |
 
 
+### Crossings
+
+The sign-off corners pair slow transistors with heat, the low supply and slow passives, and fast ones with cold, the
+high supply and fast passives. The crossings that they leave out are run once, outside CI, by `make crossings`, each
+block's shortest bench once a corner:
+
+| Corner | Transistors | Supply (V) | Temperature (C) | Resistors and capacitors |
+|---|---|---|---|---|
+| ss_cold | ss | 1.71 | -40 | typical |
+| ff_hot | ff | 1.71 | 125 | typical |
+| ss_rc_low | ss | 1.8 | 27 | low |
+| ff_rc_high | ff | 1.8 | 27 | high |
+
+These corners are declared in `benches/crossings.toml`, a configuration of kind models that includes no locked file
+and lies outside `signoff/`, so CI never runs it and the locked corners stay as they are. Its library and benches
+must equal those of `signoff/diorc.toml`, and a test holds them to it. `scripts/crossings.py run` calls `signoff sim
+benches/crossings.toml BENCH --corner CORNER` into a folder of its own for each run (`build/crossings/CORNER/BENCH`),
+the deck benches cp, bias, mixer and pfd_slip four at a time and then the blocks bench (rings, outbuf and divn1) two
+corners at a time, because that bench holds two ngspice runs of its own. Each folder gets a stamp with the commit,
+the start time and the exit code. The script then reads every figure of every run against its row, the
+specification's in `signoff/diorc.limits.toml` and the project's in `signoff/diorc.toml`, and writes
+`doc/crossings.rst` with every reading, failures included. Rows held at named corners, at set conditions or over
+mismatch samples are not read there. A figure that a run did not print, or printed as no number, fails its row, and
+the target exits non-zero while any row fails. `scripts/crossings.py report` writes the document again from the runs
+already made.
+
+The run of commit eb0b6e2 (schematic) read 88 rows, of which 21 fail:
+
+| Figure | Limit | ss_cold | ff_hot | ss_rc_low | ff_rc_high |
+|---|---|---|---|---|---|
+| Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 585.7 | 514.2 | not run | 411.7 |
+| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 585.8 | 514.1 | not run | 411.8 |
+| Ring 1 at vmid, fastest band (MHz) | at least 480 | 569.8 | 498.8 | not run | 392.0 |
+| Ring 2 at vmid, slowest band (MHz) | at most 400 | 325.5 | 300.0 | not run | 212.1 |
+| Largest band step at 1.3 V, ring 1 and ring 2 (%) | at most 0.4 | 0.3999 and 0.394 | 0.272 and 0.280 | not run | 0.410 and 0.397 |
+| divn1 miscounts at ring 1's fastest band | 0 | 0 | 0 | not run | 0 |
+| Pump mismatch, worst setting (%) | at most 3 | 0.38 | 1.06 | 0.35 | 0.15 |
+| Pump buffer error at 0.4, 1.3 and 1.4 V (mV) | at most 10 each | 5.8, 4.2, 6.5 | 8.8, 2.3, 5.8 | 6.2, 2.4, 4.1 | 5.9, 2.3, 2.2 |
+| Icp R, largest departure (%) | at most 10 | 4.9 | 4.5 | 0.5 | 0.7 |
+| Reference follower's drain room (mV) | at least 250 | 369 | 721 | 490 | 674 |
+| Mixer, log10 of the mean time between failures (years) | at least 1 | -3.15 | 15.9 | 0.84 | 17.3 |
+| PFD cycles failed in the slip | 0 | 0 | 0 | 0 | 0 |
+
+Three faults stay open in `signoff/pending`. The rings follow their passives: their current is a voltage across
+high_po and their bands are MIM, so at ff_rc_high they fall short of both ends' targets (`crossings_rings_passives`).
+At ss_rc_low the blocks bench stopped with a time step too small where a band bit's edge ends, so no ring figure was
+read (`crossings_blocks_ss_rc_low`). In a design run with the band edges 1 ps later, ring 2's slowest band read 426.5
+MHz at 0.4 V and 442.6 MHz at vmid there, above 400. The mixer's first retiming flop regenerates with 85.6 ps at
+ss_cold and 71.3 ps at ss_rc_low, and misses its mean time between failures (`crossings_mixer_mtbf`). The pump's idle
+current at the supply reaches 75.5 nA at ff_hot, sunk into the pump, so it pulls a control voltage above the window
+back down, and inside 0.4 to 1.3 V it stays under 0.05 nA.
+
+At ss_cold the first cut of the pump's bootstrap buffer trailed its output by 50.7 mV at 1.3 V and 136.8 mV at 1.4
+V, and the bias block's reference follower had 45.6 mV of drain room. The buffer's mirror loads and pmos pair are now
+low-Vt and its pair's nmos loads wider, and the follower's pmos diode and copies low-Vt (`doc/failures.rst`). Six
+project rows keep those figures: the buffer's error at 0.4, 1.3 and 1.4 V and the follower's drain room at every
+corner, and the buffer's largest error over 0.4 to 1.3 V and the follower's drain room at -40 C with each corner's
+process, supply and passives, which at ss_hot is the slow and cold crossing with slow passives. Their figures on the
+mended circuit, from `signoff sim` runs of commit eb0b6e2 (schematic):
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Buffer error at 0.4 V, largest of the four settings (mV) | at most 10 | 5.86 | 6.89 | 6.07 |
+| Buffer error at 1.3 V (mV) | at most 10 | 1.74 | 2.61 | 1.76 |
+| Buffer error at 1.4 V (mV) | at most 10 | 2.89 | 6.20 | 1.96 |
+| Reference follower's drain room (mV) | at least 250 | 584 | 605 | 610 |
+| Buffer error over 0.4 to 1.3 V, at -40 C (mV) | at most 10 | 5.75 | 5.57 | 6.07 |
+| Reference follower's drain room, at -40 C (mV) | at least 250 | 502 | 385 | 610 |
+
+Before the mend the buffer read 3.8, 6.1 and 16.7 mV at tt and the follower 220 mV. In the ten mismatch samples at
+tt the buffer's error at 0.4 V spreads from 4.9 to 11.7 mV, which no row judges. The pump currents rose 0.4 % with
+the low-Vt reference mirror (20.09 uA for pump 1 at tt), and Icp R reads 0.59, 4.59 and 5.65 % at tt, ss_hot and
+ff_cold (0.16, 4.91 and 5.13 % before). The low-Vt pmos pair conducts around vmid, which adds 11 fF to the control
+node (191.9 fF at tt) and about 0.07 mW to the two pumps at tt with pump 2 at 10 uA. The model bench at tt (`signoff
+sim`, eb0b6e2) moved loop 1's phase margin from 55.4 to 55.0 degrees and its bandwidth from 1.20 to 1.22 MHz, loop
+2's from 59.9 to 59.8 degrees and 0.83 to 0.84 MHz, the lock time from 5.0 to 5.4 us, and the spurs at 16 and 10.667
+MHz from -66.8 and -67.4 to -70.0 and -73.5 dBc.
+
 ![Ring band sweeps at tt](doc/plots/tuning_tt.png)
 
 ![Control voltages in the settling run at tt](doc/plots/lock_tt.png)
@@ -345,6 +423,7 @@ On a fresh machine:
     make test     # the tests of the measurements and the model
     make lock     # both lock runs at the typical corner: settle, then loop
     make model    # the model bench at the typical corner
+    make crossings  # outside CI: the block benches at the four crossings, then doc/crossings.rst
     make check    # the tests, then signoff run on every configuration in signoff/
 
 Every target first builds `build/venv` from `requirements.txt` (NumPy, pytest, Matplotlib) and puts it first on the
