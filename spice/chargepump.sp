@@ -57,7 +57,7 @@ xmlb dummy na vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=2 ad=11.6 as=11.6 pd=80
 xmpte pt0 enb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; enable switch
 xmpt tp iref pt0 vdd sky130_fd_pr__pfet_01v8 w=30 l=2.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; tail about 1.5 iref from the reference diode
 xmpa pa inp tp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair below the nmos pair's reach; low vt leaves the tail saturated at 0.4 v at ss, -40 c
-xmpb dummy dummy tp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair below the nmos pair's reach; l=2, as a low-vt l=1 pair adds about 8 mv of offset; narrow for a light control node
+xmpb dummy dummy tp vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; pair below the nmos pair's reach; l=2, as a low-vt l=1 pair read up to 12 mv of error at 0.4 v; narrow for a light control node
 xmma pa pa vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror load, l=2 for follower gain, wide so the low-vt pair keeps its drain room at ff, 125 c
 xmmb dummy pa vss vss sky130_fd_pr__nfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; mirror load, l=2 for follower gain, wide so the low-vt pair keeps its drain room at ff, 125 c
 
