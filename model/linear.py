@@ -3,6 +3,9 @@ import numpy as np
 from model.parameters import ModelError
 
 
+INPUTS = ("ring1", "ring2", "reference", "detector1", "detector2")
+
+
 def filter_impedance(s, r, ca, cb):
     """Transimpedance of R in series with CA, with CB (and the control node's own capacitance) across both."""
     return (1 + s * r * ca) / (s * (ca + cb) * (1 + s * r * ca * cb / (ca + cb)))
@@ -74,42 +77,59 @@ def expm(matrix):
     return result
 
 
-def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9, lags=(0.0, 0.0)):
-    """Both loops as a continuous-time linear model, for a reference that comes 1 s later from t = 0 (scale by the
-    step). The states are each filter's two voltages, each ring's sensed control voltage (behind vctrl by its lag)
-    and each ring's time shift. Each detector and pump gives its current times the phase error in cycles of its
-    comparison; ring 1's shift reaches the mixer edges f1 / (f1 - f2) times larger, ring 2's f2 / (f1 - f2) times
-    larger the other way. Returns the time, loop 1's error (div1 after ref2), loop 2's error (div2 after ref3) and
-    both control voltages' deviations. The detectors' sampling and the mixer's staircase are left out."""
+def loop_system(f1, f2, n1, n2, kvco, pumps, filters, lags=(0.0, 0.0)):
+    """Both loops as a continuous-time linear system, dx/dt = a x + b u. The states are each filter's two voltages,
+    each ring's time shift and each ring's sensed control voltage (behind vctrl by its lag): vctrl1, za1, shift1,
+    vctrl2, za2, shift2, sensed1, sensed2. The inputs, in the order of INPUTS, are each ring's frequency noise (Hz),
+    the reference's time shift (s) and a time error added at each detector (s). Each detector and pump gives its
+    current times the phase error in cycles of its comparison; ring 1's shift reaches the mixer edges f1 / (f1 - f2)
+    times larger, ring 2's f2 / (f1 - f2) times larger the other way (mixer). The detectors' sampling and the
+    mixer's staircase are left out."""
     difference = f1 - f2
     rates = (f1 / n1, difference / n2)
     (r1, ca1, cb1), (r2, ca2, cb2) = filters
     for lag in lags:
         if not np.isfinite(lag) or lag < 0:
             raise ModelError(f"ring lag {lag!r} is not a non-negative number")
-    a = np.zeros((9, 9))
-    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, the reference's shift held at 1, sensed1, sensed2
+    mixer = np.array([f1, -f2]) / difference
+    a = np.zeros((8, 8))
+    b = np.zeros((8, len(INPUTS)))
     a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
     a[0, 2] += pumps[0] * rates[0] / cb1
-    a[0, 6] -= pumps[0] * rates[0] / cb1
     a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
     a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
-    mixer = np.array([f1, -f2]) / difference
-    a[3, 6] += pumps[1] * rates[1] / cb2
     a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
     a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
 
     # each ring's shift follows vctrl directly without a lag, else its sensed state
-    for vctrl, shift, sensed, gain, frequency, lag in ((0, 2, 7, kvco[0], f1, lags[0]),
-                                                      (3, 5, 8, kvco[1], f2, lags[1])):
+    for vctrl, shift, sensed, gain, frequency, lag in ((0, 2, 6, kvco[0], f1, lags[0]),
+                                                      (3, 5, 7, kvco[1], f2, lags[1])):
         if lag == 0:
             a[shift, vctrl] = -gain / frequency
         else:
             a[sensed, [vctrl, sensed]] = [1 / lag, -1 / lag]
             a[shift, sensed] = -gain / frequency
-    transition = expm(a * dt)
+    b[2, 0] = -1 / f1
+    b[5, 1] = -1 / f2
+    b[0, 2] = -pumps[0] * rates[0] / cb1
+    b[3, 2] = pumps[1] * rates[1] / cb2
+    b[0, 3] = pumps[0] * rates[0] / cb1
+    b[3, 4] = pumps[1] * rates[1] / cb2
+    return a, b, mixer
+
+
+def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9, lags=(0.0, 0.0)):
+    """loop_system's response to a reference that comes 1 s later from t = 0 (scale by the step). Returns the time,
+    loop 1's error (div1 after ref2), loop 2's error (div2 after ref3) and both control voltages' deviations."""
+    a, b, mixer = loop_system(f1, f2, n1, n2, kvco, pumps, filters, lags)
+
+    # the reference's shift is a ninth state, held at 1
+    system = np.zeros((9, 9))
+    system[:8, :8] = a
+    system[:8, 8] = b[:, INPUTS.index("reference")]
+    transition = expm(system * dt)
     state = np.zeros(9)
-    state[6] = 1.0
+    state[8] = 1.0
     steps = int(round(duration / dt))
     trace = np.empty((steps + 1, 9))
     trace[0] = state
@@ -121,49 +141,13 @@ def step_response(f1, f2, n1, n2, kvco, pumps, filters, duration=5e-6, dt=0.5e-9
     return t, shift1 - 1, mixer[0] * shift1 + mixer[1] * shift2 - 1, trace[:, 0], trace[:, 3]
 
 
-NOISE_INPUTS = ("ring1", "ring2", "reference", "detector1", "detector2")
-
-
 def noise_transfer(frequency, f1, f2, n1, n2, kvco, pumps, filters, lags=(0.0, 0.0)):
-    """Transfer from each noise input to ring 2's output time error (s) at each frequency, both loops linearised as
-    in step_response: each ring's frequency noise (per Hz), the reference's time error (per s), and a time error
-    added at each detector (per s). A ring's control noise enters as frequency noise through the ring's gain and
-    lag. The detectors' sampling and the mixer's staircase are left out."""
-    difference = f1 - f2
-    rates = (f1 / n1, difference / n2)
-    (r1, ca1, cb1), (r2, ca2, cb2) = filters
-    for lag in lags:
-        if not np.isfinite(lag) or lag < 0:
-            raise ModelError(f"ring lag {lag!r} is not a non-negative number")
-    mixer = np.array([f1, -f2]) / difference
-
-    # states: vctrl1, za1, shift1, vctrl2, za2, shift2, sensed1, sensed2
-    a = np.zeros((8, 8))
-    b = np.zeros((8, len(NOISE_INPUTS)))
-    a[0, [0, 1]] = [-1 / (r1 * cb1), 1 / (r1 * cb1)]
-    a[0, 2] += pumps[0] * rates[0] / cb1
-    a[1, [0, 1]] = [1 / (r1 * ca1), -1 / (r1 * ca1)]
-    a[3, [3, 4]] = [-1 / (r2 * cb2), 1 / (r2 * cb2)]
-    a[3, [2, 5]] -= pumps[1] * rates[1] * mixer / cb2
-    a[4, [3, 4]] = [1 / (r2 * ca2), -1 / (r2 * ca2)]
-    for vctrl, shift, sensed, gain, frequency_hz, lag in ((0, 2, 6, kvco[0], f1, lags[0]),
-                                                         (3, 5, 7, kvco[1], f2, lags[1])):
-        if lag == 0:
-            a[shift, vctrl] = -gain / frequency_hz
-            a[sensed, sensed] = -1.0
-        else:
-            a[sensed, [vctrl, sensed]] = [1 / lag, -1 / lag]
-            a[shift, sensed] = -gain / frequency_hz
-    b[2, 0] = -1 / f1
-    b[5, 1] = -1 / f2
-    b[0, 2] = -pumps[0] * rates[0] / cb1
-    b[3, 2] = pumps[1] * rates[1] / cb2
-    b[0, 3] = pumps[0] * rates[0] / cb1
-    b[3, 4] = pumps[1] * rates[1] / cb2
-
+    """Transfer from each of loop_system's inputs to ring 2's output time error (s) at each frequency. A ring's
+    control noise enters as frequency noise through the ring's gain and lag."""
+    a, b, _ = loop_system(f1, f2, n1, n2, kvco, pumps, filters, lags)
     frequency = np.atleast_1d(np.asarray(frequency, dtype=float))
-    result = np.empty((frequency.size, len(NOISE_INPUTS)), dtype=complex)
+    result = np.empty((frequency.size, len(INPUTS)), dtype=complex)
     identity = np.eye(8)
     for index, f in enumerate(frequency):
         result[index] = np.linalg.solve(2j * np.pi * f * identity - a, b)[5]
-    return {name: result[:, column] for column, name in enumerate(NOISE_INPUTS)}
+    return {name: result[:, column] for column, name in enumerate(INPUTS)}
