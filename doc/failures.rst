@@ -795,3 +795,15 @@ codes 0 to 127 failed with a time step of 4e-23 s at 363 ns, where band bit 0's 
 figure was read there. The band edges are staggered against each other, not against the ring's own edges. With
 every band edge 1 ps later the same run finished (design run, not recorded). The bench is unchanged
 (``crossings_blocks_ss_rc_low``).
+
+Detectors left set by the operating point
+-----------------------------------------
+
+The clean-clone run of 3e97811 failed the loop bench at tt alone: PFD2's peak read 119 ns, vctrl1 moved by 467 mV
+and ten comparisons slipped (model_error_pct 89.8 %). Its second probe of the core, run with the pumps on and the
+dividers held in reset, started both detectors at 0.75 V on every output, the operating point's balance between
+their two states, and within 17 ns both DN outputs were high. With the reference quiet and the dividers held nothing
+cleared them, so pump 1 pulled vctrl1 to 0.03 V, the probe read ring 1 slow and the run started at 1.29 V. The deck
+had never set the detectors' state, and which change moved the balance (the pump buffer's new devices or the rings'
+new bias filter) was not run apart. The loop deck now starts both detectors clear and armed with ``.ic`` on their state
+and output nodes, as between comparisons.
