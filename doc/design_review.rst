@@ -22,9 +22,12 @@ found while the rings were redesigned. A row whose check is not built yet names 
        runt edge.
      - high
      - The TSPC sample is retimed by static flops on the next ring-2 edges (row 11). Loop 2's gain, the jitter and
-       the spurs are to come from the edge-by-edge model on all ten channels.
-     - Mixer bench over +-50 ps of data-to-clock offset (``mixer`` rows). Jitter and spur rows are pending until the
-       model exists.
+       the spurs come from the edge-by-edge model on all ten channels, with the staircase in it.
+     - Mixer bench over +-50 ps of data-to-clock offset (``mixer`` rows). The ``jitter`` row of the ``model`` bench
+       (edge model with every source drawn as seeded noise, worst of ten channels): 24.8 ps at tt (channel 75),
+       21.4 ps at ss_hot and 27.9 ps at ff_cold, of which the staircase's own dither, from a run with no noise, is
+       12.3, 5.8 and 16.4 ps. The spur rows of the same bench (16 MHz and 10.667 MHz, at most -59.6 dBc). CI run of
+       583e34e.
    * - 2
      - Loop 2's gain spread (Kvco 40 to 80 MHz/V, N2 from 2 to 4) breaks its bandwidth or its phase margin, and a
        constant-gm pump current moves Icp R by up to 1.5 over corners.
@@ -61,7 +64,10 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - high
      - Starving and control devices are long and wide for flicker, up to 3 mW a ring. The target is -99 dBc/Hz at
        1 MHz including flicker.
-     - Pending with the noise benches and the model (``jitter`` rows).
+     - The ``ring1_noise`` and ``ring2_noise`` rows (row 34) and the ``jitter`` row: 24.8 ps at tt on the worst
+       channel (limit 35, stretch 25), with ring 1's stages 7.2 ps and ring 2's 11.3 ps through the linearised loops,
+       and 27.9 ps at ff_cold, where the staircase's dither is largest (CI run of 583e34e, model fed by schematic
+       runs).
    * - 7
      - divn1 sees ring 1's slow edges and may miscount at ring 1's fastest code, so a search probe reads a wrong count.
      - medium
@@ -276,14 +282,17 @@ found while the rings were redesigned. A row whose check is not built yet names 
      - The rings' shared bias path gives about -85 dBc/Hz at 1 MHz, against -99, because its noise is common to all
        five stages.
      - high
-     - The fixed and temperature shares reach their own headers and footers through a 14 kHz filter (1.4 Mohm of
-       xhigh_po and 8.3 pF of MIM on each side), and the control share has its own unfiltered 1:1 mirrors at 28 uA,
-       so the tuning path gains no slow pole. After the filter the bias core gives 4 % and the temperature share 1 %
-       of the path's noise at 1 MHz, so neither was enlarged.
+     - The fixed and temperature shares reach their own headers and footers through a 3.4 kHz filter (2.8 Mohm of
+       xhigh_po and 16.6 pF of stacked MIM on each side), and the control share has its own unfiltered 1:1 mirrors
+       at 28 uA, so the tuning path gains no slow pole. The filter was first 14 kHz; once the noise decks counted the
+       poly resistors' own noise, its resistors set the path above the pole and the path set the jitter, so its R
+       and C were doubled (design failures). After the first filter the bias core gave 4 % and the temperature share
+       1 % of the path's noise at 1 MHz, so neither was enlarged.
      - The ``ring1_noise`` and ``ring2_noise`` rows of the ``noise`` bench (L at 1 MHz with flicker, schematic):
-       -101.7 and -102.8 dBc/Hz at tt, -102.4 and -102.8 at ss_hot, -101.0 and -100.3 at ff_cold, with the bias
-       path at -106.2 to -116.8 dBc/Hz (-81.4 to -83.4 before), CI run of 735eda5. The stages' footers give most of
-       the rest. Jitter stays pending until the model reads the rings' noise (``jitter``).
+       -101.6 and -101.8 dBc/Hz at tt, -102.3 and -102.6 at ss_hot, -100.8 and -100.7 at ff_cold, with the bias
+       path at -108.2 to -115.2 dBc/Hz (-81.4 to -83.4 before), CI run of 583e34e. The stages' footers give most of
+       the rest. In the ``jitter`` row's sum by source both rings' bias paths give 9.8 ps at tt and 10.5 ps at
+       ss_hot.
    * - 35
      - The output buffer's edges are two to three times slower than its comment says, and the bias block's
        cascode-gate generator drives nothing.
@@ -303,7 +312,7 @@ found while the rings were redesigned. A row whose check is not built yet names 
        ``bias_follower_room`` (at least 250 mV) of the ``cp`` and ``bias`` benches: 5.9, 1.7 and 2.9 mV and 584 mV at
        tt, 6.9, 2.6 and 6.2 mV and 605 mV at ss_hot, 6.1, 1.8 and 2.0 mV and 610 mV at ff_cold, and
        ``cp_buffer_cold`` and ``bias_follower_room_cold`` at -40 C, where ss_hot's process and supply read 5.6 mV and
-       385 mV (``signoff sim`` runs of eb0b6e2, schematic). The crossings run (``doc/crossings.rst``) reads the same
+       385 mV (CI run of 583e34e, schematic, the same as the ``signoff sim`` runs of eb0b6e2). The crossings run (``doc/crossings.rst``) reads the same
        rows at ss, 1.71 V, -40 C: 5.8, 4.2 and 6.5 mV and 369 mV, where the first cut read 2.8, 50.7 and 136.8 mV and
        45.6 mV.
    * - 37

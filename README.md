@@ -23,47 +23,51 @@ its changes from the original thesis and its results are in `doc/`.
 ## Results
 
 Every figure below is from the schematic netlists simulated in ngspice 45 with the SKY130 models, except those of the
-loop dynamics, which come from the edge-by-edge model fed by schematic runs at the same corner. Nothing is drawn or
-extracted yet. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and
+loop dynamics and the jitter, which come from the edge-by-edge model fed by schematic runs at the same corner.
+Nothing is drawn or extracted yet. The corners are tt (1.8 V, 27 C), ss_hot (ss, 1.71 V, 125 C, high resistors and capacitors) and
 ff_cold (ff, 1.89 V, -40 C, low resistors and capacitors). Every figure comes from one run, `signoff run
-signoff/diorc.toml`, made by `.ci/run` on a clean clone of commit 735eda5 on 2026-12-22 with the stock ngspice 45.
+signoff/diorc.toml`, made by `.ci/run` on a clean clone of commit 583e34e on 2026-12-22 with the stock ngspice 45,
+except the crossings below, which name their own runs.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.3 | 237.6 | 357.1 |
+| Ring 1, slowest band at 0.4 V (MHz) | at most 432 | 292.3 | 237.5 | 357.2 |
 | Ring 1, fastest band at 1.3 V (MHz) | at least 480 | 548.1 | 499.7 | 586.0 |
-| Ring 1, least overlap of adjacent bands (%) | at least 3 | 5.85 | 4.66 | 6.83 |
-| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.3 | 237.6 | 357.2 |
-| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 548.3 | 499.8 | 586.0 |
-| Ring 2, least overlap of adjacent bands (%) | at least 3 | 5.89 | 4.65 | 6.84 |
+| Ring 1, least overlap of adjacent bands (%) | at least 3 | 5.82 | 4.61 | 6.78 |
+| Ring 2, slowest band at 0.4 V (MHz) | at most 400 | 292.3 | 237.5 | 357.2 |
+| Ring 2, fastest band at 1.3 V (MHz) | at least 448 | 548.2 | 499.8 | 586.2 |
+| Ring 2, least overlap of adjacent bands (%) | at least 3 | 5.87 | 4.67 | 6.81 |
 | Ring 1 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 432 | 307.1 | 242.8 | 395.1 |
-| Ring 1 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 480 | 524.0 | 489.2 | 568.6 |
+| Ring 1 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 480 | 524.0 | 489.3 | 568.6 |
 | Ring 2 at vmid, slowest band, worst of -40 and 125 C (MHz) | at most 400 | 307.1 | 242.9 | 395.1 |
 | Ring 2 at vmid, fastest band, worst of -40 and 125 C (MHz) | at least 448 | 524.0 | 489.6 | 569.3 |
-| Largest band step at 1.3 V, ring 1 (%) | at most 0.4 | 0.341 | 0.424 | 0.329 |
-| Largest band step at 1.3 V, ring 2 (%) | at most 0.4 | 0.331 | 0.426 | 0.298 |
+| Largest band step at 1.3 V, ring 1 (%) | at most 0.4 | 0.377 | 0.424 | 0.292 |
+| Largest band step at 1.3 V, ring 2 (%) | at most 0.4 | 0.348 | 0.420 | 0.321 |
 | Codes slower than the code below, both rings | 0 | 0 | 0 | 0 |
-| Largest change of a code read twice, ring 1 and ring 2 (%) |  | 0.023 and 0.020 | 0.049 and 0.046 | 0.083 and 0.040 |
+| Largest change of a code read twice, ring 1 and ring 2 (%) |  | 0.023 and 0.049 | 0.043 and 0.045 | 0.068 and 0.028 |
 | divn1 miscounts at ring 1's fastest band and 1.3 V | 0 | 0 | 0 | 0 |
-| Ring 1 L(1 MHz) with flicker, at 480 MHz (dBc/Hz) | at most -99 | -101.7 | -102.4 | -101.0 |
-| Ring 2 L(1 MHz) with flicker, at 448 MHz (dBc/Hz) | at most -99 | -102.8 | -102.8 | -100.3 |
-| Supply pushing at the lock point, ring 1 and ring 2 (MHz/V) |  | -213 and -193 | -112 and -106 | -268 and -242 |
-| Output buffer rise and fall into 100 fF, 10 to 90 % (ps) |  | 55.9 and 55.0 | 69.2 and 72.5 | 46.4 and 40.9 |
+| Ring 1 L(1 MHz) with flicker, at 480 MHz (dBc/Hz) | at most -99 | -101.6 | -102.3 | -100.8 |
+| Ring 2 L(1 MHz) with flicker, at 448 MHz (dBc/Hz) | at most -99 | -101.8 | -102.6 | -100.7 |
+| Supply pushing at the lock point, ring 1 and ring 2 (MHz/V) |  | -213 and -194 | -111 and -105 | -267 and -240 |
+| Output buffer rise and fall into 100 fF, 10 to 90 % (ps) |  | 56.0 and 55.1 | 69.2 and 72.5 | 46.4 and 40.9 |
 | Output buffer duty cycle (%) |  | 50.8 | 51.5 | 49.9 |
 | Output buffer power at 448 MHz, load included (mW) |  | 0.308 | 0.283 | 0.336 |
 | Pump mismatch, worst of the four current settings (%) | at most 3 | 0.07 | 0.26 | 0.07 |
-| Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 0.66 | | |
-| Icp R, largest departure from its design value (%) | at most 10 | 0.16 | 4.91 | 5.13 |
+| Pump mismatch, worst of 10 mismatch samples at tt (%) | at most 3 | 1.02 | | |
+| Icp R, largest departure from its design value (%) | at most 10 | 0.59 | 4.59 | 5.65 |
+| Pump buffer error at 0.4, 1.3 and 1.4 V, worst pump (mV) | at most 10 each | 5.9, 1.7 and 2.9 | 6.9, 2.6 and 6.2 | 6.1, 1.8 and 2.0 |
+| Bias reference follower, drain room (mV) | at least 250 | 584 | 605 | 610 |
 | Mixer retiming flop, regeneration time constant (ps) |  | 44.7 | 61.3 | 26.1 |
 | Mixer retiming flop, log10 of the mean time between failures (years) | at least 1 | 7.8 | 2.5 | 21.9 |
 | PFD cycles with a missing, extra or stuck pulse in a 166-cycle slip of +-10 ns | 0 | 0 | 0 | 0 |
 
 The rows of the ring sweeps, the pump limits and the rings' L(1 MHz) are the specification's. The vmid, band-step,
-divn1, Icp R, mixer and PFD rows are the project's own, tighter than the specification asks. The band step misses
+divn1, Icp R, pump buffer, reference follower, mixer and PFD rows are the project's own, tighter than the
+specification asks. The band step misses
 0.4 % at ss_hot at the top of the bank, where a bank linear in capacitance has its largest step (``lsb`` in
 `signoff/pending`). The output buffer's and the supply pushing figures have no limit. The Icp R row holds each pump reference times the loop
 filter's resistor to the plan's 10 %, because the references are a quarter of vdd across xhigh_po, so the supply
-corners alone move them 5 %. The jitter, temperature-ramp, logic and flow rows are not measured yet and are listed in
+corners alone move them 5 %. The temperature-ramp, logic and flow rows are not measured yet and are listed in
 `signoff/pending` with every other open item.
 
 ### Loop dynamics
@@ -91,20 +95,20 @@ is covered.
 
 | Figure | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| Loop 1 phase margin, least (deg) | at least 50 | 55.4 | 59.3 | 58.3 |
-| Loop 2 phase margin, least (deg) | at least 50 | 59.9 | 62.7 | 60.1 |
-| Loop 1 closed-loop bandwidth, largest (MHz) | at most 1.6 | 1.20 | 0.94 | 1.40 |
-| Loop 2 closed-loop bandwidth, largest (MHz) | at most 1.07 | 0.83 | 0.65 | 0.97 |
-| Ring 1 gain at the lock points, least to largest (MHz/V) | | 24.1 to 41.1 | 18.2 to 35.1 | 24.9 to 44.1 |
-| Ring 2 gain at the lock points, least to largest (MHz/V) | | 21.8 to 38.5 | 16.4 to 33.2 | 23.1 to 41.0 |
-| Lock time, worst of 10 channels and 3 start phases (us) | at most 20 | 5.0 | 7.8 | 4.6 |
-| Spur at 16 MHz, worst channel (dBc) | at most -35 | -66.8 | -66.8 | -57.9 |
-| Spur at 10.667 MHz, worst channel (dBc) | at most -35 | -67.4 | -71.7 | -69.0 |
-| Largest spur up to 50 MHz, worst channel (dBc) | stretch: at most -40 | -35.3 | -32.3 | -31.9 |
-| Offset of the largest spur (MHz) |  | 1.33 | 1.33 | 1.67 |
-| Linearised loop 1 against the edge model, vctrl1 peak after a 0.5 ns step (%) |  | 4.7 | 2.5 | 8.6 |
-| Linearised loop 2 against the edge model, vctrl2 peak after a 0.5 ns step (%) |  | 7.1 | 13.3 | 19.8 |
-| Ring lag fitted at -40 C, 27 C (tt only) and 125 C (ns) | | 4.0, 30.0, 30.0 | 4.0, 30.0 | 4.0, 4.0 |
+| Loop 1 phase margin, least (deg) | at least 50 | 55.0 | 58.9 | 54.6 |
+| Loop 2 phase margin, least (deg) | at least 50 | 59.8 | 62.7 | 58.9 |
+| Loop 1 closed-loop bandwidth, largest (MHz) | at most 1.6 | 1.26 | 0.95 | 1.51 |
+| Loop 2 closed-loop bandwidth, largest (MHz) | at most 1.07 | 0.86 | 0.66 | 1.04 |
+| Ring 1 gain at the lock points, least to largest (MHz/V) | | 24.1 to 41.1 | 18.4 to 35.2 | 24.9 to 44.1 |
+| Ring 2 gain at the lock points, least to largest (MHz/V) | | 21.8 to 38.4 | 16.6 to 33.3 | 23.1 to 41.0 |
+| Lock time, worst of 10 channels and 3 start phases (us) | at most 20 | 5.5 | 7.4 | 4.0 |
+| Spur at 16 MHz, worst channel (dBc) | at most -35 | -70.6 | -66.9 | -59.6 |
+| Spur at 10.667 MHz, worst channel (dBc) | at most -35 | -70.8 | -71.9 | -63.6 |
+| Largest spur up to 50 MHz, worst channel (dBc) | stretch: at most -40 | -34.8 | -37.7 | -31.4 |
+| Offset of the largest spur (MHz) |  | 3.00 | 0.67 | 1.67 |
+| Linearised loop 1 against the edge model, vctrl1 peak after a 0.5 ns step (%) |  | 4.5 | 2.2 | 5.6 |
+| Linearised loop 2 against the edge model, vctrl2 peak after a 0.5 ns step (%) |  | 6.9 | 13.0 | 14.3 |
+| Ring lag fitted at -40 C, 27 C (tt only) and 125 C (ns) | | 9.8, 30.0, 30.0 | 4.0, 30.0 | 16.5, 14.0 |
 
 The largest spur up to 50 MHz lies at 1.0 to 2.7 MHz (channel 81 at tt and ff_cold, 76 at ss_hot) and misses
 the stretch row at every corner. It is taken to be loop 2's staircase dither. In development runs of the model on
@@ -115,16 +119,17 @@ The filters were redesigned for the ring gain measured at every lock point and t
 
 | Filter | R (kOhm) | CA (pF) | CB (pF) | Control node (pF) | Pump (uA) |
 |---|---|---|---|---|---|
-| Loop 1 | 165 | 7.11 | 0.057 | 0.18 | 20 |
-| Loop 2 | 33.9 | 48.5 | 0.81 | 0.18 | 2.5 x N2 |
+| Loop 1 | 165 | 7.11 | 0.057 | 0.19 | 20 |
+| Loop 2 | 33.9 | 48.5 | 0.81 | 0.19 | 2.5 x N2 |
 
 R, CA, CB and the node are the model bench's fits at tt and 27 C. The first cut had 244 kOhm, 5.2 pF and 0.25 pF
 for loop 1 and 48.7 kOhm, 34 pF and 2.27 pF for loop 2. With the ff_cold parameters of a `signoff sim` run of the
 model bench (commit 8f6cc15) and those filters as the bench's AC fit measured them at ff_cold, the linearised loops
 gave loop 1 44.0 degrees and 1.81 MHz and loop 2 47.2 degrees and 1.36 MHz, so all four rows failed before the
 redesign. On the redesigned ring a control step settles in about 3 ns, below what the staircase's 10 ns windows resolve,
-and the lag fit sits at the ends of its grid (4 and 30 ns, last row above). The margins above carry those values, so
-30 ns costs them a few degrees where it stands. The first cut's lag (9.75 to 16 ns) cost loop 1 2.7 degrees and loop 2
+so the lag fit is not resolved and reads anywhere from 4 to 30 ns (last row above). The margins above carry those
+values, so 30 ns costs them a few degrees where it stands, and at ff_cold 16.5 ns puts loop 2's bandwidth at 1.04 MHz
+against its 1.07. The first cut's lag (9.75 to 16 ns) cost loop 1 2.7 degrees and loop 2
 1.65 degrees at tt.
 
 ### Lock
@@ -158,36 +163,36 @@ loop 2's staircase leaves a broad, uneven top.
 
 | Figure | Run | Limit | tt | ss_hot | ff_cold |
 |---|---|---|---|---|---|
-| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 53.9 | 2.1 | 13.0 |
+| Output frequency error over the last 2 us (ppm) | settle | at most 100 | 58.6 | 4.4 | 9.8 |
 | Mixer cycles read wrong against the rings' phases | settle | 0 | 0 | 0 | 0 |
 | divn2 periods whose count differs from N2 | settle | 0 | 0 | 0 | 0 |
-| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.6 | 3.0 | 1.5 |
+| Ring 1 error over the last 1 us of the recovery from 1.7/1.89 vdd (ppm) | settle | at most 100 | 0.8 | 8.4 | 1.8 |
 | divn1 delay, its bench on transistors and the behavioural divider (ps) | settle |  | 252 and 256 | 326 and 329 | 200 and 205 |
-| Control node, whole core and settling run (pF) | settle |  | 0.181 and 0.180 | 0.181 and 0.181 | 0.182 and 0.182 |
+| Control node, whole core and settling run (pF) | settle |  | 0.192 and 0.191 | 0.195 and 0.195 | 0.186 and 0.187 |
 | Divider periods miscounted or missing from the release to the end | loop | 0 | 0 | 0 | 0 |
 | Comparisons after the step at or past a quarter period | loop | 0 | 0 | 0 | 0 |
 | Loops not corrected the right way, or with too few comparisons | loop | 0 | 0 | 0 | 0 |
 | Comparisons after the step, loop 1 and loop 2 | loop | at least 15 and 10 | 17 and 11 | 16 and 11 | 17 and 11 |
-| Pump gain fitted from the filter charge, loop 1 and loop 2 (uA) | loop |  | 18.82 and 4.77 | 14.66 and 3.93 | 24.31 and 6.16 |
-| Loop 1's first comparison from its reference (ps) | loop | about 60 | 10.1 | -6.1 | -6.5 |
-| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | -1.64 | 0.85 | -1.74 |
-| Reference phase step (ns) | loop |  | 1.19 | 1.17 | 1.20 |
-| PFD2 peak after the step (ns) | loop | under 23.4 | 13.9 | 14.1 | 13.9 |
-| vctrl1 peak deviation (mV) | loop |  | -50.7 | -48.1 | -54.1 |
-| vctrl1 peak, time after the step (ns) | loop |  | 116 | 158 | 72 |
-| vctrl2 peak deviation (mV) | loop |  | -28.7 | -26.2 | -33.1 |
-| vctrl2 peak, time after the step (ns) | loop |  | 465 | 508 | 406 |
-| Model's PFD2 peak for the chosen step (ns) | loop (model) | under 23.4 | 16.1 | 14.1 | 14.0 |
-| Model's vctrl1 peak deviation (mV) | loop (model) |  | -56.3 | -52.7 | -57.7 |
-| Model's vctrl1 peak, time after the step (ns) | loop (model) |  | 131 | 163 | 72 |
-| Model's vctrl2 peak deviation (mV) | loop (model) |  | -33.2 | -27.8 | -35.5 |
-| Model's vctrl2 peak, time after the step (ns) | loop (model) |  | 460 | 641 | 306 |
-| vctrl1 peak, model against transistors (%) | loop |  | 11.2 | 9.6 | 6.6 |
-| vctrl1 rms difference over period means, against the transistor peak (%) | loop |  | 5.7 | 5.0 | 2.8 |
-| vctrl2 peak, model against transistors (%) | loop |  | 15.4 | 6.0 | 7.2 |
-| vctrl2 rms difference over period means, against the transistor peak (%) | loop |  | 10.9 | 8.2 | 8.4 |
-| Model against transistors, worst of the four above (%) | loop | at most 20 | 15.4 | 9.6 | 8.4 |
-| Supply power (mW) | loop | at most 20 at tt | 5.64 | 4.80 | 6.96 |
+| Pump gain fitted from the filter charge, loop 1 and loop 2 (uA) | loop |  | 18.78 and 5.10 | 14.87 and 3.95 | 23.98 and 6.36 |
+| Loop 1's first comparison from its reference (ps) | loop | about 60 | -21.2 | -6.9 | -11.5 |
+| Loop 2's first comparison from its reference (ns) | loop | 1.875 (2 %) | 0.58 | 0.84 | 0.59 |
+| Reference phase step (ns) | loop |  | 1.01 | 1.17 | 1.02 |
+| PFD2 peak after the step (ns) | loop | under 23.4 | 11.8 | 14.0 | 11.7 |
+| vctrl1 peak deviation (mV) | loop |  | -43.0 | -47.9 | -44.8 |
+| vctrl1 peak, time after the step (ns) | loop |  | 118 | 160 | 72 |
+| vctrl2 peak deviation (mV) | loop |  | -24.6 | -24.7 | -25.2 |
+| vctrl2 peak, time after the step (ns) | loop |  | 464 | 494 | 397 |
+| Model's PFD2 peak for the chosen step (ns) | loop (model) | under 23.4 | 14.1 | 14.1 | 13.8 |
+| Model's vctrl1 peak deviation (mV) | loop (model) |  | -48.2 | -52.4 | -49.1 |
+| Model's vctrl1 peak, time after the step (ns) | loop (model) |  | 132 | 167 | 72 |
+| Model's vctrl2 peak deviation (mV) | loop (model) |  | -28.6 | -27.9 | -27.0 |
+| Model's vctrl2 peak, time after the step (ns) | loop (model) |  | 494 | 642 | 306 |
+| vctrl1 peak, model against transistors (%) | loop |  | 12.2 | 9.3 | 9.6 |
+| vctrl1 rms difference over period means, against the transistor peak (%) | loop |  | 6.2 | 5.4 | 5.2 |
+| vctrl2 peak, model against transistors (%) | loop |  | 15.9 | 13.1 | 7.2 |
+| vctrl2 rms difference over period means, against the transistor peak (%) | loop |  | 12.9 | 11.1 | 10.8 |
+| Model against transistors, worst of the four above (%) | loop | at most 20 | 15.9 | 13.1 | 10.8 |
+| Supply power (mW) | loop | at most 20 at tt | 5.69 | 4.84 | 7.03 |
 
 Loop 2 corrects in steps of one ring-2 period, because the mixer output moves only between ring-2 edges, and in
 its last step it dithers like a bang-bang loop. That dither, and not a miscount, sets the settling run's frequency
@@ -235,47 +240,47 @@ noisy, because the control path carries only 28 uA of about 730 uA in the header
 |---|---|---|---|---|
 | Band code | 1 | 220 | 250 | 173 |
 | Band code | 2 | 194 | 232 | 132 |
-| Control voltage (V) | 1 | 0.820 | 0.825 | 0.799 |
-| Control voltage (V) | 2 | 0.820 | 0.821 | 0.830 |
+| Control voltage (V) | 1 | 0.821 | 0.825 | 0.798 |
+| Control voltage (V) | 2 | 0.813 | 0.822 | 0.833 |
 | Frequency after the lead-in (MHz) | 1 | 480.9 | 480.3 | 480.1 |
-| Frequency after the lead-in (MHz) | 2 | 448.4 | 448.1 | 448.3 |
-| L(10 kHz), total (dBc/Hz) | 1 | -29.7 | -32.8 | -27.5 |
-| L(10 kHz), total (dBc/Hz) | 2 | -30.2 | -33.5 | -28.2 |
-| L(100 kHz), total (dBc/Hz) | 1 | -72.6 | -75.6 | -69.9 |
-| L(100 kHz), total (dBc/Hz) | 2 | -73.3 | -76.1 | -69.9 |
-| L(1 MHz), total (dBc/Hz) | 1 | -101.7 | -102.4 | -101.0 |
-| L(1 MHz), total (dBc/Hz) | 2 | -102.8 | -102.8 | -100.3 |
-| L(1 MHz), stages (dBc/Hz) | 1 | -102.0 | -102.6 | -101.4 |
-| L(1 MHz), stages (dBc/Hz) | 2 | -103.4 | -103.0 | -101.6 |
-| L(1 MHz), bias path (dBc/Hz) | 1 | -114.4 | -116.8 | -111.8 |
-| L(1 MHz), bias path (dBc/Hz) | 2 | -111.8 | -114.9 | -106.2 |
-| L(10 MHz), total (dBc/Hz) | 1 | -122.8 | -123.0 | -122.6 |
-| L(10 MHz), total (dBc/Hz) | 2 | -124.0 | -123.4 | -122.5 |
-| Stages' flicker corner (kHz) | 1 | 281 | 155 | 406 |
-| Stages' flicker corner (kHz) | 2 | 230 | 141 | 413 |
-| Footers' share of the stages at 1 MHz (%) | 1 | 83 | 74 | 85 |
-| Footers' share of the stages at 1 MHz (%) | 2 | 68 | 69 | 80 |
+| Frequency after the lead-in (MHz) | 2 | 448.1 | 448.2 | 448.5 |
+| L(10 kHz), total (dBc/Hz) | 1 | -34.5 | -37.7 | -31.9 |
+| L(10 kHz), total (dBc/Hz) | 2 | -35.1 | -38.2 | -32.7 |
+| L(100 kHz), total (dBc/Hz) | 1 | -73.7 | -76.1 | -71.7 |
+| L(100 kHz), total (dBc/Hz) | 2 | -74.3 | -76.4 | -72.1 |
+| L(1 MHz), total (dBc/Hz) | 1 | -101.6 | -102.3 | -100.8 |
+| L(1 MHz), total (dBc/Hz) | 2 | -101.8 | -102.6 | -100.7 |
+| L(1 MHz), stages (dBc/Hz) | 1 | -101.9 | -102.5 | -101.3 |
+| L(1 MHz), stages (dBc/Hz) | 2 | -102.0 | -102.9 | -101.5 |
+| L(1 MHz), bias path (dBc/Hz) | 1 | -112.8 | -115.2 | -110.8 |
+| L(1 MHz), bias path (dBc/Hz) | 2 | -114.4 | -114.3 | -108.2 |
+| L(10 MHz), total (dBc/Hz) | 1 | -122.8 | -123.0 | -122.5 |
+| L(10 MHz), total (dBc/Hz) | 2 | -122.7 | -123.3 | -122.4 |
+| Stages' flicker corner (kHz) | 1 | 290 | 156 | 414 |
+| Stages' flicker corner (kHz) | 2 | 233 | 147 | 338 |
+| Footers' share of the stages at 1 MHz (%) | 1 | 84 | 74 | 85 |
+| Footers' share of the stages at 1 MHz (%) | 2 | 71 | 70 | 75 |
 | Headers' share (%) | 1 | 7 | 12 | 6 |
-| Headers' share (%) | 2 | 10 | 14 | 5 |
-| Band switches' share (%) | 1 | 2.1 | 2.7 | 5.4 |
-| Band switches' share (%) | 2 | 15.9 | 5.3 | 12.8 |
-| Kick linearity, worst departure (%) | 1 | 3.4 | 5.7 | 2.3 |
-| Kick linearity, worst departure (%) | 2 | 14.4 | 2.0 | 20.2 |
-| Gain to vp, the other gates held (MHz/V) | 1 | -66 | -57 | -47 |
-| Gain to vp, the other gates held (MHz/V) | 2 | -15 | -32 | 6 |
-| Gain to vpf (MHz/V) | 1 | -1629 | -1328 | -1812 |
-| Gain to vpf (MHz/V) | 2 | -1519 | -1267 | -1712 |
-| Gain to vn (MHz/V) | 1 | 50 | 29 | 81 |
-| Gain to vn (MHz/V) | 2 | 82 | 49 | 176 |
-| Gain to vnf (MHz/V) | 1 | 2519 | 1847 | 3198 |
-| Gain to vnf (MHz/V) | 2 | 2379 | 1695 | 2935 |
-| Supply pushing (MHz/V) | 1 | -213 | -112 | -268 |
-| Supply pushing (MHz/V) | 2 | -193 | -106 | -242 |
+| Headers' share (%) | 2 | 8 | 14 | 7 |
+| Band switches' share (%) | 1 | 2.0 | 2.7 | 5.1 |
+| Band switches' share (%) | 2 | 13.9 | 5.3 | 14.1 |
+| Kick linearity, worst departure (%) | 1 | 2.9 | 6.0 | 2.3 |
+| Kick linearity, worst departure (%) | 2 | 2.8 | 2.4 | 23.6 |
+| Gain to vp, the other gates held (MHz/V) | 1 | -65 | -57 | -51 |
+| Gain to vp, the other gates held (MHz/V) | 2 | -61 | -34 | -58 |
+| Gain to vpf (MHz/V) | 1 | -1620 | -1322 | -1806 |
+| Gain to vpf (MHz/V) | 2 | -1572 | -1258 | -1756 |
+| Gain to vn (MHz/V) | 1 | 51 | 30 | 77 |
+| Gain to vn (MHz/V) | 2 | 35 | 46 | 122 |
+| Gain to vnf (MHz/V) | 1 | 2522 | 1845 | 3181 |
+| Gain to vnf (MHz/V) | 2 | 2346 | 1722 | 2856 |
+| Supply pushing (MHz/V) | 1 | -213 | -111 | -267 |
+| Supply pushing (MHz/V) | 2 | -194 | -105 | -240 |
 
-Both rings meet -99 dBc/Hz at 1 MHz at every corner, by 1.3 to 3.8 dB. The first cut missed it by 15.6 to 17.6 dB,
-all through the bias path (-81.4 to -83.4 dBc/Hz); with the filtered shares that path gives -106.2 to -116.8 dBc/Hz,
-and the stages' footers, mostly their flicker, set the rest. Below the filter's 14 kHz the bias path dominates
-again (-27.5 to -33.5 dBc/Hz at 10 kHz), well inside both loops' bandwidths.
+Both rings meet -99 dBc/Hz at 1 MHz at every corner, by 1.7 to 3.6 dB. The first cut missed it by 15.6 to 17.6 dB,
+all through the bias path (-81.4 to -83.4 dBc/Hz). With the filtered shares, and with the poly resistors' own noise
+counted, that path gives -108.2 to -115.2 dBc/Hz, and the stages' footers, mostly their flicker, set the rest. Below
+100 to 200 kHz the bias path dominates again (L(10 kHz) -31.9 to -38.2 dBc/Hz), inside both loops' bandwidths.
 
 ### Jitter
 
@@ -307,9 +312,34 @@ The kit's poly resistors have a voltage-dependent body, which ngspice treats as 
 deck therefore puts a plain resistor of the measured value across each poly resistor, with a noiseless negative one
 beside it that takes its conductance back, so each resistor adds 4kT/R and the circuit is unchanged. In the rings'
 bias path this found the filter resistors' own noise, which set the bias path above the filter's pole, and the
-filter was moved from 14 kHz to 3.4 kHz (doc/failures.rst).
+filter was moved from 14 kHz to 3.4 kHz (design failures, "Jitter with the 14 kHz bias filter").
 
-JITTER_TABLE
+The figures are from the run above, the model fed by schematic runs at the same corner. The jitter row is met at
+tt, and so is the stretch row, by 0.2 ps. At the worst channel the edge model reads 3.4 to 5.0 ps above the linear sum
+with the dither; the sums leave out the detectors' sampling and how the staircase acts on a noisy phase.
+
+| Figure | Run | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|---|
+| Output jitter, 10 kHz to 8 MHz, worst channel (ps) | edge model, every source | at most 35 at tt (stretch 25) | 24.8 | 21.4 | 27.9 |
+| Worst channel | edge model |  | 75 | 77 | 75 |
+| Best channel (ps) | edge model | | 14.6 | 13.5 | 14.8 |
+| Staircase dither at the worst channel, no noise (ps) | edge model |  | 12.3 | 5.8 | 16.4 |
+| Ring 1 stages (ps) | linearised loops |  | 7.2 | 7.2 | 6.8 |
+| Ring 2 stages (ps) | linearised loops |  | 11.3 | 11.3 | 10.4 |
+| Ring bias paths, both rings (ps) | linearised loops |  | 9.8 | 10.5 | 10.0 |
+| Pumps and filters (ps) | linearised loops |  | 1.4 | 1.6 | 1.2 |
+| Reference, stated profile (ps) | linearised loops |  | 0.39 | 0.33 | 0.42 |
+| Dividers and detectors, stated estimate (ps) | linearised loops |  | 0.10 | 0.08 | 0.11 |
+| Root sum of squares of the six sources (ps) | linearised loops |  | 16.7 | 17.1 | 16.0 |
+| The same with the dither (ps) | both |  | 20.7 | 18.0 | 22.9 |
+
+The estimate leaves some things out. Each ring's noise is measured once, at the top of its range, and used on every
+channel. The pumps' noise is taken at vmid and not at each channel's lock voltage, and their reference resistors get
+no noise in that deck, which matters little because up and down share the reference while both conduct. The mixer
+adds no jitter of its own, because its output edges are ring 2's edges retimed. Each channel has one seed, so the
+worst of ten draws is the figure. Seeds 1, 2 and 3 read channel 75 at 25.0, 22.6 and 22.6 ps at tt, where its
+own seed reads 24.6 ps, in a run of the edge model outside the bench on the run's parameters and the noise bench's
+ring curves (24.8 ps in the model bench, which measures the rings again).
 
 ![Output phase noise by source at tt](doc/plots/phase_noise_tt.png)
 
@@ -319,34 +349,36 @@ JITTER_TABLE
 ngspice thread, and then prints the CPU time of every bench and corner in seconds and as a multiple of that run (a
 deck bench gives its one ngspice thread's elapsed time). The copy is frozen so that the unit does not move when the
 ring is redesigned. Each budget is the seconds of the plan's budget table divided by 16.0 s, the reference run's CPU
-on this kind of machine with the ngspice build of the design sessions. In the run above the reference took 16.6 s
-with the stock ngspice 45, and the figures are in reference runs:
+on this kind of machine with the ngspice build of the design sessions; the model bench has the table's 15 minutes
+with the noise work. In the run above the reference took 12.4 s with the stock ngspice 45, and the figures are in
+reference runs:
 
 | Bench | Budget | tt | ss_hot | ff_cold |
 |---|---|---|---|---|
-| blocks | 56.2 | 33.9 (561 s) | 31.2 (517 s) | 33.2 (549 s) |
-| model | 37.5 | 28.5 (472 s) | 20.3 (336 s) | 22.2 (367 s) |
-| noise | 18.7 | 17.4 (288 s) | 15.2 (252 s) | 17.6 (291 s) |
-| settle | 75.0 | 121.5 (2010 s) | 113.8 (1884 s) | 144.4 (2390 s) |
-| loop | 93.7 | 65.5 (1084 s) | 62.3 (1031 s) | 76.3 (1262 s) |
-| cp | 11.2 | 1.8 (30 s) | 1.4 (23 s) | 2.1 (34 s) |
-| cp, worst of 10 mismatch samples at tt | 11.2 | 4.2 (70 s) |  |  |
-| mixer | 11.2 | 2.1 (35 s) | 1.9 (31 s) | 2.7 (45 s) |
-| pfd_slip | 11.2 | 5.7 (95 s) | 6.9 (115 s) | 6.4 (107 s) |
-| bias | 11.2 | 2.5 (41 s) | 1.5 (26 s) | 3.2 (53 s) |
-| model, rerun by the pump2_units fault | 37.5 | 30.1 (498 s) | 23.2 (384 s) | 25.6 (424 s) |
-| pfd_slip, rerun by the pfd_unlatched fault | 11.2 | 2.9 (53 s) | 2.7 (50 s) | 2.8 (51 s) |
+| blocks | 56.2 | 42.5 (528 s) | 38.5 (478 s) | 40.0 (496 s) |
+| model | 56.2 | 69.3 (860 s) | 58.7 (728 s) | 63.0 (782 s) |
+| noise | 18.7 | 19.6 (243 s) | 18.3 (227 s) | 19.6 (243 s) |
+| settle | 75.0 | 126.0 (1563 s) | 119.2 (1479 s) | 136.1 (1689 s) |
+| loop | 93.7 | 66.5 (825 s) | 57.3 (711 s) | 72.1 (895 s) |
+| cp | 11.2 | 3.1 (39 s) | 2.0 (25 s) | 4.1 (51 s) |
+| cp, worst of 10 mismatch samples at tt | 11.2 | 7.9 (98 s) |  |  |
+| cp at -40 C | 11.2 | 3.5 (43 s) | 2.8 (35 s) | 2.5 (31 s) |
+| mixer | 11.2 | 2.8 (35 s) | 2.6 (32 s) | 2.7 (34 s) |
+| pfd_slip | 11.2 | 6.7 (84 s) | 6.8 (85 s) | 4.7 (58 s) |
+| bias | 11.2 | 1.9 (24 s) | 1.6 (20 s) | 4.4 (54 s) |
+| bias at -40 C | 11.2 | 3.1 (38 s) | 3.3 (41 s) | 2.9 (36 s) |
+| model, rerun by the pump2_units fault | 56.2 | 64.8 (804 s) | 55.1 (684 s) | 59.5 (738 s) |
+| pfd_slip, rerun by the pfd_unlatched fault | 11.2 | 10.6 (131 s) | 10.6 (132 s) | 11.1 (138 s) |
 
-The whole `.ci/run` took 47 minutes and 254 minutes of CPU on 8 cores, with only light work beside it. Its longest
-chain is the settle bench, which took 31 to 40 minutes of CPU a corner, and the bench is over its budget at
-every corner (`cpu` in `signoff/pending`). The previous run of this table, of commit 9358d7c, took 70 minutes with a
-reference run of 20.3 s on the same kind of machine, with the settle bench at 157 to 181 reference runs; the
-reference run does not scale like the settling deck between runs or ngspice builds. The pump-units fault reruns the
-model bench at every corner after the benches (182 s of the run's wall time).
-The detector-output fault came after that run, so its row is from `signoff sim` runs of a patched copy, two at a
-time, timed against a reference run of 18.3 s made alone on the same machine. Unpatched, the bench took 44 s (tt),
-47 s (ss_hot) and 52 s (ff_cold) in the same session. The patched detector (schematic) fails 32 of the 166 cycles at
-each corner, every one with the divider leading by 2.27 ns or more, where UP stays high for 31.3 to 31.5 ns.
+The whole `.ci/run` took 41 minutes and 249 minutes of CPU on 8 cores, with light work beside it. Its longest chain
+is the settle bench, which took 25 to 28 minutes of CPU a corner and is over its budget at every corner. The model
+bench, which now measures the rings' noise and runs the jitter, and the noise bench read over their budgets in this
+run's unit, although in seconds the model bench stays within the plan's 15 minutes (`cpu` in `signoff/pending`).
+The previous run of this table, of commit 735eda5, had a reference run of 16.6 s, in which the noise bench read 15.2
+to 17.6; the reference run does not scale like the benches between runs or ngspice builds. The two faults rerun
+their rows at every corner after the benches (343 s of the run's wall time). The patched detector (schematic) fails
+32 of the 166 cycles at each corner, every one with the divider leading by 2.27 ns or more, where UP stays high for
+31.3 to 31.5 ns.
 
 Each lever was measured on this kind of machine with ngspice run as signoff runs it, in HSPICE compatibility as the
 kit asks:
