@@ -8,6 +8,7 @@ import numpy as np
 sys.path.insert(0, str(Path(__file__).resolve().parent))
 sys.path.insert(1, str(Path(__file__).resolve().parent.parent))
 import measure  # noqa: E402
+import noise  # noqa: E402
 import timing_post  # noqa: E402
 from model.parameters import FilterFit, ModelError, PumpFit, Timing  # noqa: E402
 from spicerun import CORE, VMID, BenchError, parallel, simulate  # noqa: E402
@@ -177,7 +178,6 @@ def pump_fits(corner, overlap=None, workers=3, temps=None):
 
 # noise into the control nodes
 
-NOISE_SPAN = (1e4, 1e7)
 NOISE_FILES = {"1": "noise_a.dat", "2:2": "noise_b.dat", "2:3": "noise_c.dat", "2:4": "noise_d.dat",
                "filter1": "noise_f1.dat", "filter2": "noise_f2.dat"}
 
@@ -187,10 +187,7 @@ def noise_tables(folder):
     with its node held."""
     tables = {}
     for key, filename in NOISE_FILES.items():
-        data = measure.read_wrdata(folder / filename, ["onoise_spectrum"])
-        frequency, density = data["frequency"], data["onoise_spectrum"]
-        if frequency[0] > NOISE_SPAN[0] * 1.001 or frequency[-1] < NOISE_SPAN[1] * 0.999:
-            raise measure.MeasureError(f"{filename} does not cover {NOISE_SPAN[0]:g} to {NOISE_SPAN[1]:g} Hz")
+        frequency, density = noise.read_noise(folder / filename)
         if np.any(density <= 0):
             raise measure.MeasureError(f"{filename} holds a density at or below zero")
         tables[key] = (frequency, density ** 2)

@@ -6,7 +6,7 @@ import numpy as np
 import noise as ring_noise
 from model import linear, loops
 from model import noise
-from model.edge import REFERENCE_HZ, channel
+from model.edge import channel
 from model.parameters import ModelError
 
 # channel k's noise draws from seed SEED + k
@@ -19,10 +19,6 @@ WORKERS = 4
 SOURCES = ("ring1", "ring2", "bias", "pumps", "reference", "edges")
 CURVE_POINTS = 121
 CURVE_SPAN = (1e4, 1e7)
-
-
-def comparison_period(loop):
-    return (2 if loop == 1 else 3) / REFERENCE_HZ
 
 
 def pump_key(loop, n2):
@@ -52,7 +48,7 @@ def channel_sources(p, k, vmid, rings, controls):
         # a pump adds its noise only while its switches conduct, the detector's overlap in each comparison
         frequency, density = controls[pump_key(loop, n2)]
         white, flicker = ring_noise.split_psd(frequency, density)
-        duty = p.timing.overlap / comparison_period(loop)
+        duty = p.timing.overlap / loops.comparison_period(loop)
         pump = noise.gated(frequency, white, flicker, duty)
 
         frequency, resistor = controls[f"filter{loop}"]
@@ -77,7 +73,7 @@ def linear_densities(sources, context, frequency):
         return power[f"ring{ring}"] * sources.ring_density(ring, parts)(frequency)
 
     # each comparison's error takes two edges of white jitter, sampled once a comparison period
-    edges = [2 * 2 * sources.edge ** 2 * comparison_period(loop) for loop in (1, 2)]
+    edges = [2 * 2 * sources.edge ** 2 * loops.comparison_period(loop) for loop in (1, 2)]
     return {"ring1": through(1, ("stages",)), "ring2": through(2, ("stages",)),
             "bias": through(1, ("bias",)) + through(2, ("bias",)),
             "pumps": through(1, ("pump", "filter")) + through(2, ("pump", "filter")),
