@@ -237,10 +237,10 @@ class Loop:
             t += self.noise.reference(t) + self.noise.edge("ref2" if loop == 1 else "ref3", index)
         return t + self.step if t >= self.step_time else t
 
-    def observed(self, ring, dt=0.0):
-        """Ring's phase at now + dt with its excess phase, from the noiseless phase at now."""
+    def observed(self, ring):
+        """Ring's phase now, with its excess phase."""
         phase = self.phase[ring]
-        return phase + self.noise.phase(ring + 1, self.t + dt) if self.noise else phase
+        return phase + self.noise.phase(ring + 1, self.t) if self.noise else phase
 
     # phase over a segment
 
