@@ -5,7 +5,7 @@ CONFIGS := signoff/diorc.toml $(filter-out signoff/diorc.toml %.limits.toml,$(wi
 # signoff's command benches call python3 by name, so the venv goes first on their path
 export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 
-.PHONY: check test signoff lock model logic design rings-start logic-smoke jitter-seeds ramp
+.PHONY: check test signoff lock model logic design rings-start rings-match logic-smoke jitter-seeds ramp
 
 check: test signoff
 
@@ -55,6 +55,13 @@ rings-start: $(VENV)
 			--out build/rings-start-$$corner > build/rings-start-$$corner.log 2>&1; \
 		status=$$?; cat build/rings-start-$$corner.log; test $$status = 0 || exit 1; \
 	done
+
+# ring 2 against ring 1 in more mismatch samples than CI's three, at each sign-off corner, the print kept in build/
+MATCH_SAMPLES := 20
+rings-match: $(VENV)
+	@mkdir -p build
+	signoff sim signoff/diorc.toml rings_match --samples $(MATCH_SAMPLES) --out build/rings-match \
+		> build/rings-match.log 2>&1; status=$$?; cat build/rings-match.log; exit $$status
 
 # the jitter's seed study at tt, ten seeds a channel over 1 ms each, its print kept in build/. signoff's status also
 # counts the model rows still pending, so the study's own table, written only by a whole run, decides

@@ -51,7 +51,9 @@ Interface
 
 Each toggle is sampled on the falling edge by two flops, half a period away from the divider edges, which follow the
 rising reference edges. A change between the second sampler and a third flop on the rising edge counts one divider
-edge. The four monitor outputs pass two rising-edge flops.
+edge. tog2 is also sampled on the rising edge by two flops. In SEARCH2, where divn2 runs free of the reference, its
+count takes the changes from the third flop to the rising sample taken between the two falling ones and from that
+sample to the second sampler, up to two a cycle. The four monitor outputs pass two rising-edge flops.
 
 Registers
 ---------
@@ -214,21 +216,29 @@ BAND1
   Two successive approximations on ring 1, each from code 0: for each bit from 7 to 0 the code with that bit added is
   counted, and kept where its count is at most the target. The first runs in ring 1's kept range against T1 and gives
   ring 1's code. The count of its last code kept (c0 where none is) must lie within 2 of T1, or the search fails. The
-  second predicts ring 2's code p2: it runs in ring 2's range against ring 2's target in ring 1's units, a count c
-  being kept where c N1 is at most 64 (3 N1 - 2 N2). Ring 1 takes its own code again when loop 1 closes.
+  second gives p2, the code where ring 2's walk starts: it runs in ring 2's range against 7/8 of ring 2's target in
+  ring 1's units, a count c being kept where c N1 is at most 56 (3 N1 - 2 N2). Ring 1 takes its own code again when
+  loop 1 closes.
 
 CLOSE1
   Loop 1 closes and its lock detector starts. Without lock1 in 64 windows the search fails.
 
 SEARCH2
-  Ring 2's bank is walked upward by one code from p2 - 8 (0 where p2 is below 8), so that ring 2 never passes ring 1,
-  with divn2 counted at each code (W = 96, target T2 = 32). The walk starts a few codes below the prediction because
-  the two rings differ in load and mismatch, and no further, because far below its target ring 2 makes divn2 run
-  faster than the toggle samplers can count: at code 0 ring 2 runs about 110 MHz below ring 1, and at N2 = 2 divn2's
-  edges then alias to fewer than T2. The first code whose count is at most T2 is kept, and its count must lie within 4
-  of T2. Where the first code counted is already at most T2, the walk starts once more from p2 - 16 (or 0), and a
-  count at most T2 there too, or above T2 at p2 + 8 or code 255, fails the search. A walk past p2 + 8 means that ring
-  2 runs above ring 1, where divn2's count falls again as ring 2 rises and would end the walk on a false match.
+  Ring 2's bank is walked from p2 in its kept range, with divn2 counted at each code (W = 96, target T2 = 32) on both
+  clock edges. Loop 1 holds ring 1 on its target, so a count above T2 puts ring 2 below its own target and a count at
+  most T2 puts it at or above it, as long as ring 2 runs below ring 1 plus the target difference and above the point
+  where divn2's count aliases. Counted on both edges, divn2 can run at up to 64 million edges a second, a difference
+  of 128 MHz at N2 = 2, before its count falls again. The two rings are the same cell, but mismatch moves one
+  against the other by several percent, so p2 is taken an eighth below the target, where ring 2 runs below its
+  target even when it is an eighth faster than ring 1.
+
+  The walk steps up by 8 codes while the count is above T2 and down by 8 while it is at most T2 (never past code 0
+  or 255), then goes up by one from the last code counted above T2 and keeps the first code at most T2, whose count
+  must lie within 4 of T2. Ring 2 therefore ends at most one code above its target and never passes ring 1. A walk
+  that counts above T2 at code 255 moves ring 2 to the next range up, and one that counts at most T2 at code 0 to
+  the next range down, each from code 0 with a new walk. A move past range 3 or range 0, or back the way an earlier
+  move came, fails the search. In the transcription on the model's plant the walk locks every channel at every
+  sign-off corner for ring 2 from 0.85 to 1.25 times ring 1.
 
 CLOSE2
   Loop 2 closes and its lock detector starts. Without lock2 in 64 windows the search fails.
@@ -298,22 +308,20 @@ code, or the next state with its codes, on the ports. A code is thus held for 41
    * - S + 10432
      - last decision of BAND1, then CLOSE1 with ring 1's kept range and code
 
-SEARCH2 starts with code p2 - 8 (or 0) on ring 2's ports, and each decision puts the next code up on them. Where the
-first count of the walk is at most T2, its decision puts p2 - 16 (or 0) on the ports instead and the walk starts
-again there. The first later count at most T2 ends the walk, with CLOSE2 where it lies within 4 of T2 and FAIL
-otherwise. A count at most T2 at the first code after the restart fails, and so does a count above T2 at p2 + 8 or
-code 255.
-Every code counted takes 128 cycles, so SEARCH2 entered on edge Y ends on edge Y + 128 n after n codes, those before
-a restart included.
+SEARCH2 starts with ring 2's kept range and code p2 on its ports, and each decision puts the walk's next code, or
+the next range with code 0, on them. The decision on the first count at most T2 after a step up, or the first count
+above T2 after a step down, starts the walk by one. The first count at most T2 in the walk by one ends SEARCH2, with
+CLOSE2 where it lies within 4 of T2 and FAIL otherwise. Every code counted takes 128 cycles, so SEARCH2 entered on
+edge Y ends on edge Y + 128 n after n codes, those of every range included.
 
 A failed search leaves on the ports the codes that its last edge set: range 3 and code 255 after RANGE1, ring 1's
-kept range and the result of its approximation after BAND1, and the last code counted after SEARCH2.
+kept range and the result of its approximation after BAND1, and the last range and code counted after SEARCH2.
 
 Each detector's first window starts on the edge its loop closes (edge X), so its first counting cycle is cycle X and
 its first window ends on edge X + W. A window's count includes its last cycle. Its result sets lock1 or lock2 and lost
 on the edge that ends it, and the next window starts with that edge and the LOCKCFG value held before it. CLOSE1 and
 CLOSE2 leave on the edge that ends the window in which their loop locks, and go to FAIL on the edge that ends the 64th
-window without lock. On the edge on which CLOSE1 sees lock1, ring 2's range and code p2 - 8 (or 0) are put on its
+window without lock. On the edge on which CLOSE1 sees lock1, ring 2's range and code p2 are put on its
 ports and SEARCH2 starts, or FAIL follows where no range holds ring 2's target. ``locked`` changes on the same edge as
 the second of lock1 and lock2. A detector is cleared, with its lock bit, on the edge whose next state does not run it.
 

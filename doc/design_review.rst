@@ -441,3 +441,9 @@ jitter. A row whose check is not built yet names the pending item that holds it 
        linearised loops each temperature's.
      - The margin, bandwidth, spur and lock rows of the ``model`` bench at every corner, and ``make test`` (tests of
        ``plan_ranges``, ``use_channel`` and the model's range tables).
+   * - 51
+     - Mismatch sets ring 2 up to 7 % from ring 1, and ring 2's walk held about 1 %.
+     - high
+     - A walk by 8 both ways from an eighth below target, divn2 counted on both clock edges, a range change at a
+       bank's end.
+     - The ``ring2_search_mismatch`` row.

@@ -1074,3 +1074,28 @@ lock moves PFD2's edges by up to a quarter of a period for a few microseconds (d
 carry a divider edge across the falling-edge sampling point and back, so one window reads a move of one and the
 next a move of one the other way. A loss now needs two moves of one the same way, and the smoke test's wobble of one
 edge each way in turn (``make logic-smoke``) keeps lock, where the first rule lost it.
+
+Ring 2's walk against a mismatched ring 1
+-----------------------------------------
+
+Ring 2's code was predicted by a second approximation on ring 1 in ring 2's range, because the two rings are the same
+cell, and ring 2 was walked one code at a time from eight codes below the prediction to eight above, about 1 to 1.6 %
+of frequency. Mismatch does not keep the rings that close. With both rings in one deck and their real loads (the
+``rings_match`` bench, three fixed-seed samples at each sign-off corner, schematic), ring 2 ran -6.2 to +8.4 % from
+ring 1 at code 128 and vmid over the four coarse ranges, and the control logic's transcription on the model's plant,
+with ring 2 set from ring 1 by each sample's ratios, failed 64 of the 90 searches from reset, with failures in seven
+of the nine runs (``signoff sim`` of the bench on the tree of 5a11e98 with the bench's files and the plant's scales by
+range added).
+
+Each ring sets its stage current through its own small mirror devices. Transient runs of both rings at tt, range 2 and
+code 160, with one device of ring 2 at a time moved by its own sigma (a source in series with its gate, or its
+resistor lengthened), put 60 % of the variance in the filtered headers' diode (xmqd), 19 % in its copy into the nmos
+diode (xmqc), 12 % in the range piece switched in at range 2 (xmqr0) and 7 % in the nmos diode (xmnm), 3.5 % of
+frequency for one ring and 4.9 % for the ratio. The netlists also gave a device of m parallel copies the mismatch of
+a single copy, because the kit's models divide it by mult, which was left at 1. Every such device of the ring and the
+bias block now carries mult equal to m, as the kit's own symbols write it, which changes no nominal figure.
+
+Ring 2's walk now starts an eighth below its target, steps by 8 codes up while divn2 counts above its target and
+down while it counts at most it, then goes up by one, and changes coarse range at either end of the bank. divn2 is
+counted on both clock edges, so a ring 2 far below its target cannot alias to a match. In the transcription on the
+logic bench's tables the walk locked every channel at every sign-off corner for ring 2 from 0.85 to 1.25 times ring 1.

@@ -16,7 +16,10 @@ HOLD = 448
 SETTLE = 32
 GATE1, TARGET1, TOLERANCE1 = 384, 192, 2
 GATE2, TARGET2, TOLERANCE2 = 96, 32, 4
-START_BELOW, RESTART_BELOW, WALK_ABOVE = 8, 16, 8
+# ring 2's walk starts where ring 1 in ring 2's range runs at START_SHARE / 64 of ring 2's target, and steps STEP
+START_SHARE = 56
+STEP = 8
+FIRST, UP, DOWN, FINE = range(4)
 WINDOWS = 64
 RANGES = 4
 TOP = 255
@@ -55,8 +58,9 @@ def margin(target, scale, c0, c255):
 
 
 def ring2_kept(count, n1, n2):
-    """Whether a count of ring 1 is at most ring 2's target in ring 1's units, T1 f2 / f1 = 64 (3 N1 - 2 N2) / N1."""
-    return count * n1 <= 64 * (3 * n1 - 2 * n2)
+    """Whether a count of ring 1 is at most 7/8 of ring 2's target in ring 1's units, T1 f2 / f1 = 64 (3 N1 - 2 N2) /
+    N1, the code where ring 2's walk starts."""
+    return count * n1 <= START_SHARE * (3 * n1 - 2 * n2)
 
 
 def wider(a, b):
@@ -158,6 +162,7 @@ class Control:
         # toggle samplers and monitor flops
         self.samplers = [[0, 0], [0, 0]]
         self.last = [0, 0]
+        self.rising_samplers = [0, 0]
         self.monitor_first = [0, 0, 0, 0]
         self.monitor = [0, 0, 0, 0]
 
@@ -168,6 +173,8 @@ class Control:
         self.index = 0
         self.manual = False
         self.saved1 = self.predicted2 = 0
+        self.floor2 = 0
+        self.moved = None
         self.best = [None, None]
         self.kept = [0, 0]
         self.base1 = 0
@@ -187,10 +194,14 @@ class Control:
 
     # rising edge
 
-    def rising(self, hi1=0, lo1=0, hi2=0, lo2=0, addr=0, wdata=0, we=0):
+    def rising(self, hi1, lo1, hi2, lo2, addr, wdata, we, tog2):
+        """One rising edge, with tog2 as this edge's rising samplers take it."""
         pulses = [self.samplers[i][1] ^ self.last[i] for i in (0, 1)]
+        # tog2's changes between the last two falling samples and the rising sample taken between them
+        middle = self.rising_samplers[1]
+        edges2 = (self.last[1] ^ middle) + (middle ^ self.samplers[1][1])
         write = self._decode(addr, wdata, we)
-        state_next, run = self._sequence(write, pulses)
+        state_next, run = self._sequence(write, pulses, edges2)
 
         # lock detectors and trackers
         judged = [detector.judge(pulse) for detector, pulse in zip(self.detectors, pulses)]
@@ -206,6 +217,7 @@ class Control:
 
         # flops
         self.last = [self.samplers[i][1] for i in (0, 1)]
+        self.rising_samplers = [int(tog2), self.rising_samplers[0]]
         self.monitor = list(self.monitor_first)
         self.monitor_first = [int(hi1), int(lo1), int(hi2), int(lo2)]
         if write["start"]:
@@ -254,7 +266,7 @@ class Control:
 
     # sequence
 
-    def _sequence(self, write, pulses):
+    def _sequence(self, write, pulses, edges2):
         """The next state of one edge, with each detector's run."""
         state = self.state
         if write["stop"]:
@@ -267,7 +279,7 @@ class Control:
             self.manual = False
             self._range1_start()
         else:
-            state_next, self.timer, self.count = self._step(state, pulses)
+            state_next, self.timer, self.count = self._step(state, pulses, edges2)
         return state_next, [CLOSE1 <= state_next <= LOCKED, state_next in (CLOSE2, LOCKED)]
 
     def _range1_start(self):
@@ -275,12 +287,12 @@ class Control:
         self.range[0] = 0
         self.band[0] = 0
 
-    def _step(self, state, pulses):
+    def _step(self, state, pulses, edges2):
         """The next state, timer and count of one edge without a register event. A count takes the divider edges of
-        the gate cycles after SETTLE cycles at its code."""
+        the gate cycles after SETTLE cycles at its code, divn2's on both clock edges."""
         timer = self.timer
-        pulse = pulses[1] if state == SEARCH2 else pulses[0]
-        total = self.count + (1 if timer >= SETTLE and pulse else 0)
+        pulse = edges2 if state == SEARCH2 else pulses[0]
+        total = self.count + (pulse if timer >= SETTLE else 0)
 
         if state == POWER:
             if timer != HOLD - 1:
@@ -317,9 +329,10 @@ class Control:
                     return CLOSE2, 0, 0
                 if not above_one(self.best[1]):
                     return FAIL, 0, 0
-                self.index = 0
+                self.index = FIRST
+                self.moved = None
                 self.range[1] = self.kept[1]
-                self.band[1] = max(self.predicted2 - START_BELOW, 0)
+                self.band[1] = self.predicted2
                 return SEARCH2, 0, 0
             if timer == WINDOWS - 1:
                 return FAIL, 0, 0
@@ -404,22 +417,47 @@ class Control:
         return CLOSE1, 0, 0
 
     def _walk(self, total):
-        """Ring 2's walk up its bank by one from p2 - 8, started again once from p2 - 16 where its first count is
-        already at most T2, and failed above T2 at p2 + 8. index is 0 at the walk's first code, 1 at the restart's
-        and 2 after either."""
-        code = self.band[1]
-        if total <= TARGET2:
-            if self.index == 0:
-                self.index = 1
-                self.band[1] = max(self.predicted2 - RESTART_BELOW, 0)
-                return SEARCH2, 0, 0
-            if self.index == 1:
+        """Ring 2's walk over its bank from the predicted code. A count above T2 puts ring 2 below its target and one
+        at most T2 at or above it, because every code walked lies below ring 1 plus the target difference. The walk
+        steps up by STEP while the count is above T2 and down by STEP while it is at most T2, then up by one from the
+        last code above T2, and keeps the first code at most T2. A bank that ends short of the target moves ring 2 to
+        the next range from code 0, up or down, and never back the other way. index is FIRST at a walk's first code,
+        then UP, DOWN or FINE."""
+        code, rng = self.band[1], self.range[1]
+        if self.index == FINE:
+            if total <= TARGET2:
+                return (CLOSE2 if abs(total - TARGET2) <= TOLERANCE2 else FAIL), 0, 0
+            if code == TOP:
                 return FAIL, 0, 0
-            return (CLOSE2 if abs(total - TARGET2) <= TOLERANCE2 else FAIL), 0, 0
-        if code == TOP or code >= self.predicted2 + WALK_ABOVE:
+            self.band[1] = code + 1
+            return SEARCH2, 0, 0
+
+        if total > TARGET2:
+            self.floor2 = code
+            if self.index == DOWN:
+                self.index = FINE
+                self.band[1] = code + 1
+            elif code != TOP:
+                self.index = UP
+                self.band[1] = min(code + STEP, TOP)
+            elif rng == RANGES - 1 or self.moved == DOWN:
+                return FAIL, 0, 0
+            else:
+                self.index, self.moved = FIRST, UP
+                self.range[1], self.band[1] = rng + 1, 0
+            return SEARCH2, 0, 0
+
+        if self.index == UP:
+            self.index = FINE
+            self.band[1] = self.floor2 + 1
+        elif code != 0:
+            self.index = DOWN
+            self.band[1] = max(code - STEP, 0)
+        elif rng == 0 or self.moved == UP:
             return FAIL, 0, 0
-        self.index = 2
-        self.band[1] = code + 1
+        else:
+            self.index, self.moved = FIRST, DOWN
+            self.range[1], self.band[1] = rng - 1, 0
         return SEARCH2, 0, 0
 
     def _track(self):

@@ -59,7 +59,8 @@ class Plant:
 
     The rings run at their fits from the edge they are enabled, as they do once the bias filters' bypass (fast) has
     settled them. A loop is closed while its pump is enabled, its preset and its detector's clear are low and the
-    dividers run. scales multiplies each ring's frequency, as a drift of temperature or supply would move it."""
+    dividers run. scales multiplies each ring's frequency, as a drift of temperature or supply would move it; a ring's
+    scale may also be a sequence of one scale a coarse range, as mismatch between the rings' range pieces gives them."""
 
     def __init__(self, parameters, scales=(1.0, 1.0)):
         self.p = parameters
@@ -91,6 +92,10 @@ class Plant:
     def _fit(self, ring, rng):
         p = self.p
         scale = self.scales[ring - 1]
+        if not isinstance(scale, (int, float)):
+            if len(scale) <= rng:
+                raise PlantError(f"ring {ring}'s scales hold no range {rng}")
+            scale = scale[rng]
         if p.ranges is None:
             raise PlantError("the parameters hold no coarse ranges")
         fitted = {int(key.split(":")[1]): fit for key, fit in p.rings.items() if key.split(":")[0] == str(ring)}
@@ -127,6 +132,10 @@ class Plant:
         """Takes the logic's outputs from this cycle's rising edge; returns tog1 and tog2 at its falling edge."""
         self._apply(dict(controls))
         self._advance(self.t + PERIOD / 2)
+        return tuple(self._toggled(i) for i in (0, 1))
+
+    def levels(self):
+        """tog1 and tog2 now, as the rising-edge samplers take them after rising()."""
         return tuple(self._toggled(i) for i in (0, 1))
 
     def rising(self):

@@ -119,7 +119,7 @@ class Ramp:
         toggles = self.plant.falling(self.outputs)
         self.control.falling(*toggles)
         monitor = self.plant.rising()
-        self.outputs = self.control.rising(*monitor, *write)
+        self.outputs = self.control.rising(*monitor, *write, self.plant.levels()[1])
         return monitor
 
     def start(self, limit=START_LIMIT, check=True):

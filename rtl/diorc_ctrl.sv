@@ -31,10 +31,11 @@ module diorc_ctrl (
 );
 
   logic       pulse1, pulse2;
+  logic [1:0] edges2;
   logic [3:0] monitor;
   logic       start, stop, retune, drift_en, override;
   logic [17:0] least2, most2;
-  logic [8:0] under2, over2;
+  logic [8:0] under2, over2, start2;
   logic [7:0] manual_band1, manual_band2;
   logic [1:0] manual_range1, manual_range2;
   logic [4:0] window;
@@ -45,13 +46,13 @@ module diorc_ctrl (
   logic       lock1, lock2, done1, done2, hold1, hold2, lost1, lost2;
   logic       raise1, lower1, raise2, lower2;
 
-  diorc_toggle toggle1 (.clk, .rst_n, .tog(tog1), .pulse(pulse1));
-  diorc_toggle toggle2 (.clk, .rst_n, .tog(tog2), .pulse(pulse2));
+  diorc_toggle toggle1 (.clk, .rst_n, .tog(tog1), .pulse(pulse1), .edges());
+  diorc_toggle toggle2 (.clk, .rst_n, .tog(tog2), .pulse(pulse2), .edges(edges2));
   diorc_sync monitors (.clk, .rst_n, .in({hi1, lo1, hi2, lo2}), .out(monitor));
 
   diorc_regs regs (
     .clk, .rst_n, .addr, .wdata, .we, .rdata,
-    .start, .stop, .retune, .drift_en, .override, .n1, .n2, .least2, .most2, .under2, .over2,
+    .start, .stop, .retune, .drift_en, .override, .n1, .n2, .least2, .most2, .under2, .over2, .start2,
     .manual_band1, .manual_band2, .manual_range1, .manual_range2, .window, .need,
     .state, .busy, .lock1, .lock2, .locked, .cal_fail, .band_limit, .lost_event(lost1 || lost2),
     .band1, .band2, .range1, .range2
@@ -60,9 +61,9 @@ module diorc_ctrl (
   diorc_seq seq (
     .clk, .rst_n,
     .start, .start_override(wdata[3]), .stop, .retune, .track(drift_en && !override),
-    .least2, .most2, .under2, .over2,
+    .least2, .most2, .under2, .over2, .start2,
     .manual_band1, .manual_band2, .manual_range1, .manual_range2,
-    .pulse1, .pulse2, .done1, .hold1, .done2, .hold2, .raise1, .lower1, .raise2, .lower2,
+    .pulse1, .edges2, .done1, .hold1, .done2, .hold2, .raise1, .lower1, .raise2, .lower2,
     .run1, .run2, .tracking,
     .state, .busy, .cal_fail, .band_limit,
     .en_bias, .en_ring, .fast, .en_cp1, .en_cp2, .preset1, .preset2, .rst_div, .clr1, .clr2,

@@ -18,6 +18,7 @@ module diorc_regs (
   output logic [17:0] most2,
   output logic [8:0]  under2,
   output logic [8:0]  over2,
+  output logic [8:0]  start2,
   output logic [7:0]  manual_band1,
   output logic [7:0]  manual_band2,
   output logic [1:0]  manual_range1,
@@ -99,15 +100,16 @@ module diorc_regs (
   endfunction
 
   // Ring 2's target in ring 1's counts is T1 f2 / f1 = T1 k / (3 N1). Its square rounded up and down and itself
-  // rounded up and down are constants of the channel, so that the range pick multiplies counts only.
-  function automatic logic [53:0] bounds(input logic [3:0] index);
+  // rounded up and down are constants of the channel, so that the range pick multiplies counts only. 7/8 of it,
+  // rounded down, sets where ring 2's walk starts.
+  function automatic logic [62:0] bounds(input logic [3:0] index);
     int aim, divide, square, divide_square;
     aim = TARGET1 / 3 * (K_BASE + int'(index));
     divide = int'(plan(index) >> 5);
     square = aim * aim;
     divide_square = divide * divide;
     return {18'((square + divide_square - 1) / divide_square), 18'(square / divide_square),
-            9'((aim + divide - 1) / divide), 9'(aim / divide)};
+            9'((aim + divide - 1) / divide), 9'(aim / divide), 9'(aim * 7 / 8 / divide)};
   endfunction
 
   always_ff @(posedge clk or negedge rst_n) begin
@@ -158,14 +160,14 @@ module diorc_regs (
     end
   end
 
-  logic [53:0] limits [CHANNELS];
+  logic [62:0] limits [CHANNELS];
 
   for (genvar index = 0; index < CHANNELS; index++) begin : limit
-    localparam logic [53:0] LIMITS = bounds(4'(index));
+    localparam logic [62:0] LIMITS = bounds(4'(index));
     assign limits[index] = LIMITS;
   end
 
-  assign {least2, most2, under2, over2} = channel < CHANNELS ? limits[channel] : '0;
+  assign {least2, most2, under2, over2, start2} = channel < CHANNELS ? limits[channel] : '0;
 
   always_comb begin
     rdata = '0;

@@ -12,6 +12,7 @@ module diorc_seq (
   input  logic [17:0] most2,
   input  logic [8:0] under2,
   input  logic [8:0] over2,
+  input  logic [8:0] start2,
   input  logic [7:0] manual_band1,
   input  logic [7:0] manual_band2,
   input  logic [1:0] manual_range1,
@@ -19,7 +20,7 @@ module diorc_seq (
 
   // divider edges, detectors and trackers
   input  logic       pulse1,
-  input  logic       pulse2,
+  input  logic [1:0] edges2,
   input  logic       done1,
   input  logic       hold1,
   input  logic       done2,
@@ -71,9 +72,11 @@ module diorc_seq (
   localparam int GATE2 = 96;
   localparam int TARGET2 = 32;
   localparam int TOLERANCE2 = 4;
-  localparam int START_BELOW = 8;
-  localparam int RESTART_BELOW = 16;
-  localparam int WALK_ABOVE = 8;
+  localparam int STEP = 8;
+  localparam logic [3:0] FIRST = 4'd0;
+  localparam logic [3:0] UP    = 4'd1;
+  localparam logic [3:0] DOWN  = 4'd2;
+  localparam logic [3:0] FINE  = 4'd3;
   localparam int WINDOWS = 64;
   localparam int RANGES = 4;
   localparam int BITS = 8;
@@ -102,10 +105,15 @@ module diorc_seq (
     return code < offset ? '0 : 8'(code - offset);
   endfunction
 
+  function automatic logic [7:0] above(input logic [7:0] code, input int offset);
+    return 9'(code) + 9'(offset) > 9'(TOP) ? TOP : 8'(code + offset);
+  endfunction
+
   logic [8:0] timer, count, held;
   logic [3:0] index;
   logic       manual;
-  logic [7:0] saved1, predicted2;
+  logic [7:0] saved1, predicted2, floor2;
+  logic       moved_up, moved_down;
 
   // best range so far of each ring: the range, its margin's side and count, and whether the margin is above 1
   logic [1:0] choice1, choice2;
@@ -116,7 +124,8 @@ module diorc_seq (
   logic [8:0] timer_next, count_next, held_next;
   logic [3:0] index_next;
   logic       manual_next;
-  logic [7:0] saved1_next, predicted2_next;
+  logic [7:0] saved1_next, predicted2_next, floor2_next;
+  logic       moved_up_next, moved_down_next;
   logic [1:0] choice1_next, choice2_next;
   logic       slow1_next, slow2_next, above1_next, above2_next;
   logic [8:0] mark1_next, mark2_next, base1_next;
@@ -130,7 +139,8 @@ module diorc_seq (
   logic [7:0] code;
 
   assign counting = timer >= SETTLE;
-  assign total = count + 9'(counting && (state == SEARCH2 ? pulse2 : pulse1));
+  // divn2 runs free of the reference in SEARCH2, and its edges are counted on both clock edges
+  assign total = count + (!counting ? 9'd0 : state == SEARCH2 ? 9'(edges2) : 9'(pulse1));
   always_comb begin
     case (state)
       RANGE1, BAND1: finish = timer == SETTLE + GATE1 - 1;
@@ -167,6 +177,9 @@ module diorc_seq (
     manual_next  = manual;
     saved1_next  = saved1;
     predicted2_next = predicted2;
+    floor2_next  = floor2;
+    moved_up_next   = moved_up;
+    moved_down_next = moved_down;
     choice1_next = choice1;
     slow1_next   = slow1;
     mark1_next   = mark1;
@@ -183,7 +196,7 @@ module diorc_seq (
     limit        = 1'b0;
     low          = 1'b0;
     code         = band1;
-    aim          = index[3] ? 9'(TARGET1) : over2;
+    aim          = index[3] ? 9'(TARGET1) : start2;
 
     if (stop) begin
       state_next = IDLE;
@@ -256,8 +269,8 @@ module diorc_seq (
         end
 
         // Two successive approximations: index 15 to 8 finds ring 1's code against T1, with held keeping the count
-        // of the last code kept, and index 7 to 0 predicts ring 2's in ring 2's range. A count kept against ring 2's
-        // target, c N1 <= 64 k, is c <= over2, because c is a whole number.
+        // of the last code kept, and index 7 to 0 the start of ring 2's walk in ring 2's range. A count kept against
+        // 7/8 of ring 2's target, c N1 <= 56 k, is c <= start2, because c is a whole number.
         BAND1: begin
           if (!finish) begin
             timer_next = timer + 1'b1;
@@ -296,9 +309,11 @@ module diorc_seq (
                 state_next = FAIL;
               end else begin
                 state_next  = SEARCH2;
-                index_next  = '0;
+                index_next  = FIRST;
+                moved_up_next   = 1'b0;
+                moved_down_next = 1'b0;
                 range2_next = choice2;
-                band2_next  = below(predicted2, START_BELOW);
+                band2_next  = predicted2;
               end
             end else if (timer == 9'(WINDOWS - 1)) begin
               state_next = FAIL;
@@ -308,26 +323,48 @@ module diorc_seq (
           end
         end
 
-        // upward walk by one, index 0 at the walk's first code, 1 at the restart's and 2 after either
+        // Ring 2's walk: up by STEP while divn2 counts above T2, down by STEP while it counts at most T2, then up
+        // by one from the last code above T2 to the first at most T2. A bank that ends short moves ring 2 to the
+        // next range from code 0, and never back the other way.
         SEARCH2: begin
           if (!finish) begin
             timer_next = timer + 1'b1;
             count_next = total;
           end else begin
             low = total <= TARGET2;
-            if (low && index == '0) begin
-              index_next = 4'd1;
-              band2_next = below(predicted2, RESTART_BELOW);
-            end else if (low && index == 4'd1) begin
-              state_next = FAIL;
-            end else if (low) begin
-              state_next = near(total, TARGET2, TOLERANCE2) ? CLOSE2 : FAIL;
-            end else if (band2 == TOP || 9'(band2) >= 9'(predicted2) + 9'(WALK_ABOVE)) begin
-              // a walk past the prediction means ring 2 ran above ring 1, where divn2's count is no guide
+            if (index == FINE) begin
+              if (low) state_next = near(total, TARGET2, TOLERANCE2) ? CLOSE2 : FAIL;
+              else if (band2 == TOP) state_next = FAIL;
+              else band2_next = band2 + 1'b1;
+            end else if (!low) begin
+              floor2_next = band2;
+              if (index == DOWN) begin
+                index_next = FINE;
+                band2_next = band2 + 1'b1;
+              end else if (band2 != TOP) begin
+                index_next = UP;
+                band2_next = above(band2, STEP);
+              end else if (range2 == 2'(RANGES - 1) || moved_down) begin
+                state_next = FAIL;
+              end else begin
+                index_next    = FIRST;
+                moved_up_next = 1'b1;
+                range2_next   = range2 + 1'b1;
+                band2_next    = '0;
+              end
+            end else if (index == UP) begin
+              index_next = FINE;
+              band2_next = floor2 + 1'b1;
+            end else if (band2 != '0) begin
+              index_next = DOWN;
+              band2_next = below(band2, STEP);
+            end else if (range2 == '0 || moved_up) begin
               state_next = FAIL;
             end else begin
-              index_next = 4'd2;
-              band2_next = band2 + 1'b1;
+              index_next      = FIRST;
+              moved_down_next = 1'b1;
+              range2_next     = range2 - 1'b1;
+              band2_next      = '0;
             end
           end
         end
@@ -377,6 +414,9 @@ module diorc_seq (
       manual     <= 1'b0;
       saved1     <= '0;
       predicted2 <= '0;
+      floor2     <= '0;
+      moved_up   <= 1'b0;
+      moved_down <= 1'b0;
       choice1    <= '0;
       slow1      <= 1'b0;
       mark1      <= '0;
@@ -403,6 +443,9 @@ module diorc_seq (
       manual     <= manual_next;
       saved1     <= saved1_next;
       predicted2 <= predicted2_next;
+      floor2     <= floor2_next;
+      moved_up   <= moved_up_next;
+      moved_down <= moved_down_next;
       choice1    <= choice1_next;
       slow1      <= slow1_next;
       mark1      <= mark1_next;

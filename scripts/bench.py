@@ -10,7 +10,7 @@ from spicerun import BenchError, Corner, children_cpu, report  # noqa: E402
 
 # one module a bench, each with run(corner, arguments)
 BENCHES = {"blocks": "blocks", "settle": "settle", "loop": "loop", "model": "modelbench", "noise": "noise",
-           "rings_start": "rings_start"}
+           "rings_start": "rings_start", "rings_match": "rings_match"}
 
 
 def main():

@@ -42,23 +42,23 @@ xmprd refd refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=
 xmprm irn refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=40 l=8 ad=11.6 as=11.6 pd=80.58 ps=80.58 ; copy into the nmos reference, 10 uA
 xmprc vbr refd vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=8 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; quarter copy feeds the cascode gate diode
 xmnbr vbr vbr vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=1 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; sixteen times the cascodes' density, so the mirrors keep about 4 kT/q across them
-xmnrc irn vbr irs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; reference cascode, so every mirror sees the same vds
-xmnrd irs irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 ; four 2.5 uA units, wide for a low saturation voltage
+xmnrc irn vbr irs vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 ; reference cascode, so every mirror sees the same vds
+xmnrd irs irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=4 m=4 ; four 2.5 uA units, wide for a low saturation voltage
 xmnroff vbr enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; cascodes off when disabled
 
 * iref1, eight units
-xmno1 io1 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; 20 uA
-xmnc1o iref1 vbr io1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 ; cascode, holds 1 % down to about 0.3 V
+xmno1 io1 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; 20 uA
+xmnc1o iref1 vbr io1 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=8 m=8 ; cascode, holds 1 % down to about 0.3 V
 
 * iref2, two units and the n20, n21 legs
-xmno2 io2 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
-xmnc2o iref2 vbr io2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
+xmno2 io2 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 ; 5 uA
+xmnc2o iref2 vbr io2 vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 ; cascode
 xmno3 io3 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; 2.5 uA
 xmns3 io3s n20 io3 vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; n20 switch, under 1 mV drop
 xmnc3o iref2 vbr io3s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cascode
-xmno4 io4 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; 5 uA
+xmno4 io4 irn vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 ; 5 uA
 xmns4 io4s n21 io4 vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; n21 switch, under 1 mV drop
-xmnc4o iref2 vbr io4s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 ; cascode
+xmnc4o iref2 vbr io4s vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 mult=2 m=2 ; cascode
 
 * wire loads
 cw_enb enb vss 2f

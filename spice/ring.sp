@@ -23,13 +23,13 @@ xmfyo fy enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 p
 * share rising with temperature, a weak-inversion vgs difference across high_po
 xmqi qa vbpf vdd vdd sky130_fd_pr__pfet_01v8 w=6 l=2 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; one bias unit into the diode
 xmqa qa qa vss vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; weak-inversion diode, 0.5 uA a square
-xmqb vq qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 m=16 ; sixteen diodes wide, about 85 mV of vgs difference at 22 uA
+xmqb vq qa qx vss sky130_fd_pr__nfet_01v8 w=10 l=1 ad=2.9 as=2.9 pd=20.58 ps=20.58 mult=16 m=16 ; sixteen diodes wide, about 85 mV of vgs difference at 22 uA
 xrq qx qxs vss sky130_fd_pr__res_high_po w=1 l=10.7 ; about 3.9 kohm, same type as the other shares
 xmqs qxs en vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; cuts the share when disabled
 
 * both shares reach the headers and footers through a filter below 20 kHz, because their noise and the bias core's
 * is common to all five stages and would otherwise set the ring's phase noise at 1 MHz
-xmqd vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.58 ps=9.58 m=2 ; diode of the filtered headers, 22.5 headers to one in the fastest range
+xmqd vq vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4.4 l=0.5 ad=1.276 as=1.276 pd=9.58 ps=9.58 mult=2 m=2 ; diode of the filtered headers, 22.5 headers to one in the fastest range
 * coarse range, diode pieces switched in while their bit is low. Widening the diode lowers the share that the
 * headers copy and, through xmqc, the footers', so every stage's current falls by the same factor and the bank's
 * step in capacitance is unchanged. The diode is 8.8, 11.2, 14.4 and 16.8 um wide in ranges 3 to 0, 1.17 to 1.29
@@ -41,13 +41,13 @@ xmqs1 rq1 range1 vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8
 * the filter's pole lies at 3.4 kHz, so its resistor's noise and the diode's have fallen by 10 kHz, where the loops stop
 * suppressing them; the filter settles in about 50 us a time constant after enable
 xrpf vq vpf vss sky130_fd_pr__res_xhigh_po w=0.35 l=380 ; 2.8 Mohm, with xcpf and xcpf2 a 3.4 kHz pole
-xcpf vpf vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF, to vdd so the headers' gates follow supply steps
-xcpf2 vpf vdd sky130_fd_pr__cap_mim_m3_2 w=32 l=32 m=4 ; 8.3 pF stacked over xcpf, no extra area
-xmqc vm vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=2 ; copy into the nmos diode
-xmnm vm vm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=2 ; diode of the filtered footers
+xcpf vpf vdd sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=4 m=4 ; 8.3 pF, to vdd so the headers' gates follow supply steps
+xcpf2 vpf vdd sky130_fd_pr__cap_mim_m3_2 w=32 l=32 mult=4 m=4 ; 8.3 pF stacked over xcpf, no extra area
+xmqc vm vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=2 m=2 ; copy into the nmos diode
+xmnm vm vm vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=2 m=2 ; diode of the filtered footers
 xrnf vm vnf vss sky130_fd_pr__res_xhigh_po w=0.35 l=380 ; 2.8 Mohm, with xcnf and xcnf2 a 3.4 kHz pole
-xcnf vnf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 m=4 ; 8.3 pF to vss
-xcnf2 vnf vss sky130_fd_pr__cap_mim_m3_2 w=32 l=32 m=4 ; 8.3 pF stacked over xcnf
+xcnf vnf vss sky130_fd_pr__cap_mim_m3_1 w=32 l=32 mult=4 m=4 ; 8.3 pF to vss
+xcnf2 vnf vss sky130_fd_pr__cap_mim_m3_2 w=32 l=32 mult=4 m=4 ; 8.3 pF stacked over xcnf
 * the disable devices sit on the diode nodes, because an off device on vpf or vnf leaks across 2.8 Mohm and moves the
 * ring by up to 15 % at ff and 125 C. The bypass switches see no voltage across them once the filter has settled
 xmpfoff vq en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; filtered headers off when disabled
@@ -71,35 +71,35 @@ xmpoff vp en vdd vdd sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 p
 xmnoff vn enb vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; vctrl footers off when disabled
 
 * ring stages, starved on both sides
-xmh0 h0 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh0 h0 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmhv0 h0 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp0 n0 n4 h0 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn0 n0 n4 s0 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms0 s0 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms0 s0 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmsv0 s0 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
-xmh1 h1 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh1 h1 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmhv1 h1 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp1 n1 n0 h1 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn1 n1 n0 s1 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms1 s1 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms1 s1 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmsv1 s1 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
-xmh2 h2 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh2 h2 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmhv2 h2 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp2 n2 n1 h2 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn2 n2 n1 s2 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms2 s2 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms2 s2 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmsv2 s2 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
-xmh3 h3 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh3 h3 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmhv3 h3 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp3 n3 n2 h3 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn3 n3 n2 s3 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms3 s3 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms3 s3 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmsv3 s3 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
-xmh4 h4 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xmh4 h4 vpf vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmhv4 h4 vp vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; the vctrl diode's copy
 xmp4 n4 n3 h4 vdd sky130_fd_pr__pfet_01v8_lvt w=34 l=0.35 ad=9.86 as=9.86 pd=68.58 ps=68.58 ; lvt and wide, so the starved swing and not the core sets the delay and ss runs faster at a fixed current
 xmn4 n4 n3 s4 vss sky130_fd_pr__nfet_01v8_lvt w=17 l=0.15 ad=4.93 as=4.93 pd=34.58 ps=34.58 ; lvt and wide, half the pmos width
-xms4 s4 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
+xms4 s4 vnf vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 mult=33 m=33 ; 16.5 times the filtered diode; wide so it stays saturated near the rail, l=0.5 for flicker
 xmsv4 s4 vn vss vss sky130_fd_pr__nfet_01v8 w=3 l=0.5 ad=0.87 as=0.87 pd=6.58 ps=6.58 ; the vctrl diode's copy
 xmr0 n0 en vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state high
 xmr1 n1 enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; disabled state low
@@ -139,7 +139,7 @@ xmbn7 bandb7 band7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.
 
 * plate sink bias, a small copy of the filtered diode's current into a wide diode
 xmkc vsk vq vdd vdd sky130_fd_pr__pfet_01v8_lvt w=0.5 l=0.5 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; 1/18 of the fastest range's diode, about 1.3 uA
-xmkd vsk vsk vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 m=3 ; 50 sinks wide, so each sink carries about 25 nA
+xmkd vsk vsk vss vss sky130_fd_pr__nfet_01v8 w=7 l=0.5 ad=2.03 as=2.03 pd=14.58 ps=14.58 mult=3 m=3 ; 50 sinks wide, so each sink carries about 25 nA
 xmkoff vsk enb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sinks off when disabled
 
 * band bank, units dealt round the nodes in bit order. A switched-out unit's plate swings at about 0.7 of its node
@@ -184,98 +184,98 @@ xcb3_1 n1 c3_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 ; 1 unit
 xmsw3_1 c3_1 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; one minimum switch a unit, so every unit sees the same parasitics
 xmpc3_1 band3 vm c3_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
 xmpk3_1 c3_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb3_2 n2 c3_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=2 ; 2 units
-xmsw3_2 c3_2 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc3_2 band3 vm c3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk3_2 c3_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb3_3 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=2 ; 2 units
-xmsw3_3 c3_3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc3_3 band3 vm c3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk3_3 c3_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb3_4 n4 c3_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=2 ; 2 units
-xmsw3_4 c3_4 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc3_4 band3 vm c3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk3_4 c3_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb4_0 n0 c4_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=4 ; 4 units
-xmsw4_0 c4_0 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc4_0 band4 vm c4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk4_0 c4_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=4 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb4_1 n1 c4_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=3 ; 3 units
-xmsw4_1 c4_1 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc4_1 band4 vm c4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk4_1 c4_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb4_2 n2 c4_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=3 ; 3 units
-xmsw4_2 c4_2 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc4_2 band4 vm c4_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk4_2 c4_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb4_3 n3 c4_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=3 ; 3 units
-xmsw4_3 c4_3 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc4_3 band4 vm c4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk4_3 c4_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb4_4 n4 c4_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=3 ; 3 units
-xmsw4_4 c4_4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc4_4 band4 vm c4_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk4_4 c4_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb5_0 n0 c5_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=6 ; 6 units
-xmsw5_0 c5_0 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc5_0 band5 vm c5_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk5_0 c5_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb5_1 n1 c5_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=7 ; 7 units
-xmsw5_1 c5_1 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc5_1 band5 vm c5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk5_1 c5_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb5_2 n2 c5_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=7 ; 7 units
-xmsw5_2 c5_2 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc5_2 band5 vm c5_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk5_2 c5_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=7 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb5_3 n3 c5_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=6 ; 6 units
-xmsw5_3 c5_3 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc5_3 band5 vm c5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk5_3 c5_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb5_4 n4 c5_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=6 ; 6 units
-xmsw5_4 c5_4 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc5_4 band5 vm c5_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk5_4 c5_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb6_0 n0 c6_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=13 ; 13 units
-xmsw6_0 c6_0 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc6_0 band6 vm c6_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk6_0 c6_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb6_1 n1 c6_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=13 ; 13 units
-xmsw6_1 c6_1 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc6_1 band6 vm c6_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk6_1 c6_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb6_2 n2 c6_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=12 ; 12 units
-xmsw6_2 c6_2 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc6_2 band6 vm c6_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk6_2 c6_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=12 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb6_3 n3 c6_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=13 ; 13 units
-xmsw6_3 c6_3 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc6_3 band6 vm c6_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk6_3 c6_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb6_4 n4 c6_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=13 ; 13 units
-xmsw6_4 c6_4 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc6_4 band6 vm c6_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk6_4 c6_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb7_0 n0 c7_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=25 ; 25 units
-xmsw7_0 c7_0 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc7_0 band7 vm c7_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk7_0 c7_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb7_1 n1 c7_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=25 ; 25 units
-xmsw7_1 c7_1 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc7_1 band7 vm c7_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk7_1 c7_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=25 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb7_2 n2 c7_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=26 ; 26 units
-xmsw7_2 c7_2 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc7_2 band7 vm c7_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk7_2 c7_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb7_3 n3 c7_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=26 ; 26 units
-xmsw7_3 c7_3 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc7_3 band7 vm c7_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk7_3 c7_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
-xcb7_4 n4 c7_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 m=26 ; 26 units
-xmsw7_4 c7_4 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
-xmpc7_4 band7 vm c7_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
-xmpk7_4 c7_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb3_2 n2 c3_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=2 m=2 ; 2 units
+xmsw3_2 c3_2 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc3_2 band3 vm c3_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk3_2 c3_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb3_3 n3 c3_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=2 m=2 ; 2 units
+xmsw3_3 c3_3 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc3_3 band3 vm c3_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk3_3 c3_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb3_4 n4 c3_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=2 m=2 ; 2 units
+xmsw3_4 c3_4 bandb3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc3_4 band3 vm c3_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk3_4 c3_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=2 m=2 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb4_0 n0 c4_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=4 m=4 ; 4 units
+xmsw4_0 c4_0 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc4_0 band4 vm c4_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk4_0 c4_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=4 m=4 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb4_1 n1 c4_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=3 m=3 ; 3 units
+xmsw4_1 c4_1 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc4_1 band4 vm c4_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk4_1 c4_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb4_2 n2 c4_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=3 m=3 ; 3 units
+xmsw4_2 c4_2 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc4_2 band4 vm c4_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk4_2 c4_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb4_3 n3 c4_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=3 m=3 ; 3 units
+xmsw4_3 c4_3 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc4_3 band4 vm c4_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk4_3 c4_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb4_4 n4 c4_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=3 m=3 ; 3 units
+xmsw4_4 c4_4 bandb4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc4_4 band4 vm c4_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk4_4 c4_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=3 m=3 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb5_0 n0 c5_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=6 m=6 ; 6 units
+xmsw5_0 c5_0 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc5_0 band5 vm c5_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk5_0 c5_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb5_1 n1 c5_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=7 m=7 ; 7 units
+xmsw5_1 c5_1 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc5_1 band5 vm c5_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk5_1 c5_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb5_2 n2 c5_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=7 m=7 ; 7 units
+xmsw5_2 c5_2 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc5_2 band5 vm c5_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk5_2 c5_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=7 m=7 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb5_3 n3 c5_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=6 m=6 ; 6 units
+xmsw5_3 c5_3 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc5_3 band5 vm c5_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk5_3 c5_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb5_4 n4 c5_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=6 m=6 ; 6 units
+xmsw5_4 c5_4 bandb5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc5_4 band5 vm c5_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk5_4 c5_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=6 m=6 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb6_0 n0 c6_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=13 m=13 ; 13 units
+xmsw6_0 c6_0 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc6_0 band6 vm c6_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk6_0 c6_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb6_1 n1 c6_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=13 m=13 ; 13 units
+xmsw6_1 c6_1 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc6_1 band6 vm c6_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk6_1 c6_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb6_2 n2 c6_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=12 m=12 ; 12 units
+xmsw6_2 c6_2 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc6_2 band6 vm c6_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk6_2 c6_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=12 m=12 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb6_3 n3 c6_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=13 m=13 ; 13 units
+xmsw6_3 c6_3 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc6_3 band6 vm c6_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk6_3 c6_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb6_4 n4 c6_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=13 m=13 ; 13 units
+xmsw6_4 c6_4 bandb6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc6_4 band6 vm c6_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk6_4 c6_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=13 m=13 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb7_0 n0 c7_0 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=25 m=25 ; 25 units
+xmsw7_0 c7_0 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc7_0 band7 vm c7_0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk7_0 c7_0 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb7_1 n1 c7_1 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=25 m=25 ; 25 units
+xmsw7_1 c7_1 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc7_1 band7 vm c7_1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk7_1 c7_1 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=25 m=25 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb7_2 n2 c7_2 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=26 m=26 ; 26 units
+xmsw7_2 c7_2 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc7_2 band7 vm c7_2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk7_2 c7_2 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb7_3 n3 c7_3 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=26 m=26 ; 26 units
+xmsw7_3 c7_3 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc7_3 band7 vm c7_3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk7_3 c7_3 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
+xcb7_4 n4 c7_4 sky130_fd_pr__cap_mim_m3_1 w=0.96 l=0.96 mult=26 m=26 ; 26 units
+xmsw7_4 c7_4 bandb7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; one minimum switch a unit, so every unit sees the same parasitics
+xmpc7_4 band7 vm c7_4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; clamp, one minimum device a unit like the switch, so every plate sits at the same level
+xmpk7_4 c7_4 vsk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 mult=26 m=26 ; sink, 1/200 of xmkd a unit, about 6 nA
 
 * wire loads
 cw_n0 n0 vss 8f

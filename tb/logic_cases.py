@@ -66,7 +66,7 @@ class Bench:
         self.in_reset = False
         self.resetting = 0
         self.expected = self.outputs = self.control.outputs(0)
-        self.period = Timer(PERIOD * 1e9, "ns")
+        self.half = Timer(PERIOD / 2 * 1e9, "ns")
 
     # one reference cycle, from just after a rising edge to just after the next
 
@@ -97,10 +97,12 @@ class Bench:
 
     async def step(self):
         """One cycle from just after a rising edge: the plant's toggles for the falling edge and its monitor outputs
-        and the register access for the next rising edge are all driven at once, because the RTL samples each only on
-        its own edge."""
+        and the register access for the next rising edge are driven at once, because the RTL samples each only on
+        its own edge. tog2 is sampled on both edges, so its level at the next rising edge is driven just after the
+        falling one."""
         toggles = self.plant.falling(self.outputs)
         monitor = self.plant.rising()
+        levels = self.plant.levels()
         if self.resetting:
             self.dut.rst_n.value = 0
             self.control.reset()
@@ -111,13 +113,16 @@ class Bench:
         else:
             addr, wdata, we = self.cycle % 8, 0, 0
         bits = (*toggles, *monitor)
-        self.dut.inputs.value = sum(bit << (25 - i) for i, bit in enumerate(bits)) | we << 19 | addr << 16 | wdata
+        word = sum(bit << (25 - i) for i, bit in enumerate(bits)) | we << 19 | addr << 16 | wdata
+        self.dut.inputs.value = word
         if self.in_reset:
             self.expected = self.control.outputs(addr)
         else:
             self.control.falling(*toggles)
-            self.expected = self.control.rising(*monitor, addr, wdata, we)
-        await self.period
+            self.expected = self.control.rising(*monitor, addr, wdata, we, levels[1])
+        await self.half
+        self.dut.inputs.value = word & ~(1 << 24) | levels[1] << 24
+        await self.half
 
         self.outputs = self.read()
         self.compare(self.outputs)
@@ -445,34 +450,86 @@ async def channel_in_power(dut, benches):
     await held_lock(bench, 84, LOCK_WINDOWS * window_cycles(bench))
 
 
-# ring 2's walk started again
+# ring 2's walk against ring 1 as mismatch sets them apart
+
+def walked(bench, codes):
+    """A condition for until() that also keeps each code and range ring 2's walk counts."""
+    def condition():
+        if bench.state == SEARCH2 and bench.control.timer == 0:
+            codes.append((bench.outputs["range2"], bench.outputs["band2"]))
+        return bench.state in (LOCKED, FAIL)
+    return condition
+
+
+@cocotb.test()
+@cocotb.parametrize(corner=CORNERS, scale=[0.93, 1.07])
+@case
+async def ring2_apart(dut, benches, corner, scale):
+    """Ring 2 7 % slower and faster than ring 1 at channels 77, 80 and 83 (N2 = 2, where ring 2 lies closest below
+    ring 1). Each search locks both rings on target."""
+    notes = []
+    for k in (77, 80, 83):
+        bench = new_bench(dut, benches, tables(corner), (1.0, scale))
+        await bench.reset()
+        await bench.written((CHANNEL, k - 75), (CTRL, ENABLE | START))
+        codes = []
+        assert await bench.until(walked(bench, codes), SEARCH_LIMIT) and bench.state == LOCKED, (
+            f"channel {k}: no lock after codes {codes}")
+        await held_lock(bench, k, LOCK_WINDOWS * window_cycles(bench))
+        notes.append(f"{k}: {len(codes)} codes, range {codes[-1][0]} code {codes[-1][1]}")
+    return f"ring 2 scaled {scale}; " + ", ".join(notes)
+
 
 @cocotb.test()
 @case
-async def walk_restart(dut, benches):
-    """Ring 2 about 12 codes faster than ring 1 at channel 80, so that its count at p2 - 8 is already at most T2: the
-    walk starts again at p2 - 16 and locks ring 2 on its target."""
+async def walk_down(dut, benches):
+    """Ring 2 17 % faster than ring 1 at channel 80, so that it runs above its target at the walk's first code: the
+    walk steps down by 8 until divn2 counts above T2, then up by one, and locks."""
+    k = 80
+    bench = new_bench(dut, benches, tables("tt"), (1.0, 1.17))
+    await bench.reset()
+    await bench.written((CHANNEL, k - 75), (CTRL, ENABLE | START))
+    codes = []
+    assert await bench.until(walked(bench, codes), SEARCH_LIMIT) and bench.state == LOCKED, f"codes {codes}"
+    bands = [code for _, code in codes]
+    p2 = bench.control.predicted2
+    steps = 0
+    while steps + 1 < len(bands) and bands[steps + 1] == max(p2 - 8 * (steps + 1), 0):
+        steps += 1
+    assert bands[0] == p2 and steps >= 1, f"codes {bands} from p2 = {p2}"
+    fine = bands[steps + 1:]
+    assert fine and fine == list(range(bands[steps] + 1, bands[steps] + 1 + len(fine))), f"codes {bands}"
+    await held_lock(bench, k, LOCK_WINDOWS * window_cycles(bench))
+    return f"p2 {p2}, codes {bands}"
+
+
+def range_edge(plant, k, top):
+    """A scale of ring 2 that puts channel k's target 2 % beyond the top (or below the bottom) of the bank of the
+    range that ring 1's counts pick for ring 2, so that ring 2's walk runs off that end of its bank."""
+    rng = int(plant.p.ranges["2"][str(k)])
+    end = plant.ring(2, rng, 255 if top else 0)(plant.vmid)
+    return target(2, k) / end / (1.02 if top else 0.98), rng
+
+
+@cocotb.test()
+@cocotb.parametrize(top=[True, False])
+@case
+async def range_moved(dut, benches, top):
+    """Ring 2's target 2 % past an end of its predicted range's bank at channel 80: the walk runs off that end, moves
+    ring 2 to the next range from code 0 and locks there."""
     k = 80
     probe = Bench(dut, tables("tt"))
-    rng, code = preset(probe, 2, k)
-    vmid = probe.plant.vmid
-    scale = probe.plant.ring(2, rng, code)(vmid) / probe.plant.ring(2, rng, code - 12)(vmid)
+    scale, rng = range_edge(probe.plant, k, top)
     bench = new_bench(dut, benches, tables("tt"), (1.0, scale))
     await bench.reset()
     await bench.written((CHANNEL, k - 75), (CTRL, ENABLE | START))
     codes = []
-
-    def walked():
-        if bench.state == SEARCH2 and bench.control.timer == 0:
-            codes.append(bench.outputs["band2"])
-        return bench.state in (LOCKED, FAIL)
-
-    assert await bench.until(walked, SEARCH_LIMIT) and bench.state == LOCKED, f"no lock after codes {codes}"
-    p2 = bench.control.predicted2
-    assert codes[:2] == [p2 - 8, p2 - 16] and codes == codes[:1] + list(range(p2 - 16, p2 - 17 + len(codes))), (
-        f"codes {codes} from p2 = {p2}")
+    assert await bench.until(walked(bench, codes), SEARCH_LIMIT) and bench.state == LOCKED, f"codes {codes}"
+    ranges = [r for r, _ in codes]
+    moved = rng + (1 if top else -1)
+    assert ranges[0] == rng and ranges[-1] == moved and (moved, 0) in codes, f"codes {codes}"
     await held_lock(bench, k, LOCK_WINDOWS * window_cycles(bench))
-    return f"ring 2 scaled {scale:.4f}, p2 {p2}, codes {codes[0]}, then {codes[1]} to {codes[-1]}"
+    return f"ring 2 scaled {scale:.4f}, range {rng} to {moved} after {len(codes)} codes"
 
 
 # the smallest and largest lock windows on every N2
@@ -509,22 +566,17 @@ async def slip(dut, benches):
 # searches that cannot succeed
 
 def unreachable(plant, ring, k):
-    """A scale of ring's frequency that leaves channel k out of its reach: ring 1 5 % slower at the top of its
-    fastest range than its target, ring 2 with its slowest code of the range planned for k halfway between its
-    target and ring 1."""
-    f1, f2 = target(1, k), target(2, k)
-    if ring == 1:
-        return 0.95 * f1 / max(plant.ring(1, rng, 255)(plant.vmid) for rng in range(4))
-    return (f1 + f2) / 2 / plant.ring(2, int(plant.p.ranges["2"][str(k)]), 0)(plant.vmid)
+    """A scale of ring's frequency that leaves channel k out of its reach: each ring 5 % slower at the top of its
+    fastest range than its target."""
+    return 0.95 * target(ring, k) / max(plant.ring(ring, rng, 255)(plant.vmid) for rng in range(4))
 
 
 @cocotb.test()
 @cocotb.parametrize(ring=[1, 2])
 @case
 async def cal_fail(dut, benches, ring):
-    """A ring that cannot reach channel 84: no range of ring 1 holds its target, or ring 2's count is already at most
-    T2 at the first code of its walk and again at the restart's. The search fails, parks the rings and waits for a
-    start."""
+    """A ring that cannot reach channel 84: no range of ring 1 holds its target, or ring 2's walk ends at the top of
+    its fastest range below its target. The search fails, parks the rings and waits for a start."""
     scale = unreachable(Plant(tables("tt")), ring, 84)
     bench = new_bench(dut, benches, tables("tt"), (scale, 1.0) if ring == 1 else (1.0, scale))
     await bench.reset()

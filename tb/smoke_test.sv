@@ -93,7 +93,7 @@ module smoke_test;
   int refused_values[3] = '{10, 84, 255};
   int expected_state[$] = '{1, 2, 3, 4, 5, 6, 7};
   int expected_delay[$] = '{0, 448, 448 + 8 * 416, 448 + 24 * 416, 448 + 24 * 416 + 3 * 96,
-                            448 + 24 * 416 + 3 * 96 + 10 * 128, 448 + 24 * 416 + 6 * 96 + 10 * 128};
+                            448 + 24 * 416 + 3 * 96 + 13 * 128, 448 + 24 * 416 + 6 * 96 + 13 * 128};
 
   initial begin
     repeat (3) @(negedge clk);
@@ -125,8 +125,9 @@ module smoke_test;
     // ring 1 counts 100 + 28 r + 3 c / 8, so range 2 holds T1 = 192 farthest inside (min(192/156, 251/192))
     // and the last code with a count of at most 192 is 98. Ring 2's target in ring 1's counts is 64 * 80 / 28
     // = 182.9, which range 1 holds farthest inside (min(182.9/128, 223/182.9)), and the last code of range 1
-    // counting at most 182 is p2 = 146. divn2 then counts 28 (192 - x) / 8, 45 at code 138 (x = 179) and first
-    // at most 32 at code 147 (x = 183, count 31), the tenth code of the walk.
+    // counting at most 7/8 of it, 160, is p2 = 87. divn2 then counts 28 (192 - x) / 8, above 32 from 87 up in steps
+    // of 8 to 143 (x = 181, count 38) and 28 at 151 (x = 184), so the walk goes on by one from 144 and keeps 147
+    // (x = 183, count 31), its thirteenth code.
     write(0, 16'h3);
     begin_cycle = cycle;
     wait (locked);

@@ -14,7 +14,8 @@ ENABLE, START, DRIFT, OVERRIDE = 1, 2, 4, 8
 
 
 class Core:
-    """Divider toggles at fixed rates in edges a cycle, set by the logic's outputs through rates(outputs)."""
+    """Divider toggles at fixed rates in edges a cycle, set by the logic's outputs through rates(outputs), advanced
+    half a cycle a call."""
 
     def __init__(self, rates):
         self.rates = rates
@@ -22,7 +23,7 @@ class Core:
 
     def toggles(self, outputs):
         rates = self.rates(outputs)
-        self.phase = [phase + rate for phase, rate in zip(self.phase, rates)]
+        self.phase = [phase + rate / 2 for phase, rate in zip(self.phase, rates)]
         return tuple(math.floor(phase) % 2 for phase in self.phase)
 
 
@@ -32,8 +33,9 @@ def clock(control, core, cycles=1, monitor=(0, 0, 0, 0), writes=()):
     outputs = control.outputs()
     for _ in range(cycles):
         control.falling(*core.toggles(outputs))
+        tog2 = core.toggles(outputs)[1]
         addr, wdata = writes.pop(0) if writes else (0, 0)
-        outputs = control.rising(*monitor, addr, wdata, 1 if addr or wdata else 0)
+        outputs = control.rising(*monitor, addr, wdata, 1 if addr or wdata else 0, tog2)
     return outputs
 
 
@@ -110,34 +112,34 @@ BAND1_END = HOLD + 24 * 416
 
 
 def test_band_search_on_a_monotonic_table():
-    # 100 + code / 2 counts reach 192 at codes 184 and 185, so the search keeps 185, and ring 2's target of
-    # 64 x 80 / 28 = 182.9 at code 165, the last at most 182
+    # 100 + code / 2 counts reach 192 at codes 184 and 185, so the search keeps 185, and 7/8 of ring 2's target,
+    # 56 x 80 / 28 = 160, at code 121, the last at most 160
     table = [NONE, lambda code: 100 + code // 2, NONE, NONE]
     control = started()
     assert run_until(control, Core(counts(table)), lambda c: c.state == CLOSE1, BAND1_END + 8) == BAND1_END
     assert control.band == [185, 128] and control.range[0] == 1 and control.last_count == 192
-    assert control.predicted2 == 165
+    assert control.predicted2 == 121
 
 
 def test_ring2_keep_rule_by_hand():
-    # N1 = 28, N2 = 2 (k = 80): 64 x 80 / 28 = 182.86, so 182 is kept and 183 not
-    assert ring2_kept(182, 28, 2) and not ring2_kept(183, 28, 2)
-    # N1 = 28, N2 = 4 (k = 76): 64 x 76 / 28 = 173.71
-    assert ring2_kept(173, 28, 4) and not ring2_kept(174, 28, 4)
-    # N1 = 30, N2 = 3 (k = 84): 64 x 84 / 30 = 179.2
-    assert ring2_kept(179, 30, 3) and not ring2_kept(180, 30, 3)
+    # N1 = 28, N2 = 2 (k = 80): 56 x 80 / 28 = 160, so 160 is kept and 161 not
+    assert ring2_kept(160, 28, 2) and not ring2_kept(161, 28, 2)
+    # N1 = 28, N2 = 4 (k = 76): 56 x 76 / 28 = 152
+    assert ring2_kept(152, 28, 4) and not ring2_kept(153, 28, 4)
+    # N1 = 30, N2 = 3 (k = 84): 56 x 84 / 30 = 156.8
+    assert ring2_kept(156, 30, 3) and not ring2_kept(157, 30, 3)
 
 
 def test_prediction_runs_in_ring2_range_and_ring1_gets_its_code_back():
     # ring 1 keeps range 2 (margin 1.28 against 1.25 in range 1) and code 109, the last at most 192; ring 2 keeps
-    # range 1 (1.31 against 1.22) and code 122, the last at most 182
+    # range 1 (1.31 against 1.22) and code 71, the last at most 160
     table = [NONE, ends(130, 240), ends(150, 250), NONE]
     control = started()
     seen = []
     run_until(control, Core(counts(table)),
               lambda c: seen.append((c.state, c.range[0], c.band[0])) or c.state == CLOSE1, BAND1_END + 8)
     assert control.kept == [2, 1] and control.last_count == 192
-    assert control.range[0] == 2 and control.band[0] == 109 and control.predicted2 == 122
+    assert control.range[0] == 2 and control.band[0] == 109 and control.predicted2 == 71
     second = seen[-8 * 416 - 1:-1]
     assert seen[-8 * 416 - 2][:2] == (BAND1, 2) and second[0] == (BAND1, 1, 128)
     assert {entry[:2] for entry in second} == {(BAND1, 1)}
@@ -162,56 +164,88 @@ def test_band_search_fails_off_target():
 # ring 2's walk
 
 def walked(divn2):
-    """A search at channel 5 with ring 1 on 100 + code / 2 in range 1 (p2 = 165) and divn2 counting divn2(code) in
-    96 cycles until loop 2 closes; returns the control after SEARCH2 and each code SEARCH2 counted."""
+    """A search at channel 5 with ring 1 on 100 + code / 2 in range 1 (p2 = 121) and divn2 counting
+    divn2(range, code) in 96 cycles until loop 2 closes; returns the control after SEARCH2 and each range and code
+    SEARCH2 counted."""
     table = [NONE, lambda code: 100 + code // 2, NONE, NONE]
 
     def rates(outputs):
-        divn2_rate = 1 / 3 if not outputs["clr2"] else divn2(outputs["band2"]) / 96
+        divn2_rate = 1 / 3 if not outputs["clr2"] else divn2(outputs["range2"], outputs["band2"]) / 96
         return table[outputs["range1"]](outputs["band1"]) / 384, divn2_rate
 
     control = started()
     core = Core(rates)
     run_until(control, core, lambda c: c.state == SEARCH2, BAND1_END + 20 * 96)
-    assert control.predicted2 == 165
+    assert control.predicted2 == 121 and control.range[1] == 1
     codes = []
-    run_until(control, core, lambda c: (c.state == SEARCH2 and c.timer == 0 and codes.append(c.band[1])) or
-              c.state != SEARCH2, 300 * 128)
+
+    def done(c):
+        if c.state == SEARCH2 and c.timer == 0:
+            codes.append((c.range[1], c.band[1]))
+        return c.state != SEARCH2
+
+    run_until(control, core, done, 300 * 128)
     return control, codes
 
 
-def test_walk_starts_eight_below_the_prediction():
-    # 40 edges below code 169 and 31 from it, so the walk counts 157 to 169
-    control, codes = walked(lambda code: 40 if code < 169 else 31)
-    assert codes == list(range(157, 170)) and control.state == CLOSE2 and control.band[1] == 169
+def in_range(codes, rng=1):
+    return [(rng, code) for code in codes]
 
 
-def test_walk_starts_again_sixteen_below():
-    # divn2 aliases to 20 edges at 155 and above, so 157 is already low: the walk restarts at 149 and keeps 153
-    control, codes = walked(lambda code: 40 if code < 153 else (31 if code < 155 else 20))
-    assert codes == [157, 149, 150, 151, 152, 153] and control.state == CLOSE2 and control.band[1] == 153
+def test_walk_steps_up_by_eight_then_by_one():
+    # 40 edges below code 140 and 31 from it
+    control, codes = walked(lambda rng, code: 40 if code < 140 else 31)
+    assert codes == in_range([121, 129, 137, 145, 138, 139, 140])
+    assert control.state == CLOSE2 and control.band[1] == 140
 
 
-def test_walk_fails_when_the_restart_is_low_too():
-    control, codes = walked(lambda code: 20)
-    assert codes == [157, 149] and control.state == FAIL and control.band[1] == 149
+def test_walk_steps_down_by_eight_from_a_low_count():
+    control, codes = walked(lambda rng, code: 31 if code >= 100 else 40)
+    assert codes == in_range([121, 113, 105, 97, 98, 99, 100])
+    assert control.state == CLOSE2 and control.band[1] == 100
+
+
+def test_walk_counts_divn2_on_both_edges():
+    # 180 edges in 96 cycles: the falling samples alone would alias them to 12, a false match at the first code,
+    # and 32 counted twice would read 64
+    control, codes = walked(lambda rng, code: 180 if code < 125 else 32)
+    assert codes == in_range([121, 129, 122, 123, 124, 125])
+    assert control.state == CLOSE2 and control.band[1] == 125
 
 
 def test_walk_fails_off_tolerance():
     # 27 edges lie 5 below T2
-    control, codes = walked(lambda code: 40 if code < 160 else 27)
-    assert codes == list(range(157, 161)) and control.state == FAIL and control.band[1] == 160
+    control, codes = walked(lambda rng, code: 40 if code < 125 else 27)
+    assert codes == in_range([121, 129, 122, 123, 124, 125]) and control.state == FAIL and control.band[1] == 125
 
 
-def test_walk_fails_above_target_eight_past_the_prediction():
-    # ring 2 above ring 1 reads no lower as it rises, so the walk stops at p2 + 8 = 173
-    control, codes = walked(lambda code: 40)
-    assert codes == list(range(157, 174)) and control.state == FAIL and control.band[1] == 173
+def test_walk_moves_up_a_range_from_the_top_of_the_bank():
+    control, codes = walked(lambda rng, code: 40 if rng == 1 or code < 20 else 32)
+    assert codes == in_range([121 + 8 * i for i in range(17)] + [255]) + in_range([0, 8, 16, 24, 17, 18, 19, 20], 2)
+    assert control.state == CLOSE2 and control.range[1] == 2 and control.band[1] == 20
 
 
-def test_walk_keeps_a_match_at_eight_past_the_prediction():
-    control, codes = walked(lambda code: 40 if code < 173 else 32)
-    assert codes == list(range(157, 174)) and control.state == CLOSE2 and control.band[1] == 173
+def test_walk_moves_down_a_range_from_the_bottom_of_the_bank():
+    control, codes = walked(lambda rng, code: 20 if rng == 1 else (40 if code < 200 else 30))
+    assert codes == (in_range([121 - 8 * i for i in range(16)] + [0])
+                     + in_range([8 * i for i in range(26)] + list(range(193, 201)), 0))
+    assert control.state == CLOSE2 and control.range[1] == 0 and control.band[1] == 200
+
+
+def test_walk_never_moves_back():
+    # ring 2 below its target in all of range 1 and above it from code 0 of range 2
+    control, codes = walked(lambda rng, code: 40 if rng == 1 else 20)
+    assert codes[-2:] == [(1, 255), (2, 0)] and control.state == FAIL
+
+
+def test_walk_fails_past_the_fastest_range():
+    control, codes = walked(lambda rng, code: 40)
+    assert codes[-2:] == [(3, 248), (3, 255)] and {rng for rng, _ in codes} == {1, 2, 3} and control.state == FAIL
+
+
+def test_walk_fails_below_the_slowest_range():
+    control, codes = walked(lambda rng, code: 20)
+    assert codes[-2:] == [(1, 0), (0, 0)] and control.state == FAIL
 
 
 # channel writes

@@ -195,3 +195,21 @@ def test_corner_tables_give_every_range(corner):
             tolerance = 2e-3 if f"{ring}:{rng}" in p.rings else 1e-9
             assert fit.frequency(0, plant.vmid, p.temp) == pytest.approx(ends[str(ring)][rng][0], rel=tolerance)
             assert fit.frequency(255, plant.vmid, p.temp) == pytest.approx(ends[str(ring)][rng][1], rel=tolerance)
+
+
+def test_levels_at_the_rising_edges_take_the_edges_between_the_falling_ones():
+    p = ranged_parameters()
+    plant = Plant(p)
+    values = controls(band1=0, range1=2, band2=255, range2=1)
+    merged = [0]
+    for _ in range(385):
+        merged.append(plant.falling(values)[1])
+        plant.rising()
+        merged.append(plant.levels()[1])
+    f1, f2 = 360e6, 470e6 / RANGE_STEP
+    delay = (RETIMING_RISES + 1) / f2 + p.timing.mixer_delay + p.timing.div2_delay
+    # divn2 toggles at 11.057 MHz, under one toggle a half period, so the merged samples miss none up to 385 periods
+    assert sum(1 for a, b in zip(merged, merged[1:]) if a != b) == math.floor((385 * PERIOD - delay) * (f2 - f1) / 2)
+    # and the falling samples alone see the same
+    falling = [0] + merged[1::2]
+    assert sum(1 for a, b in zip(falling, falling[1:]) if a != b) == 132

@@ -298,8 +298,10 @@ def test_edge_events_as_recorded(index):
     now = json.loads(json.dumps(edge_events.run(case)))
     assert [name for _, name in now["events"]] == [name for _, name in recorded["events"]]
     assert np.max(np.abs(np.array([t for t, _ in now["events"]]) - [t for t, _ in recorded["events"]])) < 1e-15
-    assert np.array(now["samples"]) == pytest.approx(np.array(recorded["samples"]), rel=1e-12, abs=1e-15)
-    assert now["end"] == pytest.approx(recorded["end"], rel=1e-12)
+    # a sample and the end state sum thousands of closed-form steps, and libm's last bits differ between machines of
+    # the same kind by up to 2e-12 of them (seen on the fourth sample of two cases), with every event time equal
+    assert np.array(now["samples"]) == pytest.approx(np.array(recorded["samples"]), rel=1e-11, abs=1e-15)
+    assert now["end"] == pytest.approx(recorded["end"], rel=1e-11)
 
 
 def test_edge_events_see_a_moved_event():

@@ -70,11 +70,13 @@ A start runs this sequence:
 2. RANGE1: ring 1 is counted over 384 cycles at codes 0 and 255 of each coarse range, and the range that holds
    the target farthest inside its ends is kept.
 3. BAND1: a successive approximation over the bank of that range, against 192 divn1 edges in 384 cycles, then a
-   second one on ring 1 in ring 2's range, against ring 2's target in ring 1's units, which predicts ring 2's code.
+   second one on ring 1 in ring 2's range, against 7/8 of ring 2's target in ring 1's units, which gives the code
+   where ring 2's walk starts.
 4. CLOSE1: loop 1 closes, and the lock detector waits for three windows of 96 cycles with no move.
-5. SEARCH2: ring 2's bank is walked upward by one code from 8 below the predicted code until divn2 counts at most
-   32 edges in 96 cycles, so that ring 2 never passes ring 1. A walk whose first count is already that low starts
-   again 16 below, because far below its target ring 2 makes divn2 too fast for the samplers to count.
+5. SEARCH2: ring 2's bank is walked from that code, up by 8 codes while divn2 counts more than 32 edges in 96
+   cycles and down by 8 while it counts at most 32, then up by one to the first code with at most 32, so that ring 2
+   never passes ring 1. divn2 is counted on both clock edges there, so a ring 2 far below its target cannot alias to
+   a match. A bank that ends short of the target moves ring 2 to the next coarse range, from code 0.
 6. CLOSE2 and LOCKED: loop 2 closes and locks, and the drift tracker moves a band by one code when a monitor reports
    its control voltage outside 0.55 to 1.15 V for 256 cycles.
 
