@@ -515,22 +515,56 @@ over 1 ms (a `signoff sim` run of the model bench on ef5d01f, and this study). T
 The logic bench (`make logic`, the `logic` bench of `signoff/diorc.toml`) runs the RTL in Icarus under cocotb against
 the edge-by-edge model as its plant, with the model's parameters of each sign-off corner (`tests/cases/tables_*.json`,
 from the model bench on 1e29813), and compares every output of the RTL with the Python transcription on every cycle.
-The run of 13c38f5 passed all 53 cases with no cycle where the two differ, in 95 CPU-s. The figures are the
+The run of fc03393 passed all 61 cases with no cycle where the two differ, in 165 CPU-s. The figures are the
 model's.
 
 | Case | Result |
 |---|---|
-| Reset to lock, channels 75 to 84 at tt, ss_hot and ff_cold (30 cases) | all locked, 11 900 to 12 900 cycles (372 to 403 us) from start |
+| Reset to lock, channels 75 to 84 at tt, ss_hot and ff_cold (30 cases) | all locked, 12 677 to 14 437 cycles (396 to 451 us) from start |
 | Band step of the tracker in lock, each ring at each corner, across the largest step of the corner's tables | no loss; ring 1's step of 0.12 to 0.20 % gives PFD2 a peak of 1.5 to 3.9 ns, ring 2's 4.9 to 11.3 ns (at most 12 % of its period) |
 | LOCKCFG windows of 1 and 31 units at N2 = 2, 3 and 4 | locked, no loss |
 | Slip: ring 1's control node pulled to 0.4 V for 128 cycles | lost reported 96 cycles after the upset, locked again 576 cycles after it |
-| Search that cannot succeed, each ring | cal_fail in RANGE1 (ring 1) and SEARCH2 (ring 2), rings parked, a new start clears it |
-| Channel change in lock, in a search and in POWER; reset in a search; range kept away from the reset range; a restarted walk of ring 2; band_limit; CHANNEL 10, 84 and 255 refused | as the control reference describes |
+| Ring 2 7 % slower and 7 % faster than ring 1, channels 77, 80 and 83, at each corner (6 cases) | all locked on target, after 8 to 38 codes of ring 2's walk |
+| Ring 2 17 % faster than ring 1 at channel 80 | the walk steps down by 8 from its start, then up by one, and locks |
+| Ring 2's target 2 % past the top, or the bottom, of its range's bank at channel 80 | ring 2 moves up, or down, a range from code 0 and locks |
+| Search that cannot succeed, each ring 5 % slow at the top of its fastest range | cal_fail in RANGE1 (ring 1) and SEARCH2 (ring 2), rings parked, a new start clears it |
+| Channel change in lock, in a search and in POWER; reset in a search; range kept away from the reset range; band_limit; CHANNEL 10, 84 and 255 refused | as the control reference describes |
 
 The reset test (`scripts/logic_reset.py`) runs the RTL in Icarus for 30 000 cycles after reset with every input
 driven from a fixed seed and counts the cycles with an unknown output: none. The tables' largest band steps come from
 the model's nine-code staircase, not from every code, so the band-step case does not yet cross a carry's larger step
-(design review, row 22). The RTL synthesises in Yosys to 3510 generic cells with no latch.
+(design review, row 22). The RTL synthesises in Yosys to 3623 generic cells with no latch.
+
+### Ring 2 against ring 1
+
+Ring 2's walk needs ring 2 within about an eighth of ring 1 at the same range and code, and each ring sets its stage
+current through its own small mirror devices, so mismatch moves one against the other. The `rings_match` bench runs
+both rings in one deck with their real loads (divn1, the mixer, outbuf into 100 fF), from the operating point with
+the bypass closed, at code 128 and vmid in each coarse range, and takes each ring's frequency from 30 to 80 ns. It
+does so in three fixed-seed mismatch samples at each sign-off corner (seeds 1 to 3, the same draws at every corner),
+and then runs the control logic's transcription from reset on every channel, on the plant of the logic bench's tables
+with ring 2 scaled by the sample's ratio in each range. A channel counts as failed unless lock then holds for 288
+cycles with both rings within 0.1 % of their targets. The ratios are from the schematic, the searches from the
+model. `make rings-match` runs 20 samples a corner.
+
+| Figure | Limit | tt | ss_hot | ff_cold |
+|---|---|---|---|---|
+| Ring 2 against ring 1 in ranges 0 to 3, sample 1 (%) | | +5.90, +2.45, +4.70, +0.85 | +4.94, +2.09, +3.77, +0.72 | +6.72, +2.81, +5.58, +0.99 |
+| The same, sample 2 (%) | | +3.93, +3.26, +2.89, +2.11 | +3.14, +2.57, +2.22, +1.60 | +4.62, +3.88, +3.49, +2.59 |
+| The same, sample 3 (%) | | -4.03, -2.02, -2.43, -0.21 | -3.35, -1.69, -1.91, -0.18 | -4.54, -2.34, -2.89, -0.24 |
+| Channels not locked on target, worst sample | 0 | 0 | 0 | 0 |
+| Largest departure of ring 2 from ring 1, worst sample (%) | at most 15 | 5.90 | 4.94 | 6.72 |
+| Longest search from reset, worst sample (cycles) | | 14 274 | 13 442 | 14 338 |
+| Ring 2 against ring 1 over 20 samples, least and largest of the four ranges (%) | | -6.25 and +6.82 | -4.90 and +5.39 | -7.51 and +8.30 |
+| Standard deviation over 20 samples, largest of the four ranges (%) | | 3.70 | 2.99 | 4.37 |
+| Channels not locked on target over 20 samples | | 0 | 0 | 0 |
+
+The rows of three samples are from `signoff sim signoff/diorc.toml rings_match` on fc03393, those of 20 from `make
+rings-match` on the same tree. Each sample takes 98 to 154 CPU-s, about a tenth of it in the searches. The same
+bench on the walk it replaced (5a11e98) failed 64 of its 90 searches. In the transcription on the logic bench's tables
+the walk locks every channel at every sign-off corner for ring 2 from 0.85 to 1.25 times ring 1, the bound of the
+spread row. Ring 2's range still comes from ring 1's counts, and its walk moves it to the next range where its bank
+ends short of the target.
 
 ### CPU
 
@@ -693,6 +727,7 @@ On a fresh machine:
     make model    # the model bench at the typical corner
     make logic    # the logic bench: the RTL against the model in Icarus (cocotb), and the reset test
     make jitter-seeds   # the jitter's seed study at the typical corner, ten seeds a channel over 1 ms
+    make rings-match    # ring 2 against ring 1 in 20 mismatch samples at each sign-off corner
     make check    # the tests, then signoff run on every configuration in signoff/
 
 Every target first builds `build/venv` from `requirements.txt` (NumPy, pytest, Matplotlib, cocotb) and puts it first on the
