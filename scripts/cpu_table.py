@@ -16,10 +16,11 @@ REFERENCE = re.compile(r"^reference_cpu_s = (\S+)\s*$", re.M)
 # reference in 16.0 s of CPU, the median of seven runs beside other work (14.1 to 16.8 s). Run back to back on a quieter
 # host, the mixer bench took 1.6 to 1.8 reference runs, which also puts its 27 s at about 16 s a reference run. Each
 # budget is its seconds divided by 16.0, rounded down. The model bench has the table's 15 minutes with the noise work,
-# because it measures the rings' noise for the jitter.
+# because it measures the rings' noise for the jitter. rings_match, which the table does not hold, has the short
+# benches' 3 minutes for each of its mismatch samples.
 BUDGETS = {"blocks": 56.2, "model": 56.2, "settle": 75.0, "loop": 93.7, "logic": 11.2, "flow": 37.5,
            "cp": 11.2, "mixer": 11.2, "pfd_slip": 11.2, "bias": 11.2, "noise": 18.7,
-           "rings_start": 250.0}
+           "rings_start": 250.0, "rings_match": 11.2}
 
 
 class ReferenceError(ValueError):
