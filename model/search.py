@@ -1,6 +1,6 @@
 from model.control import CHANNEL, CTRL, FAIL, LOCKED, STATES, Control
 from model.edge import channel
-from model.plant import PERIOD, Plant
+from model.plant import Plant
 
 ENABLE, START = 1, 2
 # a search from reset locks in about 12000 to 19000 cycles, its slowest path in about 60000
@@ -59,7 +59,3 @@ def failures(p, scales, channels=range(75, 85)):
     """The channels whose search from reset does not end locked on target, with their outcomes."""
     outcomes = [search(p, k, scales) for k in channels]
     return [outcome for outcome in outcomes if not outcome["locked"]], outcomes
-
-
-def lock_time_us(outcome):
-    return outcome["cycles"] * PERIOD * 1e6
